@@ -1,0 +1,78 @@
+comparator offset from a slow differential ramp
+
+.include ../spice/cyc_comp.spice
+
+* reltol 1e-4 is needed for right decisions within a few millivolts of the threshold
+.options reltol=1e-4
+
+* differential input held at va until t1, then moved linearly to vb at t2
+.param va=-30m vb=30m t1=1n t2=7.501u
+
+vdd_src VDD 0 {vdd}
+vdd_comp VDD_COMP 0 {vdd}
+
+* 4 MHz clock, rising at 25 ns + k 250 ns
+vclk clk_src 0 PULSE(0 {vdd} 25n 100p 100p 124.9n 250n)
+xclk_buf CLK clk_src VDD 0 sg13g2_buf_4
+* 100 um of Metal2 from the sequencer at 0.05 fF/um
+xwclk CLK 0 cparasitic c=5f
+
+* input legs through 1 kOhm
+vip src_p 0 PWL(0 {vcm+va/2} {t1} {vcm+va/2} {t2} {vcm+vb/2})
+vin src_n 0 PWL(0 {vcm-va/2} {t1} {vcm-va/2} {t2} {vcm-vb/2})
+rip src_p INP 1k
+rin src_n INN 1k
+
+xdut VDD_COMP 0 INP INN CLK Q QB cyc_comp
+
+* next stage, a sequencer flip-flop on Q, and 30 um of Metal2 each way at 0.05 fF/um
+xflop flop_q flop_qb 0 Q VDD VDD 0 sg13g2_dfrbp_1
+xwq Q 0 cparasitic c=1.5f
+xwqb QB 0 cparasitic c=1.5f
+
+.control
+save v(VDD) v(CLK) v(Q) v(src_p) v(src_n) i(vdd_comp)
+
+* coarse ramp, 2 mV a cycle from -30 mV
+* Values that later runs need are kept in control variables, because vectors stay with their plot.
+tran 1n 7.5u 0 10n
+let half = 0.5*v(VDD)[0]
+set half = $&half
+let vd = v(src_p) - v(src_n)
+meas tran tcoarse WHEN v(Q)=$half RISE=1 FROM=100n
+meas tran vcoarse FIND vd AT=tcoarse
+meas tran icomp AVG i(vdd_comp) FROM=25n TO=7.025u
+let idd = -1e6*icomp
+echo "idd_ua = $&idd"
+
+* fine ramp, 0.1 mV a cycle, across the last coarse step
+let lo = vcoarse - 2.4e-3
+let hi = vcoarse + 0.6e-3
+alterparam va = $&lo
+alterparam vb = $&hi
+reset
+tran 1n 7.5u 0 10n
+let vd = v(src_p) - v(src_n)
+meas tran tfine WHEN v(Q)=$half RISE=1 FROM=100n
+meas tran vfine FIND vd AT=tfine
+* the threshold lies within the last 0.1 mV step, so take its middle
+let offset = 1000*vfine - 0.05
+echo "offset_mv = $&offset"
+set threshold = "$&vfine"
+
+* decision time for 1 mV beyond the threshold, after a decision the other way
+let lo = $threshold - 0.05e-3 - 1e-3
+let hi = $threshold - 0.05e-3 + 1e-3
+alterparam va = $&lo
+alterparam vb = $&hi
+alterparam t1 = 150n
+alterparam t2 = 160n
+reset
+tran 1n 0.3u 0 10n
+meas tran tclock WHEN v(CLK)=$half RISE=2
+meas tran tdecide WHEN v(Q)=$half RISE=1 FROM=200n
+let delay = 1e9*(tdecide - tclock)
+echo "delay_ns = $&delay"
+.endc
+
+.end

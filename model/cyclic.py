@@ -1,0 +1,25 @@
+"""Conversion loop of the two stages, A deciding and amplifying odd bits and B even bits."""
+
+VREF = 0.5
+
+
+def convert(vin, stage_a, stage_b, decisions, force=None, vref=VREF):
+    """Decisions D1 .. D_decisions for one input. force is (bit, value) with bit 1 or 2, as in a calibration frame."""
+    bits, residue = [], vin
+    for index in range(1, decisions + 1):
+        stage = stage_a if index % 2 else stage_b
+        bit = stage.decide(residue)
+        mid = False
+        if force and force[0] == index:
+            bit = force[1]
+        if force and force[0] == 2 and index == 1:
+            mid = True
+        bits.append(bit)
+        residue = stage.residue(residue, bit, vref, mid)
+    return bits
+
+
+def calibration_frames(stage_a, stage_b, decisions=20, vin=0.0):
+    """The four forced frames that calibration uses: bit 1 forced 1 and 0, then bit 2 forced 1 and 0."""
+    return {(bit, value): convert(vin, stage_a, stage_b, decisions, force=(bit, value))
+            for bit in (1, 2) for value in (1, 0)}

@@ -1,0 +1,83 @@
+"""Radix-weighted output code and the iterative radix extraction from major-carry jumps."""
+
+import math
+
+NOMINAL = 1.9
+STEP = 2.0 ** -20
+UPDATES = 1024
+CODE_BITS = 13
+
+
+def weights(radix_a, radix_b, decisions):
+    """Weight of D1 .. D_decisions. D_N weighs 1, and D_k weighs the radix of the stage that amplified it times D_(k+1)."""
+    found = [1.0]
+    for index in range(decisions - 1, 0, -1):
+        found.append(found[-1] * (radix_a if index % 2 else radix_b))
+    return found[::-1]
+
+
+def code(bits, radix_a, radix_b, skip=0):
+    """D_out of one frame, leaving out its first skip decisions."""
+    if not bits or any(bit not in (0, 1) for bit in bits):
+        raise ValueError(f"a frame is a list of 0 and 1 decisions, not {bits!r}")
+    return sum(bit * weight for bit, weight in zip(bits[skip:], weights(radix_a, radix_b, len(bits))[skip:]))
+
+
+def major_carry_jump(frames, bit, radix_a, radix_b):
+    """D_out(forced 1) - D_out(forced 0) for bit 1 or 2. Bit 1 is left out of both codes when bit 2 is forced."""
+    ones, zeros = frames[(bit, 1)], frames[(bit, 0)]
+    if len(ones) != len(zeros):
+        raise ValueError("the forced frames of one bit differ in length")
+    return code(ones, radix_a, radix_b, bit - 1) - code(zeros, radix_a, radix_b, bit - 1)
+
+
+def calibrate(frames, radix_a=NOMINAL, radix_b=NOMINAL, step=STEP, updates=UPDATES):
+    """Alternate r_A (from bit 1) and r_B (from bit 2) by r[n+1] = r[n] - step (mcj[n] - 1 LSB)."""
+    missing = [key for key in ((1, 1), (1, 0), (2, 1), (2, 0)) if key not in frames]
+    if missing:
+        raise ValueError(f"calibration needs the forced frames {missing}")
+    for update in range(updates):
+        if update % 2 == 0:
+            radix_a -= step * (major_carry_jump(frames, 1, radix_a, radix_b) - 1.0)
+        else:
+            radix_b -= step * (major_carry_jump(frames, 2, radix_a, radix_b) - 1.0)
+        if not (1.0 < radix_a < 2.0 and 1.0 < radix_b < 2.0):
+            raise ValueError(f"the radices left (1, 2) at update {update}: {radix_a:.6f}, {radix_b:.6f}")
+    return radix_a, radix_b
+
+
+def trim_word(radix):
+    """(r - 1) 2^16, unsigned 16 bits."""
+    word = round((radix - 1.0) * 65536)
+    if not 0 <= word < 65536:
+        raise ValueError(f"radix {radix} does not fit a trim word")
+    return word
+
+
+def word_radix(word):
+    return 1.0 + word / 65536
+
+
+def output_code(bits, radix_a, radix_b):
+    """13-bit code of a normal frame, D_out scaled by 8192 over the sum of its weights, and the over-range flag."""
+    full = sum(weights(radix_a, radix_b, len(bits)))
+    value = round(code(bits, radix_a, radix_b) * 2 ** CODE_BITS / full)
+    top = 2 ** CODE_BITS - 1
+    return min(max(value, 0), top), not 0 <= value <= top
+
+
+def inl_lsb(inputs, codes, full_scale=1.0, bits=12):
+    """Largest distance of the codes from their least-squares line, in LSB of full_scale / 2^bits."""
+    if len(inputs) != len(codes) or len(inputs) < 3:
+        raise ValueError("the linearity fit needs three or more inputs, each with its code")
+    count = len(inputs)
+    mean_x, mean_y = sum(inputs) / count, sum(codes) / count
+    spread = sum((x - mean_x) ** 2 for x in inputs)
+    if spread == 0:
+        raise ValueError("the inputs are all equal")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(inputs, codes)) / spread
+    if slope <= 0 or not math.isfinite(slope):
+        raise ValueError(f"the codes do not rise with the input (slope {slope})")
+    # The fit is in code units; one LSB of the stated resolution is full_scale / 2^bits of input.
+    lsb_codes = slope * full_scale / 2 ** bits
+    return max(abs(y - (mean_y + slope * (x - mean_x))) for x, y in zip(inputs, codes)) / lsb_codes

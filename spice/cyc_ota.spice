@@ -1,0 +1,65 @@
+* Two-stage Miller OTA: PMOS-input folded cascode, PMOS common-source output
+.subckt cyc_ota VDD VSS INP INN OUTP OUTN CMC VB IBIAS
+
+* bias master and PMOS bias
+* 2 x 1u fingers at L 1u, 10 uA, gm/ID 10; every NMOS mirror below uses the same 1u finger
+xbias_in IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+* copy of the master, 10 uA
+xbias_n bias_p IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+* 4u fingers at L 1u, 10 uA, gm/ID 10; every PMOS mirror on bias_p uses the same finger
+xbias_p bias_p bias_p VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* cascode bias
+* one finger, 5 uA
+xcas_feed bias_c bias_p VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* W/L 1/8 at 5 uA puts bias_c one cascode VGS plus about 0.3 V above VSS, so the sinks keep 0.25 to 0.4 V
+xcas_bias bias_c bias_c VSS VSS sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* common-mode reference for the CMFB
+* one finger, 5 uA
+xvb_feed VB bias_p VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* half of xcm_ctl at half its current, so CMC settles at VB when the output common mode is at VCM
+xvb VB VB VSS VSS sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+
+* common-mode control of the tail
+* the CMFB drives this device; gm/ID 14 at L 2u keeps the common-mode error small for a given current error
+xcm_ctl cm_mirror CMC VSS VSS sg13_lv_nmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+* 3u fingers at L 0.5u like the tail; 4 against the tail's 31 keep the mirror pole near 70 MHz
+xcm_mirror cm_mirror cm_mirror VDD VDD sg13_lv_pmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+
+* first stage
+* 88 uA at balance, gm/ID 12, L 0.5u for a fast mirror pole
+xtail tail cm_mirror VDD VDD sg13_lv_pmos w=93u l=0.5u ng=31 as=18.12p ad=18.12p ps=108.1u pd=108.1u
+* gm/ID 16 at L 0.5u, 44 uA each; bulk at the common source for headroom at ss_cold
+xin_p fold_p INP tail tail sg13_lv_pmos w=60u l=0.5u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u
+xin_n fold_n INN tail tail sg13_lv_pmos w=60u l=0.5u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u
+* 16 master fingers, 76 uA at 0.3 V drain
+xsink_p fold_p IBIAS VSS VSS sg13_lv_nmos w=16u l=1u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u
+xsink_n fold_n IBIAS VSS VSS sg13_lv_nmos w=16u l=1u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u
+* gm/ID 14 at L 0.5u, 32 uA
+xcas_p first_p bias_c fold_p VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xcas_n first_n bias_c fold_n VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* 6 bias fingers, 32 uA; no cascode here because the driver's VSG (0.4 to 0.55 V) is all the room there is
+xtop_p first_p bias_p VDD VDD sg13_lv_pmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xtop_n first_n bias_p VDD VDD sg13_lv_pmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+
+* output stage
+* gm/ID 14 at L 0.4u, 62 uA; 5u fingers because wide PMOS fingers fail in this model
+xdrv_p OUTP first_p VDD VDD sg13_lv_pmos w=40u l=0.4u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xdrv_n OUTN first_n VDD VDD sg13_lv_pmos w=40u l=0.4u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+* 12 master fingers, 62 uA
+xload_p OUTP IBIAS VSS VSS sg13_lv_nmos w=12u l=1u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u
+xload_n OUTN IBIAS VSS VSS sg13_lv_nmos w=12u l=1u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u
+
+* Miller compensation
+* 1.8 pF a side sets the OTA noise; 2.7 kOhm against 1/gm of 1.1 kOhm puts a left-half-plane zero near 55 MHz
+xcc_p first_p zero_p cap_cmim w=34.6u l=34.6u
+xcc_n first_n zero_n cap_cmim w=34.6u l=34.6u
+xrz_p zero_p OUTP VSS rppd w=1u l=10.2u
+xrz_n zero_n OUTN VSS rppd w=1u l=10.2u
+
+* wiring
+* first-stage outputs run about 60 um of Metal2 to the Miller capacitors, 0.08 fF/um with fringe
+xw_first_p first_p VSS cparasitic c=5f
+xw_first_n first_n VSS cparasitic c=5f
+.ends cyc_ota

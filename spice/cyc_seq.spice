@@ -1,0 +1,211 @@
+* Cyclic converter sequencer: phase windows, frame counter, decision latches and switch drivers
+.subckt cyc_seq VDD VSS CLK RST_N CAL FORCE_SEL FORCE_VAL QA QB DOUT_A DOUT_B SOC CK_A CK_B
++ TP TPB TC TCB TR TRB SR_A SRB_A SI_A SIB_A AM_A AMB_A RP_A RPB_A RN_A RNB_A RM_A RMB_A
++ SR_B SRB_B SI_B SIB_B AM_B AMB_B RP_B RPB_B RN_B RNB_B RM_B RMB_B
+
+* clock delay line
+* Every phase edge comes from a tap t0..t13 of one delay line on CLK, so the two phases can never
+* overlap. Taps step by about 0.32 ns (ff_hot) to 0.40 ns (ss_cold) per dlygate4sd3.
+xckbuf t0 CLK VDD VSS sg13g2_buf_2
+xdl1 t1 t0 VDD VSS sg13g2_dlygate4sd3_1
+xdl2 t2 t1 VDD VSS sg13g2_dlygate4sd3_1
+xdl3 t3 t2 VDD VSS sg13g2_dlygate4sd3_1
+xdl4 t4 t3 VDD VSS sg13g2_dlygate4sd3_1
+xdl5 t5 t4 VDD VSS sg13g2_dlygate4sd3_1
+xdl6 t6 t5 VDD VSS sg13g2_dlygate4sd3_1
+xdl7 t7 t6 VDD VSS sg13g2_dlygate4sd3_1
+xdl8 t8 t7 VDD VSS sg13g2_dlygate4sd3_1
+xdl9 t9 t8 VDD VSS sg13g2_dlygate4sd3_1
+xdl10 t10 t9 VDD VSS sg13g2_dlygate4sd3_1
+xdl11 t11 t10 VDD VSS sg13g2_dlygate4sd3_1
+xdl12 t12 t11 VDD VSS sg13g2_dlygate4sd3_1
+xdl13 t13 t12 VDD VSS sg13g2_dlygate4sd3_1
+xtap9n t9n t9 VDD VSS sg13g2_inv_1
+xtap11n t11n t11 VDD VSS sg13g2_inv_1
+xtap12n t12n t12 VDD VSS sg13g2_inv_1
+* tap wiring, 60 um of Metal2 at 0.05 fF/um each
+xw_t0 t0 VSS cparasitic c=3f
+xw_t2 t2 VSS cparasitic c=3f
+xw_t3 t3 VSS cparasitic c=3f
+xw_t9 t9 VSS cparasitic c=3f
+xw_t11 t11 VSS cparasitic c=3f
+xw_t12 t12 VSS cparasitic c=3f
+xw_t13 t13 VSS cparasitic c=3f
+
+* reset, asynchronous; the release can cut one mux or reference pulse short, in a frame that SOC never marks
+xrstinv rsti RST_N VDD VSS sg13g2_inv_1
+
+* frame counter, a 4-bit LFSR (x^4 + x^3 + 1) stepped at t12 after each rising edge
+* A normal frame runs 13 10 5 11 7 15 14 12, a calibration frame 9 3 6 before those. State 12 is
+* the last cycle (trk), and it loads 13 or 9. Bits 0, 2 and 3 are stored inverted, so reset gives 13.
+xs0 s0n s0 t12 s0d RST_N VDD VSS sg13g2_dfrbp_1
+xs1 s1 t12 s0 RST_N VDD VSS sg13g2_dfrbpq_1
+xs2 s2n t12 s2d RST_N VDD VSS sg13g2_dfrbpq_1
+xs3 s3n t12 s2n RST_N VDD VSS sg13g2_dfrbpq_1
+xfeed feed s3n s2n VDD VSS sg13g2_xor2_1
+xs0d s0d feed trk VDD VSS sg13g2_nor2_1
+xs2d s2d trk calrn s1 VDD VSS sg13g2_a21oi_1
+xtrk trk s3n s2n s1 s0 VDD VSS sg13g2_nor4_1
+xw_trk trk VSS cparasitic c=3f
+
+* last two cycles (states 14 and 12)
+xmd md s3n s2n s0 VDD VSS sg13g2_nor3_1
+
+* latch windows: odd opens at t11 after the falling edge, even at t11 after the rising edge
+xog og t2 t11 VDD VSS sg13g2_nor2_1
+xeg eg t2 t11 VDD VSS sg13g2_and2_1
+xw_og og VSS cparasitic c=3f
+
+* phase flags
+* m covers phases L-2 to 1 (B idle, mux on the input), lp phases L to 0, p01 phases 0 and 1 and
+* SOC phases 1 and 2. Each changes only while the switches that it gates are still.
+xlm m md og VDD VSS sg13g2_dlhq_1
+xllp lp trk og VDD VSS sg13g2_dlhq_1
+xlp01 p01 lp eg VDD VSS sg13g2_dlhq_1
+xlp12 SOC p01 og VDD VSS sg13g2_dlhq_1
+xw_m m VSS cparasitic c=3f
+
+* frame inputs, taken from t9 to t11 after the rising edge that starts phase L-1 (m high, trk still low)
+xcalp calp t9n t11 mrn trk VDD VSS sg13g2_nor4_1
+xlcal cal_l CAL calp RST_N VDD VSS sg13g2_dlhrq_1
+xlfsel fsel_l FORCE_SEL calp VDD VSS sg13g2_dlhq_1
+xlfval fval_l FORCE_VAL calp VDD VSS sg13g2_dlhq_1
+
+* forcing: bit 1 replaces D1, bit 2 takes RM_A in phase 1 and replaces D2
+xcp cp cal_l p01 VDD VSS sg13g2_nand2_1
+xfa force_a cp fsel_l VDD VSS sg13g2_nor2_1
+xcpi capl cp VDD VSS sg13g2_inv_1
+xfb force_b cal_l fsel_l SOC VDD VSS sg13g2_and3_1
+* The reset also takes RM_A, so stage A passes zero to B while the loop runs in reset.
+xrms rmseln fsel_l capl rsti VDD VSS sg13g2_a21oi_1
+xrmsi rmsel rmseln VDD VSS sg13g2_inv_1
+
+* decision latches, open from t11 to t12 after the edge that ends the stage's sampling phase
+* Their output inverters drive the 50 fF logic pins directly.
+xga ga t11 t12n trk VDD VSS sg13g2_nor3_1
+xgb gb t11n t12 lp VDD VSS sg13g2_nor3_1
+xmuxa da_in QA fval_l force_a VDD VSS sg13g2_mux2_1
+xmuxb db_in QB fval_l force_b VDD VSS sg13g2_mux2_1
+xda DOUT_A da_in ga RST_N VDD VSS sg13g2_dlhrq_1
+xdb DOUT_B db_in gb RST_N VDD VSS sg13g2_dlhrq_1
+xdai dan DOUT_A VDD VSS sg13g2_inv_1
+xdbi dbn DOUT_B VDD VSS sg13g2_inv_1
+
+* stage A windows
+xsra sran t0 t9 trk VDD VSS sg13g2_a21oi_1
+xsia sian t2 t9 trk VDD VSS sg13g2_a21oi_1
+xama ama t3 t9 trk VDD VSS sg13g2_nor3_1
+xrefa refa t3 t13 trk VDD VSS sg13g2_nor3_1
+xrefai refan refa VDD VSS sg13g2_inv_1
+xrpa rpa refan dan rmsel VDD VSS sg13g2_nor3_1
+xrna rna refan DOUT_A rmsel VDD VSS sg13g2_nor3_1
+xrma rma refan rmseln VDD VSS sg13g2_nor2_1
+
+* stage B windows
+xow ow t0 t9 VDD VSS sg13g2_nor2_1
+xsrb srbn ow m VDD VSS sg13g2_nor2_1
+xsib sib t2 t9 trk VDD VSS sg13g2_nor3_1
+xe39 e39n t3 t9 VDD VSS sg13g2_nand2_1
+xamb amb e39n m VDD VSS sg13g2_nor2_1
+xrefb refbn t3 t13 VDD VSS sg13g2_nand2_1
+xrpb rpb refbn m dbn VDD VSS sg13g2_nor3_1
+xrnb rnb refbn m DOUT_B VDD VSS sg13g2_nor3_1
+
+* comparator clocks, one tap after the input switches open; 20 fF each
+xcka ckai t3 t9 trk VDD VSS sg13g2_a21oi_1
+xckab CK_A ckai VDD VSS sg13g2_buf_2
+xckb CK_B ama VDD VSS sg13g2_inv_2
+
+* input mux, closed from t11 so that a new CAL has settled, open after SI_A
+* In reset it takes VCM.
+xsim simn t9 t11 trk VDD VSS sg13g2_a21oi_1
+xmr mrn m rsti VDD VSS sg13g2_nor2_1
+xmri mr mrn VDD VSS sg13g2_inv_1
+xcr calrn cal_l rsti VDD VSS sg13g2_nor2_1
+xcri calr calrn VDD VSS sg13g2_inv_1
+xtr tri simn mr VDD VSS sg13g2_nor2_1
+xtp tpi simn mrn calr VDD VSS sg13g2_nor3_1
+xtc tci simn mrn calrn VDD VSS sg13g2_nor3_1
+
+* switch drivers, inv_4 into 100 fF of switch gates
+* Each pair is driven from one node, the complement one inv_1 later.
+xdsra1 SR_A sran VDD VSS sg13g2_inv_4
+xdsra2 sra sran VDD VSS sg13g2_inv_1
+xdsra3 SRB_A sra VDD VSS sg13g2_inv_4
+xdsia1 SI_A sian VDD VSS sg13g2_inv_4
+xdsia2 sia sian VDD VSS sg13g2_inv_1
+xdsia3 SIB_A sia VDD VSS sg13g2_inv_4
+xdama1 AMB_A ama VDD VSS sg13g2_inv_4
+xdama2 aman ama VDD VSS sg13g2_inv_1
+xdama3 AM_A aman VDD VSS sg13g2_inv_4
+xdrpa1 RPB_A rpa VDD VSS sg13g2_inv_4
+xdrpa2 rpan rpa VDD VSS sg13g2_inv_1
+xdrpa3 RP_A rpan VDD VSS sg13g2_inv_4
+xdrna1 RNB_A rna VDD VSS sg13g2_inv_4
+xdrna2 rnan rna VDD VSS sg13g2_inv_1
+xdrna3 RN_A rnan VDD VSS sg13g2_inv_4
+xdrma1 RMB_A rma VDD VSS sg13g2_inv_4
+xdrma2 rman rma VDD VSS sg13g2_inv_1
+xdrma3 RM_A rman VDD VSS sg13g2_inv_4
+xdsrb1 SR_B srbn VDD VSS sg13g2_inv_4
+xdsrb2 srb srbn VDD VSS sg13g2_inv_1
+xdsrb3 SRB_B srb VDD VSS sg13g2_inv_4
+xdsib1 SIB_B sib VDD VSS sg13g2_inv_4
+xdsib2 sibn sib VDD VSS sg13g2_inv_1
+xdsib3 SI_B sibn VDD VSS sg13g2_inv_4
+xdamb1 AMB_B amb VDD VSS sg13g2_inv_4
+xdamb2 ambn amb VDD VSS sg13g2_inv_1
+xdamb3 AM_B ambn VDD VSS sg13g2_inv_4
+xdrpb1 RPB_B rpb VDD VSS sg13g2_inv_4
+xdrpb2 rpbn rpb VDD VSS sg13g2_inv_1
+xdrpb3 RP_B rpbn VDD VSS sg13g2_inv_4
+xdrnb1 RNB_B rnb VDD VSS sg13g2_inv_4
+xdrnb2 rnbn rnb VDD VSS sg13g2_inv_1
+xdrnb3 RN_B rnbn VDD VSS sg13g2_inv_4
+xdtr1 TRB tri VDD VSS sg13g2_inv_4
+xdtr2 trn tri VDD VSS sg13g2_inv_1
+xdtr3 TR trn VDD VSS sg13g2_inv_4
+xdtp1 TPB tpi VDD VSS sg13g2_inv_4
+xdtp2 tpn tpi VDD VSS sg13g2_inv_1
+xdtp3 TP tpn VDD VSS sg13g2_inv_4
+xdtc1 TCB tci VDD VSS sg13g2_inv_4
+xdtc2 tcn tci VDD VSS sg13g2_inv_1
+xdtc3 TC tcn VDD VSS sg13g2_inv_4
+
+* stage B has no mid level
+xrmb RM_B VDD VSS sg13g2_tielo
+xrmbb RMB_B VDD VSS sg13g2_tiehi
+
+
+* routes to the stages, 200 um of Metal2 at 0.05 fF/um each
+xw_sra SR_A VSS cparasitic c=10f
+xw_srba SRB_A VSS cparasitic c=10f
+xw_sia SI_A VSS cparasitic c=10f
+xw_siba SIB_A VSS cparasitic c=10f
+xw_ama AM_A VSS cparasitic c=10f
+xw_amba AMB_A VSS cparasitic c=10f
+xw_rpa RP_A VSS cparasitic c=10f
+xw_rpba RPB_A VSS cparasitic c=10f
+xw_rna RN_A VSS cparasitic c=10f
+xw_rnba RNB_A VSS cparasitic c=10f
+xw_rma RM_A VSS cparasitic c=10f
+xw_rmba RMB_A VSS cparasitic c=10f
+xw_srb SR_B VSS cparasitic c=10f
+xw_srbb SRB_B VSS cparasitic c=10f
+xw_sib SI_B VSS cparasitic c=10f
+xw_sibb SIB_B VSS cparasitic c=10f
+xw_amb AM_B VSS cparasitic c=10f
+xw_ambb AMB_B VSS cparasitic c=10f
+xw_rpb RP_B VSS cparasitic c=10f
+xw_rpbb RPB_B VSS cparasitic c=10f
+xw_rnb RN_B VSS cparasitic c=10f
+xw_rnbb RNB_B VSS cparasitic c=10f
+xw_tp TP VSS cparasitic c=10f
+xw_tpb TPB VSS cparasitic c=10f
+xw_tc TC VSS cparasitic c=10f
+xw_tcb TCB VSS cparasitic c=10f
+xw_tr TR VSS cparasitic c=10f
+xw_trb TRB VSS cparasitic c=10f
+xw_cka CK_A VSS cparasitic c=10f
+xw_ckb CK_B VSS cparasitic c=10f
+.ends cyc_seq

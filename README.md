@@ -1,0 +1,69 @@
+# Cyclic radix trim
+
+Cyclic radix trim is a 12-bit, 500 kS/s cyclic ADC hard macro for a sensor-interface chip, built on the sg13_lv devices of IHP SG13G2. Two identical flip-over MDAC stages pass the residue back and forth and resolve one bit in every 125 ns half-cycle of a 4 MHz clock. Their nominal radix is 1.9 (Cs/Cf of 18 to 20 unit capacitors), so about 25 mV of comparator and OTA offset stays inside the redundancy. The output code weights each raw bit by running products of the two stages' equivalent radices. Those radices are measured once from major-carry jumps, with the input at common mode and one bit forced, and stored as two 16-bit trim words.
+
+## Block diagram
+
+```
+                 TP, TC, TR
+                     |
+ INP, INN ----> +-----------+  STAGE_IN   +------------+    AOUT    +------------+
+ VCM ---------> | cyc_inmux |-----------> | cyc_mdac A |----------> | cyc_mdac B |---+
+                +-----------+      |      +------------+     |      +------------+   |
+                      ^            |                         |                       |
+                      |      +------------+            +------------+                |
+                      |      | cyc_comp A |            | cyc_comp B |                |
+                      |      +------------+            +------------+                |
+                      |            | QA                      | QB                    |
+                      |            v                         v                       |
+ CLK, RST_N, CAL, ------------> +-------------------------------------+              |
+ FORCE_SEL, FORCE_VAL           |               cyc_seq               | --> DOUT_A, DOUT_B, SOC
+                      |         +-------------------------------------+              |
+                      |            switch controls of both stages and the selector   |
+                      +---------------------------- RES (even phases) ---------------+
+
+ cyc_bias --> IBIAS_A, IBIAS_B (10 uA into each OTA)
+```
+
+| block | file | what it is |
+|---|---|---|
+| cyc_adc | spice/cyc_adc.spice | transistor top |
+| cyc_mdac | spice/cyc_mdac.spice | flip-over stage, 18 + 20 cap_cmim units a side, CMOS switches, reference switches with the mid level |
+| cyc_ota | spice/cyc_ota.spice | two-stage Miller OTA, folded-cascode first stage, 1.8 pF Miller capacitors with nulling resistors |
+| cyc_cmfb | spice/cyc_cmfb.spice | switched-capacitor CMFB with two banks, referenced through a replica of the controlled device |
+| cyc_comp | spice/cyc_comp.spice | StrongARM comparator with buffered NOR set-reset latch |
+| cyc_inmux | spice/cyc_inmux.spice | stage A's input selector: pins, VCM under CAL, stage B's residue |
+| cyc_bias | spice/cyc_bias.spice | constant-gm reference with start-up |
+| cyc_seq | spice/cyc_seq.spice | sequencer of sg13g2_stdcell gates, simulated as transistors |
+
+A normal conversion takes 8 clock cycles and gives 14 decisions. A calibration frame (CAL high) takes 11 cycles and gives 20. DOUT_A carries stage A's decisions and is sampled on rising clock edges, DOUT_B carries stage B's and is sampled on falling edges, and SOC is high for the cycle in which DOUT_A carries D1.
+
+## Results
+
+RESULTS
+
+## Setting up
+
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stay open in `signoff/pending`, the verdict is SIGNOFF OPEN.
+
+Run the whole converter at the typical corner (about 45 minutes on three cores):
+
+    make adc
+
+Pass the tests (pytest, then `signoff run signoff/cyclic_adc.toml` over every bench and corner):
+
+    .ci/run
+
+`.ci/run` installs what it needs and then calls `make test`. Once that is done, `make test` alone runs the same tests. One bench at one corner runs with `make bench BENCH=ota_loop CORNER=ss_cold`, and `make sizing` sweeps the gm/ID and gate delay tables into build/sizing/.
+
+## Repository
+
+| folder | holds |
+|---|---|
+| spice/ | one subcircuit a file |
+| benches/ | ngspice decks and the adc_trim command bench |
+| model/ | Python: stage equations, radix calibration, output code, log reading |
+| sizing/ | gm/ID and delay sweep decks with their table generators |
+| tests/ | pytest tests, and tests/faults/ with the planted faults |
+| signoff/ | the copied limits, the configuration and the pending list |
+| doc/ | design review table and design notes |
