@@ -92,4 +92,55 @@ sign-off configuration. Nothing in a "pending" cell has been run yet.
 Run time of the whole top (R8)
 ------------------------------
 
-TIMING
+The first timed run of the top was one normal frame after reset, 2.75 us at tt with reltol 1e-4,
+a 0.2 ns largest step and two threads, on an earlier sequencer of about 810 transistors. It took
+738 s, about 270 s for each simulated microsecond. That run was a scratch deck and is not kept.
+
+The trim bench now starts three runs side by side, each with its own power-up and 2 us start-up:
+``bit1`` (bit 1 forced to 1 and to 0, then two DC inputs, 11.75 us), ``bit2`` (the same for bit 2)
+and ``dc`` (four DC inputs, 10.25 us). Each run is one ngspice process on one thread, with KLU and
+a 1 ns largest step. The split is already the most even one that keeps each forced pair in one
+run (38, 38 and 32 clock cycles). Minutes of each run, as printed by adc_trim (``minutes_*``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - reltol
+     - bit1
+     - bit2
+     - dc
+     - inl_lsb
+   * - ``signoff sim`` adc_trim, tt
+     - 1e-4
+     - 42.7
+     - 42.6
+     - 37.6
+     - 0.281
+   * - the same deck with reltol 1e-3 (scratch configuration), tt
+     - 1e-3
+     - 19.3
+     - 19.1
+     - 16.8
+     - 0.198
+   * - ``signoff sim`` adc_trim, ss_cold
+     - 1e-4
+     - 42.2
+     - 42.5
+     - 36.7
+     - 0.641
+   * - ``signoff sim`` adc_trim, ff_hot
+     - 1e-4
+     - 42.0
+     - 42.0
+     - 37.0
+     - 0.327
+
+At reltol 1e-3 the distance of each DC input from the best-fit line moved by up to 0.29 LSB
+against the 1e-4 run (at -0.47 V it went from -0.271 to +0.018 LSB), because the last decisions of
+a frame flip when their residue sits within a few microvolts of a threshold. That is more than the
+0.1 LSB that the plan allows, so the bench keeps reltol 1e-4. One normal frame therefore costs
+about 7 minutes of CPU, each run exceeds 20 minutes at every corner, and the bench's minutes are
+set to 90. The three corners of adc_trim run side by side in CI, nine processes of about 43
+minutes, so CI cannot meet its aim of 30 minutes with this netlist. The sequencer's 750 of the top's
+transistors are most of the device evaluations, which makes it the first place to look for time.
