@@ -140,7 +140,8 @@ At reltol 1e-3 the distance of each DC input from the best-fit line moved by up 
 against the 1e-4 run (at -0.47 V it went from -0.271 to +0.018 LSB), because the last decisions of
 a frame flip when their residue sits within a few microvolts of a threshold. That is more than the
 0.1 LSB that the plan allows, so the bench keeps reltol 1e-4. One normal frame therefore costs
-about 7 minutes of CPU, each run exceeds 20 minutes at every corner, and the bench's minutes are
-set to 90. The three corners of adc_trim run side by side in CI, nine processes of about 43
-minutes, so CI cannot meet its aim of 30 minutes with this netlist. The sequencer's 750 of the top's
+about 7 minutes of CPU, and each run exceeds 20 minutes at every corner. In CI the three corners
+of adc_trim run side by side with the other benches, nine processes of about 43 minutes each on 8
+cores, so the bench's minutes are set to 150 and CI cannot meet its aim of 30 minutes with this
+netlist. The sequencer's 750 of the top's
 transistors are most of the device evaluations, which makes it the first place to look for time.
