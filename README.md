@@ -40,7 +40,23 @@ A normal conversion takes 8 clock cycles and gives 14 decisions. A calibration f
 
 ## Results
 
-RESULTS
+Every figure below comes from the last whole run of `signoff run signoff/cyclic_adc.toml` (the CI run), from the bench named in each row, on schematic netlists with estimated wire loads. No block is drawn yet. A row's limit is the specification's.
+
+| row | bench | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| dc_linearity_tt, dc_linearity (LSB from the best-fit line) | adc_trim | at most 2 | 0.281 | 0.641 | 0.327 |
+| power (mW) | adc_trim | at most 1.1, at tt | 0.814 | 0.476 | 1.278 |
+| residue_settling (uV) | settle | at most 120 | 2.1 | **200.9** (missed) | 0.2 |
+| ota_dc_gain (dB) | ota_gain | at least 66 | 71.7 | 72.9 | 69.9 |
+| ota_phase_margin (deg) | ota_loop | at least 60 | 79.8 | 77.8 | 79.5 |
+| cmfb_startup (mV) | cmfb_start | at most 20 | 0.77 | 6.08 | 6.13 |
+| bias_startup (%) | bias_start | at most 5 | 0 | 0 | 0 |
+| comparator_offset (mV, sigma of 30 samples) | comp_offset | at most 6 | 3.52 | | |
+| settling_1msps (uV, stretch) | settle_fast | at most 120 | 19,200 | 138,447 | 92.3 |
+
+The radices that adc_trim measured from transistor major-carry jumps are r_A = 1.89870 and r_B = 1.89991 at tt (trim words 58898 and 58977), 1.89860 and 1.90004 at ss_cold, and 1.89882 and 1.89861 at ff_hot. The comparator offset is taken at tt alone, from 30 fixed-seed mismatch samples. The OTA's unity-gain frequency in the amplify-phase network is 22.9 MHz at tt, 16.3 MHz at ss_cold and 30.7 MHz at ff_hot (ota_loop). The power row holds at tt alone, so the other two corners are only printed.
+
+The rows that are not met or not built yet, with their reasons, are listed in `signoff/pending`: settling at ss_cold, the rows of the model and the logic, the extracted stage, and the agreement of the model's radices with the transistors.
 
 ## Setting up
 
@@ -54,7 +70,7 @@ Pass the tests (pytest, then `signoff run signoff/cyclic_adc.toml` over every be
 
     .ci/run
 
-`.ci/run` installs what it needs and then calls `make test`. Once that is done, `make test` alone runs the same tests. One bench at one corner runs with `make bench BENCH=ota_loop CORNER=ss_cold`, and `make sizing` sweeps the gm/ID and gate delay tables into build/sizing/.
+`.ci/run` installs what it needs and then calls `make test`. The last CI run took 56 minutes on 8 cores, most of it in the nine runs of adc_trim. Once that is done, `make test` alone runs the same tests. One bench at one corner runs with `make bench BENCH=ota_loop CORNER=ss_cold`, and `make sizing` sweeps the gm/ID and gate delay tables into build/sizing/.
 
 ## Repository
 
