@@ -240,8 +240,9 @@ def main():
                 bits.append(readout.logic_level(values[f"a_{index}_{bit}"], vdd, f"D{2 * bit - 1} of {conversion.name}"))
                 bits.append(readout.logic_level(values[f"b_{index}_{bit}"], vdd, f"D{2 * bit} of {conversion.name}"))
             frames[conversion.name] = (conversion, bits)
-        if any(not conversion.force for conversion in conversions if conversion.measured):
-            power.append(sum(values[key] for key in values if key.startswith("p_")))
+        normal = sum(1 for conversion in conversions if conversion.measured and not conversion.force)
+        if normal:
+            power.append((normal, sum(values[key] for key in values if key.startswith("p_"))))
 
     forced = {conversion.force: bits for conversion, bits in frames.values() if conversion.force}
     radix_a, radix_b = radix.calibrate(forced)
@@ -260,7 +261,7 @@ def main():
     print(f"trim_a = {radix.trim_word(radix_a)}")
     print(f"trim_b = {radix.trim_word(radix_b)}")
     print(f"inl_lsb = {radix.inl_lsb(inputs, codes):.4f}")
-    print(f"power_mw = {1e3 * sum(power) / len(power):.4f}")
+    print(f"power_mw = {1e3 * sum(count * watts for count, watts in power) / sum(count for count, _ in power):.4f}")
 
 
 if __name__ == "__main__":
