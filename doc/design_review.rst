@@ -5,7 +5,9 @@ The plan of the converter was reviewed before any circuit was designed, by worki
 through it by hand and in small Python models. Each finding below changed the plan. The table keeps
 the failing case in short, the fix, and the test or run that now covers it with its result so far.
 Figures marked tt, ss_cold or ff_hot come from the named bench at that corner of the project's
-sign-off configuration. Nothing in a "pending" cell has been run yet.
+sign-off configuration, in the last CI run. seq_timing is a development bench that no row uses, so
+CI does not run it, and its results come from ``signoff sim signoff/cyclic_adc.toml seq_timing``
+at each corner. Nothing in a "pending" cell has been run yet.
 
 .. list-table::
    :header-rows: 1
