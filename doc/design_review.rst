@@ -145,6 +145,6 @@ a frame flip when their residue sits within a few microvolts of a threshold. Tha
 about 7 minutes of CPU, and each run exceeds 20 minutes at every corner. In CI the three corners
 of adc_trim run side by side with the other benches, nine processes of about 43 minutes each on 8
 cores, so the bench's minutes are set to 150 and CI cannot meet its aim of 30 minutes with this
-netlist. In the last CI run each adc_trim run took 48 to 56 minutes, with the same figures as the
-runs above, and the whole of CI took 56 minutes. The sequencer's 750 of the top's
+netlist. In the last CI run each adc_trim run took 52 to 58 minutes, with the same figures as the
+runs above, and the whole of CI took 58 minutes. The sequencer's 750 of the top's
 transistors are most of the device evaluations, which makes it the first place to look for time.

@@ -45,7 +45,7 @@ Every figure below comes from the last whole run of `signoff run signoff/cyclic_
 | row | bench | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | dc_linearity_tt, dc_linearity (LSB from the best-fit line) | adc_trim | at most 2 | 0.281 | 0.641 | 0.327 |
-| power (mW) | adc_trim | at most 1.1, at tt | 0.814 | 0.476 | 1.278 |
+| power (mW) | adc_trim | at most 1.1, at tt | 0.814 | 0.4765 | 1.278 |
 | residue_settling (uV) | settle | at most 120 | 2.1 | **200.9** (missed) | 0.2 |
 | ota_dc_gain (dB) | ota_gain | at least 66 | 71.7 | 72.9 | 69.9 |
 | ota_phase_margin (deg) | ota_loop | at least 60 | 79.8 | 77.8 | 79.5 |
@@ -70,7 +70,7 @@ Pass the tests (pytest, then `signoff run signoff/cyclic_adc.toml` over every be
 
     .ci/run
 
-`.ci/run` installs what it needs and then calls `make test`. The last CI run took 56 minutes on 8 cores, most of it in the nine runs of adc_trim. Once that is done, `make test` alone runs the same tests. One bench at one corner runs with `make bench BENCH=ota_loop CORNER=ss_cold`, and `make sizing` sweeps the gm/ID and gate delay tables into build/sizing/.
+`.ci/run` installs what it needs and then calls `make test`. The last CI run took 58 minutes on 8 cores, most of it in the nine runs of adc_trim. Once that is done, `make test` alone runs the same tests. One bench at one corner runs with `make bench BENCH=ota_loop CORNER=ss_cold`, and `make sizing` sweeps the gm/ID and gate delay tables into build/sizing/.
 
 ## Repository
 
