@@ -131,7 +131,7 @@ run (38, 38 and 32 clock cycles). Minutes of each run, as printed by adc_trim (`
      - 42.5
      - 36.7
      - 0.641
-   * - ``signoff sim`` adc_trim, ff_hot
+   * - ``signoff sim`` adc_trim, ff_hot, through a copy of the configuration so that it could run beside ss_cold
      - 1e-4
      - 42.0
      - 42.0
@@ -140,7 +140,7 @@ run (38, 38 and 32 clock cycles). Minutes of each run, as printed by adc_trim (`
 
 At reltol 1e-3 the distance of each DC input from the best-fit line moved by up to 0.29 LSB
 against the 1e-4 run (at -0.47 V it went from -0.271 to +0.018 LSB), because the last decisions of
-a frame flip when their residue sits within a few microvolts of a threshold. That is more than the
+a frame came out differently in the two runs, in both the forced and the DC frames. That is more than the
 0.1 LSB that the plan allows, so the bench keeps reltol 1e-4. One normal frame therefore costs
 about 7 minutes of CPU, and each run exceeds 20 minutes at every corner. In CI the three corners
 of adc_trim run side by side with the other benches, nine processes of about 43 minutes each on 8
