@@ -4,7 +4,7 @@ BENCH ?= settle
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all adc bench sizing test pending clean
+.PHONY: all adc bench sizing tolerance test pending clean
 
 all: test
 
@@ -21,9 +21,17 @@ sizing:
 	$(PYTHON) sizing/gmid_tables.py sweep
 	$(PYTHON) sizing/delay_tables.py sweep
 
+# residues of the whole top at several tolerances against a reltol 1e-5 run, at tt
+tolerance:
+	signoff sim $(CONFIG) tolerance --corner tt
+
+# The sign-off run's CPU time is that of every process below its shell, from bash's times.
 test:
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	@mkdir -p build
+	@bash -c 'signoff run $(CONFIG); status=$$?; times > build/signoff_times.txt; \
+		tail -1 build/signoff_times.txt | tr "ms" "  " | \
+		awk "{ printf \"sign-off CPU-minutes = %.1f\n\", \$$1 + \$$2 / 60 + \$$3 + \$$4 / 60 }"; exit $$status'
 
 pending:
 	@cat signoff/pending

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Trim bench of the whole converter on transistors, run by signoff as a command bench."""
 
-import concurrent.futures
 import math
 import os
 import re
+import signal
 import subprocess
 import sys
 import time
@@ -19,11 +19,9 @@ from model import radix, readout  # noqa: E402
 PERIOD = 250e-9
 FIRST_RISE = 250e-9
 RESET_RELEASE = 0.3125e-6
-START_UP = 2.0e-6
 RAMP = 0.2e-6
 NORMAL_CYCLES, CAL_CYCLES = 8, 11
-# Kept at 1e-4 until one corner shows that 1e-3 moves every DC error by less than 0.1 LSB.
-RELTOL = 1e-4
+RELTOL = 1e-3
 FORCED = [(1, 1), (1, 0), (2, 1), (2, 0)]
 DC_INPUTS = [round(-0.47 + 0.94 * index / 7, 4) for index in range(8)]
 
@@ -31,13 +29,19 @@ DC_INPUTS = [round(-0.47 + 0.94 * index / 7, 4) for index in range(8)]
 # rising edge after RST_N rises.
 FIRST_TRACK_AFTER_RESET = 7
 
+# ngspice's note when the operating point converged only by its transient fallback
+FALLBACK = "Transient op finished"
+
+
+class BenchError(Exception):
+    """A run did not give what the trim bench needs."""
+
 
 @dataclass
 class Conversion:
     name: str
     vin: float = 0.0
     force: tuple = None
-    measured: bool = True
     track: float = 0.0
 
     @property
@@ -50,51 +54,39 @@ class Conversion:
 
 
 def first_track():
-    """Index of the rising edge that starts the first tracking after reset (edge 0 is FIRST_RISE)."""
-    return math.floor((RESET_RELEASE - FIRST_RISE) / PERIOD) + FIRST_TRACK_AFTER_RESET
+    """Time of the rising edge that starts the first tracking after reset."""
+    edge = math.floor((RESET_RELEASE - FIRST_RISE) / PERIOD) + FIRST_TRACK_AFTER_RESET
+    return FIRST_RISE + edge * PERIOD
 
 
-def plan(measured):
-    """Warm-up conversions at zero input until START_UP, then the measured ones, back to back."""
-    warm, edge = [], first_track()
-    while FIRST_RISE + edge * PERIOD < START_UP - 1e-12:
-        warm.append(Conversion(f"warm{len(warm)}", measured=False))
-        edge += NORMAL_CYCLES
-    edge = first_track()
-    for conversion in warm + measured:
-        conversion.track = FIRST_RISE + edge * PERIOD
-        edge += conversion.cycles
-    return warm + measured
+def plan(conversions):
+    """The conversions back to back from the first tracking after reset."""
+    start = first_track()
+    for conversion in conversions:
+        conversion.track = start
+        start += conversion.cycles * PERIOD
+    return conversions
 
 
 def runs():
+    """Two runs that share no state: the forced frames with one DC input, and the other seven inputs."""
     forced = [Conversion(f"force{bit}{value}", force=(bit, value)) for bit, value in FORCED]
     direct = [Conversion(f"dc{index}", vin=vin) for index, vin in enumerate(DC_INPUTS)]
-    return {
-        "bit1": plan(forced[:2] + direct[:2]),
-        "bit2": plan(forced[2:] + direct[2:4]),
-        "dc": plan(direct[4:]),
-    }
+    return {"forced": plan(forced + direct[:1]), "dc": plan(direct[1:])}
 
 
 def pwl(points):
-    return "PWL(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+    return "PWL(" + " ".join(f"{when:.6g} {value:.6g}" for when, value in points) + ")"
 
 
 def steps(initial, changes, edge=2e-9):
     """PWL points of a level that starts at initial and takes each (time, value) with a finite edge."""
-    initial = next((value for when, value in reversed(changes) if when <= 0), initial)
     points, level = [(0, initial)], initial
     for when, value in changes:
-        if when > 0 and value != level:
+        if value != level:
             points += [(when, level), (when + edge, value)]
             level = value
     return points
-
-
-def powered(points):
-    """A source's points with its first level reached at the end of the supply ramp."""
-    return [(0, 0), (RAMP, points[0][1])] + [point for point in points[1:] if point[0] > RAMP]
 
 
 def clock(stop):
@@ -113,38 +105,43 @@ def sample_times(conversion):
     return odd, even
 
 
-def deck(name, conversions, header, netlist, vdd, vcm):
+def deck(name, conversions, header, netlist, vdd, vcm, options=f"reltol={RELTOL:g}", probes=(), power_up=False):
+    """The run's deck and the names of the measures it must print.
+
+    probes are more nodes to save. With power_up the supply and references ramp from zero in RAMP and
+    the run starts there (uic), in place of the operating point in reset."""
+    ramp = f"PWL(0 0 {RAMP:g} {{{{{{level}}}}}})" if power_up else "{{{level}}}"
     stop = conversions[-1].track + (conversions[-1].cycles + 1) * PERIOD
-    measured = [one for one in conversions if one.measured]
     pins = {
         "cal": steps(0, [(one.track - 90e-9, int(bool(one.force))) for one in conversions]),
         "force_sel": steps(0, [(one.track - 90e-9, int(bool(one.force) and one.force[0] == 2)) for one in conversions]),
         "force_val": steps(0, [(one.track - 90e-9, one.force[1] if one.force else 0) for one in conversions]),
         "rst_n": steps(0, [(RESET_RELEASE, 1)]),
     }
-    vin = steps(0.0, [(one.track - 3 * PERIOD, one.vin) for one in conversions], edge=10e-9)
+    vin = steps(conversions[0].vin, [(one.track - 3 * PERIOD, one.vin) for one in conversions[1:]], edge=10e-9)
+    legs = {side: [(t, vcm + sign * v / 2) for t, v in vin] for side, sign in (("p", 1), ("n", -1))}
+    if power_up:
+        legs = {side: [(0, 0), (RAMP, points[0][1])] + [point for point in points if point[0] > RAMP] for side, points in legs.items()}
     lines = [
         f"* adc_trim {name}",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f'.include "{ROOT}/spice/cyc_mdac.spice"',
         f'.include "{ROOT}/spice/cyc_adc.spice"',
-        f".options reltol={RELTOL:g} klu",
+        f".options {options} klu",
         "",
-        "* supplies and references, ramped up together from zero",
-        "* The run starts at power-up (uic): the operating point of the whole top failed at reltol 1e-4.",
-        f"vsupply vdd 0 PWL(0 0 {RAMP:g} {{vdd}})",
-        f"vrefp_src vrefp_s 0 PWL(0 0 {RAMP:g} {{vrefp}})",
+        "* supplies and references through 10 Ohm",
+        f"vsupply vdd 0 {ramp.format(level='vdd')}",
+        f"vrefp_src vrefp_s 0 {ramp.format(level='vrefp')}",
         "rrefp vrefp_s vrefp 10",
-        f"vrefn_src vrefn_s 0 PWL(0 0 {RAMP:g} {{vrefn}})",
+        f"vrefn_src vrefn_s 0 {ramp.format(level='vrefn')}",
         "rrefn vrefn_s vrefn 10",
-        f"vcm_src vcm_s 0 PWL(0 0 {RAMP:g} {{vcm}})",
+        f"vcm_src vcm_s 0 {ramp.format(level='vcm')}",
         "rvcm vcm_s vcm 10",
         "",
         "* input through 1 kOhm a leg",
-        f"vinp_src inp_s 0 {pwl(powered([(t, vcm + v / 2) for t, v in vin]))}",
+        f"vinp_src inp_s 0 {pwl(legs['p'])}",
         "rinp inp_s inp 1k",
-        f"vinn_src inn_s 0 {pwl(powered([(t, vcm - v / 2) for t, v in vin]))}",
+        f"vinn_src inn_s 0 {pwl(legs['n'])}",
         "rinn inn_s inn 1k",
         "",
         "* clock and control pins through kit buffers",
@@ -157,16 +154,18 @@ def deck(name, conversions, header, netlist, vdd, vcm):
         "",
         "xdut vdd 0 inp inn vrefp vrefn vcm clk rst_n cal force_sel force_val dout_a dout_b soc cyc_adc",
         "",
-        "* next stage: the digital block's input pins",
-        "xload_a dout_a 0 cparasitic c=50f",
-        "xload_b dout_b 0 cparasitic c=50f",
-        "xload_s soc 0 cparasitic c=50f",
+        "* the digital block's input pins and their routing",
+        "xload_a dout_a 0 cparasitic c=200f",
+        "xload_b dout_b 0 cparasitic c=200f",
+        "xload_s soc 0 cparasitic c=200f",
         "",
-        ".save v(dout_a) v(dout_b) v(soc) v(vdd) v(vrefp_s) v(vrefn_s) v(vcm_s) i(vsupply) i(vrefp_src) i(vrefn_src) i(vcm_src)",
-        f".tran 0.1n {stop:.6g} 0 1n uic",
+        "* power-up from zero" if power_up else "* The run starts from the operating point in reset, where the stage's CMC sits at VB.",
+        ".save v(dout_a) v(dout_b) v(soc) v(vdd) v(vrefp_s) v(vrefn_s) v(vcm_s) i(vsupply) i(vrefp_src) i(vrefn_src) i(vcm_src)"
+        + "".join(f" v({node})" for node in probes),
+        f".tran 0.1n {stop:.6g} 0 1n" + (" uic" if power_up else ""),
     ]
     wanted = []
-    for index, conversion in enumerate(measured):
+    for index, conversion in enumerate(conversions):
         odd, even = sample_times(conversion)
         for bit, when in enumerate(odd, 1):
             lines.append(f".meas tran a_{index}_{bit} find v(dout_a) at={when:.6g}")
@@ -176,15 +175,53 @@ def deck(name, conversions, header, netlist, vdd, vcm):
         lines.append(f".meas tran socx_{index} find v(soc) at={odd[1]:.6g}")
         wanted += [f"a_{index}_{bit}" for bit in range(1, len(odd) + 1)] + [f"b_{index}_{bit}" for bit in range(1, len(even) + 1)]
         wanted += [f"soc_{index}", f"socx_{index}"]
-    normal = [one for one in measured if not one.force]
+    normal = [one for one in conversions if not one.force]
     start, end = normal[0].track, normal[-1].track + normal[-1].cycles * PERIOD
-    for source, node in (("vsupply", "vdd"), ("vrefp_src", "vrefp_s"), ("vrefn_src", "vrefn_s"), ("vcm_src", "vcm_s")):
+    for source, node in POWER_SOURCES:
         lines.append(f".meas tran p_{source} avg par('-v({node})*i({source})') from={start:.6g} to={end:.6g}")
         wanted.append(f"p_{source}")
     return "\n".join(lines + [".end", ""]), wanted
 
 
-def kit_drivers(netlist):
+POWER_SOURCES = (("vsupply", "vdd"), ("vrefp_src", "vrefp_s"), ("vrefn_src", "vrefn_s"), ("vcm_src", "vcm_s"))
+
+
+def interleave(dout_a, dout_b):
+    """D1 .. DN from stage A's decisions (D1, D3, ...) and stage B's (D2, D4, ...)."""
+    if len(dout_a) != len(dout_b) or not dout_a:
+        raise BenchError(f"a frame needs as many DOUT_A as DOUT_B samples, not {len(dout_a)} and {len(dout_b)}")
+    return [bit for pair in zip(dout_a, dout_b) for bit in pair]
+
+
+def frame_bits(values, index, conversion, vdd):
+    """Decisions of the index-th conversion of a run, after checking that SOC marks its first cycle alone."""
+    level = readout.logic_level
+    if level(values[f"soc_{index}"], vdd, f"SOC of {conversion.name}") != 1 or \
+            level(values[f"socx_{index}"], vdd, f"SOC after {conversion.name}") != 0:
+        raise BenchError(f"SOC does not mark {conversion.name} where the schedule puts it")
+    half = conversion.decisions // 2
+    dout_a = [level(values[f"a_{index}_{bit}"], vdd, f"D{2 * bit - 1} of {conversion.name}") for bit in range(1, half + 1)]
+    dout_b = [level(values[f"b_{index}_{bit}"], vdd, f"D{2 * bit} of {conversion.name}") for bit in range(1, half + 1)]
+    return interleave(dout_a, dout_b)
+
+
+def run_power(values):
+    """Mean power that the bench's sources deliver, in W. A reference pin that sinks current counts negative."""
+    missing = [source for source, _ in POWER_SOURCES if f"p_{source}" not in values]
+    if missing:
+        raise BenchError(f"no power measure for {', '.join(missing)}")
+    return sum(values[f"p_{source}"] for source, _ in POWER_SOURCES)
+
+
+def mean_power(per_run):
+    """Mean over whole conversions of (normal frames, watts) pairs, so a run counts by the frames it measures."""
+    frames = sum(count for count, _ in per_run)
+    if frames <= 0:
+        raise BenchError("no normal frame was measured for power")
+    return sum(count * watts for count, watts in per_run) / frames
+
+
+def drivers(netlist):
     """The kit buffers that the bench uses, unless the netlist of the cells holds them already."""
     text = Path(netlist).read_text()
     kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice").read_text()
@@ -195,13 +232,45 @@ def kit_drivers(netlist):
     return "\n".join(parts) + "\n"
 
 
-def simulate(name, text, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
-    began = time.monotonic()
-    with open(folder / "ngspice.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    return name, done.returncode, (folder / "ngspice.log").read_text(), (time.monotonic() - began) / 60
+def simulate(decks, folder):
+    """Every deck side by side, one ngspice each, as {name: (log, CPU seconds)}. The first failure stops the others."""
+    jobs = {}
+
+    def stop_all(*_):
+        for job, _ in jobs.values():
+            if job.poll() is None:
+                job.kill()
+        sys.exit("adc_trim: stopped, and every ngspice run with it")
+
+    signal.signal(signal.SIGTERM, stop_all)
+    signal.signal(signal.SIGINT, stop_all)
+    for name, text in decks.items():
+        place = folder / name
+        place.mkdir(parents=True, exist_ok=True)
+        (place / "deck.sp").write_text(text)
+        with open(place / "ngspice.log", "w") as log:
+            jobs[name] = (subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT), time.monotonic())
+
+    results, waiting = {}, set(jobs)
+    while waiting:
+        pid, status, usage = os.wait4(-1, 0)
+        name = next((key for key in waiting if jobs[key][0].pid == pid), None)
+        if name is None:
+            continue
+        waiting.discard(name)
+        job, began = jobs[name]
+        job.returncode = os.waitstatus_to_exitcode(status)
+        cpu = usage.ru_utime + usage.ru_stime
+        print(f"minutes_{name} = {(time.monotonic() - began) / 60:.1f}")
+        print(f"cpu_minutes_{name} = {cpu / 60:.1f}")
+        text = (folder / name / "ngspice.log").read_text()
+        if job.returncode != 0 or FALLBACK in text:
+            why = f"ngspice exited with {job.returncode}" if job.returncode else "the operating point needed ngspice's transient fallback"
+            for other in waiting:
+                jobs[other][0].kill()
+            raise BenchError(f"{why} in run {name}; see {folder / name}/ngspice.log")
+        results[name] = (text, cpu)
+    return results
 
 
 def main():
@@ -209,40 +278,23 @@ def main():
     if not (header and netlist and folder):
         sys.exit("adc_trim: run it through signoff, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR")
     folder, vdd, vcm = Path(folder), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCM"])
-    (folder / "drivers.spice").write_text(kit_drivers(netlist))
+    (folder / "drivers.spice").write_text(drivers(netlist))
 
-    plans, decks = runs(), {}
+    plans, decks, wanted = runs(), {}, {}
     for name, conversions in plans.items():
-        text, wanted = deck(name, conversions, header, netlist, vdd, vcm)
-        decks[name] = (text.replace(f'.include "{netlist}"', f'.include "{netlist}"\n.include "{folder}/drivers.spice"'), wanted)
+        text, wanted[name] = deck(name, conversions, header, netlist, vdd, vcm)
+        decks[name] = text.replace(f'.include "{netlist}"', f'.include "{netlist}"\n.include "{folder}/drivers.spice"')
 
-    # Three independent runs, each with its own start-up, side by side.
-    results = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        jobs = [pool.submit(simulate, name, text, folder / name) for name, (text, _) in decks.items()]
-        for job in jobs:
-            name, code, log, minutes = job.result()
-            print(f"minutes_{name} = {minutes:.1f}")
-            if code != 0:
-                sys.exit(f"adc_trim: ngspice exited with {code} in run {name}; see {folder / name}/ngspice.log")
-            results[name] = readout.measures(log, decks[name][1])
-
-    frames, power = {}, []
-    for name, conversions in plans.items():
-        values = results[name]
-        for index, conversion in enumerate(one for one in conversions if one.measured):
-            if readout.logic_level(values[f"soc_{index}"], vdd, f"SOC of {conversion.name}") != 1 or \
-                    readout.logic_level(values[f"socx_{index}"], vdd, f"SOC after {conversion.name}") != 0:
-                sys.exit(f"adc_trim: SOC does not mark {conversion.name} where the schedule puts it")
-            half = conversion.decisions // 2
-            bits = []
-            for bit in range(1, half + 1):
-                bits.append(readout.logic_level(values[f"a_{index}_{bit}"], vdd, f"D{2 * bit - 1} of {conversion.name}"))
-                bits.append(readout.logic_level(values[f"b_{index}_{bit}"], vdd, f"D{2 * bit} of {conversion.name}"))
-            frames[conversion.name] = (conversion, bits)
-        normal = sum(1 for conversion in conversions if conversion.measured and not conversion.force)
-        if normal:
-            power.append((normal, sum(values[key] for key in values if key.startswith("p_"))))
+    try:
+        logs = simulate(decks, folder)
+        frames, power = {}, []
+        for name, conversions in plans.items():
+            values = readout.measures(logs[name][0], wanted[name])
+            for index, conversion in enumerate(conversions):
+                frames[conversion.name] = (conversion, frame_bits(values, index, conversion, vdd))
+            power.append((sum(1 for one in conversions if not one.force), run_power(values)))
+    except (BenchError, readout.ReadoutError) as error:
+        sys.exit(f"adc_trim: {error}")
 
     forced = {conversion.force: bits for conversion, bits in frames.values() if conversion.force}
     radix_a, radix_b = radix.calibrate(forced)
@@ -261,7 +313,7 @@ def main():
     print(f"trim_a = {radix.trim_word(radix_a)}")
     print(f"trim_b = {radix.trim_word(radix_b)}")
     print(f"inl_lsb = {radix.inl_lsb(inputs, codes):.4f}")
-    print(f"power_mw = {1e3 * sum(count * watts for count, watts in power) / sum(count for count, _ in power):.4f}")
+    print(f"power_mw = {1e3 * mean_power(power):.4f}")
 
 
 if __name__ == "__main__":

@@ -24,12 +24,30 @@ def test_calibration_frames_carry_twenty_decisions():
     assert len(odd) + len(even) == 20
 
 
-def test_measured_frames_start_after_start_up():
+def test_frames_follow_each_other_from_the_first_tracking():
     for conversions in adc_trim.runs().values():
-        measured = [one for one in conversions if one.measured]
-        assert measured[0].track >= adc_trim.START_UP
+        assert conversions[0].track == pytest.approx(adc_trim.first_track())
         spacing = [later.track - earlier.track for earlier, later in zip(conversions, conversions[1:])]
         assert all(gap == pytest.approx(earlier.cycles * adc_trim.PERIOD) for gap, earlier in zip(spacing, conversions))
+
+
+def test_first_tracking_is_the_seventh_rising_edge_after_reset():
+    rising = [adc_trim.FIRST_RISE + index * adc_trim.PERIOD for index in range(20)]
+    after = [edge for edge in rising if edge > adc_trim.RESET_RELEASE]
+    assert adc_trim.first_track() == pytest.approx(after[adc_trim.FIRST_TRACK_AFTER_RESET - 1])
+
+
+def test_every_input_and_forced_frame_is_planned_once():
+    conversions = [one for run in adc_trim.runs().values() for one in run]
+    assert sorted(one.vin for one in conversions if not one.force) == sorted(adc_trim.DC_INPUTS)
+    assert sorted(one.force for one in conversions if one.force) == sorted(adc_trim.FORCED)
+
+
+def test_forced_pairs_share_a_run():
+    for run in adc_trim.runs().values():
+        forced = {one.force for one in run if one.force}
+        for bit in (1, 2):
+            assert ((bit, 1) in forced) == ((bit, 0) in forced)
 
 
 def test_dc_inputs_stay_inside_range():
