@@ -30,3 +30,12 @@ pending:
 
 clean:
 	rm -rf build
+
+# 30 fixed-seed mismatch samples: stage offset and Cs/Cf at tt, comparator offset at every corner
+.PHONY: mismatch
+mismatch:
+	signoff sim $(CONFIG) stage_offset --corner tt --samples 30 -j 2
+	signoff sim $(CONFIG) cap_match --corner tt --samples 30 -j 2
+	signoff sim $(CONFIG) comp_offset --corner tt --samples 30 -j 2 --out build/signoff/comp_offset_tt
+	signoff sim $(CONFIG) comp_offset --corner ss_cold --samples 30 -j 2 --out build/signoff/comp_offset_ss_cold
+	signoff sim $(CONFIG) comp_offset --corner ff_hot --samples 30 -j 2 --out build/signoff/comp_offset_ff_hot

@@ -46,9 +46,9 @@ rip_a vcm_src_a vip_a 1k
 rin_a vcm_src_a vin_a 1k
 xbias_a VDD 0 ibias_a ibias_next_a cyc_bias
 xdut_a VDD 0 vip_a vin_a outp_a outn_a vrefp_a vrefn_a vcm_a ibias_a
-+ SR SRB SI SIB AM AMB RP RPB LOW HIGH LOW HIGH cyc_mdac
++ SR SRB SI SIB AM AMB RP RPB LOW HIGH LOW HIGH outp_a outn_a sump_a sumn_a cmc_a cyc_mdac
 xnext_a VDD 0 outp_a outn_a nextp_a nextn_a vrefp_a vrefn_a vcm_a ibias_next_a
-+ HIGH LOW HIGH LOW LOW HIGH LOW HIGH LOW HIGH LOW HIGH cyc_mdac
++ HIGH LOW HIGH LOW LOW HIGH LOW HIGH LOW HIGH LOW HIGH nextp_a nextn_a next_sump_a next_sumn_a next_cmc_a cyc_mdac
 xcomp_a VDD 0 outp_a outn_a CK compq_a compqb_a cyc_comp
 xw_outp_a outp_a 0 cparasitic c=20f
 xw_outn_a outn_a 0 cparasitic c=20f
@@ -64,9 +64,9 @@ rip_b vcm_src_b vip_b 1k
 rin_b vcm_src_b vin_b 1k
 xbias_b VDD 0 ibias_b ibias_next_b cyc_bias
 xdut_b VDD 0 vip_b vin_b outp_b outn_b vrefp_b vrefn_b vcm_b ibias_b
-+ SR SRB SI SIB AM AMB RP RPB LOW HIGH LOW HIGH cyc_mdac
++ SR SRB SI SIB AM AMB RP RPB LOW HIGH LOW HIGH outp_b outn_b sump_b sumn_b cmc_b cyc_mdac
 xnext_b VDD 0 outp_b outn_b nextp_b nextn_b vrefp_b vrefn_b vcm_b ibias_next_b
-+ HIGH LOW HIGH LOW LOW HIGH LOW HIGH LOW HIGH LOW HIGH cyc_mdac
++ HIGH LOW HIGH LOW LOW HIGH LOW HIGH LOW HIGH LOW HIGH nextp_b nextn_b next_sump_b next_sumn_b next_cmc_b cyc_mdac
 xcomp_b VDD 0 outp_b outn_b CK compq_b compqb_b cyc_comp
 xw_outp_b outp_b 0 cparasitic c=20f
 xw_outn_b outn_b 0 cparasitic c=20f

@@ -53,11 +53,11 @@ xlow_buf LOW low_src VDD 0 sg13g2_buf_4
 xhigh_buf HIGH high_src VDD 0 sg13g2_buf_4
 
 xdut VDD 0 VIP VIN VOP VON VREFP VREFN VCM ibias_dut
-+ SR SRB SI SIB AM AMB RP RPB LOW HIGH LOW HIGH cyc_mdac
++ SR SRB SI SIB AM AMB RP RPB LOW HIGH LOW HIGH VOP VON dut_sum_p dut_sum_n dut_cmc cyc_mdac
 
 * next stage sampling the residue the whole time, and the comparator on it
 xnext VDD 0 VOP VON next_p next_n VREFP VREFN VCM ibias_next
-+ HIGH LOW HIGH LOW LOW HIGH LOW HIGH LOW HIGH LOW HIGH cyc_mdac
++ HIGH LOW HIGH LOW LOW HIGH LOW HIGH LOW HIGH LOW HIGH next_p next_n next_sum_p next_sum_n next_cmc cyc_mdac
 xcomp VDD 0 VOP VON CK comp_q comp_qb cyc_comp
 * residue runs about 250 um of Metal2 to the next stage and the comparator, 0.08 fF/um with fringe
 xw_res_p VOP 0 cparasitic c=20f
@@ -67,10 +67,10 @@ xw_res_n VON 0 cparasitic c=20f
 .options reltol=1e-5 vntol=1e-9
 
 .control
-save v(VOP) v(VON) v(xdut.sum_p) v(xdut.sum_n)
+save v(VOP) v(VON) v(dut_sum_p) v(dut_sum_n)
 tran 0.1n 4875.0n 0 1n
 let residue = v(VOP) - v(VON)
-let error = v(xdut.sum_n) - v(xdut.sum_p)
+let error = v(dut_sum_n) - v(dut_sum_p)
 meas tran out0 find residue at=1431.00n
 meas tran err0 find error at=1431.00n
 meas tran out1 find residue at=1861.00n

@@ -1,17 +1,40 @@
-OTA loop gain in the amplify phase, phase margin and unity-gain frequency
+OTA loop gain in the amplify phase, phase margin and unity-gain frequency at three output levels
 
 .include ../spice/cyc_bias.spice
 .include ../spice/cyc_ota.spice
 .include ../spice/cyc_cmfb.spice
+.include ../spice/cyc_mdac.spice
 .include ../spice/cyc_comp.spice
 
-* The stage's switched-capacitor nodes have no DC path in an AC analysis, so this deck rebuilds the
-* stage of cyc_mdac in its amplify phase (decision 1) from the same cells, capacitors and switches,
-* and sets their DC points with 1 MH inductors, open at every frequency that matters here.
-* The summing nodes go to a copy of the stage's reset-level generator. CMC goes to VB plus the output
-* common mode minus VCM, which is where the CMFB capacitors hold it at the end of every refresh.
-* The loop is cut at the OTA outputs by a Middlebrook probe (a voltage and a current injection, two AC
-* runs each), once differentially for the rows and once in common mode for the CMFB loop.
+* The stage is held in its amplify phase with decision 1, and its loop is cut between the OTA outputs
+* (ota_p, ota_n) and the network (VOP, VON) by a Middlebrook probe, a voltage and a current injection
+* of two AC runs each, once differentially for the row and once in common mode for the CMFB loop.
+* Its switched-capacitor nodes have no DC path of their own, so kit resistors with DC sources in
+* series carry the voltage that Cf and the CMFB capacitors hold. The resistors are 1 MOhm, so their
+* zeros sit near 0.15 MHz against a crossover above 10 MHz.
+
+* At the default reltol the plus and minus 0.5 V cases moved by 0.1 degrees with the operating-point guesses.
+.options reltol=1e-4
+
+.param vod=0
+.param hold_cm=0.2 hold_cmc=-0.2 hold_next_cmc=-0.2
+.param vinj=1 iinj=0 sign=-1
+
+* operating-point guesses, refreshed from the second operating point
+* Without them most operating points fall back to about 700 iterations of gmin stepping (1.5 s each),
+* and the vod = -0.5 case once settled in a state with the stage's tail off and both outputs near VDD,
+* which these DC paths hold as firmly as the real one.
+.param guess_sum_p=0.45 guess_sum_n=0.45 guess_fold_p=0.3 guess_fold_n=0.3 guess_tail=0.92 guess_mirror=0.75
+.param guess_next_first_p=0.72 guess_next_first_n=0.72
+.param guess_next_fold_p=0.31 guess_next_fold_n=0.31 guess_next_tail=0.92 guess_next_mirror=0.75
+.nodeset v(VOP)={vcm+vod/2} v(VON)={vcm-vod/2} v(ota_p)={vcm+vod/2} v(ota_n)={vcm-vod/2}
+.nodeset v(cmc)={vcm+hold_cmc} v(sum_p)={guess_sum_p} v(sum_n)={guess_sum_n}
+.nodeset v(xdut.xota.fold_p)={guess_fold_p} v(xdut.xota.fold_n)={guess_fold_n}
+.nodeset v(xdut.xota.tail)={guess_tail} v(xdut.xota.cm_mirror)={guess_mirror}
+.nodeset v(xnext.xota.first_p)={guess_next_first_p} v(xnext.xota.first_n)={guess_next_first_n}
+.nodeset v(xnext.xota.fold_p)={guess_next_fold_p} v(xnext.xota.fold_n)={guess_next_fold_n}
+.nodeset v(xnext.xota.tail)={guess_next_tail} v(xnext.xota.cm_mirror)={guess_next_mirror}
+.nodeset v(comp_q)=0 v(comp_qb)={vdd} v(xcomp.qs)={vdd} v(xcomp.bs)={vdd}
 
 vdd_src VDD 0 {vdd}
 
@@ -29,256 +52,43 @@ vhigh_src high_src 0 {vdd}
 xlow_buf LOW low_src VDD 0 sg13g2_buf_4
 xhigh_buf HIGH high_src VDD 0 sg13g2_buf_4
 
-* bias from the converter's own reference; its second current feeds a master diode like the OTA's
-xbias VDD 0 ibias ibias_spare cyc_bias
-xspare ibias_spare ibias_spare 0 0 sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+* bias from the converter's own reference, one current per stage
+xbias VDD 0 ibias_dut ibias_next cyc_bias
 
-* the stage's input legs, idle at VCM through 1 kOhm
+* input legs, idle at VCM through 1 kOhm
 rip vcm_src VIP 1k
 rin vcm_src VIN 1k
 
-* amplifier, probe between its outputs (ota_p, ota_n) and the network (VOP, VON)
-xota VDD 0 sum_n sum_p ota_p ota_n cmc vb ibias cyc_ota
-xcmfb VDD 0 VOP VON VCM vb cmc LOW HIGH HIGH LOW cyc_cmfb
+* stage amplifying with decision 1: reset, short and input switches open, Cf flipped, Cs on the references
+xdut VDD 0 VIP VIN VOP VON VREFP VREFN VCM ibias_dut
++ LOW HIGH LOW HIGH HIGH LOW HIGH LOW LOW HIGH LOW HIGH ota_p ota_n sum_p sum_n cmc cyc_mdac
+
+* probe
 vprobe_p VOP ota_p DC 0 AC {vinj}
 vprobe_n VON ota_n DC 0 AC {vinj*sign}
 iprobe_p 0 ota_p DC 0 AC {iinj}
 iprobe_n 0 ota_n DC 0 AC {iinj*sign}
-.param vinj=1 iinj=0 sign=-1
 
-* DC points
-lsum_p reset_cm sum_p 1e6
-lsum_n reset_cm sum_n 1e6
-bcmc cmc_dc 0 V=v(vb)+(v(VOP)+v(VON))/2-v(VCM)
-lcmc cmc_dc cmc 1e6
+* DC across each Cf
+* The sources set the summing nodes at the stage's reset level and the output at vod. The resistor's
+* body sits on the output end, so its plate capacitance (about 8 fF) adds to Cf instead of loading the
+* summing node.
+vhold_p VOP hold_p DC {hold_cm+vod/2}
+vhold_n VON hold_n DC {hold_cm-vod/2}
+xhold_p hold_p sum_p hold_p rhigh w=0.5u l=340u
+xhold_n hold_n sum_n hold_n rhigh w=0.5u l=340u
 
-* reset-level generator, as in cyc_mdac
-xreset_sink reset_cm ibias 0 0 sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xreset_diode reset_cm reset_cm VDD VDD sg13_lv_pmos w=0.45u l=0.5u as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xreset_hold reset_cm VDD cap_cmim w=18.2u l=18.2u
+* DC of CMC, at VB plus the output common mode minus VCM as the CMFB holds it after each refresh
+xcm_sense_p VOP cm_mid 0 rhigh w=0.5u l=340u
+xcm_sense_n VON cm_mid 0 rhigh w=0.5u l=340u
+vhold_cmc cmc cm_mid DC {hold_cmc}
 
-* P-side Cs and Cf
-xcs_p1 sum_p cs_p cap_cmim w=5.83u l=5.83u
-xcs_p2 sum_p cs_p cap_cmim w=5.83u l=5.83u
-xcs_p3 sum_p cs_p cap_cmim w=5.83u l=5.83u
-xcs_p4 sum_p cs_p cap_cmim w=5.83u l=5.83u
-xcs_p5 sum_p cs_p cap_cmim w=5.83u l=5.83u
-xcs_p6 sum_p cs_p cap_cmim w=5.83u l=5.83u
-xcs_p7 sum_p cs_p cap_cmim w=5.83u l=5.83u
-xcs_p8 sum_p cs_p cap_cmim w=5.83u l=5.83u
-xcs_p9 sum_p cs_p cap_cmim w=5.83u l=5.83u
-xcs_p10 sum_p cs_p cap_cmim w=5.83u l=5.83u
-xcs_p11 sum_p cs_p cap_cmim w=5.83u l=5.83u
-xcs_p12 sum_p cs_p cap_cmim w=5.83u l=5.83u
-xcs_p13 sum_p cs_p cap_cmim w=5.83u l=5.83u
-xcs_p14 sum_p cs_p cap_cmim w=5.83u l=5.83u
-xcs_p15 sum_p cs_p cap_cmim w=5.83u l=5.83u
-xcs_p16 sum_p cs_p cap_cmim w=5.83u l=5.83u
-xcs_p17 sum_p cs_p cap_cmim w=5.83u l=5.83u
-xcs_p18 sum_p cs_p cap_cmim w=5.83u l=5.83u
-xcf_p1 sum_p cf_p cap_cmim w=5.83u l=5.83u
-xcf_p2 sum_p cf_p cap_cmim w=5.83u l=5.83u
-xcf_p3 sum_p cf_p cap_cmim w=5.83u l=5.83u
-xcf_p4 sum_p cf_p cap_cmim w=5.83u l=5.83u
-xcf_p5 sum_p cf_p cap_cmim w=5.83u l=5.83u
-xcf_p6 sum_p cf_p cap_cmim w=5.83u l=5.83u
-xcf_p7 sum_p cf_p cap_cmim w=5.83u l=5.83u
-xcf_p8 sum_p cf_p cap_cmim w=5.83u l=5.83u
-xcf_p9 sum_p cf_p cap_cmim w=5.83u l=5.83u
-xcf_p10 sum_p cf_p cap_cmim w=5.83u l=5.83u
-xcf_p11 sum_p cf_p cap_cmim w=5.83u l=5.83u
-xcf_p12 sum_p cf_p cap_cmim w=5.83u l=5.83u
-xcf_p13 sum_p cf_p cap_cmim w=5.83u l=5.83u
-xcf_p14 sum_p cf_p cap_cmim w=5.83u l=5.83u
-xcf_p15 sum_p cf_p cap_cmim w=5.83u l=5.83u
-xcf_p16 sum_p cf_p cap_cmim w=5.83u l=5.83u
-xcf_p17 sum_p cf_p cap_cmim w=5.83u l=5.83u
-xcf_p18 sum_p cf_p cap_cmim w=5.83u l=5.83u
-xcf_p19 sum_p cf_p cap_cmim w=5.83u l=5.83u
-xcf_p20 sum_p cf_p cap_cmim w=5.83u l=5.83u
-
-* N-side Cs and Cf
-xcs_n1 sum_n cs_n cap_cmim w=5.83u l=5.83u
-xcs_n2 sum_n cs_n cap_cmim w=5.83u l=5.83u
-xcs_n3 sum_n cs_n cap_cmim w=5.83u l=5.83u
-xcs_n4 sum_n cs_n cap_cmim w=5.83u l=5.83u
-xcs_n5 sum_n cs_n cap_cmim w=5.83u l=5.83u
-xcs_n6 sum_n cs_n cap_cmim w=5.83u l=5.83u
-xcs_n7 sum_n cs_n cap_cmim w=5.83u l=5.83u
-xcs_n8 sum_n cs_n cap_cmim w=5.83u l=5.83u
-xcs_n9 sum_n cs_n cap_cmim w=5.83u l=5.83u
-xcs_n10 sum_n cs_n cap_cmim w=5.83u l=5.83u
-xcs_n11 sum_n cs_n cap_cmim w=5.83u l=5.83u
-xcs_n12 sum_n cs_n cap_cmim w=5.83u l=5.83u
-xcs_n13 sum_n cs_n cap_cmim w=5.83u l=5.83u
-xcs_n14 sum_n cs_n cap_cmim w=5.83u l=5.83u
-xcs_n15 sum_n cs_n cap_cmim w=5.83u l=5.83u
-xcs_n16 sum_n cs_n cap_cmim w=5.83u l=5.83u
-xcs_n17 sum_n cs_n cap_cmim w=5.83u l=5.83u
-xcs_n18 sum_n cs_n cap_cmim w=5.83u l=5.83u
-xcf_n1 sum_n cf_n cap_cmim w=5.83u l=5.83u
-xcf_n2 sum_n cf_n cap_cmim w=5.83u l=5.83u
-xcf_n3 sum_n cf_n cap_cmim w=5.83u l=5.83u
-xcf_n4 sum_n cf_n cap_cmim w=5.83u l=5.83u
-xcf_n5 sum_n cf_n cap_cmim w=5.83u l=5.83u
-xcf_n6 sum_n cf_n cap_cmim w=5.83u l=5.83u
-xcf_n7 sum_n cf_n cap_cmim w=5.83u l=5.83u
-xcf_n8 sum_n cf_n cap_cmim w=5.83u l=5.83u
-xcf_n9 sum_n cf_n cap_cmim w=5.83u l=5.83u
-xcf_n10 sum_n cf_n cap_cmim w=5.83u l=5.83u
-xcf_n11 sum_n cf_n cap_cmim w=5.83u l=5.83u
-xcf_n12 sum_n cf_n cap_cmim w=5.83u l=5.83u
-xcf_n13 sum_n cf_n cap_cmim w=5.83u l=5.83u
-xcf_n14 sum_n cf_n cap_cmim w=5.83u l=5.83u
-xcf_n15 sum_n cf_n cap_cmim w=5.83u l=5.83u
-xcf_n16 sum_n cf_n cap_cmim w=5.83u l=5.83u
-xcf_n17 sum_n cf_n cap_cmim w=5.83u l=5.83u
-xcf_n18 sum_n cf_n cap_cmim w=5.83u l=5.83u
-xcf_n19 sum_n cf_n cap_cmim w=5.83u l=5.83u
-xcf_n20 sum_n cf_n cap_cmim w=5.83u l=5.83u
-
-* switches in the amplify phase: reset, short and input open, Cf flipped, Cs on the references for decision 1
-xreset_p_n sum_p LOW reset_cm 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xreset_p_p sum_p HIGH reset_cm VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xreset_n_n sum_n LOW reset_cm 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xreset_n_p sum_n HIGH reset_cm VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xequal_n sum_p LOW sum_n 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xequal_p sum_p HIGH sum_n VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xshort_n VOP LOW VON 0 sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xshort_p VOP HIGH VON VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xsample_cs_p_n cs_p LOW VIP 0 sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xsample_cs_p_p cs_p HIGH VIP VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xsample_cf_p_n cf_p LOW VIP 0 sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xsample_cf_p_p cf_p HIGH VIP VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xsample_cs_n_n cs_n LOW VIN 0 sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xsample_cs_n_p cs_n HIGH VIN VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xsample_cf_n_n cf_n LOW VIN 0 sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xsample_cf_n_p cf_n HIGH VIN VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xflip_p_n cf_p HIGH VOP 0 sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xflip_p_p cf_p LOW VOP VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xflip_n_n cf_n HIGH VON 0 sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xflip_n_p cf_n LOW VON VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xrefp_p_n cs_p HIGH VREFP 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xrefp_p_p cs_p LOW VREFP VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xrefp_n_n cs_n HIGH VREFN 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xrefp_n_p cs_n LOW VREFN VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xrefn_p_n cs_p LOW VREFN 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xrefn_p_p cs_p HIGH VREFN VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xrefn_n_n cs_n LOW VREFP 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xrefn_n_p cs_n HIGH VREFP VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xrefm_p_n cs_p LOW VCM 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xrefm_p_p cs_p HIGH VCM VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xrefm_n_n cs_n LOW VCM 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xrefm_n_p cs_n HIGH VCM VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-
-* the stage's wiring, as in cyc_mdac
-xw_sum_p sum_p 0 cparasitic c=3f
-xw_sum_n sum_n 0 cparasitic c=3f
-xw_cs_p cs_p 0 cparasitic c=12f
-xw_cs_n cs_n 0 cparasitic c=12f
-xw_cf_p cf_p 0 cparasitic c=12f
-xw_cf_n cf_n 0 cparasitic c=12f
-xw_out_p VOP 0 cparasitic c=8f
-xw_out_n VON 0 cparasitic c=8f
-
-* next stage sampling: its input switches and capacitors, its summing nodes reset
-xnext_cs_p1 next_sum_p next_cs_p cap_cmim w=5.83u l=5.83u
-xnext_cs_p2 next_sum_p next_cs_p cap_cmim w=5.83u l=5.83u
-xnext_cs_p3 next_sum_p next_cs_p cap_cmim w=5.83u l=5.83u
-xnext_cs_p4 next_sum_p next_cs_p cap_cmim w=5.83u l=5.83u
-xnext_cs_p5 next_sum_p next_cs_p cap_cmim w=5.83u l=5.83u
-xnext_cs_p6 next_sum_p next_cs_p cap_cmim w=5.83u l=5.83u
-xnext_cs_p7 next_sum_p next_cs_p cap_cmim w=5.83u l=5.83u
-xnext_cs_p8 next_sum_p next_cs_p cap_cmim w=5.83u l=5.83u
-xnext_cs_p9 next_sum_p next_cs_p cap_cmim w=5.83u l=5.83u
-xnext_cs_p10 next_sum_p next_cs_p cap_cmim w=5.83u l=5.83u
-xnext_cs_p11 next_sum_p next_cs_p cap_cmim w=5.83u l=5.83u
-xnext_cs_p12 next_sum_p next_cs_p cap_cmim w=5.83u l=5.83u
-xnext_cs_p13 next_sum_p next_cs_p cap_cmim w=5.83u l=5.83u
-xnext_cs_p14 next_sum_p next_cs_p cap_cmim w=5.83u l=5.83u
-xnext_cs_p15 next_sum_p next_cs_p cap_cmim w=5.83u l=5.83u
-xnext_cs_p16 next_sum_p next_cs_p cap_cmim w=5.83u l=5.83u
-xnext_cs_p17 next_sum_p next_cs_p cap_cmim w=5.83u l=5.83u
-xnext_cs_p18 next_sum_p next_cs_p cap_cmim w=5.83u l=5.83u
-xnext_cf_p1 next_sum_p next_cf_p cap_cmim w=5.83u l=5.83u
-xnext_cf_p2 next_sum_p next_cf_p cap_cmim w=5.83u l=5.83u
-xnext_cf_p3 next_sum_p next_cf_p cap_cmim w=5.83u l=5.83u
-xnext_cf_p4 next_sum_p next_cf_p cap_cmim w=5.83u l=5.83u
-xnext_cf_p5 next_sum_p next_cf_p cap_cmim w=5.83u l=5.83u
-xnext_cf_p6 next_sum_p next_cf_p cap_cmim w=5.83u l=5.83u
-xnext_cf_p7 next_sum_p next_cf_p cap_cmim w=5.83u l=5.83u
-xnext_cf_p8 next_sum_p next_cf_p cap_cmim w=5.83u l=5.83u
-xnext_cf_p9 next_sum_p next_cf_p cap_cmim w=5.83u l=5.83u
-xnext_cf_p10 next_sum_p next_cf_p cap_cmim w=5.83u l=5.83u
-xnext_cf_p11 next_sum_p next_cf_p cap_cmim w=5.83u l=5.83u
-xnext_cf_p12 next_sum_p next_cf_p cap_cmim w=5.83u l=5.83u
-xnext_cf_p13 next_sum_p next_cf_p cap_cmim w=5.83u l=5.83u
-xnext_cf_p14 next_sum_p next_cf_p cap_cmim w=5.83u l=5.83u
-xnext_cf_p15 next_sum_p next_cf_p cap_cmim w=5.83u l=5.83u
-xnext_cf_p16 next_sum_p next_cf_p cap_cmim w=5.83u l=5.83u
-xnext_cf_p17 next_sum_p next_cf_p cap_cmim w=5.83u l=5.83u
-xnext_cf_p18 next_sum_p next_cf_p cap_cmim w=5.83u l=5.83u
-xnext_cf_p19 next_sum_p next_cf_p cap_cmim w=5.83u l=5.83u
-xnext_cf_p20 next_sum_p next_cf_p cap_cmim w=5.83u l=5.83u
-xnext_sample_cs_p_n next_cs_p HIGH VOP 0 sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xnext_sample_cs_p_p next_cs_p LOW VOP VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xnext_sample_cf_p_n next_cf_p HIGH VOP 0 sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xnext_sample_cf_p_p next_cf_p LOW VOP VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xnext_reset_p_n next_sum_p HIGH reset_cm 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xnext_reset_p_p next_sum_p LOW reset_cm VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xw_next_cs_p next_cs_p 0 cparasitic c=12f
-xw_next_cf_p next_cf_p 0 cparasitic c=12f
-xnext_cs_n1 next_sum_n next_cs_n cap_cmim w=5.83u l=5.83u
-xnext_cs_n2 next_sum_n next_cs_n cap_cmim w=5.83u l=5.83u
-xnext_cs_n3 next_sum_n next_cs_n cap_cmim w=5.83u l=5.83u
-xnext_cs_n4 next_sum_n next_cs_n cap_cmim w=5.83u l=5.83u
-xnext_cs_n5 next_sum_n next_cs_n cap_cmim w=5.83u l=5.83u
-xnext_cs_n6 next_sum_n next_cs_n cap_cmim w=5.83u l=5.83u
-xnext_cs_n7 next_sum_n next_cs_n cap_cmim w=5.83u l=5.83u
-xnext_cs_n8 next_sum_n next_cs_n cap_cmim w=5.83u l=5.83u
-xnext_cs_n9 next_sum_n next_cs_n cap_cmim w=5.83u l=5.83u
-xnext_cs_n10 next_sum_n next_cs_n cap_cmim w=5.83u l=5.83u
-xnext_cs_n11 next_sum_n next_cs_n cap_cmim w=5.83u l=5.83u
-xnext_cs_n12 next_sum_n next_cs_n cap_cmim w=5.83u l=5.83u
-xnext_cs_n13 next_sum_n next_cs_n cap_cmim w=5.83u l=5.83u
-xnext_cs_n14 next_sum_n next_cs_n cap_cmim w=5.83u l=5.83u
-xnext_cs_n15 next_sum_n next_cs_n cap_cmim w=5.83u l=5.83u
-xnext_cs_n16 next_sum_n next_cs_n cap_cmim w=5.83u l=5.83u
-xnext_cs_n17 next_sum_n next_cs_n cap_cmim w=5.83u l=5.83u
-xnext_cs_n18 next_sum_n next_cs_n cap_cmim w=5.83u l=5.83u
-xnext_cf_n1 next_sum_n next_cf_n cap_cmim w=5.83u l=5.83u
-xnext_cf_n2 next_sum_n next_cf_n cap_cmim w=5.83u l=5.83u
-xnext_cf_n3 next_sum_n next_cf_n cap_cmim w=5.83u l=5.83u
-xnext_cf_n4 next_sum_n next_cf_n cap_cmim w=5.83u l=5.83u
-xnext_cf_n5 next_sum_n next_cf_n cap_cmim w=5.83u l=5.83u
-xnext_cf_n6 next_sum_n next_cf_n cap_cmim w=5.83u l=5.83u
-xnext_cf_n7 next_sum_n next_cf_n cap_cmim w=5.83u l=5.83u
-xnext_cf_n8 next_sum_n next_cf_n cap_cmim w=5.83u l=5.83u
-xnext_cf_n9 next_sum_n next_cf_n cap_cmim w=5.83u l=5.83u
-xnext_cf_n10 next_sum_n next_cf_n cap_cmim w=5.83u l=5.83u
-xnext_cf_n11 next_sum_n next_cf_n cap_cmim w=5.83u l=5.83u
-xnext_cf_n12 next_sum_n next_cf_n cap_cmim w=5.83u l=5.83u
-xnext_cf_n13 next_sum_n next_cf_n cap_cmim w=5.83u l=5.83u
-xnext_cf_n14 next_sum_n next_cf_n cap_cmim w=5.83u l=5.83u
-xnext_cf_n15 next_sum_n next_cf_n cap_cmim w=5.83u l=5.83u
-xnext_cf_n16 next_sum_n next_cf_n cap_cmim w=5.83u l=5.83u
-xnext_cf_n17 next_sum_n next_cf_n cap_cmim w=5.83u l=5.83u
-xnext_cf_n18 next_sum_n next_cf_n cap_cmim w=5.83u l=5.83u
-xnext_cf_n19 next_sum_n next_cf_n cap_cmim w=5.83u l=5.83u
-xnext_cf_n20 next_sum_n next_cf_n cap_cmim w=5.83u l=5.83u
-xnext_sample_cs_n_n next_cs_n HIGH VON 0 sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xnext_sample_cs_n_p next_cs_n LOW VON VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xnext_sample_cf_n_n next_cf_n HIGH VON 0 sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xnext_sample_cf_n_p next_cf_n LOW VON VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xnext_reset_n_n next_sum_n HIGH reset_cm 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xnext_reset_n_p next_sum_n LOW reset_cm VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xw_next_cs_n next_cs_n 0 cparasitic c=12f
-xw_next_cf_n next_cf_n 0 cparasitic c=12f
-* its idle amplify and reference switches on the input nets
-xnext_refp_p_n next_cs_p LOW VREFP 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xnext_refp_p_p next_cs_p HIGH VREFP VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xnext_refp_n_n next_cs_n LOW VREFP 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xnext_refp_n_p next_cs_n HIGH VREFP VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* next stage sampling the residue, its summing nodes reset
+xnext VDD 0 VOP VON next_p next_n VREFP VREFN VCM ibias_next
++ HIGH LOW HIGH LOW LOW HIGH LOW HIGH LOW HIGH LOW HIGH next_p next_n next_sum_p next_sum_n next_cmc cyc_mdac
+xnext_cm_sense_p next_p next_cm_mid 0 rhigh w=0.5u l=340u
+xnext_cm_sense_n next_n next_cm_mid 0 rhigh w=0.5u l=340u
+vnext_hold_cmc next_cmc next_cm_mid DC {hold_next_cmc}
 
 * comparator on the residue, resetting
 xcomp VDD 0 VOP VON LOW comp_q comp_qb cyc_comp
@@ -287,41 +97,133 @@ xw_res_p VOP 0 cparasitic c=20f
 xw_res_n VON 0 cparasitic c=20f
 
 .control
+set num_threads=1
+save v(VOP) v(VON) v(sum_p) v(sum_n) v(ota_p) v(ota_n) i(vprobe_p) i(vprobe_n) v(vcm_src) v(xdut.reset_cm) v(xdut.vb) v(xnext.vb)
+save v(xnext.xota.first_p) v(xnext.xota.first_n) v(xnext.xota.fold_p) v(xnext.xota.fold_n)
+save v(xnext.xota.tail) v(xnext.xota.cm_mirror)
+save v(xdut.xota.fold_p) v(xdut.xota.fold_n) v(xdut.xota.tail) v(xdut.xota.cm_mirror)
+
+* levels that the stage's own reset and CMFB references set
 op
-foreach mode -1 1
-  alterparam sign = $mode
-  alterparam vinj = 1
-  alterparam iinj = 0
+let level = v(vcm_src) - v(xdut.reset_cm)
+alterparam hold_cm = $&level
+let level = v(xdut.vb) - v(vcm_src)
+alterparam hold_cmc = $&level
+let level = v(xnext.vb) - v(vcm_src)
+alterparam hold_next_cmc = $&level
+
+* guesses from the operating point at those levels
+reset
+op
+let level = v(sum_p)
+alterparam guess_sum_p = $&level
+let level = v(sum_n)
+alterparam guess_sum_n = $&level
+let level = v(xdut.xota.fold_p)
+alterparam guess_fold_p = $&level
+let level = v(xdut.xota.fold_n)
+alterparam guess_fold_n = $&level
+let level = v(xdut.xota.tail)
+alterparam guess_tail = $&level
+let level = v(xdut.xota.cm_mirror)
+alterparam guess_mirror = $&level
+let level = v(xnext.xota.first_p)
+alterparam guess_next_first_p = $&level
+let level = v(xnext.xota.first_n)
+alterparam guess_next_first_n = $&level
+let level = v(xnext.xota.fold_p)
+alterparam guess_next_fold_p = $&level
+let level = v(xnext.xota.fold_n)
+alterparam guess_next_fold_n = $&level
+let level = v(xnext.xota.tail)
+alterparam guess_next_tail = $&level
+let level = v(xnext.xota.cm_mirror)
+alterparam guess_next_mirror = $&level
+
+foreach case 1 2 3
+  if $case = 1
+    set name = zero
+    alterparam vod = 0
+  end
+  if $case = 2
+    set name = pos
+    alterparam vod = 0.5
+  end
+  if $case = 3
+    set name = neg
+    alterparam vod = -0.5
+  end
+
+  * DC output of this case
   reset
-  ac dec 40 10k 1g
-  let vret = -(v(ota_p) + $mode * v(ota_n))
-  let vfwd = v(VOP) + $mode * v(VON)
-  let tv = vret / vfwd
-  set voltage_run = $curplot
-  alterparam vinj = 0
-  alterparam iinj = 1
-  reset
-  ac dec 40 10k 1g
-  let iy = -(i(vprobe_p) + $mode * i(vprobe_n)) / 2
-  let ti = (1 - iy) / iy
-  let tv = {$voltage_run}.tv
-  let loop = (tv * ti - 1) / (tv + ti + 2)
-  let loop_db = db(loop)
-  let loop_deg = 180 / pi * cph(loop)
-  meas ac crossing when loop_db = 0
-  meas ac phase find loop_deg at = crossing
-  meas ac low_db find loop_db at = 10k
-  let margin = 180 + phase
-  let mhz = crossing / 1e6
-  if $mode < 0
-    echo "phase_margin_deg = $&margin"
-    echo "ugf_mhz = $&mhz"
-    echo "loop_gain_10khz_db = $&low_db"
-  else
-    echo "cm_phase_margin_deg = $&margin"
-    echo "cm_ugf_mhz = $&mhz"
+  op
+  let output = v(VOP) - v(VON)
+  echo "output_{$name}_v = $&output"
+
+  foreach mode -1 1
+    alterparam sign = $mode
+    alterparam vinj = 1
+    alterparam iinj = 0
+    reset
+    ac dec 40 10k 1g
+    let vret = -(v(ota_p) + $mode * v(ota_n))
+    let vfwd = v(VOP) + $mode * v(VON)
+    let tv = vret / vfwd
+    set voltage_run = $curplot
+    alterparam vinj = 0
+    alterparam iinj = 1
+    reset
+    ac dec 40 10k 1g
+    let iy = -(i(vprobe_p) + $mode * i(vprobe_n)) / 2
+    let ti = (1 - iy) / iy
+    let tv = {$voltage_run}.tv
+    let loop = (tv * ti - 1) / (tv + ti + 2)
+    let loop_db = db(loop)
+    let loop_deg = 180 / pi * cph(loop)
+    * A missed crossing leaves these values, which fail the row.
+    let crossing = 0
+    let phase = -180
+    meas ac crossing when loop_db = 0 fall = 1
+    meas ac phase find loop_deg at = crossing
+    let margin = 180 + phase
+    let mhz = crossing / 1e6
+    if $mode < 0
+      echo "phase_margin_{$name}_deg = $&margin"
+      echo "ugf_{$name}_mhz = $&mhz"
+      set margin_{$name} = "$&margin"
+      set ugf_{$name} = "$&mhz"
+    else
+      set cm_margin_{$name} = "$&margin"
+      set cm_ugf_{$name} = "$&mhz"
+    end
   end
 end
+
+* worst of the three cases
+let margin = vector(3)
+let margin[0] = $margin_zero
+let margin[1] = $margin_pos
+let margin[2] = $margin_neg
+let ugf = vector(3)
+let ugf[0] = $ugf_zero
+let ugf[1] = $ugf_pos
+let ugf[2] = $ugf_neg
+let cm_margin = vector(3)
+let cm_margin[0] = $cm_margin_zero
+let cm_margin[1] = $cm_margin_pos
+let cm_margin[2] = $cm_margin_neg
+let cm_ugf = vector(3)
+let cm_ugf[0] = $cm_ugf_zero
+let cm_ugf[1] = $cm_ugf_pos
+let cm_ugf[2] = $cm_ugf_neg
+let worst = vecmin(margin)
+echo "phase_margin_deg = $&worst"
+let worst = vecmin(ugf)
+echo "ugf_mhz = $&worst"
+let worst = vecmin(cm_margin)
+echo "cm_phase_margin_deg = $&worst"
+let worst = vecmin(cm_ugf)
+echo "cm_ugf_mhz = $&worst"
 .endc
 
 .end

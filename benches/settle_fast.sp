@@ -57,11 +57,11 @@ xlow_buf LOW low_src VDD 0 sg13g2_buf_4
 xhigh_buf HIGH high_src VDD 0 sg13g2_buf_4
 
 xdut VDD 0 VIP VIN VOP VON VREFP VREFN VCM ibias_dut
-+ SR SRB SI SIB AM AMB RP RPB RN RNB LOW HIGH cyc_mdac
++ SR SRB SI SIB AM AMB RP RPB RN RNB LOW HIGH VOP VON dut_sum_p dut_sum_n dut_cmc cyc_mdac
 
 * next stage sampling the residue the whole time, and the comparator on it
 xnext VDD 0 VOP VON next_p next_n VREFP VREFN VCM ibias_next
-+ HIGH LOW HIGH LOW LOW HIGH LOW HIGH LOW HIGH LOW HIGH cyc_mdac
++ HIGH LOW HIGH LOW LOW HIGH LOW HIGH LOW HIGH LOW HIGH next_p next_n next_sum_p next_sum_n next_cmc cyc_mdac
 xcomp VDD 0 VOP VON CK comp_q comp_qb cyc_comp
 * residue runs about 250 um of Metal2 to the next stage and the comparator, 0.08 fF/um with fringe
 xw_res_p VOP 0 cparasitic c=20f

@@ -9,9 +9,9 @@ xmux VDD VSS INP INN VCM RESP RESN TP TPB TC TCB TR TRB STAGE_INP STAGE_INN cyc_
 
 * stages
 xstage_a VDD VSS STAGE_INP STAGE_INN AOUTP AOUTN VREFP VREFN VCM IBIAS_A
-+ SR_A SRB_A SI_A SIB_A AM_A AMB_A RP_A RPB_A RN_A RNB_A RM_A RMB_A cyc_mdac
++ SR_A SRB_A SI_A SIB_A AM_A AMB_A RP_A RPB_A RN_A RNB_A RM_A RMB_A AOUTP AOUTN SUM_A_P SUM_A_N CMC_A cyc_mdac
 xstage_b VDD VSS AOUTP AOUTN RESP RESN VREFP VREFN VCM IBIAS_B
-+ SR_B SRB_B SI_B SIB_B AM_B AMB_B RP_B RPB_B RN_B RNB_B RM_B RMB_B cyc_mdac
++ SR_B SRB_B SI_B SIB_B AM_B AMB_B RP_B RPB_B RN_B RNB_B RM_B RMB_B RESP RESN SUM_B_P SUM_B_N CMC_B cyc_mdac
 
 * comparators
 xcomp_a VDD VSS STAGE_INP STAGE_INN CK_A QA QA_N cyc_comp

@@ -1,10 +1,12 @@
 * Flip-over MDAC stage: 18 + 20 unit capacitors a side, CMOS switches, OTA and CMFB
 .subckt cyc_mdac VDD VSS VIP VIN VOP VON VREFP VREFN VCM IBIAS
-+ SR SRB SI SIB AM AMB RP RPB RN RNB RM RMB
++ SR SRB SI SIB AM AMB RP RPB RN RNB RM RMB ota_p ota_n sum_p sum_n cmc
 
 * amplifier
 * the P-side capacitors feed the inverting input, so VOP closes the loop through Cf
-xota VDD VSS sum_n sum_p VOP VON cmc vb IBIAS cyc_ota
+* The OTA outputs are pins of their own and are joined to VOP and VON outside the stage, so that a
+* loop-gain bench can cut the loop there. The summing nodes and CMC are pins for its DC paths.
+xota VDD VSS sum_n sum_p ota_p ota_n cmc vb IBIAS cyc_ota
 xcmfb VDD VSS VOP VON VCM vb cmc SI SIB AM AMB cyc_cmfb
 
 * summing-node reset level
