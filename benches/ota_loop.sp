@@ -10,8 +10,9 @@ OTA loop gain in the amplify phase, phase margin and unity-gain frequency at thr
 * (ota_p, ota_n) and the network (VOP, VON) by a Middlebrook probe, a voltage and a current injection
 * of two AC runs each, once differentially for the row and once in common mode for the CMFB loop.
 * Its switched-capacitor nodes have no DC path of their own, so kit resistors with DC sources in
-* series carry the voltage that Cf and the CMFB capacitors hold. The resistors are 1 MOhm, so their
-* zeros sit near 0.15 MHz against a crossover above 10 MHz.
+* series carry the voltage that Cf and the CMFB capacitors hold. The resistors are 1.1 MOhm, so their
+* zeros sit near 0.14 MHz against a crossover above 10 MHz. Ideal resistors or inductors in their place
+* moved the margin at tt by less than 0.3 degrees.
 
 * At the default reltol the plus and minus 0.5 V cases moved by 0.1 degrees with the operating-point guesses.
 .options reltol=1e-4
@@ -71,7 +72,7 @@ iprobe_n 0 ota_n DC 0 AC {iinj*sign}
 
 * DC across each Cf
 * The sources set the summing nodes at the stage's reset level and the output at vod. The resistor's
-* body sits on the output end, so its plate capacitance (about 8 fF) adds to Cf instead of loading the
+* body sits on the output end, so its plate capacitance (16 fF) adds to Cf instead of loading the
 * summing node.
 vhold_p VOP hold_p DC {hold_cm+vod/2}
 vhold_n VON hold_n DC {hold_cm-vod/2}
