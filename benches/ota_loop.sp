@@ -24,7 +24,8 @@ OTA loop gain in the amplify phase, phase margin and unity-gain frequency at thr
 * operating-point guesses, refreshed from the second operating point
 * Without them most operating points fall back to about 700 iterations of gmin stepping (1.5 s each),
 * and the vod = -0.5 case once settled in a state with the stage's tail off and both outputs near VDD,
-* which these DC paths hold as firmly as the real one.
+* which these DC paths hold as firmly as the real one. On the drawn stage the OTA nets named here need
+* labels, or the guesses go and each corner takes about 40 s.
 .param guess_sum_p=0.45 guess_sum_n=0.45 guess_fold_p=0.3 guess_fold_n=0.3 guess_tail=0.92 guess_mirror=0.75
 .param guess_next_first_p=0.72 guess_next_first_n=0.72
 .param guess_next_fold_p=0.31 guess_next_fold_n=0.31 guess_next_tail=0.92 guess_next_mirror=0.75
