@@ -156,11 +156,13 @@ foreach case 1 2 3
     alterparam vod = -0.5
   end
 
-  * DC output of this case
+  * DC outputs of this case, each near VDD if the stage has fallen into its dead state
   reset
   op
-  let output = v(VOP) - v(VON)
-  echo "output_{$name}_v = $&output"
+  let output = v(VOP)
+  echo "vop_{$name}_v = $&output"
+  let output = v(VON)
+  echo "von_{$name}_v = $&output"
 
   foreach mode -1 1
     alterparam sign = $mode

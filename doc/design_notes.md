@@ -36,4 +36,4 @@ At reltol 1e-4 the operating point of cyc_adc failed (source stepping failed, th
 
 ## Loop-gain bench falling into gmin stepping (ota_loop)
 
-The first deck that held the stage's DC point with resistors across Cf took 44 CPU seconds at tt, against 7 s for the old deck. Each of its 16 operating points fell back to about 700 iterations of dynamic gmin stepping, first for the next stage's open-loop OTA and the comparator's latch, and at ss_cold and ff_hot for the stage's own loop as well. Guesses on the OTA outputs, CMC, the summing nodes and a few first-stage nodes, taken from a second operating point at the final DC levels, let the later operating points converge in about 40 iterations, and the bench now takes 9 to 14 s. On the way, the case at -0.5 V once converged with the stage's tail off and both outputs near VDD. The bench's DC paths hold that state as firmly as the real one, so every case now starts from a guess at its own output and prints that output (output_neg_v was 0.0003 V in the bad run).
+The first deck that held the stage's DC point with resistors across Cf took 44 CPU seconds at tt, against 7 s for the old deck. Each of its 16 operating points fell back to about 700 iterations of dynamic gmin stepping, first for the next stage's open-loop OTA and the comparator's latch, and at ss_cold and ff_hot for the stage's own loop as well. Guesses on the OTA outputs, CMC, the summing nodes and a few first-stage nodes, taken from a second operating point at the final DC levels, let the later operating points converge in about 40 iterations, and the bench now takes 9 to 14 s. On the way, the case at -0.5 V once converged with the stage's tail off and both outputs near VDD. The bench's DC paths hold that state as firmly as the real one, so every case now starts from a guess at its own output and prints both outputs, which were 1.188 V in the bad run.
