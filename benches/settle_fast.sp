@@ -1,10 +1,46 @@
-MDAC residue settling at 8 MHz, full-scale steps of both signs and both decisions
+MDAC residue settling, held by the next stage at its sampling edge
 
 .include ../spice/cyc_bias.spice
 .include ../spice/cyc_ota.spice
 .include ../spice/cyc_cmfb.spice
 .include ../spice/cyc_mdac.spice
 .include ../spice/cyc_comp.spice
+
+* phases of the stage under test
+.param sample = 62.5n
+.param amplify = 62.5n
+* The operating point leaves the output common mode at a rail, and the common-mode loop needs about
+* 0.9 us to recover at ss_cold, so the cases start after eight cycles. The reference run has fewer,
+* because its phases are longer.
+.param warmup = 8
+.param amplify_reference = 500n
+.param warmup_reference = 3
+.include stage_phases.inc
+.csparam warmup = {warmup}
+.csparam amplify_reference = {amplify_reference}
+.csparam warmup_reference = {warmup_reference}
+
+* Cases in order. Every pair of input and decision comes once after a residue of its own sign and
+* once after one of the other sign, and the first four cover all four pairs.
+* in (V differential)  decision  residue
+*  +0.5                1         +0.5
+*  +0.026              0         +0.4994
+*  -0.5                0         -0.5
+*  -0.026              1         -0.4994
+*  +0.026              0         +0.4994
+*  +0.5                1         +0.5
+*  -0.026              1         -0.4994
+*  -0.5                0         -0.5
+.param in0 = 0.5 in1 = 0.026 in2 = -0.5 in3 = -0.026 in4 = 0.026 in5 = 0.5 in6 = -0.026 in7 = -0.5
+.param decision0 = 1 decision1 = 0 decision2 = 0 decision3 = 1 decision4 = 0 decision5 = 1 decision6 = 1 decision7 = 0
+* the next stage decides on the sign of what it holds
+.param next0 = 1 next1 = 1 next2 = 0 next3 = 0 next4 = 1 next5 = 1 next6 = 0 next7 = 0
+
+* Inputs step in the middle of the amplify phase before their case, decisions in the middle of the
+* sampling phase. The warm-up cycles sample zero with decision 1, for a residue of -0.45 V.
+.func input_step(k) = {(warmup + k) * period - amplify / 2}
+.func decision_step(k) = {(warmup + k) * period + sample / 2}
+.func next_step(k) = {(warmup + k) * period + sample + amplify / 2}
 
 vdd_src VDD 0 {vdd}
 
@@ -20,74 +56,139 @@ rvcm vcm_src VCM 10
 xbias VDD 0 ibias_dut ibias_next cyc_bias
 
 * input legs through 1 kOhm
-vip_src vip_src 0 PWL(0 {vcm} 505.50n {vcm} 505.60n {vcm+0.25} 1135.50n {vcm+0.25} 1135.60n {vcm-0.25} 1765.50n {vcm-0.25} 1765.60n {vcm-0.013} 2395.50n {vcm-0.013} 2395.60n {vcm+0.013})
-vin_src vin_src 0 PWL(0 {vcm} 505.50n {vcm} 505.60n {vcm-0.25} 1135.50n {vcm-0.25} 1135.60n {vcm+0.25} 1765.50n {vcm+0.25} 1765.60n {vcm+0.013} 2395.50n {vcm+0.013} 2395.60n {vcm-0.013})
+vip_src vip_src 0 PWL(0 {vcm}
++ {input_step(0) - edge} {vcm} {input_step(0)} {vcm + in0 / 2}
++ {input_step(1) - edge} {vcm + in0 / 2} {input_step(1)} {vcm + in1 / 2}
++ {input_step(2) - edge} {vcm + in1 / 2} {input_step(2)} {vcm + in2 / 2}
++ {input_step(3) - edge} {vcm + in2 / 2} {input_step(3)} {vcm + in3 / 2}
++ {input_step(4) - edge} {vcm + in3 / 2} {input_step(4)} {vcm + in4 / 2}
++ {input_step(5) - edge} {vcm + in4 / 2} {input_step(5)} {vcm + in5 / 2}
++ {input_step(6) - edge} {vcm + in5 / 2} {input_step(6)} {vcm + in6 / 2}
++ {input_step(7) - edge} {vcm + in6 / 2} {input_step(7)} {vcm + in7 / 2})
+vin_src vin_src 0 PWL(0 {vcm}
++ {input_step(0) - edge} {vcm} {input_step(0)} {vcm - in0 / 2}
++ {input_step(1) - edge} {vcm - in0 / 2} {input_step(1)} {vcm - in1 / 2}
++ {input_step(2) - edge} {vcm - in1 / 2} {input_step(2)} {vcm - in2 / 2}
++ {input_step(3) - edge} {vcm - in2 / 2} {input_step(3)} {vcm - in3 / 2}
++ {input_step(4) - edge} {vcm - in3 / 2} {input_step(4)} {vcm - in4 / 2}
++ {input_step(5) - edge} {vcm - in4 / 2} {input_step(5)} {vcm - in5 / 2}
++ {input_step(6) - edge} {vcm - in5 / 2} {input_step(6)} {vcm - in6 / 2}
++ {input_step(7) - edge} {vcm - in6 / 2} {input_step(7)} {vcm - in7 / 2})
 rip vip_src VIP 1k
 rin vin_src VIN 1k
 
-* stage controls through kit buffers
-* Eight ordinary 62.5 ns phases come first, so the CMFB has settled. Each case then samples for
-* 125 ns and amplifies for 500 ns; the residue 56 ns after AM rises is compared with its value
-* at the end of that long phase. The next stage samples throughout, so its load never changes.
-vsr_src sr_src 0 PWL(0 0 6.00n 0 6.10n {vdd} 65.50n {vdd} 65.60n 0 131.00n 0 131.10n {vdd} 190.50n {vdd} 190.60n 0 256.00n 0 256.10n {vdd} 315.50n {vdd} 315.60n 0 381.00n 0 381.10n {vdd} 440.50n {vdd} 440.60n 0 506.00n 0 506.10n {vdd} 628.00n {vdd} 628.10n 0 1136.00n 0 1136.10n {vdd} 1258.00n {vdd} 1258.10n 0 1766.00n 0 1766.10n {vdd} 1888.00n {vdd} 1888.10n 0 2396.00n 0 2396.10n {vdd} 2518.00n {vdd} 2518.10n 0)
-xsr_buf SR sr_src VDD 0 sg13g2_buf_4
-vsrb_src srb_src 0 PWL(0 {vdd} 6.00n {vdd} 6.10n 0 65.50n 0 65.60n {vdd} 131.00n {vdd} 131.10n 0 190.50n 0 190.60n {vdd} 256.00n {vdd} 256.10n 0 315.50n 0 315.60n {vdd} 381.00n {vdd} 381.10n 0 440.50n 0 440.60n {vdd} 506.00n {vdd} 506.10n 0 628.00n 0 628.10n {vdd} 1136.00n {vdd} 1136.10n 0 1258.00n 0 1258.10n {vdd} 1766.00n {vdd} 1766.10n 0 1888.00n 0 1888.10n {vdd} 2396.00n {vdd} 2396.10n 0 2518.00n 0 2518.10n {vdd})
-xsrb_buf SRB srb_src VDD 0 sg13g2_buf_4
-vsi_src si_src 0 PWL(0 0 6.00n 0 6.10n {vdd} 66.00n {vdd} 66.10n 0 131.00n 0 131.10n {vdd} 191.00n {vdd} 191.10n 0 256.00n 0 256.10n {vdd} 316.00n {vdd} 316.10n 0 381.00n 0 381.10n {vdd} 441.00n {vdd} 441.10n 0 506.00n 0 506.10n {vdd} 628.50n {vdd} 628.60n 0 1136.00n 0 1136.10n {vdd} 1258.50n {vdd} 1258.60n 0 1766.00n 0 1766.10n {vdd} 1888.50n {vdd} 1888.60n 0 2396.00n 0 2396.10n {vdd} 2518.50n {vdd} 2518.60n 0)
-xsi_buf SI si_src VDD 0 sg13g2_buf_4
-vsib_src sib_src 0 PWL(0 {vdd} 6.00n {vdd} 6.10n 0 66.00n 0 66.10n {vdd} 131.00n {vdd} 131.10n 0 191.00n 0 191.10n {vdd} 256.00n {vdd} 256.10n 0 316.00n 0 316.10n {vdd} 381.00n {vdd} 381.10n 0 441.00n 0 441.10n {vdd} 506.00n {vdd} 506.10n 0 628.50n 0 628.60n {vdd} 1136.00n {vdd} 1136.10n 0 1258.50n 0 1258.60n {vdd} 1766.00n {vdd} 1766.10n 0 1888.50n 0 1888.60n {vdd} 2396.00n {vdd} 2396.10n 0 2518.50n 0 2518.60n {vdd})
-xsib_buf SIB sib_src VDD 0 sg13g2_buf_4
-vam_src am_src 0 PWL(0 0 69.00n 0 69.10n {vdd} 129.00n {vdd} 129.10n 0 194.00n 0 194.10n {vdd} 254.00n {vdd} 254.10n 0 319.00n 0 319.10n {vdd} 379.00n {vdd} 379.10n 0 444.00n 0 444.10n {vdd} 504.00n {vdd} 504.10n 0 631.50n 0 631.60n {vdd} 1132.00n {vdd} 1132.10n 0 1261.50n 0 1261.60n {vdd} 1762.00n {vdd} 1762.10n 0 1891.50n 0 1891.60n {vdd} 2392.00n {vdd} 2392.10n 0 2521.50n 0 2521.60n {vdd} 3022.00n {vdd} 3022.10n 0)
-xam_buf AM am_src VDD 0 sg13g2_buf_4
-vamb_src amb_src 0 PWL(0 {vdd} 69.00n {vdd} 69.10n 0 129.00n 0 129.10n {vdd} 194.00n {vdd} 194.10n 0 254.00n 0 254.10n {vdd} 319.00n {vdd} 319.10n 0 379.00n 0 379.10n {vdd} 444.00n {vdd} 444.10n 0 504.00n 0 504.10n {vdd} 631.50n {vdd} 631.60n 0 1132.00n 0 1132.10n {vdd} 1261.50n {vdd} 1261.60n 0 1762.00n 0 1762.10n {vdd} 1891.50n {vdd} 1891.60n 0 2392.00n 0 2392.10n {vdd} 2521.50n {vdd} 2521.60n 0 3022.00n 0 3022.10n {vdd})
-xamb_buf AMB amb_src VDD 0 sg13g2_buf_4
-vrp_src rp_src 0 PWL(0 0 72.00n 0 72.10n {vdd} 129.00n {vdd} 129.10n 0 197.00n 0 197.10n {vdd} 254.00n {vdd} 254.10n 0 322.00n 0 322.10n {vdd} 379.00n {vdd} 379.10n 0 447.00n 0 447.10n {vdd} 504.00n {vdd} 504.10n 0 634.50n 0 634.60n {vdd} 1132.00n {vdd} 1132.10n 0 1894.50n 0 1894.60n {vdd} 2392.00n {vdd} 2392.10n 0)
-xrp_buf RP rp_src VDD 0 sg13g2_buf_4
-vrpb_src rpb_src 0 PWL(0 {vdd} 72.00n {vdd} 72.10n 0 129.00n 0 129.10n {vdd} 197.00n {vdd} 197.10n 0 254.00n 0 254.10n {vdd} 322.00n {vdd} 322.10n 0 379.00n 0 379.10n {vdd} 447.00n {vdd} 447.10n 0 504.00n 0 504.10n {vdd} 634.50n {vdd} 634.60n 0 1132.00n 0 1132.10n {vdd} 1894.50n {vdd} 1894.60n 0 2392.00n 0 2392.10n {vdd})
-xrpb_buf RPB rpb_src VDD 0 sg13g2_buf_4
-vrn_src rn_src 0 PWL(0 0 1264.50n 0 1264.60n {vdd} 1762.00n {vdd} 1762.10n 0 2524.50n 0 2524.60n {vdd} 3022.00n {vdd} 3022.10n 0)
-xrn_buf RN rn_src VDD 0 sg13g2_buf_4
-vrnb_src rnb_src 0 PWL(0 {vdd} 1264.50n {vdd} 1264.60n 0 1762.00n 0 1762.10n {vdd} 2524.50n {vdd} 2524.60n 0 3022.00n 0 3022.10n {vdd})
-xrnb_buf RNB rnb_src VDD 0 sg13g2_buf_4
-vck_src ck_src 0 PWL(0 0 126.00n 0 126.10n {vdd} 129.50n {vdd} 129.60n 0 251.00n 0 251.10n {vdd} 254.50n {vdd} 254.60n 0 376.00n 0 376.10n {vdd} 379.50n {vdd} 379.60n 0 501.00n 0 501.10n {vdd} 504.50n {vdd} 504.60n 0 688.50n 0 688.60n {vdd} 1133.00n {vdd} 1133.10n 0 1318.50n 0 1318.60n {vdd} 1763.00n {vdd} 1763.10n 0 1948.50n 0 1948.60n {vdd} 2393.00n {vdd} 2393.10n 0 2578.50n 0 2578.60n {vdd} 3023.00n {vdd} 3023.10n 0)
-xck_buf CK ck_src VDD 0 sg13g2_buf_4
-vlow_src low_src 0 0
-vhigh_src high_src 0 {vdd}
-xlow_buf LOW low_src VDD 0 sg13g2_buf_4
-xhigh_buf HIGH high_src VDD 0 sg13g2_buf_4
+* decisions
+vdecision_src decision_src 0 PWL(0 {vdd}
++ {decision_step(0) - edge} {vdd} {decision_step(0)} {decision0 * vdd}
++ {decision_step(1) - edge} {decision0 * vdd} {decision_step(1)} {decision1 * vdd}
++ {decision_step(2) - edge} {decision1 * vdd} {decision_step(2)} {decision2 * vdd}
++ {decision_step(3) - edge} {decision2 * vdd} {decision_step(3)} {decision3 * vdd}
++ {decision_step(4) - edge} {decision3 * vdd} {decision_step(4)} {decision4 * vdd}
++ {decision_step(5) - edge} {decision4 * vdd} {decision_step(5)} {decision5 * vdd}
++ {decision_step(6) - edge} {decision5 * vdd} {decision_step(6)} {decision6 * vdd}
++ {decision_step(7) - edge} {decision6 * vdd} {decision_step(7)} {decision7 * vdd})
+vnext_decision_src next_decision_src 0 PWL(0 0
++ {next_step(0) - edge} 0 {next_step(0)} {next0 * vdd}
++ {next_step(1) - edge} {next0 * vdd} {next_step(1)} {next1 * vdd}
++ {next_step(2) - edge} {next1 * vdd} {next_step(2)} {next2 * vdd}
++ {next_step(3) - edge} {next2 * vdd} {next_step(3)} {next3 * vdd}
++ {next_step(4) - edge} {next3 * vdd} {next_step(4)} {next4 * vdd}
++ {next_step(5) - edge} {next4 * vdd} {next_step(5)} {next5 * vdd}
++ {next_step(6) - edge} {next5 * vdd} {next_step(6)} {next6 * vdd}
++ {next_step(7) - edge} {next6 * vdd} {next_step(7)} {next7 * vdd})
 
 xdut VDD 0 VIP VIN VOP VON VREFP VREFN VCM ibias_dut
 + SR SRB SI SIB AM AMB RP RPB RN RNB LOW HIGH cyc_mdac
 
-* next stage sampling the residue the whole time, and the comparator on it
+* next stage and the comparator on the residue
 xnext VDD 0 VOP VON next_p next_n VREFP VREFN VCM ibias_next
-+ HIGH LOW HIGH LOW LOW HIGH LOW HIGH LOW HIGH LOW HIGH cyc_mdac
++ SR_NEXT SRB_NEXT SI_NEXT SIB_NEXT AM_NEXT AMB_NEXT RP_NEXT RPB_NEXT RN_NEXT RNB_NEXT LOW HIGH cyc_mdac
 xcomp VDD 0 VOP VON CK comp_q comp_qb cyc_comp
 * residue runs about 250 um of Metal2 to the next stage and the comparator, 0.08 fF/um with fringe
 xw_res_p VOP 0 cparasitic c=20f
 xw_res_n VON 0 cparasitic c=20f
+* the next stage's output runs as far to the stage after it
+xw_next_p next_p 0 cparasitic c=20f
+xw_next_n next_n 0 cparasitic c=20f
 
+* Against reltol 1e-5 with a 1 ns largest step, this setting moved every case by at most 2.3 uV at ss_cold.
 .options reltol=1e-4
 
 .control
-save v(VOP) v(VON)
-tran 0.1n 3025.0n 0 1n
-let residue = v(VOP) - v(VON)
-meas tran early0 find residue at=687.50n
-meas tran final0 find residue at=1131.00n
-meas tran early1 find residue at=1317.50n
-meas tran final1 find residue at=1761.00n
-meas tran early2 find residue at=1947.50n
-meas tran final2 find residue at=2391.00n
-meas tran early3 find residue at=2577.50n
-meas tran final3 find residue at=3021.00n
-let error = vector(4)
-let error[0] = abs(early0 - final0)
-let error[1] = abs(early1 - final1)
-let error[2] = abs(early2 - final2)
-let error[3] = abs(early3 - final3)
-let error_uv = 1e6 * vecmax(error)
-print final0 final1 final2 final3
+* The held residue of a case is the charge on the next stage's capacitors, read after its input
+* switches open and before its AM closes, as a voltage: (18 (cs - sum) + 20 (cf - sum)) / 38 a side.
+save v(xnext.cs_p) v(xnext.cf_p) v(xnext.sum_p) v(xnext.cs_n) v(xnext.cf_n) v(xnext.sum_n)
+
+* the eight cases at the ordinary phases
+let stop = (warmup + 8) * period + close
+tran 0.1n $&stop 0 5n
+let held = vector(8)
+let k = 0
+while k < 8
+  let at = (warmup + k + 1) * period + (lead + close) / 2
+  let cs_p = 1e3
+  let cf_p = 1e3
+  let sum_p = 1e3
+  let cs_n = 1e3
+  let cf_n = 1e3
+  let sum_n = 1e3
+  meas tran cs_p find v(xnext.cs_p) at=$&at
+  meas tran cf_p find v(xnext.cf_p) at=$&at
+  meas tran sum_p find v(xnext.sum_p) at=$&at
+  meas tran cs_n find v(xnext.cs_n) at=$&at
+  meas tran cf_n find v(xnext.cf_n) at=$&at
+  meas tran sum_n find v(xnext.sum_n) at=$&at
+  let held[k] = (18 * (cs_p - sum_p) + 20 * (cf_p - sum_p) - 18 * (cs_n - sum_n) - 20 * (cf_n - sum_n)) / 38
+  let k = k + 1
+end
+set case_plot = $curplot
+
+* the first four again, each amplified for amplify_reference
+alterparam amplify = $&amplify_reference
+alterparam warmup = $&warmup_reference
+reset
+let stop = (warmup + 4) * period + close
+tran 0.1n $&stop 0 5n
+let held = vector(4)
+let k = 0
+while k < 4
+  let at = (warmup + k + 1) * period + (lead + close) / 2
+  let cs_p = 1e3
+  let cf_p = 1e3
+  let sum_p = 1e3
+  let cs_n = 1e3
+  let cf_n = 1e3
+  let sum_n = 1e3
+  meas tran cs_p find v(xnext.cs_p) at=$&at
+  meas tran cf_p find v(xnext.cf_p) at=$&at
+  meas tran sum_p find v(xnext.sum_p) at=$&at
+  meas tran cs_n find v(xnext.cs_n) at=$&at
+  meas tran cf_n find v(xnext.cf_n) at=$&at
+  meas tran sum_n find v(xnext.sum_n) at=$&at
+  let held[k] = (18 * (cs_p - sum_p) + 20 * (cf_p - sum_p) - 18 * (cs_n - sum_n) - 20 * (cf_n - sum_n)) / 38
+  let k = k + 1
+end
+
+* case k repeats the input and decision of reference case pair[k]
+let reference = held
+let case_held = {$case_plot}.held
+let pair = vector(8)
+let pair[4] = 1
+let pair[5] = 0
+let pair[6] = 3
+let pair[7] = 2
+let error = vector(8)
+let k = 0
+while k < 8
+  let index = pair[k]
+  let error[k] = 1e6 * abs(case_held[k] - reference[index])
+  let k = k + 1
+end
+
+* A read that failed keeps its placeholder of 1 kV, and the error then reads far over the limit.
+echo "held reference residues in V: $&reference"
+echo "case errors in uV: $&error"
+let error_uv = vecmax(error)
 echo "error_uv = $&error_uv"
 .endc
 

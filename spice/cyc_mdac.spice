@@ -4,8 +4,15 @@
 
 * amplifier
 * the P-side capacitors feed the inverting input, so VOP closes the loop through Cf
-xota VDD VSS sum_n sum_p VOP VON cmc vb IBIAS cyc_ota
+xota VDD VSS sum_n sum_p VOP VON cmc vb IBIAS SR SRB cyc_ota
 xcmfb VDD VSS VOP VON VCM vb cmc SI SIB AM AMB cyc_cmfb
+* CMC precharge
+* Gives CMC a DC path to VB in reset, so that the operating point is defined. The path is about 1.5 MOhm,
+* because a strong one would hold CMC while the stage samples and open the common-mode loop. The long
+* device stays on and the short one switches, since a long switch dumped its channel charge onto CMC at
+* every edge and moved the output common mode by 60 mV between the phases at ss_cold.
+xprecharge_feed cmc VDD precharge VSS sg13_lv_nmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xprecharge precharge SR vb VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * summing-node reset level
 * one master finger, 5 uA

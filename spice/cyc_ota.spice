@@ -1,5 +1,5 @@
 * Two-stage Miller OTA: PMOS-input folded cascode, PMOS common-source output
-.subckt cyc_ota VDD VSS INP INN OUTP OUTN CMC VB IBIAS
+.subckt cyc_ota VDD VSS INP INN OUTP OUTN CMC VB IBIAS SR SRB
 
 * bias master and PMOS bias
 * 2 x 1u fingers at L 1u, 10 uA, gm/ID 10; every NMOS mirror below uses the same 1u finger
@@ -47,16 +47,37 @@ xtop_n first_n bias_p VDD VDD sg13_lv_pmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=
 * gm/ID 14 at L 0.4u, 62 uA; 5u fingers because wide PMOS fingers fail in this model
 xdrv_p OUTP first_p VDD VDD sg13_lv_pmos w=40u l=0.4u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 xdrv_n OUTN first_n VDD VDD sg13_lv_pmos w=40u l=0.4u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-* 12 master fingers, 62 uA
-xload_p OUTP IBIAS VSS VSS sg13_lv_nmos w=12u l=1u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u
-xload_n OUTN IBIAS VSS VSS sg13_lv_nmos w=12u l=1u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u
+* 12 master fingers, 62 uA at rest
+xload_p OUTP load_p VSS VSS sg13_lv_nmos w=12u l=1u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u
+xload_n OUTN load_n VSS VSS sg13_lv_nmos w=12u l=1u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u
+
+* class-AB pull-down
+* Each load's gate follows its driver's gate through 0.3 pF (about 0.75 of the swing against the load's
+* 0.1 pF of gate), so a falling output pulls with more than the rest current and the output stage's gm
+* rises by half, at no static current. SR sets the gates back to the mirror level while the stage samples.
+xab_p first_p load_p cap_cmim w=14.1u l=14.1u
+xab_n first_n load_n cap_cmim w=14.1u l=14.1u
+xab_set_p load_p SR IBIAS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xab_set_n load_n SR IBIAS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* about 1.5 MOhm, always on, so the gates also have a DC level in the amplify phase (0.6 us against 0.4 pF)
+xab_hold_p load_p VDD IBIAS VSS sg13_lv_nmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xab_hold_n load_n VDD IBIAS VSS sg13_lv_nmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * Miller compensation
-* 1.8 pF a side sets the OTA noise; 2.7 kOhm against 1/gm of 1.1 kOhm puts a left-half-plane zero near 55 MHz
+* 1.8 pF a side sets the OTA noise; 2.7 kOhm against 1/gm of about 0.75 kOhm (driver and class-AB load) puts a
+* left-half-plane zero near 45 MHz
 xcc_p first_p zero_p cap_cmim w=34.6u l=34.6u
 xcc_n first_n zero_n cap_cmim w=34.6u l=34.6u
 xrz_p zero_p OUTP VSS rppd w=1u l=10.2u
 xrz_n zero_n OUTN VSS rppd w=1u l=10.2u
+
+* first-stage reset
+* SR shorts the outputs, and the step kicks first_p and first_n apart through the Miller capacitors with
+* the sign of the last residue. This switch evens them out while the stage samples, so that every amplify
+* phase starts from the same state. Near 0.6 V both halves conduct weakly (16 kOhm at ss_cold), which
+* still leaves about seven time constants in a sampling phase.
+xequal_first_n first_p SR first_n VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xequal_first_p first_p SRB first_n VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * wiring
 * first-stage outputs run about 60 um of Metal2 to the Miller capacitors, 0.08 fF/um with fringe
