@@ -9,9 +9,10 @@ CMFB start-up: output common mode 2 us after power-up, from outputs at either ra
 * Both copies run the ordinary 4 MHz phases with a zero input and decision 1 from t = 0, so 2 us
 * ends late in an amplify phase. The first run has the supply on at t = 0 and starts copy A with
 * its outputs at VDD and copy B with them at VSS. The second ramps the supply from zero in ramp
-* with every node at 0 V. The start comes from an operating point with the nodes below held, not
-* from uic, because uic leaves the capacitors' inner nodes at 0 V and they pull the held nodes away
-* within picoseconds.
+* with every node at 0 V (uic). The first run starts from an operating point with the nodes below
+* held, not from uic, because uic leaves the capacitors' inner nodes at 0 V and they pull the held
+* nodes away within picoseconds. At zero supply every switch is off and CMC has no DC path, so the
+* second run needs uic.
 .param sample = 125n
 .param amplify = 125n
 .include stage_phases.inc
@@ -84,7 +85,7 @@ save v(outp_a) v(outn_a) v(outp_b) v(outn_b) v(vcm_a) v(vcm_b)
 let error = vector(3)
 
 * supply on at t = 0, outputs at either rail
-tran 0.1n 2002n 0 1n
+tran 0.1n 2002n 0 5n
 let cm_a = 1e3
 let cn_a = 1e3
 let level_a = -1e3
@@ -103,7 +104,7 @@ let error[1] = 1000 * ((cm_b + cn_b) / 2 - level_b)
 * supply ramp from zero; both copies now start alike, so copy A is read
 alterparam powered = 0
 reset
-tran 0.1n 2002n 0 1n
+tran 0.1n 2002n 0 5n uic
 let cm_a = 1e3
 let cn_a = 1e3
 let level_a = -1e3

@@ -10,10 +10,10 @@ MDAC residue settling, held by the next stage at its sampling edge
 .param sample = 62.5n
 .param amplify = 62.5n
 * The operating point leaves the output common mode at a rail, and the common-mode loop needs about
-* 0.9 us to recover at ss_cold, so the cases start after eight cycles. The reference run has fewer,
-* because its phases are longer.
+* 0.9 us to recover at ss_cold, so the warm-up must last longer than that. The reference run needs
+* fewer cycles, because its phases are longer.
 .param warmup = 8
-.param amplify_reference = 500n
+.param amplify_reference = 250n
 .param warmup_reference = 3
 .include stage_phases.inc
 .csparam warmup = {warmup}

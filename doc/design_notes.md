@@ -36,16 +36,20 @@ At reltol 1e-4 the operating point of cyc_adc failed (source stepping failed, th
 
 ## Residue remembered from the last phase (cyc_ota)
 
-In the first cut SR shorted the OTA outputs, and the step on the outputs kicked the first-stage outputs apart through the Miller capacitors. Nothing brought them back while the stage sampled, so every amplify phase started from a state that carried the sign of the last residue. An equalising switch across first_p and first_n, closed with SR, now resets them, at no static power. We measured how much of the 200.9 uV miss at ss_cold came from this on the first-cut settle bench (250 ns sampling, VOP - VON), with and without the switch and nothing else changed. The four cases went from 193, 189, 17 and 201 uV to 40, 40, 131 and 133 uV. The history effect was therefore about 150 uV of the three bad cases. What remained was slewing in the two cases with small inputs, where the reference switches kick the summing nodes hardest.
+In the first cut SR shorted the OTA outputs, and the step on the outputs kicked the first-stage outputs apart through the Miller capacitors. Nothing brought them back while the stage sampled, so every amplify phase started from a state that carried the sign of the last residue. An equalising switch across first_p and first_n, closed with SR, now resets them, at no static power. We measured how much of the 200.9 uV miss at ss_cold came from this on the first-cut settle bench (250 ns sampling, VOP - VON), with and without the switch and nothing else changed. The four cases went from 193, 189, 17 and 201 uV to 40, 40, 131 and 133 uV. In the two cases with a full-scale input the history effect was about 150 uV of the error. The worst case (201 uV) lost about 70 uV, and 133 uV of slewing remained, which still missed the 120 uV row. Both cases with a small input slewed by about 130 uV whatever came before, and the third case had read 17 uV only because its history happened to help.
 
 ## Slewing after the reference kick (cyc_ota)
 
-With the first stage reset, the bench that reads the next stage's held charge still missed by up to 1.9 mV at ss_cold. In the cases with a small input and a decision against the last residue, the reference switches close 5 ns after AM and drive the summing nodes about 0.3 V apart. The class-A output stage then slewed for about 60 ns, the output common mode rose by 150 mV on the way and the residue overshot by 150 mV. The load NMOS of each output now follows its driver's gate through 0.3 pF (class AB), so a falling output pulls with more than its rest current. The worst case at ss_cold came down to 38 uV, the phase margin went up (88.8 degrees at ss_cold) and the static current is unchanged.
+With the first stage reset, the bench that reads the next stage's held charge still missed by up to 1.9 mV at ss_cold. In the cases with a small input and a decision against the last residue, the reference switches close 5 ns after AM and drive the summing nodes about 0.3 V apart. The class-A output stage then slewed for about 60 ns, the output common mode rose by 150 mV on the way and the residue overshot by 150 mV. The load NMOS of each output now follows its driver's gate through 0.3 pF (class AB), so a falling output pulls with more than its rest current. With the precharge below as well, the worst case of `signoff sim signoff/cyclic_adc.toml settle --corner ss_cold` came down to 44.9 uV. The phase margin went up (88.8 degrees at ss_cold in the ota_loop deck, with the OTA's reset held open) and the stage still draws 318 uA from VDD at tt in both phases.
 
 ## Next stage's input switches in the residue (settle bench)
 
-The first-cut settle bench held the next stage in sampling for the whole run. Once it was clocked, its sampling capacitors arrived at the residue from the references of its own last decision, so the stage under test had to absorb a differential kick of up to 0.5 V on 0.94 pF at the start of every amplify phase. Cases whose next stage had decided 1 the phase before differed by about 570 uV at tt from those whose next stage had decided 0, before the slewing repair above. The bench now clocks the next stage with its real decisions and reads its held charge, so this kick is part of every figure.
+The first-cut settle bench held the next stage in sampling for the whole run. Once it was clocked, its sampling capacitors arrived at the residue from the references of its own last decision, so the stage under test had to absorb a differential kick of up to 0.5 V on 0.94 pF at the start of every amplify phase. With the first-cut OTA, cases whose next stage had decided 1 the phase before differed by about 570 uV at tt from those whose next stage had decided 0. The bench now clocks the next stage with its real decisions and reads its held charge, so this kick is part of every figure.
 
 ## Charge from a long precharge switch (cyc_mdac)
 
 The first precharge of CMC was one NMOS of 0.15u by 40u, switched by SR. Its channel charge went onto CMC at every edge, and the output common mode then sat 60 mV higher in the amplify phase than in the sampling phase at ss_cold. The long device now stays on and a minimum switch in series with it opens and closes, which gives the same 1.5 MOhm path with almost no charge.
+
+## Start from a rail with uic (cmfb_start bench)
+
+The start-up bench first set its outputs with `.ic` and started with `uic`. Within picoseconds copy B's outputs rose from VSS to 0.5 V and its CMC fell from VDD to 0.15 V, so that copy never started low. Every cap_cmim has an inner node behind 55 mOhm, which uic leaves at 0 V, and those nodes pulled the held ones along. The run with the supply on now starts from an operating point with the nodes held by `.ic`, and only the run with the supply ramp, where every node is at 0 V anyway, uses uic.
