@@ -13,7 +13,7 @@ MDAC residue settling, held by the next stage at its sampling edge
 * 0.9 us to recover at ss_cold, so the warm-up must last longer than that. The reference run needs
 * fewer cycles, because its phases are longer.
 .param warmup = 8
-.param amplify_reference = 250n
+.param amplify_reference = 500n
 .param warmup_reference = 3
 .include stage_phases.inc
 .csparam warmup = {warmup}
