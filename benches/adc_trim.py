@@ -20,6 +20,7 @@ PERIOD = 250e-9
 FIRST_RISE = 250e-9
 RESET_RELEASE = 0.3125e-6
 RAMP = 0.2e-6
+WINDOW, WINDOW_STEP = 8e-9, 50e-12
 NORMAL_CYCLES, CAL_CYCLES = 8, 11
 RELTOL = 1e-3
 FORCED = [(1, 1), (1, 0), (2, 1), (2, 0)]
@@ -89,12 +90,26 @@ def steps(initial, changes, edge=2e-9):
     return points
 
 
-def clock(stop):
+def first_samplings(conversions):
+    """The clock edges that end stage A's sampling of the input and stage B's first sampling, in every frame."""
+    return [edge for one in conversions for edge in (one.track + 1.5 * PERIOD, one.track + 2 * PERIOD)]
+
+
+def clock(stop, windows=()):
+    """Clock points, with a corner every WINDOW_STEP through WINDOW after each edge in windows.
+
+    Each corner is a breakpoint, which keeps the time step short while the sampled charge is frozen.
+    Referred to the input, the first two samplings of a frame count the most, and a global tolerance
+    does not control them."""
     points, rise = [(0, 0)], FIRST_RISE
     while rise < stop:
         points += [(rise - 50e-12, 0), (rise + 50e-12, 1), (rise + PERIOD / 2 - 50e-12, 1), (rise + PERIOD / 2 + 50e-12, 0)]
         rise += PERIOD
-    return points
+    edges = list(points)
+    for edge in windows:
+        level = next(value for when, value in reversed(edges) if when <= edge + 1e-9)
+        points += [(edge + step * WINDOW_STEP, level) for step in range(2, round(WINDOW / WINDOW_STEP) + 1)]
+    return sorted(points)
 
 
 def sample_times(conversion):
@@ -105,10 +120,10 @@ def sample_times(conversion):
     return odd, even
 
 
-def deck(name, conversions, header, netlist, vdd, vcm, options=f"reltol={RELTOL:g}", probes=(), power_up=False):
+def deck(name, conversions, header, netlist, vdd, vcm, options=f"reltol={RELTOL:g}", probes=(), power_up=False, windows=True):
     """The run's deck and the names of the measures it must print.
 
-    probes are more nodes to save. With power_up the supply and references ramp from zero in RAMP and
+    probes are more nodes to save. windows adds the clock's breakpoints after the first samplings. With power_up the supply and references ramp from zero in RAMP and
     the run starts there (uic), in place of the operating point in reset."""
     ramp = f"PWL(0 0 {RAMP:g} {{{{{{level}}}}}})" if power_up else "{{{level}}}"
     stop = conversions[-1].track + (conversions[-1].cycles + 1) * PERIOD
@@ -145,7 +160,7 @@ def deck(name, conversions, header, netlist, vdd, vcm, options=f"reltol={RELTOL:
         "rinn inn_s inn 1k",
         "",
         "* clock and control pins through kit buffers",
-        f"vclk_src clk_s 0 {pwl([(t, v * vdd) for t, v in clock(stop)])}",
+        f"vclk_src clk_s 0 {pwl([(t, v * vdd) for t, v in clock(stop, first_samplings(conversions) if windows else ())])}",
         "xclk_buf clk clk_s vdd 0 sg13g2_buf_4",
     ]
     for pin, points in pins.items():

@@ -23,17 +23,18 @@ vm_slow_a slow_a slow_a_in 0
 vm_slow_b slow_b slow_b_in 0
 
 * The OTAs share each copy's supply ramp but not its source, so that idd_ua is the reference
-* alone. Their inputs sit at VCM and their common-mode control at its own replica level.
+* alone. Their inputs sit at VCM, their common-mode control at its own replica level, and their
+* first-stage reset stays open as in the amplify phase.
 vota_ref OTA_REF 0 {vdd}
 vota_fast OTA_FAST 0 PWL(0 0 1u {vdd})
 vota_slow OTA_SLOW 0 PWL(0 0 100u {vdd})
 vcm_src cm 0 {vcm}
-xota_ref_a OTA_REF 0 cm cm ref_a_p ref_a_n ref_a_vb ref_a_vb ref_a_in cyc_ota
-xota_ref_b OTA_REF 0 cm cm ref_b_p ref_b_n ref_b_vb ref_b_vb ref_b_in cyc_ota
-xota_fast_a OTA_FAST 0 cm cm fast_a_p fast_a_n fast_a_vb fast_a_vb fast_a_in cyc_ota
-xota_fast_b OTA_FAST 0 cm cm fast_b_p fast_b_n fast_b_vb fast_b_vb fast_b_in cyc_ota
-xota_slow_a OTA_SLOW 0 cm cm slow_a_p slow_a_n slow_a_vb slow_a_vb slow_a_in cyc_ota
-xota_slow_b OTA_SLOW 0 cm cm slow_b_p slow_b_n slow_b_vb slow_b_vb slow_b_in cyc_ota
+xota_ref_a OTA_REF 0 cm cm ref_a_p ref_a_n ref_a_vb ref_a_vb ref_a_in 0 OTA_REF cyc_ota
+xota_ref_b OTA_REF 0 cm cm ref_b_p ref_b_n ref_b_vb ref_b_vb ref_b_in 0 OTA_REF cyc_ota
+xota_fast_a OTA_FAST 0 cm cm fast_a_p fast_a_n fast_a_vb fast_a_vb fast_a_in 0 OTA_FAST cyc_ota
+xota_fast_b OTA_FAST 0 cm cm fast_b_p fast_b_n fast_b_vb fast_b_vb fast_b_in 0 OTA_FAST cyc_ota
+xota_slow_a OTA_SLOW 0 cm cm slow_a_p slow_a_n slow_a_vb slow_a_vb slow_a_in 0 OTA_SLOW cyc_ota
+xota_slow_b OTA_SLOW 0 cm cm slow_b_p slow_b_n slow_b_vb slow_b_vb slow_b_in 0 OTA_SLOW cyc_ota
 
 .control
 save i(vm_ref_a) i(vm_ref_b) i(vm_fast_a) i(vm_fast_b) i(vm_slow_a) i(vm_slow_b) i(vdd_ref)

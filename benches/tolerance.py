@@ -14,8 +14,9 @@ import adc_trim  # noqa: E402
 from adc_trim import PERIOD, Conversion  # noqa: E402
 from model import readout  # noqa: E402
 
-REFERENCE = "reltol=1e-5"
-SETTINGS = ["reltol=1e-4", "reltol=3e-4", "reltol=1e-3", "reltol=1e-3 chgtol=1e-16", "reltol=1e-3 trtol=1"]
+# (options, clock breakpoints after the first samplings); the trim bench runs the first setting
+REFERENCE = ("reltol=1e-5", True)
+SETTINGS = [(f"reltol={adc_trim.RELTOL:g}", True), ("reltol=1e-3", False), ("reltol=3e-4", False), ("reltol=1e-4", False)]
 STAGE_GAIN = 1.9
 LIMIT_UV = 61.0
 
@@ -24,7 +25,8 @@ OUTPUTS = {"a": ("xdut.aoutp", "xdut.aoutn"), "b": ("xdut.resp", "xdut.resn")}
 
 
 def label(setting):
-    return re.sub(r"\W+", "_", setting).strip("_")
+    options, windows = setting
+    return re.sub(r"\W+", "_", options).strip("_") + ("_windows" if windows else "")
 
 
 def amplify_ends(conversion):
@@ -78,14 +80,16 @@ def main():
         sys.exit("tolerance: run it through signoff, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR")
     folder, vdd, vcm = Path(folder), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCM"])
     (folder / "drivers.spice").write_text(adc_trim.drivers(netlist))
-    settings = sys.argv[1:] or SETTINGS
+    settings = SETTINGS
 
     conversions = adc_trim.plan([Conversion("force11", force=(1, 1)), Conversion("dc", vin=0.1234)])
     extra, probed = probes(conversions)
     decks, wanted = {}, {}
     for setting in [REFERENCE] + settings:
         nodes = [node for pair in OUTPUTS.values() for node in pair]
-        text, names = adc_trim.deck(label(setting), conversions, header, netlist, vdd, vcm, options=setting, probes=nodes, power_up=True)
+        options, windows = setting
+        text, names = adc_trim.deck(label(setting), conversions, header, netlist, vdd, vcm,
+                                    options=options, probes=nodes, power_up=True, windows=windows)
         text = text.replace(f'.include "{netlist}"', f'.include "{netlist}"\n.include "{folder}/drivers.spice"')
         decks[label(setting)] = text.replace("\n.end\n", "\n" + "\n".join(extra) + "\n.end\n")
         wanted[label(setting)] = names + probed

@@ -53,3 +53,27 @@ def test_forced_pairs_share_a_run():
 def test_dc_inputs_stay_inside_range():
     assert len(adc_trim.DC_INPUTS) == 8
     assert max(map(abs, adc_trim.DC_INPUTS)) <= 0.47
+
+
+def test_clock_windows_add_corners_without_moving_the_edges():
+    conversions = adc_trim.plan([adc_trim.Conversion("dc", vin=0.1)])
+    stop = conversions[-1].track + 9 * adc_trim.PERIOD
+    plain, stepped = adc_trim.clock(stop), adc_trim.clock(stop, adc_trim.first_samplings(conversions))
+    assert set(plain) <= set(stepped)
+    times = [when for when, _ in stepped]
+    assert times == sorted(times) and len(set(times)) == len(times)
+    added = [point for point in stepped if point not in plain]
+    per_window = round(adc_trim.WINDOW / adc_trim.WINDOW_STEP) - 1
+    assert len(added) == 2 * per_window
+
+
+def test_clock_windows_keep_the_level_after_each_edge():
+    conversion = adc_trim.plan([adc_trim.Conversion("dc", vin=0.1)])[0]
+    falling, rising = adc_trim.first_samplings([conversion])
+    assert falling == pytest.approx(conversion.track + 1.5 * adc_trim.PERIOD)
+    assert rising == pytest.approx(conversion.track + 2 * adc_trim.PERIOD)
+    stepped = adc_trim.clock(conversion.track + 3 * adc_trim.PERIOD, [falling, rising])
+    after_fall = [value for when, value in stepped if falling + 0.1e-9 < when < falling + adc_trim.WINDOW + 1e-12]
+    after_rise = [value for when, value in stepped if rising + 0.1e-9 < when < rising + adc_trim.WINDOW + 1e-12]
+    assert after_fall and set(after_fall) == {0}
+    assert after_rise and set(after_rise) == {1}
