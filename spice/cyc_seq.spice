@@ -4,33 +4,32 @@
 + SR_B SRB_B SI_B SIB_B AM_B AMB_B RP_B RPB_B RN_B RNB_B RM_B RMB_B
 
 * clock delay line
-* Every phase edge comes from a tap t0..t13 of one delay line on CLK, so the two phases can never
-* overlap. Taps step by about 0.32 ns (ff_hot) to 0.40 ns (ss_cold) per dlygate4sd3.
+* Every phase edge comes from a tap of one delay line on CLK, so the two phases can never overlap.
+* Taps step by about 0.32 ns (ff_hot) to 0.40 ns (ss_cold) per dlygate4sd3. Only t0, t2, t3, t9
+* and t12 drive logic, so a clock edge gives five separate switching instants.
 xckbuf t0 CLK VDD VSS sg13g2_buf_2
 xdl1 t1 t0 VDD VSS sg13g2_dlygate4sd3_1
 xdl2 t2 t1 VDD VSS sg13g2_dlygate4sd3_1
 xdl3 t3 t2 VDD VSS sg13g2_dlygate4sd3_1
+* six taps of non-overlap, 1.9 ns at ff_hot against the 1.5 ns needed
 xdl4 t4 t3 VDD VSS sg13g2_dlygate4sd3_1
 xdl5 t5 t4 VDD VSS sg13g2_dlygate4sd3_1
 xdl6 t6 t5 VDD VSS sg13g2_dlygate4sd3_1
 xdl7 t7 t6 VDD VSS sg13g2_dlygate4sd3_1
 xdl8 t8 t7 VDD VSS sg13g2_dlygate4sd3_1
 xdl9 t9 t8 VDD VSS sg13g2_dlygate4sd3_1
+* nine taps from the comparator clock to the decision latch closing, about 3 ns
 xdl10 t10 t9 VDD VSS sg13g2_dlygate4sd3_1
 xdl11 t11 t10 VDD VSS sg13g2_dlygate4sd3_1
 xdl12 t12 t11 VDD VSS sg13g2_dlygate4sd3_1
-xdl13 t13 t12 VDD VSS sg13g2_dlygate4sd3_1
 xtap9n t9n t9 VDD VSS sg13g2_inv_1
-xtap11n t11n t11 VDD VSS sg13g2_inv_1
 xtap12n t12n t12 VDD VSS sg13g2_inv_1
 * tap wiring, 60 um of Metal2 at 0.05 fF/um each
 xw_t0 t0 VSS cparasitic c=3f
 xw_t2 t2 VSS cparasitic c=3f
 xw_t3 t3 VSS cparasitic c=3f
 xw_t9 t9 VSS cparasitic c=3f
-xw_t11 t11 VSS cparasitic c=3f
 xw_t12 t12 VSS cparasitic c=3f
-xw_t13 t13 VSS cparasitic c=3f
 
 * reset, asynchronous; the release can cut one mux or reference pulse short, in a frame that SOC never marks
 xrstinv rsti RST_N VDD VSS sg13g2_inv_1
@@ -51,54 +50,62 @@ xw_trk trk VSS cparasitic c=3f
 * last two cycles (states 14 and 12)
 xmd md s3n s2n s0 VDD VSS sg13g2_nor3_1
 
-* latch windows: odd opens at t11 after the falling edge, even at t11 after the rising edge
-xog og t2 t11 VDD VSS sg13g2_nor2_1
-xeg eg t2 t11 VDD VSS sg13g2_and2_1
-xw_og og VSS cparasitic c=3f
-
 * phase flags
-* m covers phases L-2 to 1 (B idle, mux on the input), lp phases L to 0, p01 phases 0 and 1 and
-* SOC phases 1 and 2. Each changes only while the switches that it gates are still.
+* m covers phases L-3 to 1 (B idle, mux on the input), p01 phases 0 and 1, start phases 1 and 2.
+* m and start change at t12 after a falling edge, p01 at t12 after a rising edge, each while the
+* switches that it gates are still. p01 is trk one cycle later, so it takes the counter's clock.
+xog og t2 t12 VDD VSS sg13g2_nor2_1
+xw_og og VSS cparasitic c=3f
 xlm m md og VDD VSS sg13g2_dlhq_1
-xllp lp trk og VDD VSS sg13g2_dlhq_1
-xlp01 p01 lp eg VDD VSS sg13g2_dlhq_1
-xlp12 SOC p01 og VDD VSS sg13g2_dlhq_1
 xw_m m VSS cparasitic c=3f
+xp01 p01 p01n t12 trk RST_N VDD VSS sg13g2_dfrbp_1
+xlsoc start p01 og VDD VSS sg13g2_dlhq_1
 
-* frame inputs, taken from t9 to t11 after the rising edge that starts phase L-1 (m high, trk still low)
-xcalp calp t9n t11 mrn trk VDD VSS sg13g2_nor4_1
-xlcal cal_l CAL calp RST_N VDD VSS sg13g2_dlhrq_1
+* frame inputs, taken from t9 to t12 after the rising edge that starts phase L-2 (m high, trk still low)
+* CAL is stored inverted so that the reset reads as calibration and the mux takes VCM.
+xcalp calp t9n t12 mrn trk VDD VSS sg13g2_nor4_1
+xcalin caln CAL VDD VSS sg13g2_inv_1
+xlcal calrn caln calp RST_N VDD VSS sg13g2_dlhrq_1
+xcalr calr calrn VDD VSS sg13g2_inv_1
 xlfsel fsel_l FORCE_SEL calp VDD VSS sg13g2_dlhq_1
 xlfval fval_l FORCE_VAL calp VDD VSS sg13g2_dlhq_1
 
 * forcing: bit 1 replaces D1, bit 2 takes RM_A in phase 1 and replaces D2
-xcp cp cal_l p01 VDD VSS sg13g2_nand2_1
-xfa force_a cp fsel_l VDD VSS sg13g2_nor2_1
-xcpi capl cp VDD VSS sg13g2_inv_1
-xfb force_b cal_l fsel_l SOC VDD VSS sg13g2_and3_1
+xfa force_a calrn fsel_l p01n VDD VSS sg13g2_nor3_1
+xcf calsel calr fsel_l VDD VSS sg13g2_and2_1
+xfb force_b calsel start VDD VSS sg13g2_and2_1
 * The reset also takes RM_A, so stage A passes zero to B while the loop runs in reset.
-xrms rmseln fsel_l capl rsti VDD VSS sg13g2_a21oi_1
+xrms rmseln calsel p01 rsti VDD VSS sg13g2_a21oi_1
 xrmsi rmsel rmseln VDD VSS sg13g2_inv_1
 
-* decision latches, open from t11 to t12 after the edge that ends the stage's sampling phase
-* Their output inverters drive the 50 fF logic pins directly.
-xga ga t11 t12n trk VDD VSS sg13g2_nor3_1
-xgb gb t11n t12 lp VDD VSS sg13g2_nor3_1
+* decision latches, open from t9 to t12 after the edge that ends the stage's sampling phase
+* B's latch stays open after phase L-1, where comparator B holds D14 (or D20) from its last firing.
+xga ga t9 t12n trk VDD VSS sg13g2_nor3_1
+xgb gb t9n t12 VDD VSS sg13g2_nor2_1
 xmuxa da_in QA fval_l force_a VDD VSS sg13g2_mux2_1
 xmuxb db_in QB fval_l force_b VDD VSS sg13g2_mux2_1
-xda DOUT_A da_in ga RST_N VDD VSS sg13g2_dlhrq_1
-xdb DOUT_B db_in gb RST_N VDD VSS sg13g2_dlhrq_1
-xdai dan DOUT_A VDD VSS sg13g2_inv_1
-xdbi dbn DOUT_B VDD VSS sg13g2_inv_1
+xda da da_in ga RST_N VDD VSS sg13g2_dlhrq_1
+xdb db db_in gb RST_N VDD VSS sg13g2_dlhrq_1
+xdai dan da VDD VSS sg13g2_inv_1
+xdbi dbn db VDD VSS sg13g2_inv_1
+
+* output pins
+* The reference switches take da and db before these buffers, so the routing to the logic
+* (up to 200 fF) cannot delay a reference.
+xpda DOUT_A dan VDD VSS sg13g2_inv_4
+xpdb DOUT_B dbn VDD VSS sg13g2_inv_4
+xpsoc SOC start VDD VSS sg13g2_buf_2
 
 * stage A windows
 xsra sran t0 t9 trk VDD VSS sg13g2_a21oi_1
 xsia sian t2 t9 trk VDD VSS sg13g2_a21oi_1
 xama ama t3 t9 trk VDD VSS sg13g2_nor3_1
-xrefa refa t3 t13 trk VDD VSS sg13g2_nor3_1
+* The references close as the decision latch closes; the gates after t12 give the latch's
+* output time to settle first.
+xrefa refa t3 t12 trk VDD VSS sg13g2_nor3_1
 xrefai refan refa VDD VSS sg13g2_inv_1
 xrpa rpa refan dan rmsel VDD VSS sg13g2_nor3_1
-xrna rna refan DOUT_A rmsel VDD VSS sg13g2_nor3_1
+xrna rna refan da rmsel VDD VSS sg13g2_nor3_1
 xrma rma refan rmseln VDD VSS sg13g2_nor2_1
 
 * stage B windows
@@ -107,75 +114,57 @@ xsrb srbn ow m VDD VSS sg13g2_nor2_1
 xsib sib t2 t9 trk VDD VSS sg13g2_nor3_1
 xe39 e39n t3 t9 VDD VSS sg13g2_nand2_1
 xamb amb e39n m VDD VSS sg13g2_nor2_1
-xrefb refbn t3 t13 VDD VSS sg13g2_nand2_1
+xrefb refbn t3 t12 VDD VSS sg13g2_nand2_1
 xrpb rpb refbn m dbn VDD VSS sg13g2_nor3_1
-xrnb rnb refbn m DOUT_B VDD VSS sg13g2_nor3_1
+xrnb rnb refbn m db VDD VSS sg13g2_nor3_1
 
 * comparator clocks, one tap after the input switches open; 20 fF each
-xcka ckai t3 t9 trk VDD VSS sg13g2_a21oi_1
-xckab CK_A ckai VDD VSS sg13g2_buf_2
+xcka CK_A t3 t9 trk VDD VSS sg13g2_a21oi_2
 xckb CK_B ama VDD VSS sg13g2_inv_2
 
-* input mux, closed from t11 so that a new CAL has settled, open after SI_A
+* input mux, closed from t12 so that a new CAL has settled, open after SI_A
 * In reset it takes VCM.
-xsim simn t9 t11 trk VDD VSS sg13g2_a21oi_1
+xsim simn t9 t12 trk VDD VSS sg13g2_a21oi_1
 xmr mrn m rsti VDD VSS sg13g2_nor2_1
 xmri mr mrn VDD VSS sg13g2_inv_1
-xcr calrn cal_l rsti VDD VSS sg13g2_nor2_1
-xcri calr calrn VDD VSS sg13g2_inv_1
 xtr tri simn mr VDD VSS sg13g2_nor2_1
 xtp tpi simn mrn calr VDD VSS sg13g2_nor3_1
 xtc tci simn mrn calrn VDD VSS sg13g2_nor3_1
 
 * switch drivers, inv_4 into 100 fF of switch gates
-* Each pair is driven from one node, the complement one inv_1 later.
+* The second of each pair is driven from the first, so it lags by one inv_4 edge.
 xdsra1 SR_A sran VDD VSS sg13g2_inv_4
-xdsra2 sra sran VDD VSS sg13g2_inv_1
-xdsra3 SRB_A sra VDD VSS sg13g2_inv_4
+xdsra2 SRB_A SR_A VDD VSS sg13g2_inv_4
 xdsia1 SI_A sian VDD VSS sg13g2_inv_4
-xdsia2 sia sian VDD VSS sg13g2_inv_1
-xdsia3 SIB_A sia VDD VSS sg13g2_inv_4
+xdsia2 SIB_A SI_A VDD VSS sg13g2_inv_4
 xdama1 AMB_A ama VDD VSS sg13g2_inv_4
-xdama2 aman ama VDD VSS sg13g2_inv_1
-xdama3 AM_A aman VDD VSS sg13g2_inv_4
+xdama2 AM_A AMB_A VDD VSS sg13g2_inv_4
 xdrpa1 RPB_A rpa VDD VSS sg13g2_inv_4
-xdrpa2 rpan rpa VDD VSS sg13g2_inv_1
-xdrpa3 RP_A rpan VDD VSS sg13g2_inv_4
+xdrpa2 RP_A RPB_A VDD VSS sg13g2_inv_4
 xdrna1 RNB_A rna VDD VSS sg13g2_inv_4
-xdrna2 rnan rna VDD VSS sg13g2_inv_1
-xdrna3 RN_A rnan VDD VSS sg13g2_inv_4
+xdrna2 RN_A RNB_A VDD VSS sg13g2_inv_4
 xdrma1 RMB_A rma VDD VSS sg13g2_inv_4
-xdrma2 rman rma VDD VSS sg13g2_inv_1
-xdrma3 RM_A rman VDD VSS sg13g2_inv_4
+xdrma2 RM_A RMB_A VDD VSS sg13g2_inv_4
 xdsrb1 SR_B srbn VDD VSS sg13g2_inv_4
-xdsrb2 srb srbn VDD VSS sg13g2_inv_1
-xdsrb3 SRB_B srb VDD VSS sg13g2_inv_4
+xdsrb2 SRB_B SR_B VDD VSS sg13g2_inv_4
 xdsib1 SIB_B sib VDD VSS sg13g2_inv_4
-xdsib2 sibn sib VDD VSS sg13g2_inv_1
-xdsib3 SI_B sibn VDD VSS sg13g2_inv_4
+xdsib2 SI_B SIB_B VDD VSS sg13g2_inv_4
 xdamb1 AMB_B amb VDD VSS sg13g2_inv_4
-xdamb2 ambn amb VDD VSS sg13g2_inv_1
-xdamb3 AM_B ambn VDD VSS sg13g2_inv_4
+xdamb2 AM_B AMB_B VDD VSS sg13g2_inv_4
 xdrpb1 RPB_B rpb VDD VSS sg13g2_inv_4
-xdrpb2 rpbn rpb VDD VSS sg13g2_inv_1
-xdrpb3 RP_B rpbn VDD VSS sg13g2_inv_4
+xdrpb2 RP_B RPB_B VDD VSS sg13g2_inv_4
 xdrnb1 RNB_B rnb VDD VSS sg13g2_inv_4
-xdrnb2 rnbn rnb VDD VSS sg13g2_inv_1
-xdrnb3 RN_B rnbn VDD VSS sg13g2_inv_4
+xdrnb2 RN_B RNB_B VDD VSS sg13g2_inv_4
 xdtr1 TRB tri VDD VSS sg13g2_inv_4
-xdtr2 trn tri VDD VSS sg13g2_inv_1
-xdtr3 TR trn VDD VSS sg13g2_inv_4
+xdtr2 TR TRB VDD VSS sg13g2_inv_4
 xdtp1 TPB tpi VDD VSS sg13g2_inv_4
-xdtp2 tpn tpi VDD VSS sg13g2_inv_1
-xdtp3 TP tpn VDD VSS sg13g2_inv_4
+xdtp2 TP TPB VDD VSS sg13g2_inv_4
 xdtc1 TCB tci VDD VSS sg13g2_inv_4
-xdtc2 tcn tci VDD VSS sg13g2_inv_1
-xdtc3 TC tcn VDD VSS sg13g2_inv_4
+xdtc2 TC TCB VDD VSS sg13g2_inv_4
 
 * stage B has no mid level
 xrmb RM_B VDD VSS sg13g2_tielo
 xrmbb RMB_B VDD VSS sg13g2_tiehi
-
 
 * routes to the stages, 200 um of Metal2 at 0.05 fF/um each
 xw_sra SR_A VSS cparasitic c=10f
