@@ -91,6 +91,7 @@ let vh = mean(v(vdd)) / 2
 let tph = 125n
 let tfirst = 10n
 let trel = 416.25n
+* trel, nb and the frame table below follow the sources above, so change them together.
 let nb = 60
 
 * frames by their phase-0 boundary, with the inputs that each one holds
@@ -99,6 +100,9 @@ compose lens values 16 22 16 22 16
 compose cals values 0 1 0 1 0
 compose fsels values 0 0 1 1 0
 compose fvals values 0 1 0 0 0
+
+* Every level read starts from an impossible value, so a read that fails counts as an error.
+let unread = 0
 
 * expected levels
 * Two samples a phase: k = 2b just after the edges at boundary b (20 ns), k = 2b + 1 in the
@@ -116,9 +120,13 @@ while k lt ns
   if k - 2 * b
     let ts = tfirst + tph * (b + 0.5)
   end
+  let level = -10
   meas tran level find v(dout_a) at=$&ts > /dev/null
+  let unread = unread + (level lt -5)
   let da = level gt vh
+  let level = -10
   meas tran level find v(dout_b) at=$&ts > /dev/null
+  let unread = unread + (level lt -5)
   let db = level gt vh
   let odd = b - 2 * floor(b / 2)
   if ts lt trel
@@ -177,7 +185,9 @@ while k lt ns
   foreach base $pairs $singles
     let model = w_$base
     let want = model[k]
+    let level = -10
     meas tran level find v($base) at=$&ts > /dev/null
+    let unread = unread + (level lt -5)
     if (level gt vh) ne want
       let level_errors = level_errors + 1
       echo "level error: boundary $&b pin $base"
@@ -186,17 +196,25 @@ while k lt ns
   foreach base $pairs
     let model = w_$base
     let want = model[k]
+    let level = -10
     meas tran level find v(n$base) at=$&ts > /dev/null
+    let unread = unread + (level lt -5)
     if (level gt vh) eq want
       let level_errors = level_errors + 1
       echo "level error: boundary $&b pin n$base"
     end
   end
+  let level = -10
   meas tran level find v(rm_b) at=$&ts > /dev/null
+  let unread = unread + (level lt -5)
   let bad = level gt vh
+  let level = -10
   meas tran level find v(nrm_b) at=$&ts > /dev/null
+  let unread = unread + (level lt -5)
   let bad = bad | (level lt vh)
+  let level = -10
   meas tran level find v(soc) at=$&ts > /dev/null
+  let unread = unread + (level lt -5)
   let bad = bad | ((level gt vh) ne w_soc[k])
   if bad
     let level_errors = level_errors + 1
@@ -222,7 +240,7 @@ foreach base $pairs $singles
   let hi = v($base) gt vh
   let steps = abs(hi[1,n1] - hi[0,n2]) * inside
   let got = mean(steps) * length(steps)
-  if got ne want
+  if abs(got - want) gt 0.5
     let count_errors = count_errors + 1
     echo "crossing count error: pin $base, $&got against $&want"
   end
@@ -234,7 +252,7 @@ foreach base $pairs
   let hi = v(n$base) gt vh
   let steps = abs(hi[1,n1] - hi[0,n2]) * inside
   let got = mean(steps) * length(steps)
-  if got ne want
+  if abs(got - want) gt 0.5
     let count_errors = count_errors + 1
     echo "crossing count error: pin n$base, $&got against $&want"
   end
@@ -250,13 +268,17 @@ while b lt nb
   let tb = tfirst + tph * b
   let odd = b - 2 * floor(b / 2)
   if odd
+    let level = -10
     meas tran level find v(dout_b) at=$&tb > /dev/null
+    let unread = unread + (level lt -5)
     if (level gt vh) ne last_b
       let dout_errors = dout_errors + 1
       echo "DOUT_B error: boundary $&b"
     end
   else
+    let level = -10
     meas tran level find v(dout_a) at=$&tb > /dev/null
+    let unread = unread + (level lt -5)
     if (level gt vh) ne last_a
       let dout_errors = dout_errors + 1
       echo "DOUT_A error: boundary $&b"
@@ -272,14 +294,18 @@ while b lt nb
   let last = lens[f] - 1
   let tq = tb + 10n
   if odd & (q le last - 3)
+    let level = -10
     meas tran level find v(qa) at=$&tq > /dev/null
+    let unread = unread + (level lt -5)
     let last_a = level gt vh
     if cals[f] & (1 - fsels[f]) & (q eq 0)
       let last_a = fvals[f]
     end
   end
   if (1 - odd) & (q le last - 2)
+    let level = -10
     meas tran level find v(qb) at=$&tq > /dev/null
+    let unread = unread + (level lt -5)
     let last_b = level gt vh
     if cals[f] & fsels[f] & (q eq 1)
       let last_b = fvals[f]
@@ -291,9 +317,13 @@ end
 * the two forced bits, each against a comparator bit of the other value
 let t20 = tfirst + tph * 20
 let t59 = tfirst + tph * 59
+let level = -10
 meas tran level find v(dout_a) at=$&t20 > /dev/null
+let unread = unread + (level lt -5)
 let forced_d1 = level gt vh
+let level = -10
 meas tran level find v(dout_b) at=$&t59 > /dev/null
+let unread = unread + (level lt -5)
 let forced_d2 = level gt vh
 
 * frame lengths from SOC
@@ -462,14 +492,15 @@ let ck_lag_ns = worst_ck * 1e9
 * supply current over the normal frame F2, loads included
 let t1 = tfirst + tph * 40
 let t2 = tfirst + tph * 56
+let iavg = 1
 meas tran iavg avg i(vdd_src) from=$&t1 to=$&t2 > /dev/null
 let idd_ua = -iavg * 1e6
 
-let errors = level_errors + count_errors + dout_errors + missing + order_errors
+let errors = level_errors + count_errors + dout_errors + missing + order_errors + unread
 let errors = errors + (forced_d1 ne 1) + (forced_d2 ne 0)
 let errors = errors + (abs(frame_cal_phases - 22) gt 0.1) + (abs(frame_normal_phases - 16) gt 0.1)
 print nonoverlap_ns sr_lead_ns ref_delay_ns face_lead_ns ck_lag_ns
 print n_nonoverlap n_lead n_ref frame_normal_phases frame_cal_phases forced_d1 forced_d2
-print level_errors count_errors dout_errors dout_checks missing order_errors errors idd_ua
+print level_errors count_errors dout_errors dout_checks missing order_errors unread errors idd_ua
 .endc
 .end

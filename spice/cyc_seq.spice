@@ -5,8 +5,8 @@
 
 * clock delay line
 * Every phase edge comes from a tap of one delay line on CLK, so the two phases can never overlap.
-* Taps step by about 0.32 ns (ff_hot) to 0.40 ns (ss_cold) per dlygate4sd3. Only t0, t2, t3, t9
-* and t12 drive logic, so a clock edge gives five separate switching instants.
+* Taps step by about 0.32 ns (ff_hot) to 0.40 ns (ss_cold) per dlygate4sd3. Only t0, t2, t3, t9,
+* t12 and t13 drive logic, so a clock edge gives six separate switching instants.
 xckbuf t0 CLK VDD VSS sg13g2_buf_2
 xdl1 t1 t0 VDD VSS sg13g2_dlygate4sd3_1
 xdl2 t2 t1 VDD VSS sg13g2_dlygate4sd3_1
@@ -22,6 +22,8 @@ xdl9 t9 t8 VDD VSS sg13g2_dlygate4sd3_1
 xdl10 t10 t9 VDD VSS sg13g2_dlygate4sd3_1
 xdl11 t11 t10 VDD VSS sg13g2_dlygate4sd3_1
 xdl12 t12 t11 VDD VSS sg13g2_dlygate4sd3_1
+* one tap for the decision latch to settle, even from a late comparator, before a reference turns on
+xdl13 t13 t12 VDD VSS sg13g2_dlygate4sd3_1
 xtap9n t9n t9 VDD VSS sg13g2_inv_1
 xtap12n t12n t12 VDD VSS sg13g2_inv_1
 * tap wiring, 60 um of Metal2 at 0.05 fF/um each
@@ -30,6 +32,7 @@ xw_t2 t2 VSS cparasitic c=3f
 xw_t3 t3 VSS cparasitic c=3f
 xw_t9 t9 VSS cparasitic c=3f
 xw_t12 t12 VSS cparasitic c=3f
+xw_t13 t13 VSS cparasitic c=3f
 
 * reset, asynchronous; the release can cut one mux or reference pulse short, in a frame that SOC never marks
 xrstinv rsti RST_N VDD VSS sg13g2_inv_1
@@ -51,9 +54,10 @@ xw_trk trk VSS cparasitic c=3f
 xmd md s3n s2n s0 VDD VSS sg13g2_nor3_1
 
 * phase flags
-* m covers phases L-3 to 1 (B idle, mux on the input), p01 phases 0 and 1, start phases 1 and 2.
-* m and start change at t12 after a falling edge, p01 at t12 after a rising edge, each while the
-* switches that it gates are still. p01 is trk one cycle later, so it takes the counter's clock.
+* m is high from phase L-3 to phase 1 (B idle, mux on the input), p01 in phases 0 and 1, start in
+* phases 1 and 2 (SOC). m and start change at t12 after a falling edge and p01 at t12 after a
+* rising edge, each while the switches that it gates are still. p01 is trk one cycle later, so it
+* is a flop on the counter's clock.
 xog og t2 t12 VDD VSS sg13g2_nor2_1
 xw_og og VSS cparasitic c=3f
 xlm m md og VDD VSS sg13g2_dlhq_1
@@ -89,9 +93,8 @@ xdb db db_in gb RST_N VDD VSS sg13g2_dlhrq_1
 xdai dan da VDD VSS sg13g2_inv_1
 xdbi dbn db VDD VSS sg13g2_inv_1
 
-* output pins
-* The reference switches take da and db before these buffers, so the routing to the logic
-* (up to 200 fF) cannot delay a reference.
+* output pins, inv_4 and buf_2 into up to 200 fF of routing to the logic
+* The reference switches take da and db before these buffers, so a slow pin cannot delay them.
 xpda DOUT_A dan VDD VSS sg13g2_inv_4
 xpdb DOUT_B dbn VDD VSS sg13g2_inv_4
 xpsoc SOC start VDD VSS sg13g2_buf_2
@@ -100,9 +103,7 @@ xpsoc SOC start VDD VSS sg13g2_buf_2
 xsra sran t0 t9 trk VDD VSS sg13g2_a21oi_1
 xsia sian t2 t9 trk VDD VSS sg13g2_a21oi_1
 xama ama t3 t9 trk VDD VSS sg13g2_nor3_1
-* The references close as the decision latch closes; the gates after t12 give the latch's
-* output time to settle first.
-xrefa refa t3 t12 trk VDD VSS sg13g2_nor3_1
+xrefa refa t3 t13 trk VDD VSS sg13g2_nor3_1
 xrefai refan refa VDD VSS sg13g2_inv_1
 xrpa rpa refan dan rmsel VDD VSS sg13g2_nor3_1
 xrna rna refan da rmsel VDD VSS sg13g2_nor3_1
@@ -114,11 +115,12 @@ xsrb srbn ow m VDD VSS sg13g2_nor2_1
 xsib sib t2 t9 trk VDD VSS sg13g2_nor3_1
 xe39 e39n t3 t9 VDD VSS sg13g2_nand2_1
 xamb amb e39n m VDD VSS sg13g2_nor2_1
-xrefb refbn t3 t12 VDD VSS sg13g2_nand2_1
+xrefb refbn t3 t13 VDD VSS sg13g2_nand2_1
 xrpb rpb refbn m dbn VDD VSS sg13g2_nor3_1
 xrnb rnb refbn m db VDD VSS sg13g2_nor3_1
 
-* comparator clocks, one tap after the input switches open; 20 fF each
+* comparator clocks, one tap after the input switches open
+* a21oi_2 and inv_2 drive the 20 fF comparator clock and 10 fF of route directly.
 xcka CK_A t3 t9 trk VDD VSS sg13g2_a21oi_2
 xckb CK_B ama VDD VSS sg13g2_inv_2
 

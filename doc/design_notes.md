@@ -33,3 +33,11 @@ The first run of the whole top read SOC low where the bench expected the first m
 ## Operating point of the whole top (adc_trim)
 
 At reltol 1e-4 the operating point of cyc_adc failed (source stepping failed, then "timestep too small" at VREFP), although it converged at 1e-3. The trim bench no longer asks for one. It starts at power-up with `uic`, and the supply, the references and the input common mode ramp together from zero in 0.2 us. Every block then starts as it would on the chip, which is also what the 2 us start-up before the first frame is meant to cover.
+
+## Pin buffer driving its own input (cyc_seq)
+
+The first run of the leaner sequencer read SOC high in every phase, and the sequencer drew 331 uA instead of about 17 uA (seq_timing at ff_hot). The latch that makes SOC had its output renamed soc so that a pin buffer could follow it, but SPICE names are not case-sensitive, so soc was the SOC port itself and the buf_2 drove its own input. The inner net is now called start. The bench now checks SOC in the middle of every phase, not only on the rising edges.
+
+## References switched as the decision latch shut (cyc_seq)
+
+A leaner version turned the reference switches on at t12, the same tap that shuts the decision latches, and left the gates after t12 to give the latch time to settle. One frame of the whole top at tt (a scratch deck built as the trim bench builds its runs, reltol 1e-3) stopped at 0.755 us with "timestep too small" at VREFP. That was the first amplify phase of stage B after reset, with a residue near zero, so comparator B most likely resolved just as its latch shut and both reference switches were driven from a latch output still in motion. The references now turn on one tap later again (t13), as in the first cut, and the same deck then ran through the frame.
