@@ -489,6 +489,30 @@ end
 let face_lead_ns = worst_face * 1e9
 let ck_lag_ns = worst_ck * 1e9
 
+* where each control meets its complement, over the normal frame F2
+let cross_low_v = 99
+let cross_high_v = -99
+let b = 40
+while b lt 56
+  let tb = tfirst + tph * b
+  let tw = tb + 20n
+  foreach base $pairs
+    let split = v($base) - v(n$base)
+    meas tran vmax max split from=$&tb to=$&tw > /dev/null
+    meas tran vmin min split from=$&tb to=$&tw > /dev/null
+    if (vmax gt 0) & (vmin lt 0)
+      let tx = -1
+      meas tran tx when split=0 cross=1 from=$&tb to=$&tw > /dev/null
+      let level = -10
+      meas tran level find v($base) at=$&tx > /dev/null
+      let unread = unread + (level lt -5)
+      let cross_low_v = level lt cross_low_v ? level : cross_low_v
+      let cross_high_v = level gt cross_high_v ? level : cross_high_v
+    end
+  end
+  let b = b + 1
+end
+
 * supply current over the normal frame F2, loads included
 let t1 = tfirst + tph * 40
 let t2 = tfirst + tph * 56
@@ -499,7 +523,7 @@ let idd_ua = -iavg * 1e6
 let errors = level_errors + count_errors + dout_errors + missing + order_errors + unread
 let errors = errors + (forced_d1 ne 1) + (forced_d2 ne 0)
 let errors = errors + (abs(frame_cal_phases - 22) gt 0.1) + (abs(frame_normal_phases - 16) gt 0.1)
-print nonoverlap_ns sr_lead_ns ref_delay_ns face_lead_ns ck_lag_ns
+print nonoverlap_ns sr_lead_ns ref_delay_ns face_lead_ns ck_lag_ns cross_low_v cross_high_v
 print n_nonoverlap n_lead n_ref frame_normal_phases frame_cal_phases forced_d1 forced_d2
 print level_errors count_errors dout_errors dout_checks missing order_errors unread errors idd_ua
 .endc
