@@ -16,7 +16,8 @@ from model import readout  # noqa: E402
 
 # (options, clock breakpoints after the first samplings); the trim bench runs the first setting
 REFERENCE = ("reltol=1e-5", True)
-SETTINGS = [(f"reltol={adc_trim.RELTOL:g}", True), ("reltol=1e-3", False), ("reltol=3e-4", False), ("reltol=1e-4", False)]
+SETTINGS = [(f"reltol={adc_trim.RELTOL:g}", True), ("reltol=1e-3", False), ("reltol=3e-4", False), ("reltol=1e-4", False),
+            ("reltol=1e-5 trtol=700", False), ("reltol=1e-4 trtol=70", False)]
 STAGE_GAIN = 1.9
 LIMIT_UV = 61.0
 

@@ -57,3 +57,11 @@ The first precharge of CMC was one NMOS of 0.15u by 40u, switched by SR. Its cha
 ## Start from a rail with uic (cmfb_start bench)
 
 The start-up bench first set its outputs with `.ic` and started with `uic`. Within picoseconds copy B's outputs rose from VSS to 0.5 V and its CMC fell from VDD to 0.15 V, so that copy never started low. Every cap_cmim has an inner node behind 55 mOhm, which uic leaves at 0 V, and those nodes pulled the held ones along. The run with the supply on now starts from an operating point with the nodes held by `.ic`, and only the run with the supply ramp, where every node is at 0 V anyway, uses uic.
+
+## Pin buffer driving its own input (cyc_seq)
+
+The first run of the leaner sequencer read SOC high in every phase, and the sequencer drew 331 uA instead of about 17 uA (seq_timing at ff_hot). The latch that makes SOC had its output renamed soc so that a pin buffer could follow it, but SPICE names are not case-sensitive, so soc was the SOC port itself and the buf_2 drove its own input. The inner net is now called start. The bench now checks SOC in the middle of every phase, not only on the rising edges.
+
+## References switched as the decision latch shut (cyc_seq)
+
+A leaner version turned the reference switches on at t12, the same tap that shuts the decision latches, and left the gates after t12 to give the latch time to settle. One frame of the whole top at tt (a scratch deck built as the trim bench builds its runs, reltol 1e-3) stopped at 0.755 us with "timestep too small" at VREFP. That was the first amplify phase of stage B after reset, with a residue near zero, so comparator B most likely resolved just as its latch shut and both reference switches were driven from a latch output still in motion. The references now turn on one tap later again (t13), as in the first cut, and the same deck then ran through the frame.
