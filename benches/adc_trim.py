@@ -23,6 +23,7 @@ RAMP = 0.2e-6
 WINDOW, WINDOW_STEP = 8e-9, 50e-12
 NORMAL_CYCLES, CAL_CYCLES = 8, 11
 RELTOL = 1e-3
+MAX_STEP = 10e-9
 FORCED = [(1, 1), (1, 0), (2, 1), (2, 0)]
 DC_INPUTS = [round(-0.47 + 0.94 * index / 7, 4) for index in range(8)]
 
@@ -120,12 +121,11 @@ def sample_times(conversion):
     return odd, even
 
 
-def deck(name, conversions, header, netlist, vdd, vcm, options=f"reltol={RELTOL:g}", probes=(), power_up=False, windows=True):
+def deck(name, conversions, header, netlist, vdd, vcm, options=f"reltol={RELTOL:.0e}".replace("e-0", "e-"), probes=(), windows=True, max_step=MAX_STEP):
     """The run's deck and the names of the measures it must print.
 
-    probes are more nodes to save. windows adds the clock's breakpoints after the first samplings. With power_up the supply and references ramp from zero in RAMP and
-    the run starts there (uic), in place of the operating point in reset."""
-    ramp = f"PWL(0 0 {RAMP:g} {{{{{{level}}}}}})" if power_up else "{{{level}}}"
+    probes are more nodes to save, and windows adds the clock's breakpoints after the first samplings."""
+    ramp = f"PWL(0 0 {RAMP:g} {{{{{{level}}}}}})"
     stop = conversions[-1].track + (conversions[-1].cycles + 1) * PERIOD
     pins = {
         "cal": steps(0, [(one.track - 90e-9, int(bool(one.force))) for one in conversions]),
@@ -135,8 +135,7 @@ def deck(name, conversions, header, netlist, vdd, vcm, options=f"reltol={RELTOL:
     }
     vin = steps(conversions[0].vin, [(one.track - 3 * PERIOD, one.vin) for one in conversions[1:]], edge=10e-9)
     legs = {side: [(t, vcm + sign * v / 2) for t, v in vin] for side, sign in (("p", 1), ("n", -1))}
-    if power_up:
-        legs = {side: [(0, 0), (RAMP, points[0][1])] + [point for point in points if point[0] > RAMP] for side, points in legs.items()}
+    legs = {side: [(0, 0), (RAMP, points[0][1])] + [point for point in points if point[0] > RAMP] for side, points in legs.items()}
     lines = [
         f"* adc_trim {name}",
         f'.include "{header}"',
@@ -174,10 +173,11 @@ def deck(name, conversions, header, netlist, vdd, vcm, options=f"reltol={RELTOL:
         "xload_b dout_b 0 cparasitic c=200f",
         "xload_s soc 0 cparasitic c=200f",
         "",
-        "* power-up from zero" if power_up else "* The run starts from the operating point in reset, where the stage's CMC sits at VB.",
+        "* The run starts at power-up (uic), because the operating point of the whole top falls back to",
+        "* ngspice's transient method. Supplies, references and inputs ramp together from zero in RAMP.",
         ".save v(dout_a) v(dout_b) v(soc) v(vdd) v(vrefp_s) v(vrefn_s) v(vcm_s) i(vsupply) i(vrefp_src) i(vrefn_src) i(vcm_src)"
         + "".join(f" v({node})" for node in probes),
-        f".tran 0.1n {stop:.6g} 0 1n" + (" uic" if power_up else ""),
+        f".tran 0.1n {stop:.6g} 0 {max_step:g} uic",
     ]
     wanted = []
     for index, conversion in enumerate(conversions):

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Simulator tolerance of the whole top: amplified residues against a reference run, run by signoff as a command bench."""
 
-# Every run starts at power-up, because the operating point of the top fails below reltol 3e-4.
 
 import os
 import re
@@ -14,10 +13,10 @@ import adc_trim  # noqa: E402
 from adc_trim import PERIOD, Conversion  # noqa: E402
 from model import readout  # noqa: E402
 
-# (options, clock breakpoints after the first samplings); the trim bench runs the first setting
-REFERENCE = ("reltol=1e-5", True)
-SETTINGS = [(f"reltol={adc_trim.RELTOL:g}", True), ("reltol=1e-3", False), ("reltol=3e-4", False), ("reltol=1e-4", False),
-            ("reltol=1e-5 trtol=700", False), ("reltol=1e-4 trtol=70", False)]
+# (options, clock breakpoints after the first samplings, largest step); the trim bench runs the first setting
+REFERENCE = ("reltol=1e-5", True, 1e-9)
+SETTINGS = [(f"reltol={adc_trim.RELTOL:.0e}".replace("e-0", "e-"), True, adc_trim.MAX_STEP), ("reltol=1e-3", False, adc_trim.MAX_STEP),
+            ("reltol=1e-3", False, 1e-9), ("reltol=3e-4", False, 1e-9), ("reltol=1e-5 trtol=700", False, 1e-9)]
 STAGE_GAIN = 1.9
 LIMIT_UV = 61.0
 
@@ -26,8 +25,8 @@ OUTPUTS = {"a": ("xdut.aoutp", "xdut.aoutn"), "b": ("xdut.resp", "xdut.resn")}
 
 
 def label(setting):
-    options, windows = setting
-    return re.sub(r"\W+", "_", options).strip("_") + ("_windows" if windows else "")
+    options, windows, max_step = setting
+    return re.sub(r"\W+", "_", options).strip("_") + ("_windows" if windows else "") + f"_step_{round(max_step * 1e9)}n"
 
 
 def amplify_ends(conversion):
@@ -88,9 +87,9 @@ def main():
     decks, wanted = {}, {}
     for setting in [REFERENCE] + settings:
         nodes = [node for pair in OUTPUTS.values() for node in pair]
-        options, windows = setting
+        options, windows, max_step = setting
         text, names = adc_trim.deck(label(setting), conversions, header, netlist, vdd, vcm,
-                                    options=options, probes=nodes, power_up=True, windows=windows)
+                                    options=options, probes=nodes, windows=windows, max_step=max_step)
         text = text.replace(f'.include "{netlist}"', f'.include "{netlist}"\n.include "{folder}/drivers.spice"')
         decks[label(setting)] = text.replace("\n.end\n", "\n" + "\n".join(extra) + "\n.end\n")
         wanted[label(setting)] = names + probed

@@ -55,5 +55,5 @@ def test_residues_need_both_outputs():
 
 
 def test_labels_are_measure_names():
-    assert tolerance.label(("reltol=1e-3 chgtol=1e-16", False)) == "reltol_1e_3_chgtol_1e_16"
-    assert tolerance.label(("reltol=1e-5", True)) == "reltol_1e_5_windows"
+    assert tolerance.label(("reltol=1e-3 chgtol=1e-16", False, 1e-9)) == "reltol_1e_3_chgtol_1e_16_step_1n"
+    assert tolerance.label(("reltol=1e-5", True, 10e-9)) == "reltol_1e_5_windows_step_10n"
