@@ -78,7 +78,7 @@ def runs():
 
 
 def pwl(points):
-    return "PWL(" + " ".join(f"{when:.6g} {value:.6g}" for when, value in points) + ")"
+    return "PWL(" + " ".join(f"{when:.10g} {value:.6g}" for when, value in points) + ")"
 
 
 def steps(initial, changes, edge=2e-9):
