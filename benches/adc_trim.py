@@ -19,7 +19,7 @@ from model import radix, readout  # noqa: E402
 PERIOD = 250e-9
 FIRST_RISE = 250e-9
 RESET_RELEASE = 0.3125e-6
-RAMP = 0.2e-6
+RAMP, RAMP_POINTS = 0.2e-6, 100
 WINDOW, WINDOW_STEP = 8e-9, 50e-12
 NORMAL_CYCLES, CAL_CYCLES = 8, 11
 RELTOL = 1e-3
@@ -125,7 +125,11 @@ def deck(name, conversions, header, netlist, vdd, vcm, options=f"reltol={RELTOL:
     """The run's deck and the names of the measures it must print.
 
     probes are more nodes to save, and windows adds the clock's breakpoints after the first samplings."""
-    ramp = f"PWL(0 0 {RAMP:g} {{{{{{level}}}}}})"
+    # A corner every RAMP / RAMP_POINTS keeps the time step short while the devices turn on,
+    # because the 10 ns largest step stalled the power-up at reltol 1e-3.
+    def ramp(level):
+        return "PWL(" + " ".join(f"{RAMP * step / RAMP_POINTS:.10g} {{{level}*{step / RAMP_POINTS:g}}}"
+                                 for step in range(RAMP_POINTS + 1)) + ")"
     stop = conversions[-1].track + (conversions[-1].cycles + 1) * PERIOD
     pins = {
         "cal": steps(0, [(one.track - 90e-9, int(bool(one.force))) for one in conversions]),
@@ -144,12 +148,12 @@ def deck(name, conversions, header, netlist, vdd, vcm, options=f"reltol={RELTOL:
         f".options {options} klu",
         "",
         "* supplies and references through 10 Ohm",
-        f"vsupply vdd 0 {ramp.format(level='vdd')}",
-        f"vrefp_src vrefp_s 0 {ramp.format(level='vrefp')}",
+        f"vsupply vdd 0 {ramp('vdd')}",
+        f"vrefp_src vrefp_s 0 {ramp('vrefp')}",
         "rrefp vrefp_s vrefp 10",
-        f"vrefn_src vrefn_s 0 {ramp.format(level='vrefn')}",
+        f"vrefn_src vrefn_s 0 {ramp('vrefn')}",
         "rrefn vrefn_s vrefn 10",
-        f"vcm_src vcm_s 0 {ramp.format(level='vcm')}",
+        f"vcm_src vcm_s 0 {ramp('vcm')}",
         "rvcm vcm_s vcm 10",
         "",
         "* input through 1 kOhm a leg",

@@ -5,9 +5,8 @@ The plan of the converter was reviewed before any circuit was designed, by worki
 through it by hand and in small Python models. Each finding below changed the plan. The table keeps
 the failing case in short, the fix, and the test or run that now covers it with its result so far.
 Figures marked tt, ss_cold or ff_hot come from the named bench at that corner of the project's
-sign-off configuration, in the last CI run. seq_timing is a development bench that no row uses, so
-CI does not run it, and its results come from ``signoff sim signoff/cyclic_adc.toml seq_timing``
-at each corner. Nothing in a "pending" cell has been run yet.
+sign-off configuration, in the last whole run of ``signoff run signoff/cyclic_adc.toml``, unless a
+cell names another run. Nothing in a "pending" cell has been run yet.
 
 .. list-table::
    :header-rows: 1
@@ -88,63 +87,173 @@ at each corner. Nothing in a "pending" cell has been run yet.
      - medium
      - The offset budget used 25.8 of the 26.3 mV of redundancy.
      - Comparator sigma aimed at 4 mV and OTA offset sigma at 1 mV.
-     - comp_offset, 30 fixed-seed samples at tt: 3.52 mV sigma against the 6 mV row and the
-       4 mV aim. The OTA offset mismatch run is pending with the corners.
+     - comp_offset, 30 fixed-seed samples at tt: @COMP_SIGMA@ mV sigma against the 6 mV row and
+       the 4 mV aim. ``make mismatch`` (30 samples each, outside CI) gives the comparator 3.10 mV
+       at ss_cold and 4.07 mV at ff_hot, and the stage (stage_offset, OTA and switches through a
+       real sample and amplify with the mid level) 4.23 mV sigma at its output, 2.23 mV referred
+       to its input, against the 1 mV aim (listed in ``signoff/pending``). The NMOS sinks of the
+       folded cascode give about 3.3 mV of the output sigma. The check against the redundancy
+       takes the stage's output offset through o/(r - 1), 4.23 / 0.9 = 4.70 mV sigma, and adds
+       it in quadrature to the comparator's: 3 x 5.87 = 17.6 mV at tt and 18.6 mV with the
+       ff_hot comparator, inside the 26 mV. Added linearly at 3 sigma, the ff_hot case reaches
+       26.3 mV, so the margin rests on the stage offset, and the sinks are the next change.
 
-Run time of the whole top (R8)
-------------------------------
+Review of the first cut
+-----------------------
 
-The first timed run of the top was one normal frame after reset, 2.75 us at tt with reltol 1e-4,
-a 0.2 ns largest step and two threads, on an earlier sequencer of about 810 transistors. It took
-738 s, about 270 s for each simulated microsecond. That run was a scratch deck and is not kept.
-
-The trim bench now starts three runs side by side, each with its own power-up and 2 us start-up:
-``bit1`` (bit 1 forced to 1 and to 0, then two DC inputs, 11.75 us), ``bit2`` (the same for bit 2)
-and ``dc`` (four DC inputs, 10.25 us). Each run is one ngspice process on one thread, with KLU and
-a 1 ns largest step. The split is already the most even one that keeps each forced pair in one
-run (38, 38 and 32 clock cycles). Minutes of each run, as printed by adc_trim (``minutes_*``):
+The first cut's netlists, benches and logs were read again once it converted at all three corners.
+The findings below were fixed in the order of the table. A figure with no run named comes from the
+last whole sign-off run.
 
 .. list-table::
    :header-rows: 1
+   :widths: 5 8 25 22 40
 
-   * - run
-     - reltol
-     - bit1
-     - bit2
-     - dc
-     - inl_lsb
-   * - ``signoff sim`` adc_trim, tt
-     - 1e-4
-     - 42.7
-     - 42.6
-     - 37.6
-     - 0.281
-   * - the same deck with reltol 1e-3 (scratch configuration), tt
-     - 1e-3
-     - 19.3
-     - 19.1
-     - 16.8
-     - 0.198
-   * - ``signoff sim`` adc_trim, ss_cold
-     - 1e-4
-     - 42.2
-     - 42.5
-     - 36.7
-     - 0.641
-   * - ``signoff sim`` adc_trim, ff_hot, through a copy of the configuration so that it could run beside ss_cold
-     - 1e-4
-     - 42.0
-     - 42.0
-     - 37.0
-     - 0.327
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by, and result
+   * - R10
+     - high
+     - The stage remembered its last residue. SR shorted the OTA outputs, but the first-stage
+       outputs kept 0.21 V of the last residue's sign into the next amplify phase.
+     - An equalising switch across the first-stage outputs, closed with SR, at no static power.
+     - settle runs eight cases, each decision and input once after a residue of the same sign
+       and once after one of the other sign, and prints each. Worst case @SETTLE_TT@ uV at tt,
+       @SETTLE_SS@ uV at ss_cold and @SETTLE_FF@ uV at ff_hot. On the first-cut bench the switch
+       alone took the ss_cold cases from 193, 189, 17 and 201 uV to 40, 40, 131 and 133 uV, so
+       the history effect was about 150 uV of the full-scale cases (design notes).
+   * - R11
+     - high
+     - settle read VOP - VON after 250 ns of sampling at reltol 1e-4.
+     - settle reads the charge that the clocked loading stage holds once its input switches open,
+       with 125 ns phases throughout, against the same case amplified for 500 ns.
+     - At ss_cold, reltol 1e-5 with a 1 ns largest step gave 45.82 uV, reltol 1e-4 with 1 ns
+       46.67 uV, and reltol 1e-4 with 5 ns (the bench's setting) 44.87 uV, no case moving by more
+       than 2.6 uV (``signoff sim`` on scratch copies of the deck).
+   * - R12
+     - high
+     - Residue settling missed at ss_cold (200.9 uV) because the class-A output stage slewed.
+     - A class-AB pull-down: each load NMOS follows its driver's gate through 0.3 pF and is reset
+       to its bias level in SR, with no static current. Cc stays at 1.8 pF and the tail current is
+       unchanged.
+     - residue_settling on the schematic, @SETTLE_SS@ uV at ss_cold against the 60 uV aim and the
+       120 uV row. The stage draws 318 uA at tt in both phases, as before. The extracted stage is
+       pending with the layout.
+   * - R13
+     - medium
+     - The stage benches reached an operating point only through ngspice's transient fallback,
+       and the loading stage's CMFB was never clocked.
+     - Every stage bench starts in the reset and sampling state from one shared include of
+       phase parameters (``benches/stage_phases.inc``) and clocks its loading stage. CMC is
+       precharged to VB in reset through about 1.5 MOhm in cyc_mdac.
+     - The logs of settle, settle_fast, ota_gain and cmfb_start no longer name the fallback at
+       any corner.
+   * - R14
+     - medium
+     - cmfb_start never started from VSS, and its supply was on at t = 0.
+     - Copy B starts with its outputs and OTA held low by ``.ic`` from an operating point, because
+       uic left each cap_cmim's inner node at 0 V and pulled the held nodes along. A third case
+       ramps the supply from zero.
+     - cmfb_startup, worst of the three starts: @CMFB_TT@ mV at tt, @CMFB_SS@ mV at ss_cold and
+       @CMFB_FF@ mV at ff_hot, against 20 mV.
+   * - R15
+     - medium
+     - ota_loop held its operating point with a behavioural source and 1 MH inductors and took
+       the margin at zero output only.
+     - 1.1 MOhm rhigh resistors with a DC source across each Cf hold the real operating point at
+       zero and plus and minus 0.5 V differential output. A Middlebrook probe cuts the loop at
+       the OTA outputs. Ideal resistors in their place moved the margin by less than 0.3 degrees.
+     - ota_phase_margin, worst of the three outputs: @PM_TT@ deg at tt, @PM_SS@ deg at ss_cold and
+       @PM_FF@ deg at ff_hot. The planted fault (Miller capacitors at a tenth) still fails it.
+   * - R16
+     - medium
+     - DOUT_A and SOC were pins and internal timing nodes at once.
+     - DOUT_A and DOUT_B leave through inv_4 and SOC through buf_2, and the reference switches
+       take the decision before the buffer.
+     - seq_timing drives 200 fF on each pin. sequencer_errors is @SEQ_ERR@ at every corner.
+   * - R17
+     - medium
+     - No sequencer margin was a row, and a missing edge read as a pass.
+     - seq_timing prints the three margins and an error count from failing start values, and the
+       project's configuration holds them as rows.
+     - phase_nonoverlap @NOV_TT@, @NOV_SS@ and @NOV_FF@ ns (at least 1.5); bottom_plate_lead
+       @LEAD_TT@, @LEAD_SS@ and @LEAD_FF@ ns (at least 0.5); decision_to_reference @REF_TT@,
+       @REF_SS@ and @REF_FF@ ns (at most 5), at tt, ss_cold and ff_hot.
+   * - R18
+     - medium
+     - The trim bench's interleaving, SOC check, power sum and frame weighting had no test.
+     - They are functions of ``benches/adc_trim.py``.
+     - ``tests/test_trim_readout.py``: a known frame, swapped lines, SOC missing or held, an
+       undecided level, a missing sample, a reference pin that returns power, and unequal frame
+       counts in both orders (pass).
+   * - R19
+     - medium
+     - reltol 1e-3 was rejected on codes, where one flip of D14 moves a fitted error by 0.3 LSB.
+     - Settings are compared on the residues of the amplifying stage against a reltol 1e-5 run
+       (``make tolerance``).
+     - See the tolerance below.
+   * - R20
+     - medium
+     - One sign-off run cost 428 CPU-minutes.
+     - Tolerance from R19, two trim runs a corner in place of three, a 10 ns largest step, and a
+       leaner sequencer.
+     - See the run time below.
+   * - R21
+     - low
+     - adc_trim included cyc_mdac by path, and a failed run was seen only at the end.
+     - adc_trim lists cyc_mdac in its cells and takes it from the netlist that signoff builds.
+       cyc_adc, which holds only instances and wires, stays included by path, because a listed
+       parent would hide its children's layouts. The first failed run stops the other, and a
+       stop of the bench kills both.
+     - adc_trim on the extracted stage is pending with the layout.
+   * - R22
+     - high
+     - The published proof case cannot reach 1e-5 with 20-decision frames.
+     - The proof runs frames of 22 or more decisions and states its step and length.
+     - Pending with the model.
+   * - R23
+     - high
+     - ota_loop rebuilt the stage's network inside the deck.
+     - ota_loop instantiates cyc_mdac. The OTA outputs (ota_p, ota_n), the summing nodes and CMC
+       are ports of cyc_mdac, and cyc_adc joins the OTA outputs to VOP and VON.
+     - ota_phase_margin on the extracted stage is pending with the layout.
 
-At reltol 1e-3 the distance of each DC input from the best-fit line moved by up to 0.29 LSB
-against the 1e-4 run (at -0.47 V it went from -0.271 to +0.018 LSB), because the last decisions of
-a frame came out differently in the two runs, in both the forced and the DC frames. That is more than the
-0.1 LSB that the plan allows, so the bench keeps reltol 1e-4. One normal frame therefore costs
-about 7 minutes of CPU, and each run exceeds 20 minutes at every corner. In CI the three corners
-of adc_trim run side by side with the other benches, nine processes of about 43 minutes each on 8
-cores, so the bench's minutes are set to 150 and CI cannot meet its aim of 30 minutes with this
-netlist. In the last CI run each adc_trim run took 52 to 58 minutes, with the same figures as the
-runs above, and the whole of CI took 58 minutes. The sequencer's 750 of the top's
-transistors are most of the device evaluations, which makes it the first place to look for time.
+Tolerance of the whole top (R19)
+--------------------------------
+
+``make tolerance`` runs ``benches/tolerance.py`` through signoff at tt. It simulates the whole top
+from power-up through a calibration frame (bit 1 forced to 1) and a normal frame (0.1234 V), once
+at reltol 1e-5 with a 1 ns largest step and once for each setting below. At the end of every
+amplify phase it reads the amplifying stage's residue, divides its difference from the 1e-5 run by
+1.9 for each amplification, and keeps the worst. The comparison stops at the first decision in
+which the two runs differ, because every residue after it differs by design. A setting is accepted
+within 61 uV, a quarter of an LSB.
+
+@TOLERANCE_TABLE@
+
+In every setting the error is made at the first two samplings of a frame, when stage A samples
+the input and stage B samples stage A's first residue, and it then stays the same referred to the
+input, within a few uV. The later samplings are as accurate, but their errors are divided by the
+gain of the phases before them. The first run of this bench, on the first-cut sequencer, put the
+error of those two samplings between -77 and +126 uV over seven settings, with no trend in reltol
+(1e-4 gave 63 uV, 3e-4 52 uV and 1e-3 77 uV). A clock with a breakpoint every 50 ps through the
+8 ns after those two edges brought reltol 1e-3 to 29 uV in a scratch run, while the same
+breakpoints after every edge gave 72 uV, so the breakpoints alone do not explain the accuracy.
+The trim bench runs the first setting of the table.
+
+Run time of the whole top (R8, R20)
+-----------------------------------
+
+The first cut's trim bench ran three runs a corner at reltol 1e-4, each with its own power-up, 42
+to 43 minutes each, and the whole sign-off run took 428 CPU-minutes (56 minutes on 8 cores). The
+bench now runs two: the four forced frames with one DC input, and the other seven DC inputs, each
+from power-up, with the first tracking at 2.0 us. The sequencer's 13 taps and the 1 ns largest
+step set most of the time points. On one normal frame at tt and reltol 1e-3, a 10 ns largest step
+took 346 CPU seconds against 411 s with 1 ns and gave the same decisions, and the leaner sequencer
+(712 transistors in place of 750, six switching taps an edge in place of seven) took 296 s against
+318 s for the first cut's. These four runs were scratch decks built with ``adc_trim.deck()`` and started
+from the operating point.
+
+@RUNTIME_TABLE@
