@@ -251,8 +251,11 @@ def drivers(netlist):
     return "\n".join(parts) + "\n"
 
 
-def simulate(decks, folder):
-    """Every deck side by side, one ngspice each, as {name: (log, CPU seconds)}. The first failure stops the others."""
+def simulate(decks, folder, stop_on_failure=True):
+    """Every deck side by side, one ngspice each, as {name: (log, CPU seconds)}.
+
+    The first failure stops the others, unless stop_on_failure is off, in which case a failed run's
+    log is None."""
     jobs = {}
 
     def stop_all(*_):
@@ -285,6 +288,10 @@ def simulate(decks, folder):
         text = (folder / name / "ngspice.log").read_text()
         if job.returncode != 0 or FALLBACK in text:
             why = f"ngspice exited with {job.returncode}" if job.returncode else "the operating point needed ngspice's transient fallback"
+            if not stop_on_failure:
+                print(f"adc_trim: {why} in run {name}", file=sys.stderr)
+                results[name] = (None, cpu)
+                continue
             for other in waiting:
                 jobs[other][0].kill()
             raise BenchError(f"{why} in run {name}; see {folder / name}/ngspice.log")

@@ -15,8 +15,8 @@ from model import readout  # noqa: E402
 
 # (options, clock breakpoints after the first samplings, largest step); the trim bench runs the first setting
 REFERENCE = ("reltol=1e-5", True, 1e-9)
-SETTINGS = [(f"reltol={adc_trim.RELTOL:.0e}".replace("e-0", "e-"), True, adc_trim.MAX_STEP), ("reltol=1e-3", False, adc_trim.MAX_STEP),
-            ("reltol=1e-3", False, 1e-9), ("reltol=3e-4", False, 1e-9), ("reltol=1e-5 trtol=700", False, 1e-9)]
+SETTINGS = [(f"reltol={adc_trim.RELTOL:.0e}".replace("e-0", "e-"), True, adc_trim.MAX_STEP), ("reltol=1e-3", False, 1e-9),
+            ("reltol=3e-4", False, 1e-9)]
 STAGE_GAIN = 1.9
 LIMIT_UV = 61.0
 
@@ -95,9 +95,14 @@ def main():
         wanted[label(setting)] = names + probed
 
     try:
-        runs = adc_trim.simulate(decks, folder)
+        runs = adc_trim.simulate(decks, folder, stop_on_failure=False)
+        if runs[label(REFERENCE)][0] is None:
+            raise adc_trim.BenchError("the reference run failed")
         found = {}
         for name, (log, cpu) in runs.items():
+            if log is None:
+                found[name] = None
+                continue
             values = readout.measures(log, wanted[name])
             bits = [adc_trim.frame_bits(values, index, one, vdd) for index, one in enumerate(conversions)]
             found[name] = (residues(values, conversions), bits, cpu)
@@ -107,6 +112,10 @@ def main():
     reference, reference_bits, reference_cpu = found[label(REFERENCE)]
     for setting in settings:
         name = label(setting)
+        if found[name] is None:
+            print(f"simulated_{name} = 0")
+            print(f"accepted_{name} = 0")
+            continue
         values, bits, cpu = found[name]
         agree = [agreeing_phases(left, right) for left, right in zip(reference_bits, bits)]
         worst = input_referred(reference, values, agree)
