@@ -32,7 +32,15 @@ The first run of the whole top read SOC low where the bench expected the first m
 
 ## Operating point of the whole top (adc_trim)
 
-At reltol 1e-4 the operating point of cyc_adc failed (source stepping failed, then "timestep too small" at VREFP), although it converged at 1e-3. The trim bench no longer asks for one. It starts at power-up with `uic`, and the supply, the references and the input common mode ramp together from zero in 0.2 us. Every block then starts as it would on the chip, which is also what the 2 us start-up before the first frame is meant to cover.
+At reltol 1e-4 the operating point of cyc_adc failed (source stepping failed, then "timestep too small" at VREFP), although it converged at 1e-3. With the CMC precharge in place we tried again to start the trim bench from the operating point in reset, which would skip the power-up. The first-cut top converged at 1e-3 by dynamic gmin stepping, but failed at 1e-4 and 1e-5 with a singular matrix inside a comparator input device, and the present top needs ngspice's transient fallback at 1e-3 too, this time at a transmission gate of the input selector. The trim bench therefore still starts at power-up with `uic`, and fails a run whose log shows the fallback. Because the sequencer runs one whole frame after reset anyway, the power-up costs no extra simulated time.
+
+## Power-up stalled by a long time step (adc_trim)
+
+With the largest step raised from 1 ns to 10 ns, both runs of the trim bench stopped at 63 ns with "timestep too small" at VREFP, while the supply was still ramping. A one-frame deck with a shorter stop time passed, because ngspice also caps the step at a fiftieth of the run. The ramps of the supply, the references and the inputs now have a corner every 2 ns, and each corner is a breakpoint that keeps the step short while the devices turn on.
+
+## Clock corners merged by their print format (adc_trim)
+
+The first runs with breakpoint windows warned that the clock had non-increasing PWL times. Times were printed with six significant digits, so 50 ps corners merged beyond about 5 us. The bench now prints ten.
 
 ## Loop-gain bench falling into gmin stepping (ota_loop)
 
@@ -65,3 +73,7 @@ The first run of the leaner sequencer read SOC high in every phase, and the sequ
 ## References switched as the decision latch shut (cyc_seq)
 
 A leaner version turned the reference switches on at t12, the same tap that shuts the decision latches, and left the gates after t12 to give the latch time to settle. One frame of the whole top at tt (a scratch deck built as the trim bench builds its runs, reltol 1e-3) stopped at 0.755 us with "timestep too small" at VREFP. That was the first amplify phase of stage B after reset, with a residue near zero, so comparator B most likely resolved just as its latch shut and both reference switches were driven from a latch output still in motion. The references now turn on one tap later again (t13), as in the first cut, and the same deck then ran through the frame.
+
+## Longer sinks against the bias master (cyc_ota)
+
+The stage's input-referred offset is 2.23 mV sigma at tt against the 1 mV aim of the offset budget, and the NMOS sinks of the folded cascode give most of it. A first attempt drew the sinks at four times the area (32u by 2u, the same W/L), which took the offset to 1.36 mV sigma over 30 samples (stage_offset at tt) and left the phase margin at 89.9 degrees and the gain at ff_hot at 71.5 dB. At ss_cold, though, settle rose from 44.9 to 75.4 uV and the next stage's held residue sat about 115 mV higher in common mode. The sinks then mirrored a 1u-long master with 2u-long devices, so their current no longer followed the master across corners and the common-mode loop ran near the end of its range. The sinks went back to 16u by 1u. A second attempt needs a master of the same length for the sinks, and even with no sink offset at all, the rest of the OTA gives about 1.1 mV, so the aim also needs a larger input pair.
