@@ -47,3 +47,27 @@ mismatch:
 	signoff sim $(CONFIG) comp_offset --corner tt --samples 30 -j 2 --out build/signoff/comp_offset_tt
 	signoff sim $(CONFIG) comp_offset --corner ss_cold --samples 30 -j 2 --out build/signoff/comp_offset_ss_cold
 	signoff sim $(CONFIG) comp_offset --corner ff_hot --samples 30 -j 2 --out build/signoff/comp_offset_ff_hot
+
+# Each block's shortest bench once at every crossing of process, supply, temperature and passives
+# (outside CI), three single-thread runs at a time. make crossings resumes where it stopped, and a run
+# that fails leaves its .part log and is tried again.
+CROSSINGS := crossings/crossings.toml
+CROSSING_CORNERS := ss_hot ff_cold ff_hot_low ss_bcs ff_wcs sf_cold sf_hot fs_cold fs_hot
+CROSSING_BENCHES := seq_timing settle ota_loop ota_gain cmfb_start comp_offset bias_start
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)/$(corner).log))
+
+.PHONY: crossings crossing-runs
+crossings:
+	@mkdir -p build/crossings
+	@bash -c '$(MAKE) --no-print-directory -k -j 3 crossing-runs; status=$$?; times > build/crossings/times.txt; \
+		tail -1 build/crossings/times.txt | tr "ms" "  " | \
+		awk "{ printf \"crossings CPU-minutes = %.1f\n\", \$$1 + \$$2 / 60 + \$$3 + \$$4 / 60 }"; exit $$status'
+	@grep -h -s -E "^[a-z_]+ [a-z_]+: " $(CROSSING_LOGS)
+
+crossing-runs: $(CROSSING_LOGS)
+
+build/crossings/%.log:
+	@mkdir -p $(dir $@)
+	OMP_NUM_THREADS=1 signoff sim $(CROSSINGS) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) \
+		-j 1 --out build/crossings/$* > $@.part 2>&1
+	@mv $@.part $@
