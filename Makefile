@@ -60,14 +60,18 @@ CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING
 crossings:
 	@mkdir -p build/crossings
 	@bash -c '$(MAKE) --no-print-directory -k -j 3 crossing-runs; status=$$?; times > build/crossings/times.txt; \
+		grep -h -s -E "^[a-z_]+ [a-z_]+: " $(CROSSING_LOGS) $(CROSSING_LOGS:=.part); \
 		tail -1 build/crossings/times.txt | tr "ms" "  " | \
 		awk "{ printf \"crossings CPU-minutes = %.1f\n\", \$$1 + \$$2 / 60 + \$$3 + \$$4 / 60 }"; exit $$status'
-	@grep -h -s -E "^[a-z_]+ [a-z_]+: " $(CROSSING_LOGS)
 
 crossing-runs: $(CROSSING_LOGS)
+
+# At ff_wcs seq_timing stops with "timestep too small" at 1.64 us under the default reltol, and runs
+# through at 1e-4.
+build/crossings/seq_timing/ff_wcs.log: SIM_OPTIONS = -D options="method=gear reltol=1e-4"
 
 build/crossings/%.log:
 	@mkdir -p $(dir $@)
 	OMP_NUM_THREADS=1 signoff sim $(CROSSINGS) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) \
-		-j 1 --out build/crossings/$* > $@.part 2>&1
+		$(SIM_OPTIONS) -j 1 --out build/crossings/$* > $@.part 2>&1
 	@mv $@.part $@

@@ -70,7 +70,7 @@ Pass the tests (pytest, then `signoff run signoff/cyclic_adc.toml` over every be
 
     .ci/run
 
-`.ci/run` installs what it needs and then calls `make test`. The last CI run took 58 minutes on 8 cores, most of it in the nine runs of adc_trim. Once that is done, `make test` alone runs the same tests. One bench at one corner runs with `make bench BENCH=ota_loop CORNER=ss_cold`, and `make sizing` sweeps the gm/ID and gate delay tables into build/sizing/.
+`.ci/run` installs what it needs and then calls `make test`. The last CI run took 58 minutes on 8 cores, most of it in the nine runs of adc_trim. Once that is done, `make test` alone runs the same tests. One bench at one corner runs with `make bench BENCH=ota_loop CORNER=ss_cold`, and `make sizing` sweeps the gm/ID and gate delay tables into build/sizing/. `make crossings` runs each block's shortest bench once at the crossings of process, supply, temperature and passives, outside CI (about 3 CPU-hours, results in doc/crossings.md).
 
 ## Repository
 
@@ -82,4 +82,5 @@ Pass the tests (pytest, then `signoff run signoff/cyclic_adc.toml` over every be
 | sizing/ | gm/ID and delay sweep decks with their table generators |
 | tests/ | pytest tests, and tests/faults/ with the planted faults |
 | signoff/ | the copied limits, the configuration and the pending list |
+| crossings/ | the configuration of the crossing corners, which CI does not run |
 | doc/ | design review table and design notes |
