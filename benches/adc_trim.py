@@ -22,7 +22,9 @@ RESET_RELEASE = 0.3125e-6
 RAMP, RAMP_POINTS = 0.2e-6, 100
 WINDOW, WINDOW_STEP = 8e-9, 50e-12
 NORMAL_CYCLES, CAL_CYCLES = 8, 11
-RELTOL = 1e-3
+# Trapezoidal integration took 0.53 of gear's CPU time on the tolerance bench's two frames, within
+# 14 uV of the reltol 1e-5 run.
+OPTIONS = "reltol=1e-3 method=trap"
 MAX_STEP = 10e-9
 FORCED = [(1, 1), (1, 0), (2, 1), (2, 0)]
 DC_INPUTS = [round(-0.47 + 0.94 * index / 7, 4) for index in range(8)]
@@ -121,7 +123,7 @@ def sample_times(conversion):
     return odd, even
 
 
-def deck(name, conversions, header, netlist, vdd, vcm, options=f"reltol={RELTOL:.0e}".replace("e-0", "e-"), probes=(), windows=True, max_step=MAX_STEP):
+def deck(name, conversions, header, netlist, vdd, vcm, options=OPTIONS, probes=(), windows=True, max_step=MAX_STEP):
     """The run's deck and the names of the measures it must print.
 
     probes are more nodes to save, and windows adds the clock's breakpoints after the first samplings."""
