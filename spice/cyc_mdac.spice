@@ -149,21 +149,4 @@ xrefm_p_n cs_p RM VCM VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17
 xrefm_p_p cs_p RMB VCM VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xrefm_n_n cs_n RM VCM VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xrefm_n_p cs_n RMB VCM VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-
-* wiring
-* summing nodes, about 40 um of Metal2 from the array to the OTA at 0.08 fF/um
-xw_sum_p sum_p VSS cparasitic c=3f
-xw_sum_n sum_n VSS cparasitic c=3f
-* bottom-plate nets, about 100 um of Metal2 around the array plus the plates' own coupling to the substrate
-xw_cs_p cs_p VSS cparasitic c=12f
-xw_cs_n cs_n VSS cparasitic c=12f
-xw_cf_p cf_p VSS cparasitic c=12f
-xw_cf_n cf_n VSS cparasitic c=12f
-* outputs, about 100 um of Metal3 from the OTA to the feedback switches and the stage's pins
-xw_out_p VOP VSS cparasitic c=8f
-xw_out_n VON VSS cparasitic c=8f
-* reference rails across the stage, about 200 um of Metal3 each
-xw_vrefp VREFP VSS cparasitic c=16f
-xw_vrefn VREFN VSS cparasitic c=16f
-xw_vcm VCM VSS cparasitic c=16f
 .ends cyc_mdac

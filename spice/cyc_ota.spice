@@ -78,9 +78,4 @@ xrz_n zero_n OUTN VSS rppd w=1u l=10.2u
 * still leaves about seven time constants in a sampling phase.
 xequal_first_n first_p SR first_n VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xequal_first_p first_p SRB first_n VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* wiring
-* first-stage outputs run about 60 um of Metal2 to the Miller capacitors, 0.08 fF/um with fringe
-xw_first_p first_p VSS cparasitic c=5f
-xw_first_n first_n VSS cparasitic c=5f
 .ends cyc_ota
