@@ -4,7 +4,7 @@ BENCH ?= settle
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all adc bench sizing tolerance test pending clean
+.PHONY: all adc bench sizing tolerance test pending clean layout layout-png
 
 all: test
 
@@ -35,6 +35,13 @@ test:
 
 pending:
 	@cat signoff/pending
+
+# the drawn stage, into build/layout/cyc_mdac.gds, which signoff/cyc_mdac.toml reads
+layout:
+	$(PYTHON) layout/cyc_mdac.py
+
+layout-png: layout
+	$(PYTHON) layout/plot_layout.py
 
 clean:
 	rm -rf build

@@ -441,7 +441,6 @@ def tap_strip(drawing, x0, x1, y, nwell):
 
 def mirrored(names):
     """The N half's names for the P half's, in mirror order."""
-    swap = {"_p_": "_n_", "_p": "_n"}
     result = []
     for name in reversed(names):
         head, _, tail = name.rpartition(".")
@@ -466,6 +465,9 @@ PMOS_UPPER = ["xequal_p", "xshort_p", "xota.xequal_first_p", "xreset_diode"]
 CAPS_SIDE = ["xota.xcc_p", "xota.xrz_p", "xota.xab_p", "xcmfb.xsense_p", "xcmfb.xa_cap_p", "xcmfb.xb_cap_p"]
 CAPS_LEFT_EXTRA = ["xcmfb.xdivide"]
 CAPS_RIGHT_EXTRA = ["xreset_hold"]
+# the 40 um devices, above the plates
+LONG_LEFT = ["xprecharge_feed", "xota.xab_hold_p"]
+LONG_RIGHT = ["xota.xab_hold_n"]
 
 
 def build_group(kit, devices, item, spare=0):
@@ -507,7 +509,8 @@ def runs(groups):
     for group in sorted(groups, key=lambda g: g.x):
         if group.body is None:
             continue
-        if found and key_of(found[-1][-1]) == key_of(group):
+        last = found[-1][-1] if found else None
+        if last and key_of(last) == key_of(group) and group.x + group.x0 - last.x - last.x1 < WELL_GAP + 0.1:
             found[-1].append(group)
         else:
             found.append([group])
@@ -599,8 +602,11 @@ def main():
     kit = Kit(library)
 
     # groups, made one at a time
-    outer_left = [build_group(kit, devices, name) for name in NMOS_SIDE + NMOS_CENTRE_LEFT]
-    outer_right = [build_group(kit, devices, name) for name in NMOS_CENTRE_RIGHT + mirrored(NMOS_SIDE)]
+    long = LONG_LEFT + LONG_RIGHT
+    outer_left = [build_group(kit, devices, name, 1) for name in NMOS_SIDE + NMOS_CENTRE_LEFT if name not in long]
+    outer_right = [build_group(kit, devices, name, 1) for name in NMOS_CENTRE_RIGHT + mirrored(NMOS_SIDE) if name not in long]
+    long_left = [build_group(kit, devices, name) for name in LONG_LEFT]
+    long_right = [build_group(kit, devices, name) for name in LONG_RIGHT]
     inner = ([build_group(kit, devices, item, 2) for item in PAIRS_LOW[:3]] + [build_group(kit, devices, PAIRS_LOW[3], 2)]
              + [build_group(kit, devices, PMOS_CENTRE[0], 2)] + [build_group(kit, devices, item, 2) for item in PAIRS_LOW[4:]]
              + [build_group(kit, devices, name, 2) for name in PMOS_CENTRE[1:]])
@@ -611,7 +617,7 @@ def main():
     array = unit_array(kit, SLOT)
 
     # every device drawn once
-    groups = outer_left + outer_right + inner + upper_left + upper_right + caps_left + caps_right
+    groups = outer_left + outer_right + inner + upper_left + upper_right + caps_left + caps_right + long_left + long_right
     drawn = [name for group in groups for name in group.name.split("+")]
     units = {name for name, device in devices.items() if device.model == "cap_cmim" and re.match(r"(xcs|xcf)_", name)}
     missing = set(devices) - set(drawn) - units
@@ -631,14 +637,17 @@ def main():
     line_up(upper_right, array.x1 + WELL_GAP)
     line_up(caps_left, array.x0 - WELL_GAP, leftward=True)
     line_up(caps_right, array.x1 + WELL_GAP)
+    line_up(long_left, array.x0 - WELL_GAP, leftward=True)
+    line_up(long_right, array.x1 + WELL_GAP)
     lower = inner + outer
     upper = upper_left + upper_right
     caps = caps_left + caps_right
+    highest = long_left + long_right
 
     # slots and tracks
-    lower_ties, upper_ties = tie_runs(inner) + tie_runs(outer), tie_runs(upper)
+    lower_ties, upper_ties = tie_runs(inner) + tie_runs(outer), tie_runs(upper) + tie_runs(highest)
     requests = []
-    for group in lower + upper + caps + [array]:
+    for group in lower + upper + caps + highest + [array]:
         parity = 0 if group in lower else 1
         for terminal in group.terminals:
             if not terminal.fixed:
@@ -663,6 +672,9 @@ def main():
     top_of_upper = max(g.y + g.y1 for g in upper) + 2.2
     for group in caps:
         group.y = snap(top_of_upper - group.y0)
+    top_of_caps = max(g.y + g.y1 for g in caps) + 1.0
+    for group in highest:
+        group.y = snap(top_of_caps - group.y0)
 
     # drawing
     top = gdstk.Cell("cyc_mdac")
@@ -670,7 +682,7 @@ def main():
     drawing = Drawing()
     draw_ties(drawing, lower_ties, lower=True)
     draw_ties(drawing, upper_ties, lower=False)
-    for group in lower + upper + caps + [array]:
+    for group in lower + upper + caps + highest + [array]:
         drawing.extend(group.drawing.moved(group.x, group.y))
         for terminal in group.terminals:
             y = snap(terminal.y + group.y)
