@@ -359,7 +359,8 @@ def column_plan(sides):
         "third": ["cf", "cs", "cf", "cs", "cf", "cf", "cs", "cf", "cs", "cf"],
         "fourth": ["dummy", "cf", "cs", "cf", "cs", "cs", "cf", "cs", "cf", "dummy"],
     }
-    kinds = {0: "first", 7: "second", 3: "third", 4: "fourth", 1: "first", 6: "second", 2: "third", 5: "fourth"}
+    # each P column has the mirror image of its plan in an N column
+    kinds = {0: "first", 7: "first", 6: "second", 1: "second", 5: "third", 2: "third", 3: "fourth", 4: "fourth"}
     return [(side, plans[kinds[index]]) for index, side in enumerate(sides)]
 
 
@@ -368,7 +369,7 @@ def unit_array(kit, origin_x):
     cell, _ = kit.cell("cmim", w=f"{UNIT:g}u", l=f"{UNIT:g}u")
     drawing = Drawing()
     terminals = []
-    columns = column_plan("pnnppnnp")
+    columns = column_plan("pnnpnppn")
     rows = len(columns[0][1])
     dummies = []
 
@@ -566,23 +567,59 @@ def allocate(requests):
         terminal.x = snap(slot * SLOT)
 
 
-def assign_tracks(drops):
-    """Left-edge packing of the nets' spans onto Metal3 tracks."""
+PARTNERS = {"VIP": "VIN", "VOP": "VON", "VREFP": "VREFN"}
+SHIELD = "VSS"
+
+
+def partner(net, nets):
+    """The other half of a differential net, if both are in the channel."""
+    if net in PARTNERS:
+        other = PARTNERS[net]
+    elif net.endswith("_p"):
+        other = net[:-2] + "_n"
+    else:
+        return None
+    return other if other in nets else None
+
+
+def plan_channel(drops):
+    """Tracks from the bottom of the channel: each P and N pair side by side with equal spans and VSS
+    shields on both sides, so that both halves see the same wiring, then the other nets packed."""
     spans = {}
     for net, x in drops:
         low, high = spans.get(net, (x, x))
         spans[net] = (min(low, x), max(high, x))
-    tracks, ends = {}, []
+    pairs = []
+    for net in sorted(spans):
+        other = partner(net, spans)
+        if other:
+            pairs.append((net, other))
+            low, high = min(spans[net][0], spans[other][0]), max(spans[net][1], spans[other][1])
+            spans[net] = spans[other] = (low, high)
+    paired = {net for pair in pairs for net in pair}
+    order = [[SHIELD]]
+    for first, second in pairs:
+        order += [[first], [second], [SHIELD]]
+    ends = []
+    packed = []
     for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
+        if net in paired or net == SHIELD:
+            continue
         for index, end in enumerate(ends):
             if end + 1.0 < low:
                 ends[index] = high
-                tracks[net] = index
+                packed[index].append(net)
                 break
         else:
-            tracks[net] = len(ends)
             ends.append(high)
-    return tracks, spans, len(ends)
+            packed.append([net])
+    order += packed + [[SHIELD]]
+    tracks = {net: index for index, nets in enumerate(order) for net in nets if net != SHIELD}
+    shields = [index for index, nets in enumerate(order) if nets == [SHIELD]]
+    low = min(low for low, _ in spans.values()) - 1.0
+    high = max(high for _, high in spans.values()) + 1.0
+    spans[SHIELD] = (low, high)
+    return tracks, shields, spans, len(order)
 
 
 def drop(drawing, terminal, y, track):
@@ -656,9 +693,15 @@ def main():
             requests.append((terminal, parity))
     requests += [(t, 0) for *_, drops in lower_ties for t in drops] + [(t, 1) for *_, drops in upper_ties for t in drops]
     allocate(requests)
-    tracks, spans, count = assign_tracks([(terminal.net, terminal.x) for terminal, _ in requests])
+    tracks, shields, spans, count = plan_channel([(terminal.net, terminal.x) for terminal, _ in requests])
     height = TRACK * (count + 1)
-    track_y = {net: snap(TRACK * (index + 1)) for net, index in tracks.items()}
+
+    def track_y(terminal, lower):
+        if terminal.net == SHIELD:
+            index = shields[0] if lower else shields[-1]
+        else:
+            index = tracks[terminal.net]
+        return snap(TRACK * (index + 1))
 
     # y placement about the channel
     for group in inner:
@@ -688,12 +731,25 @@ def main():
             y = snap(terminal.y + group.y)
             if terminal.start == "tm1":
                 top_plate_drop(drawing, terminal.x, y, group.y + 1.0)
-            drop(drawing, terminal, y, track_y[terminal.net])
-    for *_, drops in lower_ties + upper_ties:
+            drop(drawing, terminal, y, track_y(terminal, group in lower))
+    for *_, drops in lower_ties:
         for terminal in drops:
-            drop(drawing, terminal, terminal.y, track_y[terminal.net])
-    for net, (low, high) in spans.items():
-        drawing.rect(METAL3, low - 0.3, track_y[net] - 0.15, high + 0.3, track_y[net] + 0.15)
+            drop(drawing, terminal, terminal.y, track_y(terminal, True))
+    for *_, drops in upper_ties:
+        for terminal in drops:
+            drop(drawing, terminal, terminal.y, track_y(terminal, False))
+
+    # tracks, and the shields joined at both ends of the channel
+    rows = {net: [index] for net, index in tracks.items()} | {SHIELD: shields}
+    for net, indices in rows.items():
+        low, high = spans[net]
+        for index in indices:
+            y = TRACK * (index + 1)
+            drawing.rect(METAL3, low - 0.3, y - 0.15, high + 0.3, y + 0.15)
+    for x in spans[SHIELD]:
+        drawing.rect(METAL4, x - 0.1, TRACK * (shields[0] + 1) - 0.2, x + 0.1, TRACK * (shields[-1] + 1) + 0.2)
+        for index in shields:
+            drawing.square(VIA3, x, TRACK * (index + 1), VIA)
 
     for layer, x0, y0, x1, y1 in drawing.rects:
         top.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
@@ -701,7 +757,8 @@ def main():
         top.add(gdstk.Reference(cell, (snap(x), snap(y))))
     for net in PORTS + PROBED:
         low, _ = spans[net]
-        top.add(gdstk.Label(net, (snap(low), track_y[net]), layer=METAL3_LABEL[0], texttype=METAL3_LABEL[1]))
+        y = TRACK * ((shields[0] if net == SHIELD else tracks[net]) + 1)
+        top.add(gdstk.Label(net, (snap(low), snap(y)), layer=METAL3_LABEL[0], texttype=METAL3_LABEL[1]))
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(OUTPUT)
