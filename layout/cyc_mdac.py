@@ -158,7 +158,6 @@ class Drawing:
     def __init__(self):
         self.rects = []  # (layer, x0, y0, x1, y1)
         self.refs = []  # (cell, x, y)
-        self.labels = []
 
     def rect(self, layer, x0, y0, x1, y1):
         self.rects.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
