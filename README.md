@@ -40,7 +40,7 @@ A normal conversion takes 8 clock cycles and gives 14 decisions. A calibration f
 
 ## Results
 
-Every figure below comes from the last whole run of `signoff run signoff/cyclic_adc.toml` (the CI run), from the bench named in each row, on schematic netlists with estimated wire loads. No block is drawn yet. A row's limit is the specification's.
+Every figure below comes from the last whole run of `signoff run signoff/cyclic_adc.toml` (the CI run), from the bench named in each row, on schematic netlists with estimated wire loads, from before the MDAC stage was drawn. A row's limit is the specification's.
 
 | row | bench | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -58,6 +58,23 @@ The radices that adc_trim measured from transistor major-carry jumps are r_A = 1
 
 The rows that are not met or not built yet, with their reasons, are listed in `signoff/pending`: settling at ss_cold, the rows of the model and the logic, the extracted stage, and the agreement of the model's radices with the transistors.
 
+## Drawn stage
+
+cyc_mdac is drawn flat by `layout/cyc_mdac.py`, which places the kit's PCells (made one at a time through KLayout's Python module) and its own straight wires with gdstk, and writes build/layout/cyc_mdac.gds. Every W, L and finger count is read from spice/cyc_mdac.spice, spice/cyc_ota.spice and spice/cyc_cmfb.spice, so a resized device needs only `make layout`. The 76 units form a common-centroid array of 8 by 10 in a ring of grounded dummies, and the N columns are the mirror image of the P columns. The OTA's matched devices sit under the array in ABBA order, with the input pair in a well of its own on the tail, and the NMOS switches are placed in a second row below them. The PMOS switches, the other capacitors and the three 40 um devices are placed on both sides of the array. Every net meets the others in one Metal3 channel, where each P and N pair runs on neighbouring tracks of equal length between VSS shields. The estimated wire loads are gone from the stage's and the OTA's schematics.
+
+Every port is labelled on its Metal3 track in the top cell, and so are the inner nets that benches probe (cs_p, cf_p, cs_n, cf_n, vb, reset_cm). The last whole run of `signoff run signoff/cyc_mdac.toml` gave:
+
+| check or row | result |
+|---|---|
+| drc | no violation |
+| lvs | 186 devices and 27 ports match |
+| pex | 4426 fF of wiring capacitance |
+| area | 57,346 um2 (329 um by 174 um) |
+| residue_settling on the extracted stage (uV, at most 120) | 68.9 at tt, 70.2 at ss_cold, 100.0 at ff_hot |
+| faults | unit_plate_open caught by lvs |
+
+The picture doc/cyc_mdac_layout.png comes from `make layout-png`.
+
 ## Setting up
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stay open in `signoff/pending`, the verdict is SIGNOFF OPEN.
@@ -72,6 +89,11 @@ Pass the tests (pytest, then `signoff run signoff/cyclic_adc.toml` over every be
 
 `.ci/run` installs what it needs and then calls `make test`. The last CI run took 58 minutes on 8 cores, most of it in the nine runs of adc_trim. Once that is done, `make test` alone runs the same tests. One bench at one corner runs with `make bench BENCH=ota_loop CORNER=ss_cold`, and `make sizing` sweeps the gm/ID and gate delay tables into build/sizing/.
 
+The drawn stage is signed off on its own, and its GDS must be built first (the whole run takes about 25 minutes on two cores):
+
+    make layout
+    signoff run signoff/cyc_mdac.toml
+
 ## Repository
 
 | folder | holds |
@@ -81,5 +103,6 @@ Pass the tests (pytest, then `signoff run signoff/cyclic_adc.toml` over every be
 | model/ | Python: stage equations, radix calibration, output code, log reading |
 | sizing/ | gm/ID and delay sweep decks with their table generators |
 | tests/ | pytest tests, and tests/faults/ with the planted faults |
-| signoff/ | the copied limits, the configuration and the pending list |
+| layout/ | the stage's layout script and its picture script |
+| signoff/ | the copied limits, the configurations and the pending list |
 | doc/ | design review table and design notes |

@@ -65,3 +65,15 @@ The first run of the leaner sequencer read SOC high in every phase, and the sequ
 ## References switched as the decision latch shut (cyc_seq)
 
 A leaner version turned the reference switches on at t12, the same tap that shuts the decision latches, and left the gates after t12 to give the latch time to settle. One frame of the whole top at tt (a scratch deck built as the trim bench builds its runs, reltol 1e-3) stopped at 0.755 us with "timestep too small" at VREFP. That was the first amplify phase of stage B after reset, with a residue near zero, so comparator B most likely resolved just as its latch shut and both reference switches were driven from a latch output still in motion. The references now turn on one tap later again (t13), as in the first cut, and the same deck then ran through the frame.
+
+## Array plates too close after a pitch change (cyc_mdac layout)
+
+The array's row and column pitches were first written as multiples of the drop pitch. When the drop pitch went from 0.6 to 0.45 um, the row pitch fell to 7.2 um, and the Metal5 plates of 7.03 um came 0.17 um apart (M5.b, 170 markers) with their TopMetal1 closer than 1.64 um (TM1.b, 34 markers). The row pitch is now its own constant of 9.6 um, which also leaves room in every row gap for the summing node's TopVia1 island and for the dummies' shorting vias.
+
+## First floorplan too long (cyc_mdac layout)
+
+The first cut drew every finger as a PCell of its own with 0.5 um between them, dropped every terminal into the channel at a 0.6 um pitch and put all NMOS devices in one row, and came out 739 um by 149 um. The matched pairs now use two-finger units with shared diffusion where each device has a multiple of four fingers, single devices are one multi-finger PCell, the drop pitch is 0.45 um, the switches sit in a second NMOS row below the OTA's matched devices, and the three 40 um devices are placed above the plates. The stage is now 329 um by 174 um.
+
+## Output common mode following the residue (cyc_mdac layout)
+
+The first extracted stage missed the settling row badly: 492 uV at ss_cold against 44.9 uV for the schematic (settle, worst case). Cases that followed a residue of the same sign were the worst. A run that saved the outputs showed the common mode at the end of an amplify phase at 0.566 V after a positive residue and 0.622 V after a negative one, where the schematic stays at 0.591 V. The channel had packed the nets by their spans alone, so the halves of each pair got different lengths and neighbours: cs_p 239 fF against cs_n 188 fF, cf_p 229 fF against 166 fF, and 18 fF more on sum_p than on sum_n. Every differential residue then moved the common mode, and the common-mode error came back as a differential one. Each P and N pair now runs on neighbouring tracks of the same length with VSS shields on both sides, and the array's N columns are the mirror image of its P columns. The worst halves now differ by 16 fF (sum nodes) and 14 fF (outputs), and the worst case at ss_cold came down to 70.2 uV.
