@@ -581,29 +581,11 @@ def partner(net, nets):
     return other if other in nets else None
 
 
-def plan_channel(drops):
-    """Tracks from the bottom of the channel: each P and N pair side by side with equal spans and VSS
-    shields on both sides, so that both halves see the same wiring, then the other nets packed."""
-    spans = {}
-    for net, x in drops:
-        low, high = spans.get(net, (x, x))
-        spans[net] = (min(low, x), max(high, x))
-    pairs = []
-    for net in sorted(spans):
-        other = partner(net, spans)
-        if other:
-            pairs.append((net, other))
-            low, high = min(spans[net][0], spans[other][0]), max(spans[net][1], spans[other][1])
-            spans[net] = spans[other] = (low, high)
-    paired = {net for pair in pairs for net in pair}
-    order = [[SHIELD]]
-    for first, second in pairs:
-        order += [[first], [second], [SHIELD]]
-    ends = []
-    packed = []
-    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
-        if net in paired or net == SHIELD:
-            continue
+def pack(nets, spans):
+    """Left-edge packing of single nets onto tracks."""
+    ends, packed = [], []
+    for net in sorted(nets, key=lambda net: spans[net][0]):
+        low, high = spans[net]
         for index, end in enumerate(ends):
             if end + 1.0 < low:
                 ends[index] = high
@@ -612,7 +594,40 @@ def plan_channel(drops):
         else:
             ends.append(high)
             packed.append([net])
-    order += packed + [[SHIELD]]
+    return packed
+
+
+def plan_channel(drops):
+    """Tracks from the bottom of the channel. Each P and N pair runs side by side with equal spans and VSS
+    shields on both sides, so that both halves see the same wiring. Nets that are mostly reached from
+    below lie low and those reached from above lie high, so that few drops from the two sides run
+    beside each other. drops: (net, x, from above)."""
+    spans, above = {}, {}
+    for net, x, upper in drops:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+        above.setdefault(net, []).append(upper)
+    share = {net: sum(flags) / len(flags) for net, flags in above.items()}
+    pairs = []
+    for net in sorted(spans):
+        other = partner(net, spans)
+        if other:
+            pairs.append((net, other))
+            low, high = min(spans[net][0], spans[other][0]), max(spans[net][1], spans[other][1])
+            spans[net] = spans[other] = (low, high)
+    paired = {net for pair in pairs for net in pair}
+    singles = [net for net in spans if net not in paired and net != SHIELD]
+    items = [((share[a] + share[b]) / 2, [[SHIELD], [a], [b], [SHIELD]]) for a, b in pairs]
+    for low_side in (True, False):
+        for nets in pack([net for net in singles if (share[net] < 0.5) == low_side], spans):
+            items.append((sum(share[net] for net in nets) / len(nets), [nets]))
+    order = [[SHIELD]]
+    for _, rows in sorted(items, key=lambda item: item[0]):
+        for row in rows:
+            if not (row == [SHIELD] and order[-1] == [SHIELD]):
+                order.append(row)
+    if order[-1] != [SHIELD]:
+        order.append([SHIELD])
     tracks = {net: index for index, nets in enumerate(order) for net in nets if net != SHIELD}
     shields = [index for index, nets in enumerate(order) if nets == [SHIELD]]
     low = min(low for low, _ in spans.values()) - 1.0
@@ -692,7 +707,7 @@ def main():
             requests.append((terminal, parity))
     requests += [(t, 0) for *_, drops in lower_ties for t in drops] + [(t, 1) for *_, drops in upper_ties for t in drops]
     allocate(requests)
-    tracks, shields, spans, count = plan_channel([(terminal.net, terminal.x) for terminal, _ in requests])
+    tracks, shields, spans, count = plan_channel([(terminal.net, terminal.x, parity == 1) for terminal, parity in requests])
     height = TRACK * (count + 1)
 
     def track_y(terminal, lower):
