@@ -2,7 +2,7 @@
 import os
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import gdstk
@@ -36,13 +36,13 @@ FINGER_GAP = 0.3
 GROUP_GAP = 1.5
 WELL_GAP = 3.0  # between groups whose wells or taps differ
 VIA = 0.19
-HALF_VIA = VIA / 2
 
 # unit capacitor array
 UNIT = 5.83
 COLUMN_PITCH = 18 * SLOT
 ROW_PITCH = 9.6
 LINE_OFFSETS = {"cs": 2 * SLOT, "cf": 4 * SLOT, "sum": 8 * SLOT}
+ARRAY_SIDES = "pnnpnppn"  # each side's columns centred on the array, and the N columns the P columns' mirror
 
 PORTS = ("VDD VSS VIP VIN VOP VON VREFP VREFN VCM IBIAS SR SRB SI SIB AM AMB RP RPB RN RNB RM RMB "
          "ota_p ota_n sum_p sum_n cmc").split()
@@ -368,7 +368,7 @@ def unit_array(kit, origin_x):
     cell, _ = kit.cell("cmim", w=f"{UNIT:g}u", l=f"{UNIT:g}u")
     drawing = Drawing()
     terminals = []
-    columns = column_plan("pnnpnppn")
+    columns = column_plan(ARRAY_SIDES)
     rows = len(columns[0][1])
     dummies = []
 
@@ -666,6 +666,14 @@ def main():
     caps_left = [build_group(kit, devices, name) for name in CAPS_SIDE + CAPS_LEFT_EXTRA]
     caps_right = [build_group(kit, devices, name) for name in CAPS_RIGHT_EXTRA + mirrored(CAPS_SIDE)]
     array = unit_array(kit, SLOT)
+
+    # the array's plan holds the schematic's units
+    for side in "pn":
+        for kind in ("cs", "cf"):
+            names = [name for name in devices if re.fullmatch(rf"x{kind}_{side}\d+", name)]
+            planned = sum(plan.count(kind) for each, plan in column_plan(ARRAY_SIDES) if each == side)
+            assert len(names) == planned, (kind, side, len(names), planned)
+            assert all(abs(number(devices[name].params[key]) * 1e6 - UNIT) < 1e-6 for name in names for key in "wl"), names
 
     # every device drawn once
     groups = outer_left + outer_right + inner + upper_left + upper_right + caps_left + caps_right + long_left + long_right

@@ -77,3 +77,7 @@ The first cut drew every finger as a PCell of its own with 0.5 um between them, 
 ## Output common mode following the residue (cyc_mdac layout)
 
 The first extracted stage missed the settling row badly: 492 uV at ss_cold against 44.9 uV for the schematic (settle, worst case). Cases that followed a residue of the same sign were the worst. A run that saved the outputs showed the common mode at the end of an amplify phase at 0.566 V after a positive residue and 0.622 V after a negative one, where the schematic stays at 0.591 V. The channel had packed the nets by their spans alone, so the halves of each pair got different lengths and neighbours: cs_p 239 fF against cs_n 188 fF, cf_p 229 fF against 166 fF, and 18 fF more on sum_p than on sum_n. Every differential residue then moved the common mode, and the common-mode error came back as a differential one. Each P and N pair now runs on neighbouring tracks of the same length with VSS shields on both sides, and the array's N columns are the mirror image of its P columns. The worst halves now differ by 16 fF (sum nodes) and 14 fF (outputs), and the worst case at ss_cold came down to 70.2 uV.
+
+## Drops from above and below running side by side (cyc_mdac layout)
+
+With the pairs on shielded tracks the settling row passed, but with 100.0 uV at ff_hot against 0.2 uV for the schematic. We split every wiring capacitor of that extraction half and half with its mirror image (each P net exchanged for its N net) and simulated again, and ff_hot gave 11.3 uV, so what was left was still the difference between the halves. The largest differences were between Metal4 drops. The channel held the pairs at the bottom and the single nets at the top, so the OTA's drops to single nets ran up the whole channel beside the array's lines coming down to the pairs (sum_n had 12.4 fF to cm_mirror against 0.2 fF for sum_p, and VON had 14.5 fF to VDD against 1.6 fF for VOP). The tracks are now ordered by the share of each net's drops that comes from above, so that a drop from below and one from above seldom share a stretch of the channel. The halves of the summing node now differ by 1.9 fF and those of the outputs by 5.6 fF, the wiring fell from 4426 fF to 4176 fF, and ff_hot came down to 39.4 uV.
