@@ -60,7 +60,7 @@ The rows that are not met or not built yet, with their reasons, are listed in `s
 
 ## Drawn stage
 
-cyc_mdac is drawn flat by `layout/cyc_mdac.py`, which places the kit's PCells (made one at a time through KLayout's Python module) and its own straight wires with gdstk, and writes build/layout/cyc_mdac.gds. Every W, L and finger count is read from spice/cyc_mdac.spice, spice/cyc_ota.spice and spice/cyc_cmfb.spice, so a resized device needs only `make layout`. The 76 units form a common-centroid array of 8 by 10 in a ring of grounded dummies, and the N columns are the mirror image of the P columns. The OTA's matched devices sit under the array in ABBA order, with the input pair in a well of its own on the tail, and the NMOS switches are placed in a second row below them. The PMOS switches, the other capacitors and the three 40 um devices are placed on both sides of the array. Every net meets the others in one Metal3 channel, where each P and N pair runs on neighbouring tracks of equal length between VSS shields. The estimated wire loads are gone from the stage's and the OTA's schematics.
+cyc_mdac is drawn flat by `layout/cyc_mdac.py`, which places the kit's PCells (made one at a time through KLayout's Python module) and its own straight wires with gdstk, and writes build/layout/cyc_mdac.gds. Every W, L and finger count is read from spice/cyc_mdac.spice, spice/cyc_ota.spice and spice/cyc_cmfb.spice, so a resized device needs only `make layout`. The 76 units form a common-centroid array of 8 by 10 in a ring of grounded dummies, and the N columns are the mirror image of the P columns. The OTA's matched devices sit under the array in ABBA order, with the input pair in a well of its own on the tail, and the NMOS switches are placed in a second row below them. The PMOS switches, the other capacitors and the three 40 um devices are placed on both sides of the array. Every net meets the others in one Metal3 channel, where each P and N pair runs on neighbouring tracks of equal length between VSS shields, and the tracks are ordered so that drops from above and from below seldom run side by side. The estimated wire loads are gone from the stage's and the OTA's schematics.
 
 Every port is labelled on its Metal3 track in the top cell, and so are the inner nets that benches probe (cs_p, cf_p, cs_n, cf_n, vb, reset_cm). The last whole run of `signoff run signoff/cyc_mdac.toml` gave:
 
@@ -68,9 +68,9 @@ Every port is labelled on its Metal3 track in the top cell, and so are the inner
 |---|---|
 | drc | no violation |
 | lvs | 186 devices and 27 ports match |
-| pex | 4426 fF of wiring capacitance |
-| area | 57,346 um2 (329 um by 174 um) |
-| residue_settling on the extracted stage (uV, at most 120) | 68.9 at tt, 70.2 at ss_cold, 100.0 at ff_hot |
+| pex | 4176 fF of wiring capacitance |
+| area | 58,334 um2 (329 um by 177 um) |
+| residue_settling on the extracted stage (uV, at most 120) | 26.3 at tt, 30.9 at ss_cold, 39.4 at ff_hot |
 | faults | unit_plate_open caught by lvs |
 
 The picture doc/cyc_mdac_layout.png comes from `make layout-png`.
@@ -89,7 +89,7 @@ Pass the tests (pytest, then `signoff run signoff/cyclic_adc.toml` over every be
 
 `.ci/run` installs what it needs and then calls `make test`. The last CI run took 58 minutes on 8 cores, most of it in the nine runs of adc_trim. Once that is done, `make test` alone runs the same tests. One bench at one corner runs with `make bench BENCH=ota_loop CORNER=ss_cold`, and `make sizing` sweeps the gm/ID and gate delay tables into build/sizing/.
 
-The drawn stage is signed off on its own, and its GDS must be built first (the whole run takes about 25 minutes on two cores):
+The drawn stage is signed off on its own, and its GDS must be built first (the whole run took 17 minutes with `-j 2`):
 
     make layout
     signoff run signoff/cyc_mdac.toml
