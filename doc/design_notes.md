@@ -72,7 +72,7 @@ The array's row and column pitches were first written as multiples of the drop p
 
 ## First floorplan too long (cyc_mdac layout)
 
-The first cut drew every finger as a PCell of its own with 0.5 um between them, dropped every terminal into the channel at a 0.6 um pitch and put all NMOS devices in one row, and came out 739 um by 149 um. The matched pairs now use two-finger units with shared diffusion where each device has a multiple of four fingers, single devices are one multi-finger PCell, the drop pitch is 0.45 um, the switches sit in a second NMOS row below the OTA's matched devices, and the three 40 um devices are placed above the plates. The stage is now 329 um by 174 um.
+The first cut drew every finger as a PCell of its own with 0.5 um between them, dropped every terminal into the channel at a 0.6 um pitch and put all NMOS devices in one row, and came out 739 um by 149 um. The matched pairs now use two-finger units with shared diffusion where each device has a multiple of four fingers, single devices are one multi-finger PCell, the drop pitch is 0.45 um, the switches sit in a second NMOS row below the OTA's matched devices, and the three 40 um devices are placed above the plates. The stage came down to 329 um by 174 um.
 
 ## Output common mode following the residue (cyc_mdac layout)
 
