@@ -77,3 +77,19 @@ A leaner version turned the reference switches on at t12, the same tap that shut
 ## Longer sinks against the bias master (cyc_ota)
 
 The stage's input-referred offset is 2.23 mV sigma at tt against the 1 mV aim of the offset budget, and the NMOS sinks of the folded cascode give most of it. A first attempt drew the sinks at four times the area (32u by 2u, the same W/L), which took the offset to 1.36 mV sigma over 30 samples (stage_offset at tt) and left the phase margin at 89.9 degrees and the gain at ff_hot at 71.5 dB. At ss_cold, though, settle rose from 44.9 to 75.4 uV and the next stage's held residue sat about 115 mV higher in common mode. The sinks then mirrored a 1u-long master with 2u-long devices, so their current no longer followed the master across corners and the common-mode loop ran near the end of its range. The sinks went back to 16u by 1u. A second attempt needs a master of the same length for the sinks, and even with no sink offset at all, the rest of the OTA gives about 1.1 mV, so the aim also needs a larger input pair.
+
+## Array plates too close after a pitch change (cyc_mdac layout)
+
+The array's row and column pitches were first written as multiples of the drop pitch. When the drop pitch went from 0.6 to 0.45 um, the row pitch fell to 7.2 um, and the Metal5 plates of 7.03 um came 0.17 um apart (M5.b, 170 markers) with their TopMetal1 closer than 1.64 um (TM1.b, 34 markers). The row pitch is now its own constant of 9.6 um, which also leaves room in every row gap for the summing node's TopVia1 island and for the dummies' shorting vias.
+
+## First floorplan too long (cyc_mdac layout)
+
+The first cut drew every finger as a PCell of its own with 0.5 um between them, dropped every terminal into the channel at a 0.6 um pitch and put all NMOS devices in one row, and came out 739 um by 149 um. The matched pairs now use two-finger units with shared diffusion where each device has a multiple of four fingers, single devices are one multi-finger PCell, the drop pitch is 0.45 um, the switches sit in a second NMOS row below the OTA's matched devices, and the three 40 um devices are placed above the plates. The stage came down to 329 um by 174 um.
+
+## Output common mode following the residue (cyc_mdac layout)
+
+The first extracted stage missed the settling row badly: 492 uV at ss_cold against 44.9 uV for the schematic (settle, worst case). Cases that followed a residue of the same sign were the worst. A run that saved the outputs showed the common mode at the end of an amplify phase at 0.566 V after a positive residue and 0.622 V after a negative one, where the schematic stays at 0.591 V. The channel had packed the nets by their spans alone, so the halves of each pair got different lengths and neighbours: cs_p 239 fF against cs_n 188 fF, cf_p 229 fF against 166 fF, and 18 fF more on sum_p than on sum_n. Every differential residue then moved the common mode, and the common-mode error came back as a differential one. Each P and N pair now runs on neighbouring tracks of the same length with VSS shields on both sides, and the array's N columns are the mirror image of its P columns. The worst halves now differ by 16 fF (sum nodes) and 14 fF (outputs), and the worst case at ss_cold came down to 70.2 uV.
+
+## Drops from above and below running side by side (cyc_mdac layout)
+
+With the pairs on shielded tracks the settling row passed, but with 100.0 uV at ff_hot against 0.2 uV for the schematic. We split every wiring capacitor of that extraction half and half with its mirror image (each P net exchanged for its N net) and simulated again, and ff_hot gave 11.3 uV, so what was left was still the difference between the halves. The largest differences were between Metal4 drops. The channel held the pairs at the bottom and the single nets at the top, so the OTA's drops to single nets ran up the whole channel beside the array's lines coming down to the pairs (sum_n had 12.4 fF to cm_mirror against 0.2 fF for sum_p, and VON had 14.5 fF to VDD against 1.6 fF for VOP). The tracks are now ordered by the share of each net's drops that comes from above, so that a drop from below and one from above seldom share a stretch of the channel. The halves of the summing node now differ by 1.9 fF and those of the outputs by 5.6 fF, the wiring fell from 4426 fF to 4176 fF, and ff_hot came down to 39.4 uV.
