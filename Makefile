@@ -4,7 +4,7 @@ BENCH ?= settle
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all adc bench sizing tolerance test pending clean layout layout-png
+.PHONY: all adc bench sizing tolerance test pending clean layout layout-png extract
 
 all: test
 
@@ -25,10 +25,12 @@ sizing:
 tolerance:
 	signoff sim $(CONFIG) tolerance --corner tt
 
-# The sign-off run's CPU time is that of every process below its shell, from bash's times.
-test:
+# Each sign-off run's CPU time is that of every process below its shell, from bash's times.
+test: extract
 	$(PYTHON) -m pytest -q tests
-	@mkdir -p build
+	@bash -c 'signoff run signoff/cyc_mdac.toml; status=$$?; times > build/signoff_times_cyc_mdac.txt; \
+		tail -1 build/signoff_times_cyc_mdac.txt | tr "ms" "  " | \
+		awk "{ printf \"cyc_mdac sign-off CPU-minutes = %.1f\n\", \$$1 + \$$2 / 60 + \$$3 + \$$4 / 60 }"; exit $$status'
 	@bash -c 'signoff run $(CONFIG); status=$$?; times > build/signoff_times.txt; \
 		tail -1 build/signoff_times.txt | tr "ms" "  " | \
 		awk "{ printf \"sign-off CPU-minutes = %.1f\n\", \$$1 + \$$2 / 60 + \$$3 + \$$4 / 60 }"; exit $$status'
@@ -42,6 +44,11 @@ layout:
 
 layout-png: layout
 	$(PYTHON) layout/plot_layout.py
+
+# Magic's netlist of the drawn stage, then its fingers merged into the netlist that both configurations simulate
+extract: layout
+	signoff extract signoff/cyc_mdac.toml -D merged=
+	$(PYTHON) layout/merge_fingers.py build/extracted/cyc_mdac.spice build/extracted/cyc_mdac_merged.spice
 
 clean:
 	rm -rf build
