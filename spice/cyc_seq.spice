@@ -8,8 +8,10 @@
 * Taps step by about 0.32 ns (ff_hot) to 0.40 ns (ss_cold) per dlygate4sd3. Only t0, t2, t3, t9,
 * t12 and t13 drive logic, so a clock edge gives six separate switching instants.
 xckbuf t0 CLK VDD VSS sg13g2_buf_2
+* three taps of bottom-plate lead from SR (t0) to SI (t2), because two left 0.48 ns when fast and cold at 1.26 V
 xdl1 t1 t0 VDD VSS sg13g2_dlygate4sd3_1
-xdl2 t2 t1 VDD VSS sg13g2_dlygate4sd3_1
+xdl1b t1b t1 VDD VSS sg13g2_dlygate4sd3_1
+xdl2 t2 t1b VDD VSS sg13g2_dlygate4sd3_1
 xdl3 t3 t2 VDD VSS sg13g2_dlygate4sd3_1
 * six taps of non-overlap, 1.9 ns at ff_hot against the 1.5 ns needed
 xdl4 t4 t3 VDD VSS sg13g2_dlygate4sd3_1
