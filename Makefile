@@ -71,7 +71,7 @@ CROSSING_BENCHES := seq_timing settle ota_loop ota_gain cmfb_start comp_offset b
 CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)/$(corner).log))
 
 .PHONY: crossings crossing-runs
-crossings:
+crossings: extract
 	@mkdir -p build/crossings
 	@bash -c '$(MAKE) --no-print-directory -k -j 3 crossing-runs; status=$$?; times > build/crossings/times.txt; \
 		grep -h -s -E "^[a-z_]+ [a-z_]+: " $(CROSSING_LOGS) $(CROSSING_LOGS:=.part); \

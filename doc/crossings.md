@@ -1,6 +1,6 @@
 # Crossings
 
-The three sign-off corners pair slow transistors with cold, low supply and worst-case passives, and fast transistors with hot, high supply and best-case passives (ss_cold, ff_hot, with tt between). A block can also fail where the specification's ranges cross the other way: supply 1.14 to 1.26 V, -40 to 85 C, MOS corners tt ss ff sf fs, and passives (res, cap, hbt) typical, bcs or wcs. We ran each block's shortest testbench once at the nine crossings below, outside CI, on the schematics with their estimated wire loads.
+The three sign-off corners pair slow transistors with cold, low supply and worst-case passives, and fast transistors with hot, high supply and best-case passives (ss_cold, ff_hot, with tt between). A block can also fail where the specification's ranges cross the other way: supply 1.14 to 1.26 V, -40 to 85 C, MOS corners tt ss ff sf fs, and passives (res, cap, hbt) typical, bcs or wcs. We ran each block's shortest testbench once at the nine crossings below, outside CI, on the schematics with their estimated wire loads, before the MDAC stage was drawn. The configuration now takes the drawn stage's extracted netlist (after `make extract`), but the stage's benches have not been run again at the crossings on it.
 
 ## Crossings
 
@@ -50,7 +50,7 @@ A figure that misses its row is in bold.
 | comp_offset | offset_mv (mV) | none | -0.036 | -0.038 | -0.042 | -0.040 | -0.040 | -0.040 | -0.038 | -0.040 | -0.038 |
 | comp_offset | delay_ns (ns) | none | 1.06 | 0.84 | 0.55 | 0.80 | 0.80 | 0.75 | 0.92 | 0.72 | 0.92 |
 | seq_timing | nonoverlap_ns (ns) | at least 1.5 (phase_nonoverlap) | 2.812 | 2.338 | 1.521 | 2.187 | 2.136 | 2.047 | 2.467 | 2.021 | 2.475 |
-| seq_timing | sr_lead_ns (ns) | at least 0.5 (bottom_plate_lead) | 0.903 | 0.721 | **0.482** | 0.699 | 0.694 | 0.656 | 0.806 | 0.623 | 0.783 |
+| seq_timing | sr_lead_ns (ns) | at least 0.5 (bottom_plate_lead) | 0.903 | 0.721 | **0.482**, 0.743 after the fix | 0.699 | 0.694 | 0.656 | 0.806 | 0.623 | 0.783 |
 | seq_timing | ref_delay_ns (ns) | at most 5 (decision_to_reference) | 2.768 | 2.325 | 1.400 | 1.956 | 1.909 | 1.963 | 2.301 | 1.997 | 2.343 |
 | seq_timing | errors | 0 (sequencer_errors) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
@@ -58,13 +58,13 @@ At ff_wcs, seq_timing stopped with "timestep too small" at 1.64 us (on a node of
 
 Without mismatch the comparator's threshold is within its 0.1 mV search step of zero at every crossing. Its decision time for 1 mV beyond the threshold is at most 1.06 ns (ss_hot), well inside the nine taps (about 3 ns) after which the sequencer's decision latch shuts. The bias current spans 7.4 to 13.9 uA, against 9.95 uA at tt, and the stage still settles and keeps its gain over that span.
 
-## Open items
+## Open items and repairs
 
-The blocks were not changed here, so each miss stays open and is listed in signoff/pending.
+The CMFB miss stays open and is listed in signoff/pending. The lead at ff_cold was mended in the sequencer.
 
 **CMFB common mode at ff_cold.** cmfb_start reads 30.9 mV against the 20 mV of cmfb_startup. The start-up itself works, because the starts from VDD, from VSS and from the supply ramp end within 0.8 mV of each other (-30.2, -30.9 and -30.2 mV). It is the settled common mode that is off. The switched-capacitor CMFB holds the output common mode at VCM + (CMC - VB), so any gap between the replica level VB in cyc_ota and the CMC that the tail really needs reaches the output one to one. The ota_loop deck holds CMC by that same relation without switching, and its DC output common mode shows the gap with the same sign wherever it exceeds a few millivolts (-17.6 mV at ff_cold, +14.9 mV at ss_hot, +12.7 mV at ff_hot_low). We think the replica is the main cause, and that switch charge adds the rest when cold. A scratch copy of cyc_mdac with the CMC precharge feed ten times longer (l = 40u to 400u) gave -33.1 mV at ff_cold (and 14.3 mV at ss_hot), so the precharge path is not the cause. Cold and high supply each add to the gap. The same crossing at 1.14 V gives 19.8 mV, only just inside the row (`signoff sim crossings/crossings.toml cmfb_start --corner ff_cold --at vdd=1.14`), and ff_hot gives 2.0 mV (`signoff sim signoff/cyclic_adc.toml cmfb_start --corner ff_hot`).
 
-**Bottom-plate lead at ff_cold.** seq_timing reads sr_lead_ns = 0.482 ns against the 0.5 ns of bottom_plate_lead, and phase_nonoverlap is 1.521 ns, only 0.021 ns above its 1.5 ns. Both margins are counted in dlygate4sd3 taps of the clock delay line (SR from t0, SI from t2, six taps of non-overlap), and the taps are shortest when fast, cold and at 1.26 V. ff_hot is the fastest sign-off corner but is hot, so it does not show this. A longer lead needs another tap or a slower cell before SI in cyc_seq, at the cost of some amplify time.
+**Bottom-plate lead at ff_cold (mended).** seq_timing read sr_lead_ns = 0.482 ns against the 0.5 ns of bottom_plate_lead, with phase_nonoverlap at 1.521 ns, only 0.021 ns above its 1.5 ns. Both margins are counted in dlygate4sd3 taps of the clock delay line (SR from t0, SI from t2, six taps of non-overlap), and the taps are shortest when fast, cold and at 1.26 V. ff_hot is the fastest sign-off corner but is hot, so it does not show this. cyc_seq now has a third tap between t0 and t2. Every later tap moves with it, so the non-overlap and the decision-to-reference time stay as they were. After the change, `signoff sim crossings/crossings.toml seq_timing --corner ff_cold` gave sr_lead_ns = 0.743, nonoverlap_ns = 1.518, ref_delay_ns = 1.400 and no errors. The non-overlap at this crossing is met by 18 ps, so it is the sequencer's tightest margin. The other columns of seq_timing are from the sequencer before the change.
 
 ## CPU time
 
