@@ -22,9 +22,10 @@ RESET_RELEASE = 0.3125e-6
 RAMP, RAMP_POINTS = 0.2e-6, 100
 WINDOW, WINDOW_STEP = 8e-9, 50e-12
 NORMAL_CYCLES, CAL_CYCLES = 8, 11
-# Trapezoidal integration took 0.53 of gear's CPU time on the tolerance bench's two frames, within
-# 14 uV of the reltol 1e-5 run.
-OPTIONS = "reltol=1e-3 method=trap"
+# Gear, from the configuration. Trapezoidal integration took 0.53 of its CPU time on the tolerance
+# bench's two frames, within 14 uV of the reltol 1e-5 run, but stopped with "timestep too small" at
+# VREFP just after the reset release in two of the six runs of a sign-off.
+OPTIONS = "reltol=1e-3"
 MAX_STEP = 10e-9
 FORCED = [(1, 1), (1, 0), (2, 1), (2, 0)]
 DC_INPUTS = [round(-0.47 + 0.94 * index / 7, 4) for index in range(8)]
