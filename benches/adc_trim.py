@@ -19,6 +19,9 @@ from model import radix, readout  # noqa: E402
 PERIOD = 250e-9
 FIRST_RISE = 250e-9
 RESET_RELEASE = 0.3125e-6
+# With a 2 ns edge the normal-frame run at ss_cold stopped with "timestep too small" at the input pin
+# 0.6 ns into the release, on the drawn stage and the sequencer with three lead taps.
+RESET_EDGE = 10e-9
 RAMP, RAMP_POINTS = 0.2e-6, 100
 WINDOW, WINDOW_STEP = 8e-9, 50e-12
 NORMAL_CYCLES, CAL_CYCLES = 8, 11
@@ -138,7 +141,7 @@ def deck(name, conversions, header, netlist, vdd, vcm, options=OPTIONS, probes=(
         "cal": steps(0, [(one.track - 90e-9, int(bool(one.force))) for one in conversions]),
         "force_sel": steps(0, [(one.track - 90e-9, int(bool(one.force) and one.force[0] == 2)) for one in conversions]),
         "force_val": steps(0, [(one.track - 90e-9, one.force[1] if one.force else 0) for one in conversions]),
-        "rst_n": steps(0, [(RESET_RELEASE, 1)]),
+        "rst_n": steps(0, [(RESET_RELEASE, 1)], edge=RESET_EDGE),
     }
     vin = steps(conversions[0].vin, [(one.track - 3 * PERIOD, one.vin) for one in conversions[1:]], edge=10e-9)
     legs = {side: [(t, vcm + sign * v / 2) for t, v in vin] for side, sign in (("p", 1), ("n", -1))}
