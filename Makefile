@@ -9,11 +9,11 @@ PYTHON ?= python3
 all: test
 
 # the whole converter at the typical corner
-adc:
+adc: extract
 	signoff sim $(CONFIG) adc_trim --corner tt
 
 # one bench at one corner, e.g. make bench BENCH=ota_loop CORNER=ss_cold
-bench:
+bench: extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # gm/ID and gate delay tables, into build/sizing/
@@ -22,7 +22,7 @@ sizing:
 	$(PYTHON) sizing/delay_tables.py sweep
 
 # residues of the whole top at several tolerances against a reltol 1e-5 run, at tt
-tolerance:
+tolerance: extract
 	signoff sim $(CONFIG) tolerance --corner tt
 
 # Each sign-off run's CPU time is that of every process below its shell, from bash's times.
@@ -55,7 +55,7 @@ clean:
 
 # 30 fixed-seed mismatch samples: stage offset and Cs/Cf at tt, comparator offset at every corner
 .PHONY: mismatch
-mismatch:
+mismatch: extract
 	signoff sim $(CONFIG) stage_offset --corner tt --samples 30 -j 2
 	signoff sim $(CONFIG) cap_match --corner tt --samples 30 -j 2
 	signoff sim $(CONFIG) comp_offset --corner tt --samples 30 -j 2 --out build/signoff/comp_offset_tt

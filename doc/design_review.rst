@@ -87,7 +87,7 @@ cell names another run. Nothing in a "pending" cell has been run yet.
      - medium
      - The offset budget used 25.8 of the 26.3 mV of redundancy.
      - Comparator sigma aimed at 4 mV and OTA offset sigma at 1 mV.
-     - comp_offset, 30 fixed-seed samples at tt: @COMP_SIGMA@ mV sigma against the 6 mV row and
+     - comp_offset, 30 fixed-seed samples at tt: 3.52 mV sigma against the 6 mV row and
        the 4 mV aim. ``make mismatch`` (30 samples each, outside CI) gives the comparator 3.10 mV
        at ss_cold and 4.07 mV at ff_hot, and the stage (stage_offset, OTA and switches through a
        real sample and amplify with the mid level) 4.23 mV sigma at its output, 2.23 mV referred
@@ -96,7 +96,10 @@ cell names another run. Nothing in a "pending" cell has been run yet.
        takes the stage's output offset through o/(r - 1), 4.23 / 0.9 = 4.70 mV sigma, and adds
        it in quadrature to the comparator's: 3 x 5.87 = 17.6 mV at tt and 18.6 mV with the
        ff_hot comparator, inside the 26 mV. Added linearly at 3 sigma, the ff_hot case reaches
-       26.3 mV, so the margin rests on the stage offset, and the sinks are the next change.
+       26.3 mV, so the margin rests on the stage offset. Sinks of four times the area took the
+       stage to 1.36 mV sigma but shifted the output common mode at ss_cold, because they no
+       longer matched the length of their master, and were drawn back (design notes). The 1 mV aim
+       stays open.
 
 Review of the first cut
 -----------------------
@@ -120,8 +123,8 @@ last whole sign-off run.
        outputs kept 0.21 V of the last residue's sign into the next amplify phase.
      - An equalising switch across the first-stage outputs, closed with SR, at no static power.
      - settle runs eight cases, each decision and input once after a residue of the same sign
-       and once after one of the other sign, and prints each. Worst case @SETTLE_TT@ uV at tt,
-       @SETTLE_SS@ uV at ss_cold and @SETTLE_FF@ uV at ff_hot. On the first-cut bench the switch
+       and once after one of the other sign, and prints each. On the extracted stage the worst case
+       is 23.6 uV at tt, 28.4 uV at ss_cold and 32.3 uV at ff_hot. On the first-cut bench the switch
        alone took the ss_cold cases from 193, 189, 17 and 201 uV to 40, 40, 131 and 133 uV, so
        the history effect was about 150 uV of the full-scale cases (design notes).
    * - R11
@@ -138,9 +141,10 @@ last whole sign-off run.
      - A class-AB pull-down: each load NMOS follows its driver's gate through 0.3 pF and is reset
        to its bias level in SR, with no static current. Cc stays at 1.8 pF and the tail current is
        unchanged.
-     - residue_settling on the schematic, @SETTLE_SS@ uV at ss_cold against the 60 uV aim and the
-       120 uV row. The stage draws 318 uA at tt in both phases, as before. The extracted stage is
-       pending with the layout.
+     - residue_settling on the schematic with estimated wire loads, 44.9 uV at ss_cold against
+       the 60 uV aim and the 120 uV row (``signoff sim`` of settle, before the stage was drawn), and
+       28.4 uV at ss_cold on the extracted stage. The stage draws 318 uA at tt in both
+       phases, as before.
    * - R13
      - medium
      - The stage benches reached an operating point only through ngspice's transient fallback,
@@ -156,8 +160,9 @@ last whole sign-off run.
      - Copy B starts with its outputs and OTA held low by ``.ic`` from an operating point, because
        uic left each cap_cmim's inner node at 0 V and pulled the held nodes along. A third case
        ramps the supply from zero.
-     - cmfb_startup, worst of the three starts: @CMFB_TT@ mV at tt, @CMFB_SS@ mV at ss_cold and
-       @CMFB_FF@ mV at ff_hot, against 20 mV.
+     - cmfb_startup, worst of the three starts: 5.59 mV at tt, 5.81 mV at ss_cold and
+       20.99 mV at ff_hot, against 20 mV, on the extracted stage. The ff_hot figure
+       misses the row (2.0 mV on the schematic) and is listed in ``signoff/pending``.
    * - R15
      - medium
      - ota_loop held its operating point with a behavioural source and 1 MH inductors and took
@@ -165,22 +170,25 @@ last whole sign-off run.
      - 1.1 MOhm rhigh resistors with a DC source across each Cf hold the real operating point at
        zero and plus and minus 0.5 V differential output. A Middlebrook probe cuts the loop at
        the OTA outputs. Ideal resistors in their place moved the margin by less than 0.3 degrees.
-     - ota_phase_margin, worst of the three outputs: @PM_TT@ deg at tt, @PM_SS@ deg at ss_cold and
-       @PM_FF@ deg at ff_hot. The planted fault (Miller capacitors at a tenth) still fails it.
+     - ota_phase_margin, worst of the three outputs, on the extracted stage: 73.9 deg at tt,
+       72.7 deg at ss_cold and 71.1 deg at ff_hot. The planted fault (Miller capacitors at a
+       tenth of their area, drawn by the layout script from the patched netlist) gave 10.5 to 15.2
+       deg on its own run. The faults check that compares it with a clean run was stopped before
+       its clean run finished, so its verdict waits for the next CI run.
    * - R16
      - medium
      - DOUT_A and SOC were pins and internal timing nodes at once.
      - DOUT_A and DOUT_B leave through inv_4 and SOC through buf_2, and the reference switches
        take the decision before the buffer.
-     - seq_timing drives 200 fF on each pin. sequencer_errors is @SEQ_ERR@ at every corner.
+     - seq_timing drives 200 fF on each pin. sequencer_errors is 0 at every corner.
    * - R17
      - medium
      - No sequencer margin was a row, and a missing edge read as a pass.
      - seq_timing prints the three margins and an error count from failing start values, and the
        project's configuration holds them as rows.
-     - phase_nonoverlap @NOV_TT@, @NOV_SS@ and @NOV_FF@ ns (at least 1.5); bottom_plate_lead
-       @LEAD_TT@, @LEAD_SS@ and @LEAD_FF@ ns (at least 0.5); decision_to_reference @REF_TT@,
-       @REF_SS@ and @REF_FF@ ns (at most 5), at tt, ss_cold and ff_hot.
+     - phase_nonoverlap 2.077, 2.302 and 1.925 ns (at least 1.5); bottom_plate_lead
+       1.010, 1.119 and 0.939 ns (at least 0.5); decision_to_reference 1.974,
+       2.384 and 1.696 ns (at most 5), at tt, ss_cold and ff_hot.
    * - R18
      - medium
      - The trim bench's interleaving, SOC check, power sum and frame weighting had no test.
@@ -207,7 +215,8 @@ last whole sign-off run.
        cyc_adc, which holds only instances and wires, stays included by path, because a listed
        parent would hide its children's layouts. The first failed run stops the other, and a
        stop of the bench kills both.
-     - adc_trim on the extracted stage is pending with the layout.
+     - adc_trim on the extracted stage: 0.0368, 0.3148 and 0.3203 LSB at tt, ss_cold and
+       ff_hot against the 2 LSB row.
    * - R22
      - high
      - The published proof case cannot reach 1e-5 with 20-decision frames.
@@ -218,7 +227,9 @@ last whole sign-off run.
      - ota_loop rebuilt the stage's network inside the deck.
      - ota_loop instantiates cyc_mdac. The OTA outputs (ota_p, ota_n), the summing nodes and CMC
        are ports of cyc_mdac, and cyc_adc joins the OTA outputs to VOP and VON.
-     - ota_phase_margin on the extracted stage is pending with the layout.
+     - ota_phase_margin on the extracted stage, worst of the three outputs: 73.9, 72.7 and
+       71.1 deg. ota_loop reaches the OTA's inner nets through the names that the extracted
+       netlist keeps from the schematic.
 
 Tolerance of the whole top (R19)
 --------------------------------
@@ -231,17 +242,85 @@ amplify phase it reads the amplifying stage's residue, divides its difference fr
 which the two runs differ, because every residue after it differs by design. A setting is accepted
 within 61 uV, a quarter of an LSB.
 
-@TOLERANCE_TABLE@
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 10 12
 
-In every setting the error is made at the first two samplings of a frame, when stage A samples
-the input and stage B samples stage A's first residue, and it then stays the same referred to the
-input, within a few uV. The later samplings are as accurate, but their errors are divided by the
-gain of the phases before them. The first run of this bench, on the first-cut sequencer, put the
-error of those two samplings between -77 and +126 uV over seven settings, with no trend in reltol
-(1e-4 gave 63 uV, 3e-4 52 uV and 1e-3 77 uV). A clock with a breakpoint every 50 ps through the
-8 ns after those two edges brought reltol 1e-3 to 29 uV in a scratch run, while the same
-breakpoints after every edge gave 72 uV, so the breakpoints alone do not explain the accuracy.
-The trim bench runs the first setting of the table.
+   * - setting
+     - calibration frame (uV)
+     - normal frame (uV)
+     - phases compared
+     - CPU-minutes
+     - CPU ratio
+     - accepted
+   * - reltol 1e-5, gear, 1 ns, breakpoints (reference)
+     -
+     -
+     -
+     - 56.1
+     - 1
+     -
+   * - reltol 1e-3, trapezoidal, 10 ns, breakpoints
+     - 8.6
+     - 13.7
+     - 19 and 13
+     - 6.5
+     - 0.116
+     - yes
+   * - reltol 1e-3, trapezoidal, 10 ns
+     - 27.9
+     - 36.6
+     - 12 and 13
+     - 5.4
+     - 0.097
+     - yes
+   * - reltol 1e-3, gear, 10 ns, breakpoints (trim bench)
+     - 1.6
+     - 0.5
+     - 19 and 13
+     - 12.3
+     - 0.219
+     - yes
+   * - reltol 1e-3, gear, 1 ns
+     - stopped at 5.25 us
+     -
+     -
+     - 10.5
+     -
+     - no
+   * - reltol 3e-4, gear, 1 ns
+     - 3.1
+     - 0.4
+     - 16 and 13
+     - 19.8
+     - 0.353
+     - yes
+
+The gear rows are one run of ``make tolerance`` on the schematic stage. The two trapezoidal rows
+came from a scratch copy of the bench that ran only those two settings and compared them with the
+reference run's log of that same ``make tolerance`` run, on the same netlist. The bench now lists
+them as settings of its own, so its next run repeats them beside the reference.
+
+The bench was run three times. On the first cut, the errors sat at the first two samplings of a
+frame, when stage A samples the input and stage B samples stage A's first residue, and stayed the
+same referred to the input after that. Over seven settings they scattered between -77 and +126 uV
+with no trend in reltol (1e-4 gave 63 uV, 3e-4 52 uV and 1e-3 77 uV), and a clock with a
+breakpoint every 50 ps through the 8 ns after those two edges gave 29 uV in one scratch run and
+72 uV when placed after every edge. On the repaired stage with the first-cut sequencer, every
+setting came within 12 uV: reltol 1e-3 with 1 ns steps 11.6 uV over the 12 phases that the two
+runs decided alike, 3e-4 2.2 uV, 1e-4 1.1 uV, and 1e-5 with trtol 700 0.8 uV. The scatter therefore
+came from the first cut's floating first-stage outputs (R10), whose state at each sampling edge
+was left to the simulator. The table above is the third run, on the present schematic. In it, reltol
+1e-3 with a 1 ns largest step and no breakpoints stopped at 5.25 us with "timestep too small" at
+the input pin, which the settings with a 10 ns step did not. Trapezoidal integration with the
+breakpoints halves gear's CPU time and stays well inside the 61 uV, but the trim bench does not
+use it. In a sign-off run with the drawn stage, two of its six runs stopped with "timestep too
+small" at VREFP 1 ns after the reset release, and the same deck cut short at 1.2 us ran through,
+so the failure depends on the step sequence. The next run, back on gear, stopped at the same
+instant, and a 10 ns reset release (design notes) cured it, so trapezoidal integration may yet
+serve once it is tried again with that release. It was not
+taken for the stage benches either. On settle_fast at tt it moved the worst case from 575 to
+160 uV against gear at reltol 1e-4, and on settle at ff_hot by 6.6 uV.
 
 Run time of the whole top (R8, R20)
 -----------------------------------
@@ -256,4 +335,12 @@ took 346 CPU seconds against 411 s with 1 ns and gave the same decisions, and th
 318 s for the first cut's. These four runs were scratch decks built with ``adc_trim.deck()`` and started
 from the operating point.
 
-@RUNTIME_TABLE@
+The last CI run, with the drawn stage, took 244.4 CPU-minutes for the sign-off of
+signoff/cyclic_adc.toml and 16.7 for that of signoff/cyc_mdac.toml, 40 minutes of wall time on
+8 cores. adc_trim took 157 of them (24.8 to 25.8 CPU-minutes for each calibration run and 27.0 to
+27.7 for each DC run), about a fifth more than the 43.7 minutes of tt on the schematic stage. The rest went mostly to
+seq_timing and to the five stage benches, which simulate two extracted stages each. Magic's
+netlist of the stage made those benches about three times slower than the schematic, and merging
+its fingers (design notes) took that back to about 1.8 times. The 200 CPU-minutes aimed at are
+not met, and the figure stands in ``signoff/pending``. Trapezoidal integration would save about
+70 CPU-minutes in adc_trim but has to be tried again with the slower reset release first.

@@ -28,41 +28,53 @@ Cyclic radix trim is a 12-bit, 500 kS/s cyclic ADC hard macro for a sensor-inter
 | block | file | what it is |
 |---|---|---|
 | cyc_adc | spice/cyc_adc.spice | transistor top |
-| cyc_mdac | spice/cyc_mdac.spice | flip-over stage, 18 + 20 cap_cmim units a side, CMOS switches, reference switches with the mid level |
-| cyc_ota | spice/cyc_ota.spice | two-stage Miller OTA, folded-cascode first stage, 1.8 pF Miller capacitors with nulling resistors |
+| cyc_mdac | spice/cyc_mdac.spice | flip-over stage, 18 + 20 cap_cmim units a side, CMOS switches, reference switches with the mid level, CMC precharged to VB in reset |
+| cyc_ota | spice/cyc_ota.spice | two-stage Miller OTA, folded-cascode first stage reset while the stage samples, class-AB output stage, 1.8 pF Miller capacitors with nulling resistors |
 | cyc_cmfb | spice/cyc_cmfb.spice | switched-capacitor CMFB with two banks, referenced through a replica of the controlled device |
 | cyc_comp | spice/cyc_comp.spice | StrongARM comparator with buffered NOR set-reset latch |
 | cyc_inmux | spice/cyc_inmux.spice | stage A's input selector: pins, VCM under CAL, stage B's residue |
 | cyc_bias | spice/cyc_bias.spice | constant-gm reference with start-up |
-| cyc_seq | spice/cyc_seq.spice | sequencer of sg13g2_stdcell gates, simulated as transistors |
+| cyc_seq | spice/cyc_seq.spice | sequencer of sg13g2_stdcell gates, simulated as transistors, with buffered output pins |
+
+The OTA outputs of cyc_mdac are ports of their own (ota_p, ota_n), joined to VOP and VON in cyc_adc, so that ota_loop can cut the loop there. The summing nodes and CMC are ports too, for the DC paths of that bench.
 
 A normal conversion takes 8 clock cycles and gives 14 decisions. A calibration frame (CAL high) takes 11 cycles and gives 20. DOUT_A carries stage A's decisions and is sampled on rising clock edges, DOUT_B carries stage B's and is sampled on falling edges, and SOC is high for the cycle in which DOUT_A carries D1.
 
 ## Results
 
-Every figure below comes from the last whole run of `signoff run signoff/cyclic_adc.toml` (the CI run), from the bench named in each row, on schematic netlists with estimated wire loads, from before the MDAC stage was drawn. A row's limit is the specification's.
+Every figure below comes from the last whole run of `signoff run signoff/cyclic_adc.toml` (the CI run), from the bench named in each row. The MDAC stage in them is the extracted layout, with its fingers merged (see Drawn stage), and every other block is a schematic with estimated wire loads. A row's limit is the specification's, except the four sequencer rows, which are the project's own.
 
 | row | bench | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| dc_linearity_tt, dc_linearity (LSB from the best-fit line) | adc_trim | at most 2 | 0.281 | 0.641 | 0.327 |
-| power (mW) | adc_trim | at most 1.1, at tt | 0.814 | 0.4765 | 1.278 |
-| residue_settling (uV) | settle | at most 120 | 2.1 | **200.9** (missed) | 0.2 |
-| ota_dc_gain (dB) | ota_gain | at least 66 | 71.7 | 72.9 | 69.9 |
-| ota_phase_margin (deg) | ota_loop | at least 60 | 79.8 | 77.8 | 79.5 |
-| cmfb_startup (mV) | cmfb_start | at most 20 | 0.77 | 6.08 | 6.13 |
+| dc_linearity_tt, dc_linearity (LSB from the best-fit line) | adc_trim | at most 2 | 0.0368 | 0.3148 | 0.3203 |
+| power (mW) | adc_trim | at most 1.1, at tt | 0.820 | 0.481 | 1.287 |
+| residue_settling (uV) | settle | at most 120 | 23.6 | 28.4 | 32.3 |
+| ota_dc_gain (dB) | ota_gain | at least 66 | 71.8 | 73.0 | 70.1 |
+| ota_phase_margin (deg) | ota_loop | at least 60 | 73.9 | 72.7 | 71.1 |
+| cmfb_startup (mV) | cmfb_start | at most 20 | 5.59 | 5.81 | **20.99** (missed) |
 | bias_startup (%) | bias_start | at most 5 | 0 | 0 | 0 |
 | comparator_offset (mV, sigma of 30 samples) | comp_offset | at most 6 | 3.52 | | |
-| settling_1msps (uV, stretch) | settle_fast | at most 120 | 19,200 | 138,447 | 92.3 |
+| settling_1msps (uV, stretch) | settle_fast | at most 120 | 267.5 | 4744 | 69.6 |
+| phase_nonoverlap (ns, project row) | seq_timing | at least 1.5 | 2.077 | 2.302 | 1.925 |
+| bottom_plate_lead (ns, project row) | seq_timing | at least 0.5 | 1.010 | 1.119 | 0.939 |
+| decision_to_reference (ns, project row) | seq_timing | at most 5 | 1.974 | 2.384 | 1.696 |
+| sequencer_errors (project row) | seq_timing | 0 | 0 | 0 | 0 |
 
-The radices that adc_trim measured from transistor major-carry jumps are r_A = 1.89870 and r_B = 1.89991 at tt (trim words 58898 and 58977), 1.89860 and 1.90004 at ss_cold, and 1.89882 and 1.89861 at ff_hot. The comparator offset is taken at tt alone, from 30 fixed-seed mismatch samples. The OTA's unity-gain frequency in the amplify-phase network is 22.9 MHz at tt, 16.3 MHz at ss_cold and 30.7 MHz at ff_hot (ota_loop). The power row holds at tt alone, so the other two corners are only printed.
+adc_trim, settle, settle_fast, ota_gain, ota_loop and cmfb_start simulate the extracted stage; bias_start, comp_offset and seq_timing use no part of it. The run's own table marks every row "schematic", because signoff/cyclic_adc.toml is a configuration of kind models, and its notes name the blocks that were simulated from SPICE (all but cyc_mdac).
 
-The rows that are not met or not built yet, with their reasons, are listed in `signoff/pending`: settling at ss_cold, the rows of the model and the logic, the extracted stage, and the agreement of the model's radices with the transistors.
+The radices that adc_trim measured from transistor major-carry jumps are r_A = 1.89495 and r_B = 1.89483 at tt (trim words 58651 and 58644), 1.89542 and 1.89529 at ss_cold, and 1.89418 and 1.89408 at ff_hot, lower than the schematic stage gave (1.8987 at tt) because of the summing nodes' wiring. The comparator offset is taken at tt alone, from 30 fixed-seed mismatch samples. The OTA's unity-gain frequency in the amplify-phase network, at the worst of zero and plus and minus 0.5 V output, is 22.9 MHz at tt, 16.0 MHz at ss_cold and 30.1 MHz at ff_hot (ota_loop). The power row holds at tt alone, so the other two corners are only printed.
+
+Outside CI, `make mismatch` runs 30 fixed-seed samples of the stage's offset, of Cs/Cf and of the comparator at every corner. Its last run gave a comparator sigma of 3.52, 3.10 and 4.07 mV at tt, ss_cold and ff_hot, Cs/Cf of 0.89903 with a sigma of 0.036 %, and a stage offset of 2.23 mV sigma referred to the input at tt, on the stage before its first-stage reset and class-AB output were added. The design review in doc/ gives the offset budget and the tolerance study of `make tolerance`.
+
+The rows that are not met or not built yet, with their reasons, are listed in `signoff/pending`: cmfb_startup at ff_hot on the extracted stage, the rows of the model and the logic, the agreement of the model's radices with the transistors, the 1 MS/s stretch row, the CMFB at the ff_cold crossing, the stage offset aim and the sign-off's CPU time.
 
 ## Drawn stage
 
 cyc_mdac is drawn flat by `layout/cyc_mdac.py`, which places the kit's PCells (made one at a time through KLayout's Python module) and its own straight wires with gdstk, and writes build/layout/cyc_mdac.gds. Every W, L and finger count is read from spice/cyc_mdac.spice, spice/cyc_ota.spice and spice/cyc_cmfb.spice, so a resized device needs only `make layout`. The 76 units form a common-centroid array of 8 by 10 in a ring of grounded dummies, and the N columns are the mirror image of the P columns. The OTA's matched devices sit under the array in ABBA order, with the input pair in a well of its own on the tail, and the NMOS switches are placed in a second row below them. The PMOS switches, the other capacitors and the three 40 um devices are placed on both sides of the array. Every net meets the others in one Metal3 channel, where each P and N pair runs on neighbouring tracks of equal length between VSS shields, and the tracks are ordered so that drops from above and from below seldom run side by side. The estimated wire loads are gone from the stage's and the OTA's schematics.
 
-Every port is labelled on its Metal3 track in the top cell, and so are the inner nets that benches probe (cs_p, cf_p, cs_n, cf_n, vb, reset_cm). The last whole run of `signoff run signoff/cyc_mdac.toml` gave:
+Magic extracts every finger as a transistor of its own (326 for the stage's 96 devices), which made the stage's benches about three times slower. `make extract` writes Magic's netlist through `signoff extract` and folds the fingers back into one instance each with `layout/merge_fingers.py`, keeping every wiring capacitor. Both configurations simulate that netlist (their `extracted` key), and the sign-off checks that it matches the schematic. cyc_mdac stands in for its OTA and CMFB in signoff/cyclic_adc.toml, so settle, settle_fast, ota_gain, ota_loop, cmfb_start and adc_trim all run on the extracted stage.
+
+Every port is labelled on its Metal3 track in the top cell, and so are the inner nets that benches probe (cs_p, cf_p, cs_n, cf_n, vb, reset_cm). The last whole run of `signoff run signoff/cyc_mdac.toml` (the CI run, SIGNOFF PASS) gave:
 
 | check or row | result |
 |---|---|
@@ -70,7 +82,7 @@ Every port is labelled on its Metal3 track in the top cell, and so are the inner
 | lvs | 186 devices and 27 ports match |
 | pex | 4176 fF of wiring capacitance |
 | area | 58,334 um2 (329 um by 177 um) |
-| residue_settling on the extracted stage (uV, at most 120) | 26.3 at tt, 30.9 at ss_cold, 39.4 at ff_hot |
+| residue_settling on the extracted stage with merged fingers (uV, at most 120) | 23.1 at tt, 27.8 at ss_cold, 30.4 at ff_hot |
 | faults | unit_plate_open caught by lvs |
 
 The picture doc/cyc_mdac_layout.png comes from `make layout-png`.
@@ -79,7 +91,7 @@ The picture doc/cyc_mdac_layout.png comes from `make layout-png`.
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stay open in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
-Run the whole converter at the typical corner (about 45 minutes on three cores):
+Run the whole converter at the typical corner (about 27 minutes on two cores, 52 CPU-minutes in the last CI run):
 
     make adc
 
@@ -87,11 +99,11 @@ Pass the tests (pytest, then `signoff run signoff/cyclic_adc.toml` over every be
 
     .ci/run
 
-`.ci/run` installs what it needs and then calls `make test`. The last CI run took 58 minutes on 8 cores, most of it in the nine runs of adc_trim. Once that is done, `make test` alone runs the same tests. One bench at one corner runs with `make bench BENCH=ota_loop CORNER=ss_cold`, and `make sizing` sweeps the gm/ID and gate delay tables into build/sizing/. `make crossings` runs each block's shortest bench once at the crossings of process, supply, temperature and passives, outside CI (about 3 CPU-hours, results in doc/crossings.md).
+`.ci/run` installs what it needs and then calls `make test`, which prints the CPU-minutes of the sign-off run (user and system time of every process below it). The last CI run took 40 minutes on 8 cores, with 244.4 CPU-minutes in the sign-off of signoff/cyclic_adc.toml (157 of them in adc_trim) and 16.7 in that of signoff/cyc_mdac.toml. The 200 CPU-minutes aimed at are not met yet, and the figure is listed in `signoff/pending`. Once that is done, `make test` alone runs the same tests. One bench at one corner runs with `make bench BENCH=ota_loop CORNER=ss_cold`, and `make sizing` sweeps the gm/ID and gate delay tables into build/sizing/. `make crossings` runs each block's shortest bench once at the crossings of process, supply, temperature and passives, outside CI (about 3 CPU-hours, results in doc/crossings.md).
 
-The drawn stage is signed off on its own, and its GDS must be built first (the whole run took 17 minutes with `-j 2`):
+The drawn stage is signed off on its own (16.7 CPU-minutes in the last CI run), and its GDS and merged netlist must be built first. `make test` does both.
 
-    make layout
+    make extract
     signoff run signoff/cyc_mdac.toml
 
 ## Repository
@@ -99,7 +111,7 @@ The drawn stage is signed off on its own, and its GDS must be built first (the w
 | folder | holds |
 |---|---|
 | spice/ | one subcircuit a file |
-| benches/ | ngspice decks and the adc_trim command bench |
+| benches/ | ngspice decks, their shared stage phases (stage_phases.inc), and the adc_trim and tolerance command benches |
 | model/ | Python: stage equations, radix calibration, output code, log reading |
 | sizing/ | gm/ID and delay sweep decks with their table generators |
 | tests/ | pytest tests, and tests/faults/ with the planted faults |

@@ -93,3 +93,15 @@ The first extracted stage missed the settling row badly: 492 uV at ss_cold again
 ## Drops from above and below running side by side (cyc_mdac layout)
 
 With the pairs on shielded tracks the settling row passed, but with 100.0 uV at ff_hot against 0.2 uV for the schematic. We split every wiring capacitor of that extraction half and half with its mirror image (each P net exchanged for its N net) and simulated again, and ff_hot gave 11.3 uV, so what was left was still the difference between the halves. The largest differences were between Metal4 drops. The channel held the pairs at the bottom and the single nets at the top, so the OTA's drops to single nets ran up the whole channel beside the array's lines coming down to the pairs (sum_n had 12.4 fF to cm_mirror against 0.2 fF for sum_p, and VON had 14.5 fF to VDD against 1.6 fF for VOP). The tracks are now ordered by the share of each net's drops that comes from above, so that a drop from below and one from above seldom share a stretch of the channel. The halves of the summing node now differ by 1.9 fF and those of the outputs by 5.6 fF, the wiring fell from 4426 fF to 4176 fF, and ff_hot came down to 39.4 uV.
+
+## Trapezoidal integration at the reset release (adc_trim)
+
+The tolerance bench accepted trapezoidal integration at reltol 1e-3, within 14 uV of the reltol 1e-5 run at about half of gear's CPU time, so the trim bench was switched to it. In the next sign-off run, with the drawn stage, the normal-frame run at tt and the calibration run at ss_cold stopped after 0.31 us with "timestep too small" at VREFP, 1 ns after RST_N rose. The tt deck cut short at 1.2 us then ran through the same instant, so the failure depends on the whole step sequence rather than on the circuit. The trim bench went back to gear, and the tolerance bench keeps the two trapezoidal settings for the record. The next sign-off run, on gear, then stopped at the same instant in the normal-frame run at ss_cold (see the next note), so the release rather than the integration method is the likelier cause. Trapezoidal integration has not been tried again with the slower release.
+
+## Magic's fingers in the stage's netlist (cyc_mdac layout)
+
+Magic extracts every finger as a transistor of its own, 326 in the drawn stage against 96 instances in the schematic. settle on that netlist took about 11 CPU-minutes a corner against 3.8 for the schematic. layout/merge_fingers.py folds the fingers of each device back into one instance with its ng, summed width and summed junction areas, and keeps every wiring capacitor. That netlist took 6.9 minutes at ss_cold and moved the worst case by 2.4 uV. The rest of the extra time comes from the extracted wiring capacitors.
+
+## Simulator stalled at the reset release (adc_trim)
+
+With the drawn stage and the sequencer's third lead tap, the normal-frame run at ss_cold stopped 0.6 ns into the release of RST_N with "timestep too small" at the input pin, at reltol 1e-3 on gear. RST_N rose over 2 ns into a buf_1, so the sequencer's asynchronous reset released the input mux, the reference switches and the frame counter within a few picoseconds of each other. The same deck ran through that instant with the first-cut sequencer, and also with RST_N rising over 10 ns, at ss_cold, tt and ff_hot (ngspice on copies of the sign-off decks, run past 0.5 us). The trim bench now releases reset over 10 ns. The converter's reset comes from the chip's logic, and no row depends on its edge rate.
