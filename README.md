@@ -42,7 +42,7 @@ A normal conversion takes 8 clock cycles and gives 14 decisions. A calibration f
 
 ## Results
 
-Every figure below comes from the last whole run of `signoff run signoff/cyclic_adc.toml` (the CI run), from the bench named in each row. The MDAC stage in them is the extracted layout, with its fingers merged (see Drawn stage), and every other block is a schematic with estimated wire loads. A row's limit is the specification's, except the four sequencer rows, which are the project's own.
+Every figure below comes from the last whole run of `signoff run signoff/cyclic_adc.toml` (the CI run of the commit before the one that rebuilt the Miller-capacitor fault into the layout), from the bench named in each row. The MDAC stage in them is the extracted layout, with its fingers merged (see Drawn stage), and every other block is a schematic with estimated wire loads. A row's limit is the specification's, except the four sequencer rows, which are the project's own.
 
 | row | bench | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -99,7 +99,7 @@ Pass the tests (pytest, then `signoff run signoff/cyclic_adc.toml` over every be
 
     .ci/run
 
-`.ci/run` installs what it needs and then calls `make test`, which prints the CPU-minutes of the sign-off run (user and system time of every process below it). The last CI run took 40 minutes on 8 cores, with 244.4 CPU-minutes in the sign-off of signoff/cyclic_adc.toml (157 of them in adc_trim) and 16.7 in that of signoff/cyc_mdac.toml. The 200 CPU-minutes aimed at are not met yet, and the figure is listed in `signoff/pending`. Once that is done, `make test` alone runs the same tests. One bench at one corner runs with `make bench BENCH=ota_loop CORNER=ss_cold`, and `make sizing` sweeps the gm/ID and gate delay tables into build/sizing/. `make crossings` runs each block's shortest bench once at the crossings of process, supply, temperature and passives, outside CI (about 3 CPU-hours, results in doc/crossings.md).
+`.ci/run` installs what it needs and then calls `make test`, which prints the CPU-minutes of the sign-off run (user and system time of every process below it). The last CI run took 40 minutes on 8 cores and ended SIGNOFF FAIL, on cmfb_startup at ff_hot (since listed in `signoff/pending`) and on the Miller-capacitor fault, which had not yet been rebuilt into the layout. It spent 244.4 CPU-minutes in the sign-off of signoff/cyclic_adc.toml (157 of them in adc_trim) and 16.7 in that of signoff/cyc_mdac.toml. The 200 CPU-minutes aimed at are not met yet, and the figure is listed in `signoff/pending`. Once that is done, `make test` alone runs the same tests. One bench at one corner runs with `make bench BENCH=ota_loop CORNER=ss_cold`, and `make sizing` sweeps the gm/ID and gate delay tables into build/sizing/. `make crossings` runs each block's shortest bench once at the crossings of process, supply, temperature and passives, outside CI (about 3 CPU-hours, results in doc/crossings.md).
 
 The drawn stage is signed off on its own (16.7 CPU-minutes in the last CI run), and its GDS and merged netlist must be built first. `make test` does both.
 
