@@ -9,6 +9,8 @@ from pathlib import Path
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("w", "ad", "as", "pd", "ps")
+# a finger drawn the other way round brings its source's junction to the merged drain
+FLIPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 NUMBER = re.compile(r"^([-+0-9.eE]+)([a-zA-Z]*)$")
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -68,11 +70,7 @@ def merge(lines):
         for _, finger_drain, _, _, _, _, parameters in fingers:
             swapped = finger_drain != drain
             for key in SUMMED:
-                if swapped and key in ("ad", "as", "pd", "ps"):
-                    key_from = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[key]
-                else:
-                    key_from = key
-                total[key] += value(parameters[key_from])
+                total[key] += value(parameters[FLIPPED.get(key, key) if swapped else key])
         fingers_count = sum(int(value(parameters.get("ng", "1"))) for *_, parameters in fingers)
         extra = " ".join(f"{key}={text}" for key, text in first.items() if key not in SUMMED + ("l", "ng"))
         merged.append(f"{name} {drain} {gate} {source} {bulk} {model} w={total['w'] * 1e6:.6g}u l={first['l']} "
