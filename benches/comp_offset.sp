@@ -7,6 +7,7 @@ comparator offset from a slow differential ramp
 
 * differential input held at va until t1, then moved linearly to vb at t2
 .param va=-30m vb=30m t1=1n t2=7.501u
+.csparam vcm = {vcm}
 
 vdd_src VDD 0 {vdd}
 vdd_comp VDD_COMP 0 {vdd}
@@ -46,11 +47,16 @@ let idd = -1e6*icomp
 echo "idd_ua = $&idd"
 
 * fine ramp, 0.1 mV a cycle, across the last coarse step
+* The ramps are set with alter, not alterparam and reset, because a reset parses the kit's mismatch
+* models again, which took about 9 s of the 35 s of CPU time a sample.
 let lo = vcoarse - 2.4e-3
 let hi = vcoarse + 0.6e-3
-alterparam va = $&lo
-alterparam vb = $&hi
-reset
+let p_lo = vcm + lo / 2
+let p_hi = vcm + hi / 2
+let n_lo = vcm - lo / 2
+let n_hi = vcm - hi / 2
+alter @vip[pwl] = [ 0 $&p_lo 1n $&p_lo 7.501u $&p_hi ]
+alter @vin[pwl] = [ 0 $&n_lo 1n $&n_lo 7.501u $&n_hi ]
 tran 1n 7.5u 0 10n
 let vd = v(src_p) - v(src_n)
 meas tran tfine WHEN v(Q)=$half RISE=1 FROM=100n
@@ -63,11 +69,12 @@ set threshold = "$&vfine"
 * decision time for 1 mV beyond the threshold, after a decision the other way
 let lo = $threshold - 0.05e-3 - 1e-3
 let hi = $threshold - 0.05e-3 + 1e-3
-alterparam va = $&lo
-alterparam vb = $&hi
-alterparam t1 = 150n
-alterparam t2 = 160n
-reset
+let p_lo = vcm + lo / 2
+let p_hi = vcm + hi / 2
+let n_lo = vcm - lo / 2
+let n_hi = vcm - hi / 2
+alter @vip[pwl] = [ 0 $&p_lo 150n $&p_lo 160n $&p_hi ]
+alter @vin[pwl] = [ 0 $&n_lo 150n $&n_lo 160n $&n_hi ]
 tran 1n 0.3u 0 10n
 meas tran tclock WHEN v(CLK)=$half RISE=2
 meas tran tdecide WHEN v(Q)=$half RISE=1 FROM=200n

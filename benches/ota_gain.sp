@@ -75,7 +75,9 @@ xw_next_n next_n 0 cparasitic c=20f
 
 * The summing-node difference is a few tens of microvolts, so the tolerances are tighter than usual.
 * Against reltol 1e-5, this setting moved every interval gain by at most 0.03 dB at tt.
-.options reltol=3e-5 vntol=1e-9
+* KLU in place of ngspice's default sparse solver took a quarter to a third off this deck's CPU time at tt,
+* and left its figure unchanged to 0.001 dB.
+.options reltol=3e-5 vntol=1e-9 klu
 
 .control
 save v(VOP) v(VON) v(dut_sum_p) v(dut_sum_n)

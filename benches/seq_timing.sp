@@ -80,6 +80,10 @@ xl33 dout_a 0 cparasitic c=200f
 xl34 dout_b 0 cparasitic c=200f
 xl35 soc 0 cparasitic c=200f
 
+* KLU in place of the default sparse solver took 8% off this deck at tt, run side by side with the same
+* deck on the sparse solver, with the same figures.
+.options klu
+
 .control
 save vdd_src#branch vdd qa qb dout_a dout_b soc ck_a ck_b tp ntp tc ntc tr ntr
 + sr_a nsr_a si_a nsi_a am_a nam_a rp_a nrp_a rn_a nrn_a rm_a nrm_a

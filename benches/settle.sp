@@ -112,7 +112,9 @@ xw_next_p next_p 0 cparasitic c=20f
 xw_next_n next_n 0 cparasitic c=20f
 
 * Against reltol 1e-5 with a 1 ns largest step, this setting moved every case by at most 2.3 uV at ss_cold.
-.options reltol=1e-4
+* KLU in place of ngspice's default sparse solver took a quarter to a third off this deck's CPU time at tt,
+* and moved its figure by 0.1 uV.
+.options reltol=1e-4 klu
 
 .control
 * The held residue of a case is the charge on the next stage's capacitors, read after its input

@@ -463,7 +463,7 @@ PMOS_CENTRE = ["xota.xtail", "xota.xbias_p", "xota.xcas_feed", "xota.xvb_feed", 
 NMOS_CENTRE_RIGHT = ["xequal_n", "xshort_n", "xota.xequal_first_n"]
 PMOS_UPPER = ["xequal_p", "xshort_p", "xota.xequal_first_p", "xreset_diode"]
 CAPS_SIDE = ["xota.xcc_p", "xota.xrz_p", "xota.xab_p", "xcmfb.xsense_p", "xcmfb.xa_cap_p", "xcmfb.xb_cap_p"]
-CAPS_LEFT_EXTRA = ["xcmfb.xdivide"]
+CAPS_LEFT_EXTRA = ["xcmfb.xdivide", "xota.xvb_hold"]
 CAPS_RIGHT_EXTRA = ["xreset_hold"]
 # the 40 um devices, above the plates
 LONG_LEFT = ["xprecharge_feed", "xota.xab_hold_p"]
@@ -568,6 +568,8 @@ def allocate(requests):
 
 PARTNERS = {"VIP": "VIN", "VOP": "VON", "VREFP": "VREFN"}
 SHIELD = "VSS"
+# high-impedance nets of the CMFB, each between shields so that no clock track runs beside them
+QUIET = ("vb", "cmc")
 
 
 def partner(net, nets):
@@ -618,6 +620,8 @@ def plan_channel(drops):
     paired = {net for pair in pairs for net in pair}
     singles = [net for net in spans if net not in paired and net != SHIELD]
     items = [((share[a] + share[b]) / 2, [[SHIELD], [a], [b], [SHIELD]]) for a, b in pairs]
+    items += [(share[net], [[SHIELD], [net], [SHIELD]]) for net in QUIET if net in singles]
+    singles = [net for net in singles if net not in QUIET]
     for low_side in (True, False):
         for nets in pack([net for net in singles if (share[net] < 0.5) == low_side], spans):
             items.append((sum(share[net] for net in nets) / len(nets), [nets]))

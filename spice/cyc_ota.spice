@@ -20,6 +20,9 @@ xcas_bias bias_c bias_c VSS VSS sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.
 xvb_feed VB bias_p VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * half of xcm_ctl at half its current, so CMC settles at VB when the output common mode is at VCM
 xvb VB VB VSS VSS sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+* 1 pF holds VB, the level that each CMFB bank is charged to, against the clock edges that couple into it
+* as a bank lets go; without it the output common mode sat 3.4 mV higher at ff_hot on the drawn stage
+xvb_hold VB VSS cap_cmim w=25.6u l=25.6u
 
 * common-mode control of the tail
 * the CMFB drives this device; gm/ID 14 at L 2u keeps the common-mode error small for a given current error

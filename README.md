@@ -30,7 +30,7 @@ Cyclic radix trim is a 12-bit, 500 kS/s cyclic ADC hard macro for a sensor-inter
 | cyc_adc | spice/cyc_adc.spice | transistor top |
 | cyc_mdac | spice/cyc_mdac.spice | flip-over stage, 18 + 20 cap_cmim units a side, CMOS switches, reference switches with the mid level, CMC precharged to VB in reset |
 | cyc_ota | spice/cyc_ota.spice | two-stage Miller OTA, folded-cascode first stage reset while the stage samples, class-AB output stage, 1.8 pF Miller capacitors with nulling resistors |
-| cyc_cmfb | spice/cyc_cmfb.spice | switched-capacitor CMFB with two banks, referenced through a replica of the controlled device |
+| cyc_cmfb | spice/cyc_cmfb.spice | switched-capacitor CMFB with two banks, referenced through a replica of the controlled device held by 1 pF |
 | cyc_comp | spice/cyc_comp.spice | StrongARM comparator with buffered NOR set-reset latch |
 | cyc_inmux | spice/cyc_inmux.spice | stage A's input selector: pins, VCM under CAL, stage B's residue |
 | cyc_bias | spice/cyc_bias.spice | constant-gm reference with start-up |
@@ -70,7 +70,7 @@ The rows that are not met or not built yet, with their reasons, are listed in `s
 
 ## Drawn stage
 
-cyc_mdac is drawn flat by `layout/cyc_mdac.py`, which places the kit's PCells (made one at a time through KLayout's Python module) and its own straight wires with gdstk, and writes build/layout/cyc_mdac.gds. Every W, L and finger count is read from spice/cyc_mdac.spice, spice/cyc_ota.spice and spice/cyc_cmfb.spice, so a resized device needs only `make layout`. The 76 units form a common-centroid array of 8 by 10 in a ring of grounded dummies, and the N columns are the mirror image of the P columns. The OTA's matched devices sit under the array in ABBA order, with the input pair in a well of its own on the tail, and the NMOS switches are placed in a second row below them. The PMOS switches, the other capacitors and the three 40 um devices are placed on both sides of the array. Every net meets the others in one Metal3 channel, where each P and N pair runs on neighbouring tracks of equal length between VSS shields, and the tracks are ordered so that drops from above and from below seldom run side by side. The estimated wire loads are gone from the stage's and the OTA's schematics.
+cyc_mdac is drawn flat by `layout/cyc_mdac.py`, which places the kit's PCells (made one at a time through KLayout's Python module) and its own straight wires with gdstk, and writes build/layout/cyc_mdac.gds. Every W, L and finger count is read from spice/cyc_mdac.spice, spice/cyc_ota.spice and spice/cyc_cmfb.spice, so a resized device needs only `make layout`. The 76 units form a common-centroid array of 8 by 10 in a ring of grounded dummies, and the N columns are the mirror image of the P columns. The OTA's matched devices sit under the array in ABBA order, with the input pair in a well of its own on the tail, and the NMOS switches are placed in a second row below them. The PMOS switches, the other capacitors and the three 40 um devices are placed on both sides of the array. Every net meets the others in one Metal3 channel, where each P and N pair runs on neighbouring tracks of equal length between VSS shields, the CMFB's high-impedance nets vb and cmc each run between shields of their own, and the tracks are ordered so that drops from above and from below seldom run side by side. The estimated wire loads are gone from the stage's and the OTA's schematics.
 
 Magic extracts every finger as a transistor of its own (326 for the stage's 96 devices), which made the stage's benches about three times slower. `make extract` writes Magic's netlist through `signoff extract` and folds the fingers back into one instance each with `layout/merge_fingers.py`, keeping every wiring capacitor. Both configurations simulate that netlist (their `extracted` key), and the sign-off checks that it matches the schematic. cyc_mdac stands in for its OTA and CMFB in signoff/cyclic_adc.toml, so settle, settle_fast, ota_gain, ota_loop, cmfb_start and adc_trim all run on the extracted stage.
 

@@ -105,3 +105,15 @@ Magic extracts every finger as a transistor of its own, 326 in the drawn stage a
 ## Simulator stalled at the reset release (adc_trim)
 
 With the drawn stage and the sequencer's third lead tap, the normal-frame run at ss_cold stopped 0.6 ns into the release of RST_N with "timestep too small" at the input pin, at reltol 1e-3 on gear. RST_N rose over 2 ns into a buf_1, so the sequencer's asynchronous reset released the input mux, the reference switches and the frame counter within a few picoseconds of each other. The same deck ran through that instant with the first-cut sequencer, and also with RST_N rising over 10 ns, at ss_cold, tt and ff_hot (ngspice on copies of the sign-off decks, run past 0.5 us). The trim bench now releases reset over 10 ns. The converter's reset comes from the chip's logic, and no row depends on its edge rate.
+
+## Output common mode pumped by clock coupling (cyc_mdac layout)
+
+On the drawn stage cmfb_start read 20.99 mV at ff_hot against 2.0 mV for the schematic. The banks were refreshed to exactly VCM - VB in both, and CMC sat 7 mV above VB in both, so the difference came from charge that reached the sensing node each cycle. A copy of the extracted netlist with every wiring capacitor removed gave 3.6 mV, one without those of VB 15.1 mV, and one without those of the bank plates 13.1 mV. VB is a diode-connected replica at 5 uA with 68 fF of wiring, and AM and SI couple 2.6 fF each into it through the drawn switches. The edge that ends a refresh therefore pulled VB down by about 10 mV just as the bank let go of it. VB now has 1 pF of cap_cmim to VSS (xvb_hold in cyc_ota), and the channel tracks of vb and cmc lie between VSS shields. cmfb_start then read 1.5, 8.8 and 16.4 mV at tt, ss_cold and ff_hot (signed +1.2, -8.5 and +16.1), and the stage grew to 61,903 um2. What is left at ff_hot is still the clock coupling of the bank switches. At the ff_cold crossing the same stage reads -34.1 mV, so the common mode also moves by about 50 mV from cold to hot at the fast corner, which the sign-off corners do not show.
+
+## Looser integration for the trim bench (adc_trim)
+
+The tolerance bench (copy with five gear settings against the reltol 1e-5 run, at tt, before the VB capacitor) gave 2.5 and 7.7 uV for the trim bench's own setting and 3.5 and 6.6 uV for trtol 20 at 0.77 of its CPU time. reltol 3e-3 and 1e-2 stopped with "timestep too small" within 1.8 us. The trim bench then ran with trtol 20 at all three corners, and the DC run at ff_hot stopped the same way at 1.88 us, 5 ns after a falling clock edge, at the RST_N buffer. Trapezoidal integration with the 10 ns reset release stopped at ss_cold at 0.51 us. Both were withdrawn, and the trim bench stays at reltol 1e-3 on gear.
+
+## Solver and resets in the short benches
+
+ngspice's default sparse solver served the stage benches, while the trim bench used KLU. With KLU, settle, settle_fast, ota_gain and cmfb_start took a quarter to a third less CPU time at tt and printed the same figures (within 0.1 uV for settle). ota_loop, an AC run, took longer with KLU and keeps the default. comp_offset changed its ramps with alterparam and reset, and each reset parsed the kit's mismatch models again. It now sets the two PWL sources with alter, which gave the same offsets to 1 uV on three samples and about 20% less CPU time a sample.
