@@ -66,8 +66,8 @@ def output_code(bits, radix_a, radix_b):
     return min(max(value, 0), top), not 0 <= value <= top
 
 
-def inl_lsb(inputs, codes, full_scale=1.0, bits=12):
-    """Largest distance of the codes from their least-squares line, in LSB of full_scale / 2^bits."""
+def line_errors_lsb(inputs, codes, full_scale=1.0, bits=12):
+    """Distance of each code from the least-squares line of codes against inputs, in LSB of full_scale / 2^bits."""
     if len(inputs) != len(codes) or len(inputs) < 3:
         raise ValueError("the linearity fit needs three or more inputs, each with its code")
     count = len(inputs)
@@ -80,4 +80,9 @@ def inl_lsb(inputs, codes, full_scale=1.0, bits=12):
         raise ValueError(f"the codes do not rise with the input (slope {slope})")
     # The fit is in code units; one LSB of the stated resolution is full_scale / 2^bits of input.
     lsb_codes = slope * full_scale / 2 ** bits
-    return max(abs(y - (mean_y + slope * (x - mean_x))) for x, y in zip(inputs, codes)) / lsb_codes
+    return [(y - (mean_y + slope * (x - mean_x))) / lsb_codes for x, y in zip(inputs, codes)]
+
+
+def inl_lsb(inputs, codes, full_scale=1.0, bits=12):
+    """Largest distance of the codes from their least-squares line, in LSB of full_scale / 2^bits."""
+    return max(abs(error) for error in line_errors_lsb(inputs, codes, full_scale, bits))
