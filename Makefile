@@ -4,7 +4,7 @@ BENCH ?= settle
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all adc bench sizing tolerance test pending clean layout layout-png extract
+.PHONY: all adc bench sizing tolerance test pending clean layout layout-png extract rtl
 
 all: test
 
@@ -34,6 +34,10 @@ test: extract
 	@bash -c 'signoff run $(CONFIG); status=$$?; times > build/signoff_times.txt; \
 		tail -1 build/signoff_times.txt | tr "ms" "  " | \
 		awk "{ printf \"sign-off CPU-minutes = %.1f\n\", \$$1 + \$$2 / 60 + \$$3 + \$$4 / 60 }"; exit $$status'
+
+# the logic's Icarus reset test and cocotb bench, into build/rtl/
+rtl:
+	$(PYTHON) benches/rtl.py
 
 pending:
 	@cat signoff/pending

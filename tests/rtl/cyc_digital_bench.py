@@ -1,0 +1,261 @@
+"""Self-checking cocotb bench of cyc_digital around the Python model of the converter."""
+
+import json
+import os
+import random
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, Edge, FallingEdge, First, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+from model import cyclic, engine, radix, stage
+
+PERIOD_NS = 250
+# Decisions, SOC and forcing latches change this long after their clock edge.
+DELAY_NS = 3
+NORMAL_CYCLES = 8
+CAL_CYCLES = 11
+# The code weights are rebuilt within about 800 cycles of reset or a trim change.
+WEIGHT_CYCLES = 1000
+# 1,024 updates of about 480 cycles each
+ENGINE_CYCLES = 600_000
+QUIET_CYCLES = 3000
+
+# Two stages at slightly different Cs/Cf, so both radices are off 1.9 and differ.
+STAGE_A = stage.Stage(ratio=0.897)
+STAGE_B = stage.Stage(ratio=0.9025)
+RADIX_A = stage.equivalent_radix(STAGE_A, STAGE_B)
+RADIX_B = stage.equivalent_radix(STAGE_B, STAGE_A)
+
+
+class Converter:
+    """The sequencer and both stages: it latches CAL, FORCE_SEL and FORCE_VAL on the edge that starts a
+    frame's tracking and drives DOUT_A, DOUT_B and SOC with the frame's decisions."""
+
+    def __init__(self, dut, report, seed):
+        self.dut, self.report = dut, report
+        self.random = random.Random(seed)
+        self.inputs = []
+        self.stuck = None
+        self.running = False
+        self.frames = []
+        self.completions = {}
+        self.completion_times = set()
+        self.edge = 0
+        self.next_track = None
+        self.dout_a, self.dout_b, self.soc = {}, {}, {}
+
+    def junk(self):
+        return self.random.randint(0, 1)
+
+    def latch(self, edge):
+        cal, select, value = (int(self.dut.cal.value), int(self.dut.force_sel.value), int(self.dut.force_val.value))
+        decisions = 20 if cal else 14
+        force = (select + 1, value) if cal else None
+        vin = 0.0 if cal else (self.inputs.pop(0) if self.inputs else self.random.uniform(-0.47, 0.47))
+        bits = cyclic.convert(vin, STAGE_A, STAGE_B, decisions, force=force)
+        if self.stuck is not None:
+            bits = [self.stuck] * decisions
+        frame = {"track": edge, "cal": cal, "force": force, "vin": vin, "bits": bits,
+                 "trim": (int(self.dut.trim_a.value), int(self.dut.trim_b.value))}
+        for pair in range(1, decisions // 2 + 1):
+            self.dout_a[edge + pair] = bits[2 * pair - 2]
+            self.dout_b[edge + 1 + pair] = bits[2 * pair - 1]
+        self.soc[edge + 1] = 1
+        done = edge + 2 + decisions // 2
+        self.completions[done] = frame
+        self.completion_times.add(get_sim_time(unit="ns") + (done - edge) * PERIOD_NS)
+        self.frames.append(frame)
+        self.next_track = edge + (CAL_CYCLES if cal else NORMAL_CYCLES)
+
+    async def run(self):
+        self.running = True
+        self.next_track = self.edge + 1
+        while self.running or self.completions:
+            await RisingEdge(self.dut.clk)
+            self.edge += 1
+            await ReadOnly()
+            self.check_outputs()
+            if self.running and self.edge == self.next_track:
+                self.latch(self.edge)
+            await Timer(DELAY_NS, unit="ns")
+            self.dut.dout_b.value = self.dout_b.pop(self.edge, self.junk())
+            await FallingEdge(self.dut.clk)
+            await Timer(DELAY_NS, unit="ns")
+            self.dut.dout_a.value = self.dout_a.pop(self.edge, self.junk())
+            self.dut.soc.value = self.soc.pop(self.edge, 0)
+        self.dut.soc.value = 0
+
+    def check_outputs(self):
+        frame = self.completions.pop(self.edge, None)
+        expected = frame is not None and not frame["cal"]
+        if int(self.dut.raw_valid.value) != expected:
+            self.report.fail(f"raw_valid is {int(self.dut.raw_valid.value)} at edge {self.edge}, expected {int(expected)}")
+            return
+        if not expected:
+            return
+        bits = frame["bits"]
+        raw = int(self.dut.raw.value)
+        word = int("".join(map(str, bits)), 2)
+        if raw != word:
+            self.report.fail(f"raw {raw:014b} against {word:014b} for {frame['vin']:+.4f} V")
+        self.report.normal += 1
+        if self.stuck is None and all(bit == bits[0] for bit in bits):
+            self.report.uniform.add(bits[0])
+        trim_a, trim_b = frame["trim"]
+        code, over = int(self.dut.code.value), int(self.dut.over_range.value)
+        fixed = engine.output_code(bits, engine.code_weights(trim_a, trim_b))
+        if (code, over) != (fixed[0], int(fixed[1])):
+            self.report.fail(f"code {code}, over_range {over} against {fixed} for {frame['vin']:+.4f} V")
+        real = radix.output_code(bits, radix.word_radix(trim_a), radix.word_radix(trim_b))
+        if abs(code - real[0]) > 1 or over != int(real[1]):
+            self.report.fail(f"code {code} is off the floating-point code {real[0]} for {frame['vin']:+.4f} V")
+
+
+class Report:
+    def __init__(self, log):
+        self.log = log
+        self.failures = []
+        self.normal = 0
+        self.uniform = set()
+        self.allowed_changes = set()
+
+    def fail(self, text):
+        self.failures.append(text)
+        self.log.error(text)
+
+
+async def watch_pins(dut, converter, report):
+    """CAL, FORCE_SEL and FORCE_VAL may change only on the edge where a frame completes."""
+    while True:
+        await First(Edge(dut.cal), Edge(dut.force_sel), Edge(dut.force_val))
+        if not int(dut.rst_n.value):
+            continue
+        if get_sim_time(unit="ns") not in converter.completion_times:
+            report.fail(f"the forcing pins changed at {get_sim_time(unit='ns')} ns, not where a frame completes")
+
+
+async def reset(dut):
+    dut.rst_n.value = 0
+    dut.cal_start.value = 0
+    dut.dout_a.value = 0
+    dut.dout_b.value = 0
+    dut.soc.value = 0
+    await ClockCycles(dut.clk, 3)
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+
+
+async def pulse_cal_start(dut):
+    dut.cal_start.value = 1
+    await FallingEdge(dut.clk)
+    await FallingEdge(dut.clk)
+    dut.cal_start.value = 0
+
+
+async def stays_low(dut, signal, cycles):
+    """True when signal stays 0 for the given cycles."""
+    if int(signal.value):
+        return False
+    won = await First(RisingEdge(signal), ClockCycles(dut.clk, cycles))
+    return not isinstance(won, RisingEdge)
+
+
+@cocotb.test()
+async def cyc_digital_bench(dut):
+    report = Report(dut._log)
+    cocotb.start_soon(Clock(dut.clk, PERIOD_NS, unit="ns").start(start_high=False))
+    trim_a, trim_b = radix.trim_word(RADIX_A), radix.trim_word(RADIX_B)
+    dut.trim_a.value = trim_a
+    dut.trim_b.value = trim_b
+    await reset(dut)
+    await ClockCycles(dut.clk, WEIGHT_CYCLES)
+
+    # normal frames, with inputs past both ends of the range for all-ones and all-zeros words
+    converter = Converter(dut, report, seed=7)
+    cocotb.start_soon(watch_pins(dut, converter, report))
+    cases = random.Random(11)
+    converter.inputs = [0.7, -0.7, 0.5, -0.5, 0.499, -0.499, 0.0] + [cases.uniform(-0.5, 0.5) for _ in range(40)]
+    runner = cocotb.start_soon(converter.run())
+    while converter.inputs:
+        await RisingEdge(dut.clk)
+    if report.uniform != {0, 1}:
+        report.fail(f"the all-ones and all-zeros words were not both seen ({sorted(report.uniform)})")
+
+    # calibration, requested in the middle of a normal frame
+    while (converter.edge - converter.frames[-1]["track"]) != 4 or converter.frames[-1]["cal"]:
+        await RisingEdge(dut.clk)
+    await FallingEdge(dut.clk)
+    await pulse_cal_start(dut)
+    while not converter.frames or not (any(f["cal"] for f in converter.frames) and not converter.frames[-1]["cal"]):
+        await RisingEdge(dut.clk)
+    forcings = {frame["force"] for frame in converter.frames if frame["cal"]}
+    if forcings != set(engine.FORCED):
+        report.fail(f"the calibration frames had the forcings {sorted(forcings)}")
+    converter.running = False
+    await runner
+    won = await First(RisingEdge(dut.cal_done), ClockCycles(dut.clk, ENGINE_CYCLES))
+    if not isinstance(won, RisingEdge):
+        report.fail(f"cal_done did not rise within {ENGINE_CYCLES} cycles")
+    frames = cyclic.calibration_frames(STAGE_A, STAGE_B)
+    fixed_a, fixed_b = engine.calibrate(frames)
+    real_a, real_b = radix.calibrate(frames)
+    words = (int(dut.ra_a.value), int(dut.ra_b.value))
+    dut._log.info(f"ra_a {words[0]} ra_b {words[1]}, model {radix.trim_word(real_a)} {radix.trim_word(real_b)}, "
+                  f"stages {trim_a} {trim_b}")
+    if words != (engine.trim_word(fixed_a), engine.trim_word(fixed_b)):
+        report.fail(f"trim words {words} against the bit-accurate model's "
+                    f"{(engine.trim_word(fixed_a), engine.trim_word(fixed_b))}")
+    if abs(words[0] - radix.trim_word(real_a)) > 1 or abs(words[1] - radix.trim_word(real_b)) > 1:
+        report.fail(f"trim words {words} are off the floating-point calibration")
+    if abs(words[0] - trim_a) > 2 or abs(words[1] - trim_b) > 2:
+        report.fail(f"trim words {words} are off the stages' radices ({trim_a}, {trim_b})")
+
+    # codes with the measured trim words
+    dut.trim_a.value, dut.trim_b.value = words
+    await ClockCycles(dut.clk, WEIGHT_CYCLES)
+    before = report.normal
+    converter.running = True
+    converter.inputs = [cases.uniform(-0.5, 0.5) for _ in range(12)]
+    runner = cocotb.start_soon(converter.run())
+    while converter.inputs:
+        await RisingEdge(dut.clk)
+    converter.running = False
+    await runner
+    if report.normal - before < 12:
+        report.fail(f"only {report.normal - before} normal frames came out with the measured trim words")
+
+    # no code stream: a new request clears cal_done, which then stays low
+    await pulse_cal_start(dut)
+    await RisingEdge(dut.clk)
+    if not await stays_low(dut, dut.cal_done, QUIET_CYCLES):
+        report.fail("cal_done was high without any frame")
+
+    # SOC stuck high: no frame completes
+    await reset(dut)
+    await pulse_cal_start(dut)
+    dut.soc.value = 1
+    if not await stays_low(dut, dut.raw_valid, QUIET_CYCLES):
+        report.fail("raw_valid rose with SOC stuck high")
+    if int(dut.cal.value) or int(dut.cal_done.value):
+        report.fail("the engine left idle with SOC stuck high")
+    dut.soc.value = 0
+
+    # DOUT lines stuck low while the sequencer runs: no forced-1 frame carries its forced bit
+    await reset(dut)
+    converter.stuck = 0
+    converter.running = True
+    runner = cocotb.start_soon(converter.run())
+    await ClockCycles(dut.clk, 20)
+    await pulse_cal_start(dut)
+    if not await stays_low(dut, dut.cal_done, QUIET_CYCLES):
+        report.fail("cal_done rose with the DOUT lines stuck low")
+    if not any(frame["cal"] for frame in converter.frames[-50:]):
+        report.fail("the engine asked for no calibration frame with the DOUT lines stuck low")
+    converter.running = False
+    await runner
+
+    dut._log.info(f"{report.normal} normal frames checked, {len(report.failures)} failures")
+    with open(os.environ.get("RTL_RESULTS", "rtl_results.json"), "w") as handle:
+        json.dump({"failures": len(report.failures), "messages": report.failures[:50]}, handle, indent=1)
