@@ -1,9 +1,8 @@
 // Logic of the cyclic converter: frame assembly, radix-weighted code and the radix calibration engine.
 // We sample DOUT_A on rising and DOUT_B on falling edges, frame the decisions by SOC, and weight a normal
 // frame's 14 bits by code weights that a background shift-and-add loop rebuilds from trim_a and trim_b.
-// On cal_start the engine collects one frame for each of the four forcings, keeps their decisions and
-// iterates 1,024 radix updates on that one set, as the model does, then raises cal_done with ra_a and ra_b.
-// The engine changes CAL, FORCE_SEL and FORCE_VAL only on the edge where a frame completes.
+// On cal_start the engine collects one frame for each of the four forcings, changing CAL, FORCE_SEL and
+// FORCE_VAL only where a frame completes, and iterates all 1,024 radix updates on that one set of decisions.
 
 module cyc_digital (
     input  logic        clk,
