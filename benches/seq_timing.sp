@@ -12,7 +12,7 @@ xclk clk clk_src VDD 0 sg13g2_buf_4
 vrst rst_src 0 pwl(0 0 {trel} 0 {trel + 0.1n} {vdd})
 xrst rst_n rst_src VDD 0 sg13g2_buf_4
 
-* frame inputs, changed just after each frame's inputs are latched (boundaries 16, 38 and 54)
+* frame inputs, changed at boundaries 10, 17.5 and 47.5, each between two latchings (boundaries 16, 38 and 54)
 * F1 is a calibration frame with bit 1 forced to 1, F2 a normal frame with FORCE_SEL high,
 * F3 a calibration frame with bit 2 forced to 0.
 vcal cal_src 0 pwl(0 0 1260n 0 1260.1n {vdd} 2197.5n {vdd} 2197.6n 0 5947.5n 0 5947.6n {vdd})
