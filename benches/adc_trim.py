@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import radix, readout  # noqa: E402
+from model import blocks, radix, readout  # noqa: E402
 
 PERIOD = 250e-9
 FIRST_RISE = 250e-9
@@ -317,15 +317,22 @@ def main():
         text, wanted[name] = deck(name, conversions, header, netlist, vdd, vcm)
         decks[name] = text.replace(f'.include "{netlist}"', f'.include "{netlist}"\n.include "{folder}/drivers.spice"')
 
+    # the stage's block run for the model's radix, after the converter's runs so that two cores suffice
+    (folder / "kit_cells.spice").write_text(blocks.kit_cells(netlist))
+    block_deck = blocks.stage_deck(header, netlist, folder / "kit_cells.spice")
+
     try:
         logs = simulate(decks, folder)
+        logs.update(simulate({"stage_block": block_deck}, folder))
         frames, power = {}, []
+        vref = float(os.environ["SIGNOFF_VREFP"]) - float(os.environ["SIGNOFF_VREFN"])
+        model_radices = blocks.equivalent_radices(blocks.terms(blocks.figures(logs["stage_block"][0]), vref))
         for name, conversions in plans.items():
             values = readout.measures(logs[name][0], wanted[name])
             for index, conversion in enumerate(conversions):
                 frames[conversion.name] = (conversion, frame_bits(values, index, conversion, vdd))
             power.append((sum(1 for one in conversions if not one.force), run_power(values)))
-    except (BenchError, readout.ReadoutError) as error:
+    except (BenchError, blocks.BlockError, readout.ReadoutError) as error:
         sys.exit(f"adc_trim: {error}")
 
     forced = {conversion.force: bits for conversion, bits in frames.values() if conversion.force}
@@ -342,6 +349,9 @@ def main():
 
     print(f"r_a = {radix_a:.7f}")
     print(f"r_b = {radix_b:.7f}")
+    print(f"r_a_model = {model_radices[0]:.7f}")
+    print(f"r_b_model = {model_radices[1]:.7f}")
+    print(f"radix_error_pct = {blocks.radix_error_pct((radix_a, radix_b), model_radices):.4f}")
     print(f"trim_a = {radix.trim_word(radix_a)}")
     print(f"trim_b = {radix.trim_word(radix_b)}")
     print(f"inl_lsb = {radix.inl_lsb(inputs, codes):.4f}")

@@ -3,9 +3,11 @@
 VREF = 0.5
 
 
-def convert(vin, stage_a, stage_b, decisions, force=None, vref=VREF):
-    """Decisions D1 .. D_decisions for one input. force is (bit, value) with bit 1 or 2, as in a calibration frame."""
-    bits, residue = [], vin
+def convert(vin, stage_a, stage_b, decisions, force=None, vref=VREF, rng=None):
+    """Decisions D1 .. D_decisions for one input. force is (bit, value) with bit 1 or 2, as in a calibration frame.
+
+    With a random generator, each residue takes the stage's noise, and each stage its memory of its last residue."""
+    bits, residue, last = [], vin, [0.0, 0.0]
     for index in range(1, decisions + 1):
         stage = stage_a if index % 2 else stage_b
         bit = stage.decide(residue)
@@ -16,10 +18,13 @@ def convert(vin, stage_a, stage_b, decisions, force=None, vref=VREF):
             mid = True
         bits.append(bit)
         residue = stage.residue(residue, bit, vref, mid)
+        if rng is not None:
+            residue += getattr(stage, "memory", 0.0) * last[index % 2] + rng.normal(0.0, getattr(stage, "noise", 0.0))
+            last[index % 2] = residue
     return bits
 
 
-def calibration_frames(stage_a, stage_b, decisions=20, vin=0.0):
+def calibration_frames(stage_a, stage_b, decisions=20, vin=0.0, rng=None):
     """The four forced frames that calibration uses: bit 1 forced 1 and 0, then bit 2 forced 1 and 0."""
-    return {(bit, value): convert(vin, stage_a, stage_b, decisions, force=(bit, value))
+    return {(bit, value): convert(vin, stage_a, stage_b, decisions, force=(bit, value), rng=rng)
             for bit in (1, 2) for value in (1, 0)}

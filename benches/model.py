@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+"""Model bench: the stage's block runs at the corner feed the converter model, which gives SNDR after trim and untrimmed."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import blocks, radix, spectrum  # noqa: E402
+from model.cyclic import calibration_frames, convert  # noqa: E402
+
+SAMPLES = 4096
+# 409 of 4096 is prime and near a tenth of the sample rate
+CYCLES = 409
+LEVEL_DBFS = -1.0
+FULL_SCALE = 0.5
+DECISIONS = 14
+CAL_DECISIONS = 20
+SEED = 20240
+# The OTA's noise at the residue in the amplify phase, from the architecture's budget of 60 uV
+# referred to the input times the radix. ngspice has no periodic noise analysis.
+OTA_RMS = 60e-6 * 1.9
+
+
+def record(stage_a, stage_b, radices, rng, input_noise):
+    """Codes of the tone's record, each sample with its own sampling noise."""
+    codes = []
+    for vin in spectrum.tone(SAMPLES, CYCLES, FULL_SCALE * 10 ** (LEVEL_DBFS / 20)):
+        bits = convert(vin + rng.normal(0.0, input_noise), stage_a, stage_b, DECISIONS, rng=rng)
+        codes.append(radix.output_code(bits, *radices)[0])
+    return codes
+
+
+def main():
+    header, netlist, folder = (os.environ.get(key) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    if not (header and netlist and folder):
+        sys.exit("model: run it through signoff, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR")
+    vref = float(os.environ["SIGNOFF_VREFP"]) - float(os.environ["SIGNOFF_VREFN"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+
+    try:
+        found, cpu = blocks.corner_stage(header, netlist, folder, vref)
+    except blocks.BlockError as error:
+        sys.exit(f"model: {error}")
+    print(f"block_cpu_seconds = {cpu:.1f}")
+
+    # Stages A and B are the same drawn cell under the same load, so one run gives both.
+    input_noise, residue_noise = blocks.noise(temperature, OTA_RMS)
+    stage_a = stage_b = blocks.stage(found, residue_noise)
+    rng = numpy.random.default_rng(SEED)
+    radices = radix.calibrate(calibration_frames(stage_a, stage_b, CAL_DECISIONS, rng=rng))
+
+    trimmed = spectrum.sndr_db(record(stage_a, stage_b, radices, rng, input_noise), CYCLES)
+    untrimmed = spectrum.sndr_db(record(stage_a, stage_b, (radix.NOMINAL, radix.NOMINAL), rng, input_noise), CYCLES)
+
+    for name in ("input_gain", "reference_gain", "alpha", "beta", "delta"):
+        print(f"{name} = {found[name]:.7f}")
+    print(f"offset_mv = {1e3 * found['offset']:.4f}")
+    print(f"memory_ppm = {1e6 * found['memory']:.2f}")
+    print(f"comparator_threshold_mv = {1e3 * found['threshold']:.3f}")
+    for index, (level, gain) in enumerate(found["gains"]):
+        print(f"ota_gain_db_{index} = {20 * numpy.log10(gain):.2f}")
+    print(f"min_ota_gain_db = {20 * numpy.log10(min(gain for _, gain in found['gains'])):.2f}")
+    print(f"r_a_model = {blocks.equivalent_radices(found)[0]:.7f}")
+    print(f"r_a_trim = {radices[0]:.7f}")
+    print(f"r_b_trim = {radices[1]:.7f}")
+    print(f"input_noise_uv = {1e6 * input_noise:.1f}")
+    print(f"residue_noise_uv = {1e6 * residue_noise:.1f}")
+    print(f"sndr_db = {trimmed:.3f}")
+    print(f"sndr_untrimmed_db = {untrimmed:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,246 @@
+MDAC stage gains, OTA gain over the swing and comparator threshold, for the model
+
+.include ../spice/cyc_bias.spice
+.include ../spice/cyc_ota.spice
+.include ../spice/cyc_cmfb.spice
+.include ../spice/cyc_mdac.spice
+.include ../spice/cyc_comp.spice
+
+* ordinary phases, so that the gains carry the settling at the real edge
+.param sample = 125n
+.param amplify = 125n
+* the common-mode loop needs about 0.9 us to recover from the operating point at ss_cold
+.param warmup = 5
+.include stage_phases.inc
+.csparam warmup = {warmup}
+
+* Cases in order. Case 2 repeats case 0 after a residue of the other sign, for the stage's memory.
+* Mid means Cs on VCM (D = 0), as stage A does in phase 1 when bit 2 is forced.
+* in (V differential)  decision  mid  residue
+*  0                   1         0    -0.45
+*  +0.25               -         1    +0.475
+*  0                   1         0    -0.45
+*  -0.25               -         1    -0.475
+*  0                   0         0    +0.45
+*  +0.125              -         1    +0.2375
+*  -0.125              -         1    -0.2375
+*  0                   -         1    0
+.param in0 = 0 in1 = 0.25 in2 = 0 in3 = -0.25 in4 = 0 in5 = 0.125 in6 = -0.125 in7 = 0
+.param decision0 = 1 decision1 = 1 decision2 = 1 decision3 = 1 decision4 = 0 decision5 = 1 decision6 = 1 decision7 = 1
+.param mid0 = 0 mid1 = 1 mid2 = 0 mid3 = 1 mid4 = 0 mid5 = 1 mid6 = 1 mid7 = 1
+.param next0 = 0 next1 = 1 next2 = 0 next3 = 0 next4 = 1 next5 = 1 next6 = 0 next7 = 1
+
+* Inputs step in the middle of the amplify phase before their case, decisions and the mid level in
+* the middle of the sampling phase. The warm-up cycles sample zero with decision 1.
+.func input_step(k) = {(warmup + k) * period - amplify / 2}
+.func decision_step(k) = {(warmup + k) * period + sample / 2}
+.func next_step(k) = {(warmup + k) * period + sample + amplify / 2}
+
+vdd_src VDD 0 {vdd}
+
+* references through 10 Ohm
+vrefp_src refp_src 0 {vrefp}
+vrefn_src refn_src 0 {vrefn}
+vcm_src vcm_src 0 {vcm}
+rrefp refp_src VREFP 10
+rrefn refn_src VREFN 10
+rvcm vcm_src VCM 10
+
+* bias from the converter's own reference, one current per stage
+xbias VDD 0 ibias_dut ibias_next cyc_bias
+
+* input legs through 1 kOhm
+vip_src vip_src 0 PWL(0 {vcm}
++ {input_step(0) - edge} {vcm} {input_step(0)} {vcm + in0 / 2}
++ {input_step(1) - edge} {vcm + in0 / 2} {input_step(1)} {vcm + in1 / 2}
++ {input_step(2) - edge} {vcm + in1 / 2} {input_step(2)} {vcm + in2 / 2}
++ {input_step(3) - edge} {vcm + in2 / 2} {input_step(3)} {vcm + in3 / 2}
++ {input_step(4) - edge} {vcm + in3 / 2} {input_step(4)} {vcm + in4 / 2}
++ {input_step(5) - edge} {vcm + in4 / 2} {input_step(5)} {vcm + in5 / 2}
++ {input_step(6) - edge} {vcm + in5 / 2} {input_step(6)} {vcm + in6 / 2}
++ {input_step(7) - edge} {vcm + in6 / 2} {input_step(7)} {vcm + in7 / 2})
+vin_src vin_src 0 PWL(0 {vcm}
++ {input_step(0) - edge} {vcm} {input_step(0)} {vcm - in0 / 2}
++ {input_step(1) - edge} {vcm - in0 / 2} {input_step(1)} {vcm - in1 / 2}
++ {input_step(2) - edge} {vcm - in1 / 2} {input_step(2)} {vcm - in2 / 2}
++ {input_step(3) - edge} {vcm - in2 / 2} {input_step(3)} {vcm - in3 / 2}
++ {input_step(4) - edge} {vcm - in3 / 2} {input_step(4)} {vcm - in4 / 2}
++ {input_step(5) - edge} {vcm - in4 / 2} {input_step(5)} {vcm - in5 / 2}
++ {input_step(6) - edge} {vcm - in5 / 2} {input_step(6)} {vcm - in6 / 2}
++ {input_step(7) - edge} {vcm - in6 / 2} {input_step(7)} {vcm - in7 / 2})
+rip vip_src VIP 1k
+rin vin_src VIN 1k
+
+* decisions and the mid level
+vdecision_src decision_src 0 PWL(0 {vdd}
++ {decision_step(0) - edge} {vdd} {decision_step(0)} {decision0 * vdd}
++ {decision_step(1) - edge} {decision0 * vdd} {decision_step(1)} {decision1 * vdd}
++ {decision_step(2) - edge} {decision1 * vdd} {decision_step(2)} {decision2 * vdd}
++ {decision_step(3) - edge} {decision2 * vdd} {decision_step(3)} {decision3 * vdd}
++ {decision_step(4) - edge} {decision3 * vdd} {decision_step(4)} {decision4 * vdd}
++ {decision_step(5) - edge} {decision4 * vdd} {decision_step(5)} {decision5 * vdd}
++ {decision_step(6) - edge} {decision5 * vdd} {decision_step(6)} {decision6 * vdd}
++ {decision_step(7) - edge} {decision6 * vdd} {decision_step(7)} {decision7 * vdd})
+vmid_src mid_src 0 PWL(0 0
++ {decision_step(0) - edge} 0 {decision_step(0)} {mid0 * vdd}
++ {decision_step(1) - edge} {mid0 * vdd} {decision_step(1)} {mid1 * vdd}
++ {decision_step(2) - edge} {mid1 * vdd} {decision_step(2)} {mid2 * vdd}
++ {decision_step(3) - edge} {mid2 * vdd} {decision_step(3)} {mid3 * vdd}
++ {decision_step(4) - edge} {mid3 * vdd} {decision_step(4)} {mid4 * vdd}
++ {decision_step(5) - edge} {mid4 * vdd} {decision_step(5)} {mid5 * vdd}
++ {decision_step(6) - edge} {mid5 * vdd} {decision_step(6)} {mid6 * vdd}
++ {decision_step(7) - edge} {mid6 * vdd} {decision_step(7)} {mid7 * vdd})
+vnext_decision_src next_decision_src 0 PWL(0 0
++ {next_step(0) - edge} 0 {next_step(0)} {next0 * vdd}
++ {next_step(1) - edge} {next0 * vdd} {next_step(1)} {next1 * vdd}
++ {next_step(2) - edge} {next1 * vdd} {next_step(2)} {next2 * vdd}
++ {next_step(3) - edge} {next2 * vdd} {next_step(3)} {next3 * vdd}
++ {next_step(4) - edge} {next3 * vdd} {next_step(4)} {next4 * vdd}
++ {next_step(5) - edge} {next4 * vdd} {next_step(5)} {next5 * vdd}
++ {next_step(6) - edge} {next5 * vdd} {next_step(6)} {next6 * vdd}
++ {next_step(7) - edge} {next6 * vdd} {next_step(7)} {next7 * vdd})
+
+* The stage under test takes its reference switches from these gates, so that the mid level turns
+* both RP and RN off and RM on in the same window as the sequencer's.
+xmid_buf mid mid_src VDD 0 sg13g2_buf_1
+xmid_inv mid_n mid VDD 0 sg13g2_inv_1
+xrp_mid_gate rp_mid_n ref_src decision mid_n VDD 0 sg13g2_nand3_1
+xrn_mid_gate rn_mid_n ref_src decision_n mid_n VDD 0 sg13g2_nand3_1
+xrm_gate rm_n ref_src mid VDD 0 sg13g2_nand2_1
+xrp_mid_inv RP_DUT rp_mid_n VDD 0 sg13g2_inv_4
+xrpb_mid_buf RPB_DUT rp_mid_n VDD 0 sg13g2_buf_4
+xrn_mid_inv RN_DUT rn_mid_n VDD 0 sg13g2_inv_4
+xrnb_mid_buf RNB_DUT rn_mid_n VDD 0 sg13g2_buf_4
+xrm_inv RM_DUT rm_n VDD 0 sg13g2_inv_4
+xrmb_buf RMB_DUT rm_n VDD 0 sg13g2_buf_4
+
+xdut VDD 0 VIP VIN VOP VON VREFP VREFN VCM ibias_dut
++ SR SRB SI SIB AM AMB RP_DUT RPB_DUT RN_DUT RNB_DUT RM_DUT RMB_DUT VOP VON dut_sum_p dut_sum_n dut_cmc cyc_mdac
+
+* next stage and the comparator on the residue
+xnext VDD 0 VOP VON next_p next_n VREFP VREFN VCM ibias_next
++ SR_NEXT SRB_NEXT SI_NEXT SIB_NEXT AM_NEXT AMB_NEXT RP_NEXT RPB_NEXT RN_NEXT RNB_NEXT LOW HIGH next_p next_n next_sum_p next_sum_n next_cmc cyc_mdac
+xcomp VDD 0 VOP VON CK comp_q comp_qb cyc_comp
+* residue runs about 250 um of Metal2 to the next stage and the comparator, 0.08 fF/um with fringe
+xw_res_p VOP 0 cparasitic c=20f
+xw_res_n VON 0 cparasitic c=20f
+xw_next_p next_p 0 cparasitic c=20f
+xw_next_n next_n 0 cparasitic c=20f
+
+* A second comparator on the same clock sees a differential ramp of 6 mV through 1 kOhm legs. Its
+* first decision of 1 gives its threshold within one 0.52 mV step.
+.param ramp_low = -3m ramp_high = 3m ramp_start = 0.3u ramp_stop = 3.2u
+vprobe_p probe_src_p 0 PWL(0 {vcm + ramp_low / 2} {ramp_start} {vcm + ramp_low / 2} {ramp_stop} {vcm + ramp_high / 2})
+vprobe_n probe_src_n 0 PWL(0 {vcm - ramp_low / 2} {ramp_start} {vcm - ramp_low / 2} {ramp_stop} {vcm - ramp_high / 2})
+rprobe_p probe_src_p probe_p 1k
+rprobe_n probe_src_n probe_n 1k
+xprobe VDD 0 probe_p probe_n CK probe_q probe_qb cyc_comp
+xw_probe_q probe_q 0 cparasitic c=1.5f
+xw_probe_qb probe_qb 0 cparasitic c=1.5f
+.csparam ramp_low = {ramp_low}
+.csparam ramp_high = {ramp_high}
+.csparam ramp_start = {ramp_start}
+.csparam ramp_stop = {ramp_stop}
+
+.options reltol=3e-5 vntol=1e-9
+
+.control
+save v(xnext.cs_p) v(xnext.cf_p) v(next_sum_p) v(xnext.cs_n) v(xnext.cf_n) v(next_sum_n)
+save v(VOP) v(VON) v(dut_sum_p) v(dut_sum_n) v(probe_q) v(VDD)
+let stop = (warmup + 8) * period + close
+tran 0.1n $&stop 0 5n
+
+* held residue as in settle, output and summing-node error 1 ns before the next stage holds
+let held = vector(8)
+let out = vector(8)
+let error = vector(8)
+let k = 0
+while k < 8
+  let at = (warmup + k + 1) * period + (lead + close) / 2
+  let cs_p = 1e3
+  let cf_p = 1e3
+  let sum_p = 1e3
+  let cs_n = 1e3
+  let cf_n = 1e3
+  let sum_n = 1e3
+  meas tran cs_p find v(xnext.cs_p) at=$&at
+  meas tran cf_p find v(xnext.cf_p) at=$&at
+  meas tran sum_p find v(next_sum_p) at=$&at
+  meas tran cs_n find v(xnext.cs_n) at=$&at
+  meas tran cf_n find v(xnext.cf_n) at=$&at
+  meas tran sum_n find v(next_sum_n) at=$&at
+  let held[k] = (18 * (cs_p - sum_p) + 20 * (cf_p - sum_p) - 18 * (cs_n - sum_n) - 20 * (cf_n - sum_n)) / 38
+  let at = (warmup + k + 1) * period - 1n
+  let out_p = 1e3
+  let out_n = -1e3
+  let dut_p = 1e3
+  let dut_n = -1e3
+  meas tran out_p find v(VOP) at=$&at
+  meas tran out_n find v(VON) at=$&at
+  meas tran dut_p find v(dut_sum_p) at=$&at
+  meas tran dut_n find v(dut_sum_n) at=$&at
+  let out[k] = out_p - out_n
+  let error[k] = dut_n - dut_p
+  let k = k + 1
+end
+
+* comparator threshold: the ramp's level at the clock edge of the first decision of 1, less half a step
+let half = 0.5 * v(VDD)[0]
+let flip = 0
+meas tran flip when v(probe_q)=$&half rise=1 from=0.4u
+let slope = (ramp_high - ramp_low) / (ramp_stop - ramp_start)
+let threshold = ramp_low + slope * (flip - 3n - ramp_start) - slope * period / 2
+
+let value = held[0]
+echo "held_0 = $&value"
+let value = held[1]
+echo "held_1 = $&value"
+let value = held[2]
+echo "held_2 = $&value"
+let value = held[3]
+echo "held_3 = $&value"
+let value = held[4]
+echo "held_4 = $&value"
+let value = held[5]
+echo "held_5 = $&value"
+let value = held[6]
+echo "held_6 = $&value"
+let value = held[7]
+echo "held_7 = $&value"
+let value = out[0]
+echo "out_0 = $&value"
+let value = out[1]
+echo "out_1 = $&value"
+let value = out[2]
+echo "out_2 = $&value"
+let value = out[3]
+echo "out_3 = $&value"
+let value = out[4]
+echo "out_4 = $&value"
+let value = out[5]
+echo "out_5 = $&value"
+let value = out[6]
+echo "out_6 = $&value"
+let value = out[7]
+echo "out_7 = $&value"
+let value = error[0]
+echo "error_0 = $&value"
+let value = error[1]
+echo "error_1 = $&value"
+let value = error[2]
+echo "error_2 = $&value"
+let value = error[3]
+echo "error_3 = $&value"
+let value = error[4]
+echo "error_4 = $&value"
+let value = error[5]
+echo "error_5 = $&value"
+let value = error[6]
+echo "error_6 = $&value"
+let value = error[7]
+echo "error_7 = $&value"
+echo "flip_time = $&flip"
+echo "comparator_threshold = $&threshold"
+.endc
+
+.end

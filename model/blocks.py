@@ -1,0 +1,175 @@
+"""Block runs of one MDAC stage at a corner, and the model's stage terms taken from them."""
+
+import math
+import os
+import re
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import readout
+from .stage import TermStage
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "stage_block.sp"
+CASES = 8
+# (input V differential, decision, mid level) of each case, as the deck lists them
+PLAN = [(0.0, 1, 0), (0.25, 1, 1), (0.0, 1, 0), (-0.25, 1, 1), (0.0, 0, 0), (0.125, 1, 1), (-0.125, 1, 1), (0.0, 1, 1)]
+WANTED = [f"{name}_{k}" for name in ("held", "out", "error") for k in range(CASES)] + ["comparator_threshold"]
+KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_inv_1", "sg13g2_inv_4", "sg13g2_nand2_1", "sg13g2_nand3_1")
+BOLTZMANN = 1.380649e-23
+# 38 units of 52 fF a side, as drawn
+SAMPLING_CAP = 38 * 52e-15
+
+
+class BlockError(Exception):
+    """A block run did not give what the model needs."""
+
+
+@dataclass(frozen=True)
+class BlockFigures:
+    held: tuple
+    out: tuple
+    error: tuple
+    threshold: float
+
+
+def kit_cells(netlist, names=KIT_CELLS):
+    """The kit gates that the stage deck drives with, unless the cells' netlist holds them already."""
+    text = Path(netlist).read_text()
+    kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice").read_text()
+    parts = []
+    for cell in names:
+        if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text):
+            found = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends", kit)
+            if not found:
+                raise BlockError(f"the kit has no {cell}")
+            parts.append(found[0])
+    return "\n".join(parts) + "\n"
+
+
+def stage_deck(header, netlist, cells):
+    """The stage deck with its own includes of the schematic replaced by signoff's header and netlist."""
+    lines = DECK.read_text().split("\n")
+    body = [line for line in lines[1:] if not line.lower().startswith(".include ../spice/")]
+    body = [f'.include "{DECK.parent / "stage_phases.inc"}"' if line.strip() == ".include stage_phases.inc" else line
+            for line in body]
+    if len(body) != len(lines) - 6:
+        raise BlockError(f"{DECK.name} no longer holds the five schematic includes and stage_phases.inc")
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', f'.include "{cells}"'] + body)
+
+
+def figures(text):
+    """BlockFigures from the log of a stage run. A failed read or a value off the stage's range raises."""
+    try:
+        values = readout.measures(text, WANTED)
+    except readout.ReadoutError as error:
+        raise BlockError(f"stage run: {error}") from None
+    found = {name: tuple(values[f"{name}_{k}"] for k in range(CASES)) for name in ("held", "out", "error")}
+    if any(abs(value) > 0.6 for value in found["held"] + found["out"]):
+        raise BlockError(f"a residue of the stage run lies off its swing: {found['held']}")
+    if any(abs(value) > 0.05 for value in found["error"]):
+        raise BlockError(f"a summing-node error of the stage run is not small: {found['error']}")
+    if abs(values["comparator_threshold"]) > 0.003:
+        raise BlockError(f"the comparator's threshold {values['comparator_threshold']} lies off the ramp")
+    return BlockFigures(found["held"], found["out"], found["error"], values["comparator_threshold"])
+
+
+def terms(block, vref):
+    """Gains, alpha, beta, delta, offset, memory and the OTA gain table of one stage.
+
+    The flip-over stage uses the same capacitors for its input and reference gains, so alpha equals
+    beta, and 1 + delta is the input gain less the reference gain."""
+    held = block.held
+    if vref <= 0:
+        raise BlockError(f"the reference {vref} V is not positive")
+    input_gain = (held[1] - held[3]) / (PLAN[1][0] - PLAN[3][0])
+    reference_gain = (held[4] - held[0]) / (2 * vref)
+    if not (1.5 < input_gain < 2.5 and 0.5 < reference_gain < 1.5):
+        raise BlockError(f"the stage's gains {input_gain:.4f} and {reference_gain:.4f} are not those of a radix near 1.9")
+    closed = input_gain - reference_gain
+    beta = reference_gain / closed - 1
+
+    # memory: case 2 repeats case 0 after a positive residue, and case 0 follows the warm-up's residue,
+    # which has the same input and decision
+    memory = (held[2] - held[0]) / (held[1] - held[0])
+
+    # incremental OTA gain between the mid-level outputs, in order of output
+    points = sorted((block.out[k], block.error[k]) for k in range(CASES) if PLAN[k][2])
+    table = []
+    for (low_out, low_error), (high_out, high_error) in zip(points, points[1:]):
+        if high_error == low_error:
+            raise BlockError("two summing-node errors of the stage run are equal")
+        table.append(((low_out + high_out) / 2, abs((high_out - low_out) / (high_error - low_error))))
+    return {
+        "input_gain": input_gain,
+        "reference_gain": reference_gain,
+        "alpha": beta,
+        "beta": beta,
+        "delta": closed - 1,
+        "offset": held[7],
+        "memory": memory,
+        "gains": tuple(table),
+        "threshold": block.threshold,
+    }
+
+
+def noise(temperature, ota_rms):
+    """Input sampling and per-amplification noise, V rms differential.
+
+    Each sampling leaves kT/C on both sides. ota_rms is the OTA's own noise at the residue."""
+    sampled = math.sqrt(2 * BOLTZMANN * (temperature + 273.15) / SAMPLING_CAP)
+    return sampled, math.sqrt(sampled ** 2 + ota_rms ** 2)
+
+
+def stage(found, noise_rms=0.0):
+    """The model's stage from the terms of a block run."""
+    return TermStage(alpha=found["alpha"], beta=found["beta"], delta=found["delta"], offset=found["offset"],
+                     threshold=found["threshold"], gains=found["gains"], memory=found["memory"], noise=noise_rms)
+
+
+def run(header, netlist, folder, name="stage_block"):
+    """One ngspice run of the stage deck in folder/name, as (log text, CPU seconds)."""
+    place = Path(folder) / name
+    place.mkdir(parents=True, exist_ok=True)
+    (place / "kit_cells.spice").write_text(kit_cells(netlist))
+    (place / "deck.sp").write_text(stage_deck(header, netlist, place / "kit_cells.spice"))
+    began = time.monotonic()
+    with open(place / "ngspice.log", "w") as log:
+        job = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(job.pid, 0)
+    job.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    text = (place / "ngspice.log").read_text()
+    if job.returncode != 0:
+        raise BlockError(f"ngspice exited with {job.returncode} in {place}/ngspice.log")
+    if "Transient op finished" in text:
+        raise BlockError(f"the stage run's operating point needed ngspice's transient fallback ({place})")
+    print(f"block_seconds = {time.monotonic() - began:.1f}")
+    return text, cpu
+
+
+def corner_stage(header, netlist, folder, vref):
+    """Terms and CPU seconds of the stage at the corner that signoff set up."""
+    text, cpu = run(header, netlist, folder)
+    return terms(figures(text), vref), cpu
+
+
+def equivalent_radices(stage_a, stage_b=None):
+    """(r_A, r_B) from the terms of both stages. With one set of terms, both stages are that cell."""
+    stage_b = stage_b or stage_a
+
+    def radix(own, following):
+        return (1 + own["beta"]) * (1 + own["delta"]) * (2 + following["alpha"]) / (1 + following["beta"])
+
+    return radix(stage_a, stage_b), radix(stage_b, stage_a)
+
+
+def radix_error_pct(measured, model):
+    """Worst stage's distance between the transistor radices and the model's, in percent of the model's."""
+    if len(measured) != len(model) or not measured:
+        raise ValueError("radix_error_pct needs one model radix for every measured one")
+    if any(not 1.0 < value < 2.0 for value in list(measured) + list(model)):
+        raise ValueError(f"a radix lies outside (1, 2): {measured}, {model}")
+    return max(100 * abs(got / want - 1) for got, want in zip(measured, model))

@@ -1,0 +1,157 @@
+import math
+
+import numpy
+import pytest
+
+from model import blocks, radix, spectrum
+from model.cyclic import calibration_frames, convert
+from model.stage import Stage, TermStage, equivalent_radix
+
+
+def block_log(ratio=0.9, closed=0.999, offset=0.0, threshold=0.0004, gains=(4000.0, 4500.0, 4500.0, 4000.0), memory=0.0):
+    """An ngspice log of the stage deck for a stage of known terms."""
+    held = []
+    previous = -closed * ratio * 0.5
+    for vin, decision, mid in blocks.PLAN:
+        level = 0 if mid else (1 if decision else -1)
+        value = closed * ((1 + ratio) * vin - level * ratio * 0.5) + offset + memory * (previous - (-closed * ratio * 0.5))
+        held.append(value)
+        previous = value
+    outputs = [value for value in held]
+    # summing-node errors that give the wanted incremental gains between the sorted mid-level outputs
+    mids = sorted((held[k], k) for k in range(blocks.CASES) if blocks.PLAN[k][2])
+    error = [0.0] * blocks.CASES
+    running = 0.0
+    for (low, _), (high, index), gain in zip(mids, mids[1:], gains):
+        running += (high - low) / gain
+        error[index] = running
+    lines = [f"held_{k} = {held[k]:.9e}" for k in range(blocks.CASES)]
+    lines += [f"out_{k} = {outputs[k]:.9e}" for k in range(blocks.CASES)]
+    lines += [f"error_{k} = {error[k]:.9e}" for k in range(blocks.CASES)]
+    lines.append(f"comparator_threshold = {threshold:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_terms_known_answer():
+    found = blocks.terms(blocks.figures(block_log(ratio=0.9, closed=0.999, offset=0.002)), 0.5)
+    assert found["input_gain"] == pytest.approx(1.9 * 0.999, rel=1e-9)
+    assert found["reference_gain"] == pytest.approx(0.9 * 0.999, rel=1e-9)
+    assert found["delta"] == pytest.approx(-0.001, abs=1e-9)
+    assert found["alpha"] == found["beta"] == pytest.approx(-0.1, abs=1e-9)
+    assert found["offset"] == pytest.approx(0.002, abs=1e-12)
+    assert found["threshold"] == pytest.approx(0.0004)
+    assert [gain for _, gain in found["gains"]] == pytest.approx([4000.0, 4500.0, 4500.0, 4000.0], rel=1e-6)
+
+
+def test_reference_gain_uses_the_reference():
+    # A smaller reference means a larger reference gain for the same residues.
+    text = blocks.figures(block_log())
+    assert blocks.terms(text, 0.4)["reference_gain"] == pytest.approx(1.25 * blocks.terms(text, 0.5)["reference_gain"])
+
+
+def test_memory_sign():
+    found = blocks.terms(blocks.figures(block_log(memory=2e-5)), 0.5)
+    assert found["memory"] == pytest.approx(2e-5, rel=1e-3)
+    found = blocks.terms(blocks.figures(block_log(memory=-2e-5)), 0.5)
+    assert found["memory"] == pytest.approx(-2e-5, rel=1e-3)
+
+
+def test_swapped_decisions_fail():
+    # decision 0 and 1 swapped give a negative reference gain
+    text = block_log()
+    lines = dict(line.split(" = ") for line in text.strip().split("\n"))
+    lines["held_0"], lines["held_4"] = lines["held_4"], lines["held_0"]
+    swapped = "\n".join(f"{key} = {value}" for key, value in lines.items())
+    with pytest.raises(blocks.BlockError):
+        blocks.terms(blocks.figures(swapped), 0.5)
+
+
+def test_missing_and_garbled_logs_fail():
+    text = block_log()
+    with pytest.raises(blocks.BlockError, match="held_3"):
+        blocks.figures("\n".join(line for line in text.split("\n") if not line.startswith("held_3")))
+    with pytest.raises(blocks.BlockError):
+        blocks.figures(text.replace("held_2 = ", "held_2 = nan"))
+    with pytest.raises(blocks.BlockError, match="off its swing"):
+        blocks.figures(text.replace("held_5 = ", "held_5 = 1e3 ; "))
+    with pytest.raises(blocks.BlockError):
+        blocks.figures(text + "Error: timestep too small\n")
+
+
+def test_equivalent_radix_of_one_cell_is_its_input_gain():
+    found = blocks.terms(blocks.figures(block_log(ratio=0.9, closed=0.999)), 0.5)
+    assert blocks.equivalent_radices(found) == pytest.approx((1.9 * 0.999, 1.9 * 0.999), rel=1e-9)
+
+
+def test_equivalent_radices_follow_the_paper():
+    # Equation 7 with unequal stages, in both orders
+    stage_a = {"alpha": -0.06, "beta": -0.06, "delta": -0.01}
+    stage_b = {"alpha": -0.04, "beta": -0.04, "delta": -0.01}
+    assert blocks.equivalent_radices(stage_a, stage_b) == pytest.approx((1.899975, 1.961464), abs=1e-6)
+    assert blocks.equivalent_radices(stage_b, stage_a) == pytest.approx((1.961464, 1.899975), abs=1e-6)
+
+
+@pytest.mark.parametrize("measured, worst", [((1.9019, 1.9), 0.1), ((1.9, 1.8981), 0.1)])
+def test_radix_error_picks_worst_stage(measured, worst):
+    assert blocks.radix_error_pct(measured, (1.9, 1.9)) == pytest.approx(worst, rel=1e-6)
+
+
+@pytest.mark.parametrize("measured, model", [((1.9,), (1.9, 1.9)), ((), ()), ((2.5, 1.9), (1.9, 1.9)), ((1.9, 1.9), (0.0, 1.9))])
+def test_radix_error_bad_input_fails(measured, model):
+    with pytest.raises(ValueError):
+        blocks.radix_error_pct(measured, model)
+
+
+def test_term_stage_matches_stage():
+    plain = Stage(ratio=0.9, gain=3000, parasitic=0.2)
+    terms = TermStage(alpha=plain.alpha, beta=plain.beta, delta=plain.delta)
+    for vin, decision, mid in ((0.1, 1, False), (-0.2, 0, False), (0.2, 1, True)):
+        assert terms.residue(vin, decision, 0.5, mid) == pytest.approx(plain.residue(vin, decision, 0.5, mid), abs=1e-12)
+
+
+def test_compression_at_the_ends():
+    # lower gain at the ends makes the residue smaller there than mid swing
+    stage = TermStage(alpha=-0.1, beta=-0.1, delta=0.0, gains=((-0.35, 1000.0), (0.0, 10000.0), (0.35, 1000.0)))
+    assert stage.compression(0.0) > 1.0 > stage.compression(0.45)
+    assert stage.compression(0.45) == pytest.approx(stage.compression(-0.45))
+    assert stage.compression(0.45) == pytest.approx((1 + 7e-4 * 1.9) / (1 + 1e-3 * 1.9), rel=1e-9)
+
+
+def test_noise_known_answer():
+    sampled, residue = blocks.noise(27.0, 0.0)
+    assert sampled == pytest.approx(math.sqrt(2 * 1.380649e-23 * 300.15 / (38 * 52e-15)), rel=1e-9)
+    assert 60e-6 < sampled < 70e-6
+    assert blocks.noise(27.0, 3 * sampled)[1] == pytest.approx(math.sqrt(10) * sampled)
+
+
+def test_sndr_known_answer():
+    rng = numpy.random.default_rng(3)
+    codes = numpy.array(spectrum.tone(4096, 409, 1.0)) + rng.normal(0.0, 0.01, 4096)
+    assert spectrum.sndr_db(codes, 409) == pytest.approx(10 * math.log10(0.5 / 1e-4), abs=0.2)
+
+
+@pytest.mark.parametrize("samples, cycles", [(4096, 410), (4096, 0), (4096, 2049), (8, 3)])
+def test_incoherent_record_fails(samples, cycles):
+    with pytest.raises(ValueError):
+        spectrum.tone(samples, cycles, 1.0)
+
+
+def test_sndr_bad_record_fails():
+    with pytest.raises(ValueError):
+        spectrum.sndr_db([0.0] * 4096, 409)
+    with pytest.raises(ValueError):
+        spectrum.sndr_db([1.0, float("nan")] * 2048, 409)
+
+
+def test_trim_recovers_model_radix():
+    found = blocks.terms(blocks.figures(block_log(ratio=0.8975, closed=0.9994)), 0.5)
+    stage = blocks.stage(found)
+    trimmed = radix.calibrate(calibration_frames(stage, stage))
+    assert trimmed == pytest.approx(blocks.equivalent_radices(found), rel=3e-5)
+
+
+def test_noise_needs_the_generator():
+    stage = TermStage(alpha=-0.1, beta=-0.1, delta=0.0, noise=0.05)
+    assert convert(0.01, stage, stage, 14) == convert(0.01, stage, stage, 14)
+    first = convert(0.01, stage, stage, 14, rng=numpy.random.default_rng(1))
+    assert first == convert(0.01, stage, stage, 14, rng=numpy.random.default_rng(1))

@@ -1,0 +1,50 @@
+# Converter model
+
+The Python model in model/ converts with two stages written in the terms of Section 2 of "An Extended Radix-Based Digital Calibration Technique for Multi-Stage ADC",
+
+    Vo = (1 + delta)((2 + alpha) Vi - D (1 + beta) Vref),   D = +1, -1, or 0 for the mid level
+
+and weights the decisions by the equivalent radices r_i = (1 + beta_i)(1 + delta_i)(2 + alpha_(i+1)) / (1 + beta_(i+1)). In our flip-over stage the input and the reference see the same Cs and Cf, so alpha equals beta, and the stage's two gains fix all three terms: the input gain is (1 + delta)(1 + Cs/Cf), the reference gain (1 + delta) Cs/Cf, and 1 + delta is their difference.
+
+## Block runs
+
+benches/stage_block.sp runs one extracted cyc_mdac stage at the corner, loaded by a second stage and a comparator as in settle, at the ordinary 125 ns phases. It starts in the reset and sampling state, warms up for five periods and then spends one period on each of eight cases:
+
+| case | input (V) | reference | residue (V) | used for |
+|---|---|---|---|---|
+| 0 | 0 | D = +1 | -0.45 | reference gain |
+| 1 | +0.25 | mid | +0.475 | input gain, OTA gain |
+| 2 | 0 | D = +1 | -0.45 | memory (case 0 after a residue of the other sign) |
+| 3 | -0.25 | mid | -0.475 | input gain, OTA gain |
+| 4 | 0 | D = -1 | +0.45 | reference gain |
+| 5, 6 | +0.125, -0.125 | mid | +0.2375, -0.2375 | OTA gain |
+| 7 | 0 | mid | 0 | output offset |
+
+The residue is read as the charge that the next stage holds after its input switches open, so the gains carry the settling error at the real edge. The OTA's incremental gain between neighbouring mid-level outputs comes from the summing-node error of the same run, as in ota_gain, and gives the model its gain against output swing. A second comparator on the same clock sees a 6 mV differential ramp and gives the comparator threshold at the corner (no mismatch, so this is the systematic part alone).
+
+Stages A and B are the same drawn cell with the same load, so one run gives both, and the model's r_A and r_B are then both equal to the input gain. The block run does not include cyc_inmux, through which stage A samples stage B's residue.
+
+## Noise
+
+Every sampling leaves kT/C on both sides of the 38 units of 52 fF (64 uV rms differential at 27 C). The OTA's noise at the residue in the amplify phase is taken from the architecture's budget, 60 uV referred to the input, and is an estimate. ngspice has no periodic noise analysis, and this model does not yet take the OTA term from a .noise run. The noise is drawn from numpy's generator with a fixed seed.
+
+## Model bench
+
+`signoff sim signoff/cyclic_adc.toml model --corner CORNER` runs the stage deck, builds both stages, calibrates on the model's own four forced frames of 20 decisions with noise, and converts a -1 dBFS coherent tone of 409 cycles in 4,096 samples (49.9 kHz at 500 kS/s) into 13-bit codes of 14 decisions. It prints sndr_db with the trimmed radices and sndr_untrimmed_db with both radices at 1.9.
+
+| corner | input gain | delta | OTA gain, lowest (dB) | comparator threshold (mV) | sndr_db | sndr_untrimmed_db |
+|---|---|---|---|---|---|---|
+| tt | | | | | | |
+
+adc_trim runs the same stage deck after its converter runs and prints radix_error_pct, the worst stage's distance between its radix from major-carry jumps and the model's equivalent radix, in percent.
+
+## Proof
+
+benches/proof.py repeats the published case of Section 3 of the same paper: two stages, nominal radix 1.95, 40 dB loop gain and 1% capacitor mismatch. The paper's closed-form radices come out exactly with Cs/Cf of 0.94 for the first stage and 0.96 for the second (0.95 less and plus 1% of Cf) and 1 + delta = 0.99, that is delta = -1/T for a loop gain T of 100. We place the mismatch in this way. The calibration starts both radices at 1.95 and runs 1,024 updates with a step of 2^-20 on frames of 24 decisions, with the comparators at zero threshold. Frames of 20 decisions quantize each jump too coarsely and leave r_B about 8 ppm off, and 22 decisions give 1.4 ppm.
+
+| radix | closed form (paper) | extracted (paper, 128 iterations) | closed form (ours) | extracted (ours, `signoff sim signoff/cyclic_adc.toml proof`) |
+|---|---|---|---|---|
+| first stage | 1.899975 | 1.899969 | 1.8999750 | 1.8999743 |
+| second stage | 1.961464 | 1.961468 | 1.9614638 | 1.9614658 |
+
+The largest difference is 1.9 ppm (radix_error_ppm), against 6 ppm in the paper's own extraction.
