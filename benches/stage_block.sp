@@ -33,6 +33,9 @@ MDAC stage gains, OTA gain over the swing and comparator threshold, for the mode
 * Inputs step in the middle of the amplify phase before their case, decisions and the mid level in
 * the middle of the sampling phase. The warm-up cycles sample zero with decision 1.
 .func input_step(k) = {(warmup + k) * period - amplify / 2}
+* The input returns to VCM once the stage holds it, as the previous stage's shorted outputs do in the
+* converter, because the extracted wiring couples the input pins to the summing nodes.
+.func input_end(k) = {(warmup + k) * period + sample + close}
 .func decision_step(k) = {(warmup + k) * period + sample / 2}
 .func next_step(k) = {(warmup + k) * period + sample + amplify / 2}
 
@@ -52,22 +55,38 @@ xbias VDD 0 ibias_dut ibias_next cyc_bias
 * input legs through 1 kOhm
 vip_src vip_src 0 PWL(0 {vcm}
 + {input_step(0) - edge} {vcm} {input_step(0)} {vcm + in0 / 2}
-+ {input_step(1) - edge} {vcm + in0 / 2} {input_step(1)} {vcm + in1 / 2}
-+ {input_step(2) - edge} {vcm + in1 / 2} {input_step(2)} {vcm + in2 / 2}
-+ {input_step(3) - edge} {vcm + in2 / 2} {input_step(3)} {vcm + in3 / 2}
-+ {input_step(4) - edge} {vcm + in3 / 2} {input_step(4)} {vcm + in4 / 2}
-+ {input_step(5) - edge} {vcm + in4 / 2} {input_step(5)} {vcm + in5 / 2}
-+ {input_step(6) - edge} {vcm + in5 / 2} {input_step(6)} {vcm + in6 / 2}
-+ {input_step(7) - edge} {vcm + in6 / 2} {input_step(7)} {vcm + in7 / 2})
++ {input_end(0)} {vcm + in0 / 2} {input_end(0) + edge} {vcm}
++ {input_step(1) - edge} {vcm} {input_step(1)} {vcm + in1 / 2}
++ {input_end(1)} {vcm + in1 / 2} {input_end(1) + edge} {vcm}
++ {input_step(2) - edge} {vcm} {input_step(2)} {vcm + in2 / 2}
++ {input_end(2)} {vcm + in2 / 2} {input_end(2) + edge} {vcm}
++ {input_step(3) - edge} {vcm} {input_step(3)} {vcm + in3 / 2}
++ {input_end(3)} {vcm + in3 / 2} {input_end(3) + edge} {vcm}
++ {input_step(4) - edge} {vcm} {input_step(4)} {vcm + in4 / 2}
++ {input_end(4)} {vcm + in4 / 2} {input_end(4) + edge} {vcm}
++ {input_step(5) - edge} {vcm} {input_step(5)} {vcm + in5 / 2}
++ {input_end(5)} {vcm + in5 / 2} {input_end(5) + edge} {vcm}
++ {input_step(6) - edge} {vcm} {input_step(6)} {vcm + in6 / 2}
++ {input_end(6)} {vcm + in6 / 2} {input_end(6) + edge} {vcm}
++ {input_step(7) - edge} {vcm} {input_step(7)} {vcm + in7 / 2}
++ {input_end(7)} {vcm + in7 / 2} {input_end(7) + edge} {vcm})
 vin_src vin_src 0 PWL(0 {vcm}
 + {input_step(0) - edge} {vcm} {input_step(0)} {vcm - in0 / 2}
-+ {input_step(1) - edge} {vcm - in0 / 2} {input_step(1)} {vcm - in1 / 2}
-+ {input_step(2) - edge} {vcm - in1 / 2} {input_step(2)} {vcm - in2 / 2}
-+ {input_step(3) - edge} {vcm - in2 / 2} {input_step(3)} {vcm - in3 / 2}
-+ {input_step(4) - edge} {vcm - in3 / 2} {input_step(4)} {vcm - in4 / 2}
-+ {input_step(5) - edge} {vcm - in4 / 2} {input_step(5)} {vcm - in5 / 2}
-+ {input_step(6) - edge} {vcm - in5 / 2} {input_step(6)} {vcm - in6 / 2}
-+ {input_step(7) - edge} {vcm - in6 / 2} {input_step(7)} {vcm - in7 / 2})
++ {input_end(0)} {vcm - in0 / 2} {input_end(0) + edge} {vcm}
++ {input_step(1) - edge} {vcm} {input_step(1)} {vcm - in1 / 2}
++ {input_end(1)} {vcm - in1 / 2} {input_end(1) + edge} {vcm}
++ {input_step(2) - edge} {vcm} {input_step(2)} {vcm - in2 / 2}
++ {input_end(2)} {vcm - in2 / 2} {input_end(2) + edge} {vcm}
++ {input_step(3) - edge} {vcm} {input_step(3)} {vcm - in3 / 2}
++ {input_end(3)} {vcm - in3 / 2} {input_end(3) + edge} {vcm}
++ {input_step(4) - edge} {vcm} {input_step(4)} {vcm - in4 / 2}
++ {input_end(4)} {vcm - in4 / 2} {input_end(4) + edge} {vcm}
++ {input_step(5) - edge} {vcm} {input_step(5)} {vcm - in5 / 2}
++ {input_end(5)} {vcm - in5 / 2} {input_end(5) + edge} {vcm}
++ {input_step(6) - edge} {vcm} {input_step(6)} {vcm - in6 / 2}
++ {input_end(6)} {vcm - in6 / 2} {input_end(6) + edge} {vcm}
++ {input_step(7) - edge} {vcm} {input_step(7)} {vcm - in7 / 2}
++ {input_end(7)} {vcm - in7 / 2} {input_end(7) + edge} {vcm})
 rip vip_src VIP 1k
 rin vin_src VIN 1k
 
