@@ -34,7 +34,9 @@ Every sampling leaves kT/C on both sides of the 38 units of 52 fF (64 uV rms dif
 
 | corner | input gain | delta | OTA gain, lowest (dB) | comparator threshold (mV) | sndr_db | sndr_untrimmed_db |
 |---|---|---|---|---|---|---|
-| tt | | | | | | |
+| tt | 1.9008 | +0.0019 | 71.81 | -0.26 | 68.74 | 67.87 |
+
+The tt row is from the extracted stage. ss_cold and ff_hot have not been run yet. The positive delta says that the input gain exceeds 1 + Cs/Cf as the reference gain gives it, so the split into alpha, beta and delta is not yet right, and the model's radix sits 0.31% above the 1.89495 that adc_trim found at tt from major-carry jumps.
 
 adc_trim runs the same stage deck after its converter runs and prints radix_error_pct, the worst stage's distance between its radix from major-carry jumps and the model's equivalent radix, in percent.
 
