@@ -19,9 +19,10 @@ from model import blocks, radix, readout  # noqa: E402
 PERIOD = 250e-9
 FIRST_RISE = 250e-9
 RESET_RELEASE = 0.3125e-6
-# With a 2 ns edge the normal-frame run at ss_cold stopped with "timestep too small" at the input pin
-# 0.6 ns into the release, on the drawn stage and the sequencer with three lead taps.
-RESET_EDGE = 10e-9
+# A 2 ns edge stopped the normal-frame run at ss_cold with "timestep too small" 0.6 ns into the release,
+# and a 10 ns edge the calibration run at ff_hot 2.3 ns into it, each time while the stages were still
+# slewing from power-up. The ff_hot deck ran past that instant with a 20 ns edge.
+RESET_EDGE = 20e-9
 RAMP, RAMP_POINTS = 0.2e-6, 100
 WINDOW, WINDOW_STEP = 8e-9, 50e-12
 NORMAL_CYCLES, CAL_CYCLES = 8, 11
@@ -29,6 +30,7 @@ NORMAL_CYCLES, CAL_CYCLES = 8, 11
 # bench's two frames, within 14 uV of the reltol 1e-5 run, but stopped with "timestep too small" at
 # VREFP just after the reset release in two of the six runs of a sign-off.
 OPTIONS = "reltol=1e-3"
+RETRY_OPTIONS = "reltol=5e-4"
 MAX_STEP = 10e-9
 FORCED = [(1, 1), (1, 0), (2, 1), (2, 0)]
 DC_INPUTS = [round(-0.47 + 0.94 * index / 7, 4) for index in range(8)]
@@ -39,6 +41,9 @@ FIRST_TRACK_AFTER_RESET = 7
 
 # ngspice's note when the operating point converged only by its transient fallback
 FALLBACK = "Transient op finished"
+# The whole top at reltol 1e-3 stopped with this now and then, at an instant and node that moved from run to run
+# (the reset release, a clock edge, a pin buffer), and the same deck ran through with other settings.
+STALL = "Timestep too small"
 
 
 class BenchError(Exception):
@@ -257,27 +262,33 @@ def drivers(netlist):
     return "\n".join(parts) + "\n"
 
 
-def simulate(decks, folder, stop_on_failure=True):
+def simulate(decks, folder, stop_on_failure=True, retry=None):
     """Every deck side by side, one ngspice each, as {name: (log, CPU seconds)}.
 
-    The first failure stops the others, unless stop_on_failure is off, in which case a failed run's
-    log is None."""
-    jobs = {}
+    A run that stops with "timestep too small" is started once more from retry(deck), when retry is
+    given. The first failure stops the others, unless stop_on_failure is off, in which case a failed
+    run's log is None."""
+    jobs, spent, retried = {}, {}, set()
 
     def stop_all(*_):
-        for job, _ in jobs.values():
+        for job, _, _ in jobs.values():
             if job.poll() is None:
                 job.kill()
         sys.exit("adc_trim: stopped, and every ngspice run with it")
 
+    def start(name, text, log_name):
+        place = folder / name
+        place.mkdir(parents=True, exist_ok=True)
+        deck_name = log_name.replace(".log", ".sp").replace("ngspice", "deck")
+        (place / deck_name).write_text(text)
+        with open(place / log_name, "w") as log:
+            job = subprocess.Popen(["ngspice", "-b", deck_name], cwd=place, stdout=log, stderr=subprocess.STDOUT)
+        jobs[name] = (job, time.monotonic(), log_name)
+
     signal.signal(signal.SIGTERM, stop_all)
     signal.signal(signal.SIGINT, stop_all)
     for name, text in decks.items():
-        place = folder / name
-        place.mkdir(parents=True, exist_ok=True)
-        (place / "deck.sp").write_text(text)
-        with open(place / "ngspice.log", "w") as log:
-            jobs[name] = (subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT), time.monotonic())
+        start(name, text, "ngspice.log")
 
     results, waiting = {}, set(jobs)
     while waiting:
@@ -285,13 +296,20 @@ def simulate(decks, folder, stop_on_failure=True):
         name = next((key for key in waiting if jobs[key][0].pid == pid), None)
         if name is None:
             continue
-        waiting.discard(name)
-        job, began = jobs[name]
+        job, began, log_name = jobs[name]
         job.returncode = os.waitstatus_to_exitcode(status)
-        cpu = usage.ru_utime + usage.ru_stime
+        cpu = spent.get(name, 0.0) + usage.ru_utime + usage.ru_stime
+        text = (folder / name / log_name).read_text()
+        if job.returncode != 0 and STALL in text and retry and name not in retried:
+            print(f"adc_trim: run {name} stopped with '{STALL}'; repeated once with the retry setting", file=sys.stderr)
+            print(f"repeated_{name} = 1")
+            retried.add(name)
+            spent[name] = cpu
+            start(name, retry(decks[name]), "ngspice_retry.log")
+            continue
+        waiting.discard(name)
         print(f"minutes_{name} = {(time.monotonic() - began) / 60:.1f}")
         print(f"cpu_minutes_{name} = {cpu / 60:.1f}")
-        text = (folder / name / "ngspice.log").read_text()
         if job.returncode != 0 or FALLBACK in text:
             why = f"ngspice exited with {job.returncode}" if job.returncode else "the operating point needed ngspice's transient fallback"
             if not stop_on_failure:
@@ -300,9 +318,17 @@ def simulate(decks, folder, stop_on_failure=True):
                 continue
             for other in waiting:
                 jobs[other][0].kill()
-            raise BenchError(f"{why} in run {name}; see {folder / name}/ngspice.log")
+            raise BenchError(f"{why} in run {name}; see {folder / name}/{log_name}")
         results[name] = (text, cpu)
     return results
+
+
+def tighter(text):
+    """The same deck at half the relative tolerance, which takes another sequence of time steps."""
+    options = f".options {OPTIONS} klu"
+    if options not in text:
+        raise BenchError(f"the deck has no line '{options}' to tighten")
+    return text.replace(options, f".options {RETRY_OPTIONS} klu")
 
 
 def main():
@@ -322,7 +348,7 @@ def main():
     block_deck = blocks.stage_deck(header, netlist, folder / "kit_cells.spice")
 
     try:
-        logs = simulate(decks, folder)
+        logs = simulate(decks, folder, retry=tighter)
         logs.update(simulate({"stage_block": block_deck}, folder))
         frames, power = {}, []
         vref = float(os.environ["SIGNOFF_VREFP"]) - float(os.environ["SIGNOFF_VREFN"])

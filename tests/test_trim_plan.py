@@ -77,3 +77,15 @@ def test_clock_windows_keep_the_level_after_each_edge():
     after_rise = [value for when, value in stepped if rising + 0.1e-9 < when < rising + adc_trim.WINDOW + 1e-12]
     assert after_fall and set(after_fall) == {0}
     assert after_rise and set(after_rise) == {1}
+
+
+def test_retry_halves_the_tolerance_and_keeps_klu():
+    text = f"* run\n.options {adc_trim.OPTIONS} klu\n.tran 0.1n 1u\n"
+    retried = adc_trim.tighter(text)
+    assert ".options reltol=5e-4 klu" in retried
+    assert adc_trim.OPTIONS not in retried.split("\n")[1]
+
+
+def test_retry_needs_the_options_line():
+    with pytest.raises(adc_trim.BenchError):
+        adc_trim.tighter("* run\n.options reltol=1e-4\n")
