@@ -117,3 +117,7 @@ The tolerance bench (copy with five gear settings against the reltol 1e-5 run, a
 ## Solver and resets in the short benches
 
 ngspice's default sparse solver served the stage benches, while the trim bench used KLU. With KLU, settle, settle_fast, ota_gain and cmfb_start took a quarter to a third less CPU time at tt and printed the same figures (within 0.1 uV for settle). ota_loop, an AC run, took longer with KLU and keeps the default. comp_offset changed its ramps with alterparam and reset, and each reset parsed the kit's mismatch models again. It now sets the two PWL sources with alter, which gave the same offsets to 1 uV on three samples and about 20% less CPU time a sample.
+
+## Simulator stall during start-up at ff_hot (adc_trim)
+
+With the VB hold capacitor, the calibration run at ff_hot stopped 2.3 ns into the 10 ns release of RST_N with "timestep too small" at VREFP (CI run of the commit that added the capacitor). The stop is deterministic: the same deck stopped at the same instant on KLU and on the sparse solver, and with gmin at 1e-10. At that instant the stages are still slewing from power-up (stage B's output comes down from 1.25 V), and the time step had grown to 1.5 ns. The deck ran past that instant with RST_N rising over 20 ns, at reltol 5e-4, and with a 10 GOhm shunt on every node. The trim bench now releases reset over 20 ns, and a run that still stops this way is repeated once at reltol 5e-4 and says so in its output (repeated_NAME = 1).
