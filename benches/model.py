@@ -66,6 +66,7 @@ def main():
         print(f"ota_gain_db_{index} = {20 * numpy.log10(gain):.2f}")
     print(f"min_ota_gain_db = {20 * numpy.log10(min(gain for _, gain in found['gains'])):.2f}")
     print(f"r_a_model = {blocks.equivalent_radices(found)[0]:.7f}")
+    print(f"r_b_model = {blocks.equivalent_radices(found)[1]:.7f}")
     print(f"r_a_trim = {radices[0]:.7f}")
     print(f"r_b_trim = {radices[1]:.7f}")
     print(f"input_noise_uv = {1e6 * input_noise:.1f}")

@@ -161,26 +161,33 @@ xw_probe_qb probe_qb 0 cparasitic c=1.5f
 .csparam ramp_start = {ramp_start}
 .csparam ramp_stop = {ramp_stop}
 
-.options reltol=3e-5 vntol=1e-9
+* KLU gives the same figures to the last printed digit at about 0.83 of the CPU time. reltol 1e-4 took a
+* further quarter off but moved the input gain by 1.7e-5 relative at tt, through the held input.
+.options klu reltol=3e-5 vntol=1e-9
 
 .control
 save v(xnext.cs_p) v(xnext.cf_p) v(next_sum_p) v(xnext.cs_n) v(xnext.cf_n) v(next_sum_n)
+save v(xdut.cs_p) v(xdut.cf_p) v(xdut.cs_n) v(xdut.cf_n)
 save v(VOP) v(VON) v(dut_sum_p) v(dut_sum_n) v(probe_q) v(VDD)
 let stop = (warmup + 8) * period + close
 tran 0.1n $&stop 0 5n
 
 * held residue as in settle, output and summing-node error 1 ns before the next stage holds
+* The stage's own held input is read the same way, and the gains are taken against it rather than
+* against the source, because the held charge reads 0.3% above the 1 kOhm source's swing.
 let held = vector(8)
+let own = vector(8)
 let out = vector(8)
 let error = vector(8)
+* Each measure starts from a value it cannot give, so that a failed one leaves a residue far off the swing.
 let k = 0
 while k < 8
   let at = (warmup + k + 1) * period + (lead + close) / 2
   let cs_p = 1e3
   let cf_p = 1e3
-  let sum_p = 1e3
-  let cs_n = 1e3
-  let cf_n = 1e3
+  let sum_p = -1e3
+  let cs_n = -1e3
+  let cf_n = -1e3
   let sum_n = 1e3
   meas tran cs_p find v(xnext.cs_p) at=$&at
   meas tran cf_p find v(xnext.cf_p) at=$&at
@@ -189,6 +196,20 @@ while k < 8
   meas tran cf_n find v(xnext.cf_n) at=$&at
   meas tran sum_n find v(next_sum_n) at=$&at
   let held[k] = (18 * (cs_p - sum_p) + 20 * (cf_p - sum_p) - 18 * (cs_n - sum_n) - 20 * (cf_n - sum_n)) / 38
+  let at = (warmup + k) * period + sample + (lead + close) / 2
+  let cs_p = 1e3
+  let cf_p = 1e3
+  let sum_p = -1e3
+  let cs_n = -1e3
+  let cf_n = -1e3
+  let sum_n = 1e3
+  meas tran cs_p find v(xdut.cs_p) at=$&at
+  meas tran cf_p find v(xdut.cf_p) at=$&at
+  meas tran sum_p find v(dut_sum_p) at=$&at
+  meas tran cs_n find v(xdut.cs_n) at=$&at
+  meas tran cf_n find v(xdut.cf_n) at=$&at
+  meas tran sum_n find v(dut_sum_n) at=$&at
+  let own[k] = (18 * (cs_p - sum_p) + 20 * (cf_p - sum_p) - 18 * (cs_n - sum_n) - 20 * (cf_n - sum_n)) / 38
   let at = (warmup + k + 1) * period - 1n
   let out_p = 1e3
   let out_n = -1e3
@@ -210,56 +231,47 @@ meas tran flip when v(probe_q)=$&half rise=1 from=0.4u
 let slope = (ramp_high - ramp_low) / (ramp_stop - ramp_start)
 let threshold = ramp_low + slope * (flip - 3n - ramp_start) - slope * period / 2
 
-let value = held[0]
-echo "held_0 = $&value"
-let value = held[1]
-echo "held_1 = $&value"
-let value = held[2]
-echo "held_2 = $&value"
-let value = held[3]
-echo "held_3 = $&value"
-let value = held[4]
-echo "held_4 = $&value"
-let value = held[5]
-echo "held_5 = $&value"
-let value = held[6]
-echo "held_6 = $&value"
-let value = held[7]
-echo "held_7 = $&value"
-let value = out[0]
-echo "out_0 = $&value"
-let value = out[1]
-echo "out_1 = $&value"
-let value = out[2]
-echo "out_2 = $&value"
-let value = out[3]
-echo "out_3 = $&value"
-let value = out[4]
-echo "out_4 = $&value"
-let value = out[5]
-echo "out_5 = $&value"
-let value = out[6]
-echo "out_6 = $&value"
-let value = out[7]
-echo "out_7 = $&value"
-let value = error[0]
-echo "error_0 = $&value"
-let value = error[1]
-echo "error_1 = $&value"
-let value = error[2]
-echo "error_2 = $&value"
-let value = error[3]
-echo "error_3 = $&value"
-let value = error[4]
-echo "error_4 = $&value"
-let value = error[5]
-echo "error_5 = $&value"
-let value = error[6]
-echo "error_6 = $&value"
-let value = error[7]
-echo "error_7 = $&value"
+* print keeps ten digits, echo six
+set numdgt=10
+let held_0 = held[0]
+let held_1 = held[1]
+let held_2 = held[2]
+let held_3 = held[3]
+let held_4 = held[4]
+let held_5 = held[5]
+let held_6 = held[6]
+let held_7 = held[7]
+print held_0 held_1 held_2 held_3 held_4 held_5 held_6 held_7
+let own_0 = own[0]
+let own_1 = own[1]
+let own_2 = own[2]
+let own_3 = own[3]
+let own_4 = own[4]
+let own_5 = own[5]
+let own_6 = own[6]
+let own_7 = own[7]
+print own_0 own_1 own_2 own_3 own_4 own_5 own_6 own_7
+let out_0 = out[0]
+let out_1 = out[1]
+let out_2 = out[2]
+let out_3 = out[3]
+let out_4 = out[4]
+let out_5 = out[5]
+let out_6 = out[6]
+let out_7 = out[7]
+print out_0 out_1 out_2 out_3 out_4 out_5 out_6 out_7
+let error_0 = error[0]
+let error_1 = error[1]
+let error_2 = error[2]
+let error_3 = error[3]
+let error_4 = error[4]
+let error_5 = error[5]
+let error_6 = error[6]
+let error_7 = error[7]
+print error_0 error_1 error_2 error_3 error_4 error_5 error_6 error_7
 echo "flip_time = $&flip"
-echo "comparator_threshold = $&threshold"
+let comparator_threshold = threshold
+print comparator_threshold
 .endc
 
 .end

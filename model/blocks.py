@@ -16,7 +16,8 @@ DECK = ROOT / "benches" / "stage_block.sp"
 CASES = 8
 # (input V differential, decision, mid level) of each case, as the deck lists them
 PLAN = [(0.0, 1, 0), (0.25, 1, 1), (0.0, 1, 0), (-0.25, 1, 1), (0.0, 0, 0), (0.125, 1, 1), (-0.125, 1, 1), (0.0, 1, 1)]
-WANTED = [f"{name}_{k}" for name in ("held", "out", "error") for k in range(CASES)] + ["comparator_threshold"]
+NAMES = ("held", "own", "out", "error")
+WANTED = [f"{name}_{k}" for name in NAMES for k in range(CASES)] + ["comparator_threshold"]
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_inv_1", "sg13g2_inv_4", "sg13g2_nand2_1", "sg13g2_nand3_1")
 BOLTZMANN = 1.380649e-23
 # 38 units of 52 fF a side, as drawn
@@ -30,6 +31,7 @@ class BlockError(Exception):
 @dataclass(frozen=True)
 class BlockFigures:
     held: tuple
+    own: tuple
     out: tuple
     error: tuple
     threshold: float
@@ -66,30 +68,34 @@ def figures(text):
         values = readout.measures(text, WANTED)
     except readout.ReadoutError as error:
         raise BlockError(f"stage run: {error}") from None
-    found = {name: tuple(values[f"{name}_{k}"] for k in range(CASES)) for name in ("held", "out", "error")}
+    found = {name: tuple(values[f"{name}_{k}"] for k in range(CASES)) for name in NAMES}
     if any(abs(value) > 0.6 for value in found["held"] + found["out"]):
         raise BlockError(f"a residue of the stage run lies off its swing: {found['held']}")
+    if any(abs(value - plan[0]) > 0.01 for value, plan in zip(found["own"], PLAN)):
+        raise BlockError(f"the stage's held input lies off the source: {found['own']}")
     if any(abs(value) > 0.05 for value in found["error"]):
         raise BlockError(f"a summing-node error of the stage run is not small: {found['error']}")
     if abs(values["comparator_threshold"]) > 0.003:
         raise BlockError(f"the comparator's threshold {values['comparator_threshold']} lies off the ramp")
-    return BlockFigures(found["held"], found["out"], found["error"], values["comparator_threshold"])
+    return BlockFigures(found["held"], found["own"], found["out"], found["error"], values["comparator_threshold"])
 
 
 def terms(block, vref):
     """Gains, alpha, beta, delta, offset, memory and the OTA gain table of one stage.
 
-    The flip-over stage uses the same capacitors for its input and reference gains, so alpha equals
-    beta, and 1 + delta is the input gain less the reference gain."""
-    held = block.held
+    Both gains are taken against the stage's own held input, as the next stage in the loop sees them.
+    1 + delta is the closed loop's 1 / (1 + 1/(A f)) with the mean inverse OTA gain of the table and
+    f = 1 / (2 + alpha), which gives 1 + delta = 1 - G_in / A. Alpha and beta take the rest, so the
+    settling error and any difference between the input and reference paths land in them."""
+    held, own = block.held, block.own
     if vref <= 0:
         raise BlockError(f"the reference {vref} V is not positive")
-    input_gain = (held[1] - held[3]) / (PLAN[1][0] - PLAN[3][0])
-    reference_gain = (held[4] - held[0]) / (2 * vref)
+    if own[1] == own[3]:
+        raise BlockError("the stage held the same input in cases 1 and 3")
+    input_gain = (held[1] - held[3]) / (own[1] - own[3])
+    reference_gain = (held[4] - held[0] - input_gain * (own[4] - own[0])) / (2 * vref)
     if not (1.5 < input_gain < 2.5 and 0.5 < reference_gain < 1.5):
         raise BlockError(f"the stage's gains {input_gain:.4f} and {reference_gain:.4f} are not those of a radix near 1.9")
-    closed = input_gain - reference_gain
-    beta = reference_gain / closed - 1
 
     # memory: case 2 repeats case 0 after a positive residue, and case 0 follows the warm-up's residue,
     # which has the same input and decision
@@ -102,13 +108,17 @@ def terms(block, vref):
         if high_error == low_error:
             raise BlockError("two summing-node errors of the stage run are equal")
         table.append(((low_out + high_out) / 2, abs((high_out - low_out) / (high_error - low_error))))
+    inverse = sum(1 / gain for _, gain in table) / len(table)
+    closed = 1 - input_gain * inverse
+    if not 0.9 < closed < 1:
+        raise BlockError(f"the OTA gains {[round(gain) for _, gain in table]} leave a closed loop of {closed:.4f}")
     return {
         "input_gain": input_gain,
         "reference_gain": reference_gain,
-        "alpha": beta,
-        "beta": beta,
+        "alpha": input_gain / closed - 2,
+        "beta": reference_gain / closed - 1,
         "delta": closed - 1,
-        "offset": held[7],
+        "offset": held[7] - input_gain * own[7],
         "memory": memory,
         "gains": tuple(table),
         "threshold": block.threshold,

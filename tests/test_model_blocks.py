@@ -8,16 +8,18 @@ from model.cyclic import calibration_frames, convert
 from model.stage import Stage, TermStage, equivalent_radix
 
 
-def block_log(ratio=0.9, closed=0.999, offset=0.0, threshold=0.0004, gains=(4000.0, 4500.0, 4500.0, 4000.0), memory=0.0):
-    """An ngspice log of the stage deck for a stage of known terms."""
+def block_log(input_gain=1.8981, reference_gain=0.8991, offset=0.0, threshold=0.0004,
+              gains=(4000.0, 4500.0, 4500.0, 4000.0), memory=0.0, hold=1.003, hold_offset=-6e-4):
+    """An ngspice log of the stage deck for a stage of known gains, which holds hold times the source."""
+    own = [hold * vin + hold_offset for vin, _, _ in blocks.PLAN]
     held = []
-    previous = -closed * ratio * 0.5
-    for vin, decision, mid in blocks.PLAN:
+    previous = start = input_gain * hold_offset - reference_gain * 0.5 + offset
+    for (vin, decision, mid), value in zip(blocks.PLAN, own):
         level = 0 if mid else (1 if decision else -1)
-        value = closed * ((1 + ratio) * vin - level * ratio * 0.5) + offset + memory * (previous - (-closed * ratio * 0.5))
-        held.append(value)
-        previous = value
-    outputs = [value for value in held]
+        residue = input_gain * value - level * reference_gain * 0.5 + offset + memory * (previous - start)
+        held.append(residue)
+        previous = residue
+    outputs = list(held)
     # summing-node errors that give the wanted incremental gains between the sorted mid-level outputs
     mids = sorted((held[k], k) for k in range(blocks.CASES) if blocks.PLAN[k][2])
     error = [0.0] * blocks.CASES
@@ -25,22 +27,62 @@ def block_log(ratio=0.9, closed=0.999, offset=0.0, threshold=0.0004, gains=(4000
     for (low, _), (high, index), gain in zip(mids, mids[1:], gains):
         running += (high - low) / gain
         error[index] = running
-    lines = [f"held_{k} = {held[k]:.9e}" for k in range(blocks.CASES)]
-    lines += [f"out_{k} = {outputs[k]:.9e}" for k in range(blocks.CASES)]
-    lines += [f"error_{k} = {error[k]:.9e}" for k in range(blocks.CASES)]
+    lines = [f"{name}_{k} = {values[k]:.12e}" for name, values in
+             (("held", held), ("own", own), ("out", outputs), ("error", error)) for k in range(blocks.CASES)]
     lines.append(f"comparator_threshold = {threshold:.6e}")
     return "\n".join(lines) + "\n"
 
 
 def test_terms_known_answer():
-    found = blocks.terms(blocks.figures(block_log(ratio=0.9, closed=0.999, offset=0.002)), 0.5)
-    assert found["input_gain"] == pytest.approx(1.9 * 0.999, rel=1e-9)
-    assert found["reference_gain"] == pytest.approx(0.9 * 0.999, rel=1e-9)
-    assert found["delta"] == pytest.approx(-0.001, abs=1e-9)
-    assert found["alpha"] == found["beta"] == pytest.approx(-0.1, abs=1e-9)
-    assert found["offset"] == pytest.approx(0.002, abs=1e-12)
+    found = blocks.terms(blocks.figures(block_log(offset=0.002)), 0.5)
+    assert found["input_gain"] == pytest.approx(1.8981, rel=1e-9)
+    assert found["reference_gain"] == pytest.approx(0.8991, rel=1e-9)
+    # mean inverse OTA gain (1/4000 + 1/4500) / 2 times the input gain
+    delta = -1.8981 * (1 / 4000 + 1 / 4500) / 2
+    assert found["delta"] == pytest.approx(delta, rel=1e-6)
+    assert found["alpha"] == pytest.approx(1.8981 / (1 + delta) - 2, abs=1e-9)
+    assert found["beta"] == pytest.approx(0.8991 / (1 + delta) - 1, abs=1e-9)
+    assert found["offset"] == pytest.approx(0.002, abs=1e-9)
     assert found["threshold"] == pytest.approx(0.0004)
     assert [gain for _, gain in found["gains"]] == pytest.approx([4000.0, 4500.0, 4500.0, 4000.0], rel=1e-6)
+
+
+def test_gains_follow_the_held_input_not_the_source():
+    # The stage holding 0.3% more than the source leaves both gains as they are.
+    for hold in (1.0, 1.003, 0.997):
+        found = blocks.terms(blocks.figures(block_log(hold=hold, hold_offset=-1e-3)), 0.5)
+        assert found["input_gain"] == pytest.approx(1.8981, rel=1e-9)
+        assert found["reference_gain"] == pytest.approx(0.8991, rel=1e-9)
+
+
+def test_delta_is_negative_with_a_larger_input_gain():
+    # Input gain above one plus the reference gain gave a positive delta when alpha equalled beta.
+    found = blocks.terms(blocks.figures(block_log(input_gain=1.9008, reference_gain=0.8989)), 0.5)
+    assert found["delta"] < 0
+    assert found["alpha"] != pytest.approx(found["beta"], abs=1e-4)
+
+
+def test_lower_ota_gain_gives_a_larger_gain_error():
+    high = blocks.terms(blocks.figures(block_log(gains=(8000.0, 9000.0, 9000.0, 8000.0))), 0.5)
+    low = blocks.terms(blocks.figures(block_log(gains=(4000.0, 4500.0, 4500.0, 4000.0))), 0.5)
+    assert low["delta"] == pytest.approx(2 * high["delta"], rel=1e-6)
+
+
+def scaled_own(text, factor):
+    """The log with the stage's held input alone scaled by factor."""
+    lines = []
+    for line in text.strip().split("\n"):
+        name, value = line.split(" = ")
+        lines.append(f"{name} = {float(value) * factor:.12e}" if name.startswith("own_") else line)
+    return "\n".join(lines) + "\n"
+
+
+def test_held_input_off_the_source_fails():
+    text = block_log()
+    assert blocks.figures(scaled_own(text, 1.01)).own[1] == pytest.approx(1.01 * 1.003 * 0.25 - 1.01 * 6e-4)
+    for factor in (2.0, 0.5, -1.0):
+        with pytest.raises(blocks.BlockError, match="held input"):
+            blocks.figures(scaled_own(text, factor))
 
 
 def test_reference_gain_uses_the_reference():
@@ -70,6 +112,8 @@ def test_missing_and_garbled_logs_fail():
     text = block_log()
     with pytest.raises(blocks.BlockError, match="held_3"):
         blocks.figures("\n".join(line for line in text.split("\n") if not line.startswith("held_3")))
+    with pytest.raises(blocks.BlockError, match="own_6"):
+        blocks.figures("\n".join(line for line in text.split("\n") if not line.startswith("own_6")))
     with pytest.raises(blocks.BlockError):
         blocks.figures(text.replace("held_2 = ", "held_2 = nan"))
     with pytest.raises(blocks.BlockError, match="off its swing"):
@@ -79,8 +123,8 @@ def test_missing_and_garbled_logs_fail():
 
 
 def test_equivalent_radix_of_one_cell_is_its_input_gain():
-    found = blocks.terms(blocks.figures(block_log(ratio=0.9, closed=0.999)), 0.5)
-    assert blocks.equivalent_radices(found) == pytest.approx((1.9 * 0.999, 1.9 * 0.999), rel=1e-9)
+    found = blocks.terms(blocks.figures(block_log(input_gain=1.8949)), 0.5)
+    assert blocks.equivalent_radices(found) == pytest.approx((1.8949, 1.8949), rel=1e-9)
 
 
 def test_equivalent_radices_follow_the_paper():
@@ -144,7 +188,7 @@ def test_sndr_bad_record_fails():
 
 
 def test_trim_recovers_model_radix():
-    found = blocks.terms(blocks.figures(block_log(ratio=0.8975, closed=0.9994)), 0.5)
+    found = blocks.terms(blocks.figures(block_log(input_gain=1.8949, reference_gain=0.8989)), 0.5)
     stage = blocks.stage(found)
     trimmed = radix.calibrate(calibration_frames(stage, stage))
     assert trimmed == pytest.approx(blocks.equivalent_radices(found), rel=3e-5)

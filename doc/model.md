@@ -4,7 +4,7 @@ The Python model in model/ converts with two stages written in the terms of Sect
 
     Vo = (1 + delta)((2 + alpha) Vi - D (1 + beta) Vref),   D = +1, -1, or 0 for the mid level
 
-and weights the decisions by the equivalent radices r_i = (1 + beta_i)(1 + delta_i)(2 + alpha_(i+1)) / (1 + beta_(i+1)). In our flip-over stage the input and the reference see the same Cs and Cf, so alpha equals beta, and the stage's two gains fix all three terms: the input gain is (1 + delta)(1 + Cs/Cf), the reference gain (1 + delta) Cs/Cf, and 1 + delta is their difference.
+and weights the decisions by the equivalent radices r_i = (1 + beta_i)(1 + delta_i)(2 + alpha_(i+1)) / (1 + beta_(i+1)). A block run gives each stage's input gain G_in = (1 + delta)(2 + alpha) and reference gain G_ref = (1 + delta)(1 + beta), so the radices are r_A = G_ref_A G_in_B / G_ref_B and r_B = G_ref_B G_in_A / G_ref_A, whatever the split into the three terms. We take 1 + delta as the closed loop's 1 / (1 + 1/(A f)) with the OTA gain A of the same run and f = 1 / (2 + alpha), which comes to 1 + delta = 1 - G_in / A, so delta is always negative. Alpha and beta take the rest, including the settling error at the 125 ns phase, so they differ by a few tenths of a percent even though the input and the reference see the same Cs and Cf.
 
 ## Block runs
 
@@ -20,9 +20,11 @@ benches/stage_block.sp runs one extracted cyc_mdac stage at the corner, loaded b
 | 5, 6 | +0.125, -0.125 | mid | +0.2375, -0.2375 | OTA gain |
 | 7 | 0 | mid | 0 | output offset |
 
-The residue is read as the charge that the next stage holds after its input switches open, so the gains carry the settling error at the real edge. The OTA's incremental gain between neighbouring mid-level outputs comes from the summing-node error of the same run, as in ota_gain, and gives the model its gain against output swing. A second comparator on the same clock sees a 6 mV differential ramp and gives the comparator threshold at the corner (no mismatch, so this is the systematic part alone).
+The residue is read as the charge that the next stage holds after its input switches open, so the gains carry the settling error at the real edge. The stage's own held input is read in the same way after its own input switches open, and both gains are taken against it. This matters because the held charge of the stage reads 0.31% above the swing of the 1 kOhm source (0.501566 V for cases 1 and 3 against 0.5 V at tt), while in the converter each stage samples the other's held residue. Taken against the source, the input gain came out at 1.9008 at tt and the radix 0.31% above the one from major-carry jumps. Taken against the held input it is 1.89489.
 
-Stages A and B are the same drawn cell with the same load, so one run gives both, and the model's r_A and r_B are then both equal to the input gain. The block run does not include cyc_inmux, through which stage A samples stage B's residue.
+The OTA's incremental gain between neighbouring mid-level outputs comes from the summing-node error of the same run, as in ota_gain, and gives the model its gain against output swing. A second comparator on the same clock sees a 6 mV differential ramp and gives the comparator threshold at the corner (no mismatch, so this is the systematic part alone).
+
+Stages A and B are the same drawn cell, so one run gives both, and the model's r_A and r_B are then both equal to the input gain. The block run does not include cyc_inmux, through which stage A samples stage B's residue. The mux sits in stage B's output path only, and the converter's r_A and r_B differ by 6e-5 relative, which bounds its effect well inside the 0.1% of radix_agreement.
 
 ## Noise
 
