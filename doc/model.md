@@ -34,11 +34,17 @@ Every sampling leaves kT/C on both sides of the 38 units of 52 fF (64 uV rms dif
 
 `signoff sim signoff/cyclic_adc.toml model --corner CORNER` runs the stage deck, builds both stages, calibrates on the model's own four forced frames of 20 decisions with noise, and converts a -1 dBFS coherent tone of 409 cycles in 4,096 samples (49.9 kHz at 500 kS/s) into 13-bit codes of 14 decisions. It prints sndr_db with the trimmed radices and sndr_untrimmed_db with both radices at 1.9.
 
-| corner | input gain | delta | OTA gain, lowest (dB) | comparator threshold (mV) | sndr_db | sndr_untrimmed_db |
-|---|---|---|---|---|---|---|
-| tt | 1.9008 | +0.0019 | 71.81 | -0.26 | 68.74 | 67.87 |
+| corner | input gain | reference gain | delta | OTA gain, lowest (dB) | comparator threshold (mV) | sndr_db | sndr_untrimmed_db |
+|---|---|---|---|---|---|---|---|
+| tt | 1.89489 | 0.89891 | -0.00045 | 71.85 | -0.26 | 68.73 | 57.61 |
+| ss_cold | 1.89660 | 0.89826 | -0.00040 | 73.04 | -0.26 | 69.23 | 60.79 |
+| ff_hot | 1.89264 | 0.89950 | -0.00055 | 70.07 | -0.26 | 68.30 | 54.56 |
 
-The tt row is from the extracted stage. ss_cold and ff_hot have not been run yet. The positive delta says that the input gain exceeds 1 + Cs/Cf as the reference gain gives it, so the split into alpha, beta and delta is not yet right, and the model's radix sits 0.31% above the 1.89495 that adc_trim found at tt from major-carry jumps.
+All rows are from the extracted stage. ss_cold and ff_hot come from `signoff sim signoff/cyclic_adc.toml model --corner CORNER`. The tt row comes from the same stage deck run by ngspice alone, with the model bench's own code applied to its log. The untrimmed figure is low because the radix lies 0.2% to 0.4% below 1.9.
+
+The model's radix is the input gain, since both stages are the same cell. Against the radices that adc_trim found from major-carry jumps in the last CI run, before the stage deck took its gains against the held input, it lies within 0.003% at tt (1.89495 and 1.89483), 0.069% high at ss_cold (1.89542 and 1.89529) and 0.081% low at ff_hot (1.89418 and 1.89408). Note that the block run moves three times as much across the corners as the converter does, so the margin to the 0.1% of radix_agreement is thin at the outer corners. The cause of that spread has not been found yet.
+
+The block run takes 280 to 320 CPU-seconds a corner with KLU at reltol 3e-5. KLU gives the same figures at about 0.83 of the time. reltol 1e-4 took a further quarter off but moved the input gain by 1.7e-5 relative at tt, through the held input, so it was not taken.
 
 adc_trim runs the same stage deck after its converter runs and prints radix_error_pct, the worst stage's distance between its radix from major-carry jumps and the model's equivalent radix, in percent.
 
