@@ -11,29 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import blocks, radix, spectrum  # noqa: E402
-from model.cyclic import calibration_frames, convert  # noqa: E402
-
-SAMPLES = 4096
-# 409 of 4096 is prime and near a tenth of the sample rate
-CYCLES = 409
-LEVEL_DBFS = -1.0
-FULL_SCALE = 0.5
-DECISIONS = 14
-CAL_DECISIONS = 20
-SEED = 20240
-# The OTA's noise at the residue in the amplify phase, from the architecture's budget of 60 uV
-# referred to the input times the radix. ngspice has no periodic noise analysis.
-OTA_RMS = 60e-6 * 1.9
-
-
-def record(stage_a, stage_b, radices, rng, input_noise):
-    """Codes of the tone's record, each sample with its own sampling noise."""
-    codes = []
-    for vin in spectrum.tone(SAMPLES, CYCLES, FULL_SCALE * 10 ** (LEVEL_DBFS / 20)):
-        bits = convert(vin + rng.normal(0.0, input_noise), stage_a, stage_b, DECISIONS, rng=rng)
-        codes.append(radix.output_code(bits, *radices)[0])
-    return codes
-
+from model.cyclic import calibration_frames  # noqa: E402
+from model.spectrum import CAL_DECISIONS, CYCLES, SEED, record  # noqa: E402
 
 def main():
     header, netlist, folder = (os.environ.get(key) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
@@ -48,9 +27,7 @@ def main():
         sys.exit(f"model: {error}")
     print(f"block_cpu_seconds = {cpu:.1f}")
 
-    # Stages A and B are the same drawn cell under the same load, so one run gives both.
-    input_noise, residue_noise = blocks.noise(temperature, OTA_RMS)
-    stage_a = stage_b = blocks.stage(found, residue_noise)
+    stage_a, stage_b, input_noise, residue_noise = blocks.corner_model(found, temperature)
     rng = numpy.random.default_rng(SEED)
     radices = radix.calibrate(calibration_frames(stage_a, stage_b, CAL_DECISIONS, rng=rng))
 

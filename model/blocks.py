@@ -125,6 +125,11 @@ def terms(block, vref):
     }
 
 
+# The OTA's noise at the residue in the amplify phase, from the architecture's budget of 60 uV
+# referred to the input times the radix. ngspice has no periodic noise analysis.
+OTA_RMS = 60e-6 * 1.9
+
+
 def noise(temperature, ota_rms):
     """Input sampling and per-amplification noise, V rms differential.
 
@@ -183,3 +188,11 @@ def radix_error_pct(measured, model):
     if any(not 1.0 < value < 2.0 for value in list(measured) + list(model)):
         raise ValueError(f"a radix lies outside (1, 2): {measured}, {model}")
     return max(100 * abs(got / want - 1) for got, want in zip(measured, model))
+
+
+def corner_model(found, temperature):
+    """Stages A and B of the model from one block run, with their noise. Both are the same drawn cell
+    under the same load, so one run gives both."""
+    input_noise, residue_noise = noise(temperature, OTA_RMS)
+    both = stage(found, residue_noise)
+    return both, both, input_noise, residue_noise

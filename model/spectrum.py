@@ -4,6 +4,19 @@ import math
 
 import numpy
 
+from . import radix
+from .cyclic import convert
+
+
+SAMPLES = 4096
+# 409 of 4096 is prime and near a tenth of the sample rate
+CYCLES = 409
+LEVEL_DBFS = -1.0
+FULL_SCALE = 0.5
+DECISIONS = 14
+CAL_DECISIONS = 20
+SEED = 20240
+
 
 def tone(samples, cycles, amplitude, offset=0.0):
     """A coherent sine of cycles periods over samples points. cycles and samples share no factor."""
@@ -25,3 +38,12 @@ def sndr_db(codes, cycles):
     if signal <= 0 or rest <= 0:
         raise ValueError("the record holds no tone, or nothing but the tone")
     return 10 * math.log10(signal / rest)
+
+
+def record(stage_a, stage_b, radices, rng, input_noise):
+    """Codes of the tone's record, each sample with its own sampling noise."""
+    codes = []
+    for vin in tone(SAMPLES, CYCLES, FULL_SCALE * 10 ** (LEVEL_DBFS / 20)):
+        bits = convert(vin + rng.normal(0.0, input_noise), stage_a, stage_b, DECISIONS, rng=rng)
+        codes.append(radix.output_code(bits, *radices)[0])
+    return codes
