@@ -38,6 +38,11 @@ test: extract
 pending:
 	@cat signoff/pending
 
+# cyc_digital through the stock OpenROAD flow, into build/flow/
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run_flow.py
+
 # the drawn stage, into build/layout/cyc_mdac.gds, which signoff/cyc_mdac.toml reads
 layout:
 	$(PYTHON) layout/cyc_mdac.py
