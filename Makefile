@@ -42,6 +42,16 @@ rtl:
 pending:
 	@cat signoff/pending
 
+# cyc_digital's calibration against the model of each corner, into build/trim/, then one table
+TRIM_CORNERS := tt ss_cold ff_hot
+.PHONY: trim
+trim: extract
+	rm -f $(TRIM_CORNERS:%=build/trim/%.json)
+	for corner in $(TRIM_CORNERS); do \
+		signoff sim $(CONFIG) trim --corner $$corner --out build/trim/sim_$$corner > build/trim_$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) trim/table.py $(TRIM_CORNERS)
+
 # cyc_digital through the stock OpenROAD flow, into build/flow/
 .PHONY: flow
 flow:

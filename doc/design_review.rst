@@ -26,17 +26,21 @@ cell names another run. Nothing in a "pending" cell has been run yet.
      - ``tests/test_radix.py``: both cases land within 0.005 % of the closed form after 1,024
        updates at 2^-20 (pass), and the 66 dB case on 14 decisions still misses by more than
        0.1 % (pass). seq_timing counts 22 phases in a calibration frame at all three corners.
-       adc_trim takes r_A and r_B from four transistor calibration frames (see R8 for the run).
-       The agreement with the model's radices (radix_agreement) is pending until the model
-       takes its block parameters.
+       adc_trim takes r_A and r_B from four transistor calibration frames (see R8 for the run),
+       and prints radix_error_pct against the model's equivalent radix from the stage's block run
+       at the same corner (benches/stage_block.sp, gains taken against the stage's own held
+       input). The cocotb bench (``make rtl``) checks that cyc_digital's engine gives the
+       floating-point calibration's trim words from 20-decision frames.
    * - R2
      - high
      - One DOUT line changing every 125 ns loses every stage B decision at 4 MHz.
      - DOUT_A and DOUT_B, each held for a cycle. DOUT_A is sampled on the rising edge and
        DOUT_B on the falling edge.
      - seq_timing: 56 sampled bits and SOC over five frames, no error at tt, ss_cold and
-       ff_hot. adc_trim reads both lines at those edges and checks SOC on every frame. The RTL
-       bench is pending.
+       ff_hot. adc_trim reads both lines at those edges and checks SOC on every frame.
+       cyc_digital samples DOUT_A on rising and DOUT_B on falling edges, and its cocotb bench
+       (rtl bench, 47 normal frames and a calibration) passes with no failure. The planted fault
+       dout_b_rising (DOUT_B on the rising edge) fails it.
    * - R3
      - high
      - A CMFB referenced to VCM alone leaves the output common mode off by the controlled gate's
@@ -50,8 +54,10 @@ cell names another run. Nothing in a "pending" cell has been run yet.
        67.4 dB at 85 C before distortion.
      - Cc near 2 pF with a nulling resistor, and a 13-bit output code.
      - cyc_ota has 1.8 pF a side with a 2.7 kOhm rppd nulling resistor. ``model.radix.output_code``
-       keeps 13 bits. The noise figure (sndr_trimmed at ff_hot, from .noise) is pending until
-       the model exists.
+       and cyc_digital keep 13 bits. The model bench gives sndr_trimmed of 68.7, 69.2 and 68.3 dB
+       at tt, ss_cold and ff_hot (``signoff sim signoff/cyclic_adc.toml model``, extracted stage,
+       see doc/model.md), with kT/C from the drawn capacitors and the OTA's amplify-phase noise
+       still taken from the 60 uV budget rather than a .noise run (listed in ``signoff/pending``).
    * - R5
      - medium
      - Full-scale input wraps a 12-bit code to 0, and a small stage offset reads the top of the
@@ -59,15 +65,18 @@ cell names another run. Nothing in a "pending" cell has been run yet.
      - The code saturates at 0 and 8191 with an over-range flag, and DC test inputs stay within
        plus or minus 0.47 V.
      - ``tests/test_radix.py`` saturates all-ones and all-zeros frames (pass). adc_trim uses
-       eight inputs from -0.47 to +0.47 V and fails on an over-range code. RTL cases are pending.
+       eight inputs from -0.47 to +0.47 V and fails on an over-range code. The rtl bench drives
+       cyc_digital with inputs of plus and minus 0.7 V for all-ones and all-zeros words and
+       checks code and over_range against the bit-accurate model (no failure).
    * - R6
      - medium
      - Forcing stepped on SOC changes FORCE_VAL about 1 ns from the edge where D2 is forced.
      - CAL, FORCE_SEL and FORCE_VAL are latched at the start of a frame's tracking and held for
        the frame.
      - seq_timing changes the three pins in the middle of frames and finds D1 forced to 1 and
-       D2 forced to 0 in the next frames only, at all three corners. The engine's side (changes
-       only after raw_valid) is pending with the RTL.
+       D2 forced to 0 in the next frames only, at all three corners. cyc_digital changes the
+       three pins only on the edge where a frame completes, and the rtl bench fails on any other
+       change, with cal_start raised in the middle of a normal frame (no failure).
    * - R7
      - low
      - Forced frames started at 1 us while the CMFB row allows 2 us, and clocks in reset were
@@ -221,7 +230,10 @@ last whole sign-off run.
      - high
      - The published proof case cannot reach 1e-5 with 20-decision frames.
      - The proof runs frames of 22 or more decisions and states its step and length.
-     - Pending with the model.
+     - The proof bench runs 24-decision frames, a step of 2^-20 and 1,024 updates from 1.95:
+       extracted radices 1.8999743 and 1.9614658 against the closed form 1.8999750 and
+       1.9614638, radix_error_ppm 1.93 against 10 (doc/model.md). With 20 decisions it is
+       8.1 ppm. The planted fault radix_update_sign (update with its sign reversed) fails it.
    * - R23
      - high
      - ota_loop rebuilt the stage's network inside the deck.

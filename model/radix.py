@@ -5,6 +5,8 @@ import math
 NOMINAL = 1.9
 STEP = 2.0 ** -20
 UPDATES = 1024
+# largest radix of 24 fractional bits below 2
+TOP = 2.0 - 2.0 ** -24
 CODE_BITS = 13
 
 
@@ -41,8 +43,8 @@ def calibrate(frames, radix_a=NOMINAL, radix_b=NOMINAL, step=STEP, updates=UPDAT
             radix_a -= step * (major_carry_jump(frames, 1, radix_a, radix_b) - 1.0)
         else:
             radix_b -= step * (major_carry_jump(frames, 2, radix_a, radix_b) - 1.0)
-        if not (1.0 < radix_a < 2.0 and 1.0 < radix_b < 2.0):
-            raise ValueError(f"the radices left (1, 2) at update {update}: {radix_a:.6f}, {radix_b:.6f}")
+        # held in [1, 2) as the logic holds them, so that a calibration that runs away ends at a limit
+        radix_a, radix_b = min(max(radix_a, 1.0), TOP), min(max(radix_b, 1.0), TOP)
     return radix_a, radix_b
 
 

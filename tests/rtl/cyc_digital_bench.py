@@ -33,8 +33,11 @@ class Converter:
     """The sequencer and both stages: it latches CAL, FORCE_SEL and FORCE_VAL on the edge that starts a
     frame's tracking and drives DOUT_A, DOUT_B and SOC with the frame's decisions."""
 
-    def __init__(self, dut, report, seed):
+    def __init__(self, dut, report, seed, stages=None, forced=None):
         self.dut, self.report = dut, report
+        self.stages = stages or (STAGE_A, STAGE_B)
+        # decisions of each forcing's calibration frames, in place of the stages' own conversions
+        self.forced = forced or {}
         self.random = random.Random(seed)
         self.inputs = []
         self.stuck = None
@@ -54,7 +57,7 @@ class Converter:
         decisions = 20 if cal else 14
         force = (select + 1, value) if cal else None
         vin = 0.0 if cal else (self.inputs.pop(0) if self.inputs else self.random.uniform(-0.47, 0.47))
-        bits = cyclic.convert(vin, STAGE_A, STAGE_B, decisions, force=force)
+        bits = self.forced[force] if force in self.forced else cyclic.convert(vin, *self.stages, decisions, force=force)
         if self.stuck is not None:
             bits = [self.stuck] * decisions
         frame = {"track": edge, "cal": cal, "force": force, "vin": vin, "bits": bits,

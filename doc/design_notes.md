@@ -120,4 +120,12 @@ ngspice's default sparse solver served the stage benches, while the trim bench u
 
 ## Simulator stall during start-up at ff_hot (adc_trim)
 
-With the VB hold capacitor, the calibration run at ff_hot stopped 2.3 ns into the 10 ns release of RST_N with "timestep too small" at VREFP (CI run of the commit that added the capacitor). The stop is deterministic: the same deck stopped at the same instant on KLU and on the sparse solver, and with gmin at 1e-10. At that instant the stages are still slewing from power-up (stage B's output comes down from 1.25 V), and the time step had grown to 1.5 ns. The deck ran past that instant with RST_N rising over 20 ns, at reltol 5e-4, and with a 10 GOhm shunt on every node. The trim bench now releases reset over 20 ns, and a run that still stops this way is repeated once at reltol 5e-4 and says so in its output (repeated_NAME = 1).
+With the VB hold capacitor, the calibration run at ff_hot stopped 2.3 ns into the 10 ns release of RST_N with "timestep too small" at VREFP (CI run of the commit that added the capacitor). The stop is deterministic: the same deck stopped at the same instant on KLU and on the sparse solver, and with gmin at 1e-10. At that instant the stages are still slewing from power-up (stage B's output comes down from 1.25 V), and the time step had grown to 1.5 ns. The deck ran past that instant with RST_N rising over 20 ns, at reltol 5e-4, and with a 10 GOhm shunt on every node, and the first two went on through 26 CPU-minutes (most of the run) without another stop before they were ended. The trim bench now releases reset over 20 ns, and a run that still stops this way is repeated once at reltol 5e-4 and says so in its output (repeated_NAME = 1).
+
+## Model radix above the transistors' (model)
+
+The first block run gave an input gain of 1.9008 at tt, 0.31% above the 1.89495 that adc_trim found from major-carry jumps, and a delta of +0.0019, which a finite OTA gain cannot give. The deck divided the next stage's held residue by the source's voltage, but the stage itself held 0.501566 V for a 0.5 V source, 0.31% more, through the charge that its sampling switches leave. In the converter each stage samples the other's held charge, so that extra gain never appears in the loop. The gains are now taken against the stage's own held input, read with the same formula as the next stage's, and delta comes from the OTA's gain table. The input gain became 1.89489 at tt.
+
+## Logic too large for the CI's flow (cyc_digital)
+
+The first cyc_digital came out at 8,294 cells in the stock flow, 891 flip-flops of them, 322 of those holding the 14 code weights. It routed clean with 74 ns of setup slack, but detailed routing needed 56.5 of the flow's 67.8 CPU-minutes (1 h 40 min on two threads), far more than the CI run can hold. `make flow` runs it outside CI until the logic is smaller.
