@@ -64,6 +64,13 @@ layout:
 layout-png: layout
 	$(PYTHON) layout/plot_layout.py
 
+# the datasheet's curves, from the last sign-off run (build/signoff/cyclic_adc) and make trim, into doc/
+.PHONY: plots
+plots: layout-png
+	$(PYTHON) plots/dc_error.py
+	$(PYTHON) plots/settling.py
+	$(PYTHON) plots/spectrum.py --corner ff_hot
+
 # Magic's netlist of the drawn stage, then its fingers merged into the netlist that both configurations simulate
 extract: layout
 	signoff extract signoff/cyc_mdac.toml -D merged=

@@ -5,15 +5,13 @@ import argparse
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+from figure import save  # noqa: E402
+import matplotlib.pyplot as plt  # noqa: E402
 from adc_trim import DC_INPUTS  # noqa: E402
 from model import radix, readout  # noqa: E402
 
@@ -44,9 +42,7 @@ def main():
     axes.set_ylabel("error from best fit (LSB)")
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(args.out)
-    print(f"dc_error: wrote {args.out}")
+    save(figure, args.out, "dc_error")
 
 
 if __name__ == "__main__":

@@ -48,10 +48,12 @@ def main():
     RESULTS.mkdir(parents=True, exist_ok=True)
     result = {"corner": corner, "trim_a": words[0], "trim_b": words[1], "r_a": radices[0], "r_b": radices[1],
               "sndr_before_db": round(before, 2), "sndr_after_db": round(after, 2)}
-    (RESULTS / f"{corner}.json").write_text(json.dumps(result, indent=1) + "\n")
     for key, value in result.items():
         if key != "corner":
             print(f"{key} = {value}")
+    # the stage's terms go along, so that plots/spectrum.py can rebuild the model without simulating
+    result["terms"] = {key: found[key] for key in ("alpha", "beta", "delta", "offset", "threshold", "gains", "memory")}
+    (RESULTS / f"{corner}.json").write_text(json.dumps(result, indent=1) + "\n")
 
 
 if __name__ == "__main__":

@@ -87,6 +87,22 @@ Every port is labelled on its Metal3 track in the top cell, and so are the inner
 
 The picture doc/cyc_mdac_layout.png comes from `make layout-png`.
 
+## Model, logic and trim
+
+The Python model in model/ converts with the two stages in the terms of Section 2 of "An Extended Radix-Based Digital Calibration Technique for Multi-Stage ADC", Vo = (1 + delta)((2 + alpha) Vi - D (1 + beta) Vref), and weights the decisions by running products of the equivalent radices. Its terms come from a block run of the extracted stage at the same corner (benches/stage_block.sp): input and reference gains taken against the stage's own held input, delta from the OTA's gain table over the swing, the offset, the memory of the last residue and the comparator's threshold. kT/C comes from the drawn capacitors, and the OTA's amplify-phase noise is still the architecture's 60 uV budget. doc/model.md gives the details and the published proof case.
+
+cyc_digital (rtl/cyc_digital.sv) samples DOUT_A on rising and DOUT_B on falling edges, frames the decisions by SOC, weights a normal frame's 14 bits by code weights that it rebuilds from trim_a and trim_b, and holds the calibration engine, which drives CAL, FORCE_SEL and FORCE_VAL itself and measures the two radices. `make rtl` runs its Icarus reset test and its self-checking cocotb bench against the model. `make flow` takes it through the kit's stock OpenROAD flow (flow/), which routes it clean but takes 68 CPU-minutes, so the flow is not part of the CI run yet (see `signoff/pending`).
+
+`make trim` runs the production trim at each corner: the stage's block run builds the corner's model, cyc_digital calibrates in Icarus on the model's forced frames starting from radices of 1.9, the words go to build/trim/, and the model converts the tone again with them. The last run gave:
+
+| corner | trim_a | trim_b | r_A | r_B | SNDR before (dB) | SNDR after (dB) |
+|---|---|---|---|---|---|---|
+| tt | 58636 | 58624 | 1.894714 | 1.894531 | 57.64 | 68.88 |
+| ss_cold | 58747 | 58737 | 1.896408 | 1.896255 | 60.85 | 69.29 |
+| ff_hot | 58487 | 58475 | 1.892441 | 1.892258 | 54.60 | 68.54 |
+
+doc/datasheet.md states the trim procedure step by step, with the pins and the results.
+
 ## Setting up
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stay open in `signoff/pending`, the verdict is SIGNOFF OPEN.
@@ -112,10 +128,14 @@ The drawn stage is signed off on its own (16.7 CPU-minutes in the last CI run), 
 |---|---|
 | spice/ | one subcircuit a file |
 | benches/ | ngspice decks, their shared stage phases (stage_phases.inc), and the adc_trim and tolerance command benches |
-| model/ | Python: stage equations, radix calibration, output code, log reading |
+| model/ | Python: stage equations, block-run terms, radix calibration, output code, tone records, log reading, and the logic's bit-accurate arithmetic |
+| rtl/ | cyc_digital in SystemVerilog |
+| flow/ | the stock OpenROAD flow's configuration, SDC and script |
+| trim/ | `make trim`: the logic's calibration on each corner's model |
+| plots/ | the scripts of the datasheet's curves |
 | sizing/ | gm/ID and delay sweep decks with their table generators |
-| tests/ | pytest tests, and tests/faults/ with the planted faults |
+| tests/ | pytest tests, tests/rtl/ with the cocotb bench and reset test, tests/faults/ with the planted faults, tests/cases/ with inputs we wrote |
 | layout/ | the stage's layout script, the finger merge of its extracted netlist, and its picture script |
 | signoff/ | the copied limits, the configurations and the pending list |
 | crossings/ | the configuration of the crossing corners, which CI does not run |
-| doc/ | design review table and design notes |
+| doc/ | datasheet, design review table, design notes, model notes, crossings and the curves |
