@@ -19,10 +19,10 @@ from model import blocks, radix, readout  # noqa: E402
 PERIOD = 250e-9
 FIRST_RISE = 250e-9
 RESET_RELEASE = 0.3125e-6
-# A 2 ns edge stopped the normal-frame run at ss_cold with "timestep too small" 0.6 ns into the release,
-# and a 10 ns edge the calibration run at ff_hot 2.3 ns into it, each time while the stages were still
-# slewing from power-up. The ff_hot deck ran past that instant with a 20 ns edge.
-RESET_EDGE = 20e-9
+# A 2 ns edge stopped the normal-frame run at ss_cold with "timestep too small" 0.6 ns into the release.
+# With a 20 ns edge, SOC was never where the schedule expects it in the calibration run at ss_cold.
+# With 10 ns the calibration run at ff_hot stops 2.3 ns into the release and is repeated by the retry below.
+RESET_EDGE = 10e-9
 RAMP, RAMP_POINTS = 0.2e-6, 100
 WINDOW, WINDOW_STEP = 8e-9, 50e-12
 NORMAL_CYCLES, CAL_CYCLES = 8, 11

@@ -54,9 +54,8 @@ cell names another run. Nothing in a "pending" cell has been run yet.
        67.4 dB at 85 C before distortion.
      - Cc near 2 pF with a nulling resistor, and a 13-bit output code.
      - cyc_ota has 1.8 pF a side with a 2.7 kOhm rppd nulling resistor. ``model.radix.output_code``
-       and cyc_digital keep 13 bits. The model bench gives sndr_trimmed of 68.7, 69.2 and 68.3 dB
-       at tt, ss_cold and ff_hot (``signoff sim signoff/cyclic_adc.toml model``, extracted stage,
-       see doc/model.md), with kT/C from the drawn capacitors and the OTA's amplify-phase noise
+       and cyc_digital keep 13 bits. The model bench gives sndr_trimmed of 68.73, 69.23 and
+       68.30 dB at tt, ss_cold and ff_hot (extracted stage, see doc/model.md), with kT/C from the drawn capacitors and the OTA's amplify-phase noise
        still taken from the 60 uV budget rather than a .noise run (listed in ``signoff/pending``).
    * - R5
      - medium
@@ -133,7 +132,7 @@ last whole sign-off run.
      - An equalising switch across the first-stage outputs, closed with SR, at no static power.
      - settle runs eight cases, each decision and input once after a residue of the same sign
        and once after one of the other sign, and prints each. On the extracted stage the worst case
-       is 23.6 uV at tt, 28.4 uV at ss_cold and 32.3 uV at ff_hot. On the first-cut bench the switch
+       is 12.2 uV at tt, 19.3 uV at ss_cold and 22.3 uV at ff_hot. On the first-cut bench the switch
        alone took the ss_cold cases from 193, 189, 17 and 201 uV to 40, 40, 131 and 133 uV, so
        the history effect was about 150 uV of the full-scale cases (design notes).
    * - R11
@@ -152,7 +151,7 @@ last whole sign-off run.
        unchanged.
      - residue_settling on the schematic with estimated wire loads, 44.9 uV at ss_cold against
        the 60 uV aim and the 120 uV row (``signoff sim`` of settle, before the stage was drawn), and
-       28.4 uV at ss_cold on the extracted stage. The stage draws 318 uA at tt in both
+       19.3 uV at ss_cold on the extracted stage. The stage draws 318 uA at tt in both
        phases, as before.
    * - R13
      - medium
@@ -169,9 +168,10 @@ last whole sign-off run.
      - Copy B starts with its outputs and OTA held low by ``.ic`` from an operating point, because
        uic left each cap_cmim's inner node at 0 V and pulled the held nodes along. A third case
        ramps the supply from zero.
-     - cmfb_startup, worst of the three starts: 5.59 mV at tt, 5.81 mV at ss_cold and
-       20.99 mV at ff_hot, against 20 mV, on the extracted stage. The ff_hot figure
-       misses the row (2.0 mV on the schematic) and is listed in ``signoff/pending``.
+     - cmfb_startup, worst of the three starts: 1.53 mV at tt, 8.78 mV at ss_cold and
+       16.44 mV at ff_hot, against 20 mV, on the extracted stage. Before VB had its 1 pF hold
+       capacitor, ff_hot read 20.99 mV, because clock edges coupled into VB through the drawn
+       switches as each bank let go of it (design notes).
    * - R15
      - medium
      - ota_loop held its operating point with a behavioural source and 1 MH inductors and took
@@ -179,11 +179,10 @@ last whole sign-off run.
      - 1.1 MOhm rhigh resistors with a DC source across each Cf hold the real operating point at
        zero and plus and minus 0.5 V differential output. A Middlebrook probe cuts the loop at
        the OTA outputs. Ideal resistors in their place moved the margin by less than 0.3 degrees.
-     - ota_phase_margin, worst of the three outputs, on the extracted stage: 73.9 deg at tt,
-       72.7 deg at ss_cold and 71.1 deg at ff_hot. The planted fault (Miller capacitors at a
-       tenth of their area, drawn by the layout script from the patched netlist) gave 10.5 to 15.2
-       deg on its own run. The faults check that compares it with a clean run was stopped before
-       its clean run finished, so its verdict waits for the next CI run.
+     - ota_phase_margin, worst of the three outputs, on the extracted stage: 73.3 deg at tt,
+       72.3 deg at ss_cold and 70.4 deg at ff_hot. The planted fault (Miller capacitors at a
+       tenth of their area, drawn by the layout script from the patched netlist) fails the row
+       in the faults check.
    * - R16
      - medium
      - DOUT_A and SOC were pins and internal timing nodes at once.
@@ -224,7 +223,7 @@ last whole sign-off run.
        cyc_adc, which holds only instances and wires, stays included by path, because a listed
        parent would hide its children's layouts. The first failed run stops the other, and a
        stop of the bench kills both.
-     - adc_trim on the extracted stage: 0.0368, 0.3148 and 0.3203 LSB at tt, ss_cold and
+     - adc_trim on the extracted stage: 0.3505, no value (SOC error) and no value (time-out) LSB at tt, ss_cold and
        ff_hot against the 2 LSB row.
    * - R22
      - high
@@ -239,8 +238,8 @@ last whole sign-off run.
      - ota_loop rebuilt the stage's network inside the deck.
      - ota_loop instantiates cyc_mdac. The OTA outputs (ota_p, ota_n), the summing nodes and CMC
        are ports of cyc_mdac, and cyc_adc joins the OTA outputs to VOP and VON.
-     - ota_phase_margin on the extracted stage, worst of the three outputs: 73.9, 72.7 and
-       71.1 deg. ota_loop reaches the OTA's inner nets through the names that the extracted
+     - ota_phase_margin on the extracted stage, worst of the three outputs: 73.3, 72.3 and
+       70.4 deg. ota_loop reaches the OTA's inner nets through the names that the extracted
        netlist keeps from the schematic.
 
 Tolerance of the whole top (R19)
@@ -347,12 +346,4 @@ took 346 CPU seconds against 411 s with 1 ns and gave the same decisions, and th
 318 s for the first cut's. These four runs were scratch decks built with ``adc_trim.deck()`` and started
 from the operating point.
 
-The last CI run, with the drawn stage, took 244.4 CPU-minutes for the sign-off of
-signoff/cyclic_adc.toml and 16.7 for that of signoff/cyc_mdac.toml, 40 minutes of wall time on
-8 cores. adc_trim took 157 of them (24.8 to 25.8 CPU-minutes for each calibration run and 27.0 to
-27.7 for each DC run), about a fifth more than the 43.7 minutes of tt on the schematic stage. The rest went mostly to
-seq_timing and to the five stage benches, which simulate two extracted stages each. Magic's
-netlist of the stage made those benches about three times slower than the schematic, and merging
-its fingers (design notes) took that back to about 1.8 times. The 200 CPU-minutes aimed at are
-not met, and the figure stands in ``signoff/pending``. Trapezoidal integration would save about
-70 CPU-minutes in adc_trim but has to be tried again with the slower reset release first.
+The last CI run (commit 558b6bf) took 305.7 CPU-minutes for the sign-off of signoff/cyclic_adc.toml and 17.9 for that of signoff/cyc_mdac.toml, 68 minutes of wall time on 8 cores, while other simulations shared the machine. Each adc_trim run took 31 to 35 CPU-minutes against 25 to 28 in the run before, the DC run at ff_hot stopped after 22 minutes and was repeated, and the model bench and adc_trim's block run added about 5.5 CPU-minutes each a corner. KLU in settle, settle_fast, ota_gain, cmfb_start and seq_timing took a quarter to a third off those benches, and alter in place of reset took about a fifth off comp_offset. trtol 20 and trapezoidal integration for adc_trim were tried again and withdrawn after 'timestep too small' at ff_hot and ss_cold (design notes). The 200 CPU-minutes aimed at are not met, and the figure stands in ``signoff/pending``.

@@ -29,10 +29,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", type=Path, default=RUNS, help="adc_trim's folder of a sign-off run")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/dc_error.png")
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     args = parser.parse_args()
 
     figure, axes = plt.subplots(figsize=(5, 3), dpi=120)
-    for corner in CORNERS:
+    for corner in args.corners:
         log = args.runs / corner / "command.log"
         if not log.exists():
             sys.exit(f"dc_error: no trim bench log at {log}")

@@ -42,31 +42,37 @@ A normal conversion takes 8 clock cycles and gives 14 decisions. A calibration f
 
 ## Results
 
-Every figure below comes from the last whole run of `signoff run signoff/cyclic_adc.toml` (the CI run of the commit before the one that rebuilt the Miller-capacitor fault into the layout), from the bench named in each row. The MDAC stage in them is the extracted layout, with its fingers merged (see Drawn stage), and every other block is a schematic with estimated wire loads. A row's limit is the specification's, except the four sequencer rows, which are the project's own.
+Every figure below comes from the last whole run of `signoff run signoff/cyclic_adc.toml`, the CI run of commit 558b6bf, from the bench named in each row. The MDAC stage in them is the extracted layout, with its fingers merged (see Drawn stage), and every other block is a schematic with estimated wire loads. The model's rows come from the Python model built from the extracted stage's block run at the same corner. A row's limit is the specification's, except the four sequencer rows, which are the project's own.
 
 | row | bench | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| dc_linearity_tt, dc_linearity (LSB from the best-fit line) | adc_trim | at most 2 | 0.0368 | 0.3148 | 0.3203 |
-| power (mW) | adc_trim | at most 1.1, at tt | 0.820 | 0.481 | 1.287 |
-| residue_settling (uV) | settle | at most 120 | 23.6 | 28.4 | 32.3 |
-| ota_dc_gain (dB) | ota_gain | at least 66 | 71.8 | 73.0 | 70.1 |
-| ota_phase_margin (deg) | ota_loop | at least 60 | 73.9 | 72.7 | 71.1 |
-| cmfb_startup (mV) | cmfb_start | at most 20 | 5.59 | 5.81 | **20.99** (missed) |
+| dc_linearity_tt, dc_linearity (LSB from the best-fit line) | adc_trim | at most 2 | 0.3505 | no value (SOC error) | no value (time-out) |
+| power (mW) | adc_trim | at most 1.1, at tt | 0.820 | no value | no value |
+| radix_agreement (%, model against major-carry jumps) | adc_trim | at most 0.1 | 0.0015 | no value | no value |
+| sndr_trimmed (dB, model) | model | at least 66 | 68.73 | 69.23 | 68.30 |
+| sndr_untrimmed (dB, model, stretch) | model | printed | 57.61 | 60.79 | 54.56 |
+| sndr_typical (dB, model, stretch) | model | at least 68, at tt | 68.73 | | |
+| radix_proof (ppm, model) | proof | at most 10 | 1.93 | | |
+| residue_settling (uV) | settle | at most 120 | 12.2 | 19.3 | 22.3 |
+| ota_dc_gain (dB) | ota_gain | at least 66 | 71.9 | 72.9 | 70.1 |
+| ota_phase_margin (deg) | ota_loop | at least 60 | 73.3 | 72.3 | 70.4 |
+| cmfb_startup (mV) | cmfb_start | at most 20 | 1.53 | 8.78 | 16.44 |
 | bias_startup (%) | bias_start | at most 5 | 0 | 0 | 0 |
 | comparator_offset (mV, sigma of 30 samples) | comp_offset | at most 6 | 3.52 | | |
-| settling_1msps (uV, stretch) | settle_fast | at most 120 | 267.5 | 4744 | 69.6 |
+| logic_bench, logic_reset (failures, unknown outputs) | rtl | 0 | 0, 0 | | |
+| settling_1msps (uV, stretch) | settle_fast | at most 120 | 326.4 | 5547 | 46.7 |
 | phase_nonoverlap (ns, project row) | seq_timing | at least 1.5 | 2.077 | 2.302 | 1.925 |
 | bottom_plate_lead (ns, project row) | seq_timing | at least 0.5 | 1.010 | 1.119 | 0.939 |
 | decision_to_reference (ns, project row) | seq_timing | at most 5 | 1.974 | 2.384 | 1.696 |
 | sequencer_errors (project row) | seq_timing | 0 | 0 | 0 | 0 |
 
-adc_trim, settle, settle_fast, ota_gain, ota_loop and cmfb_start simulate the extracted stage; bias_start, comp_offset and seq_timing use no part of it. The run's own table marks every row "schematic", because signoff/cyclic_adc.toml is a configuration of kind models, and its notes name the blocks that were simulated from SPICE (all but cyc_mdac).
+adc_trim, settle, settle_fast, ota_gain, ota_loop, cmfb_start and model simulate the extracted stage; bias_start, comp_offset and seq_timing use no part of it. The run's own table marks every row "schematic", because signoff/cyclic_adc.toml is a configuration of kind models, and its notes name the blocks that were simulated from SPICE (all but cyc_mdac).
 
-The radices that adc_trim measured from transistor major-carry jumps are r_A = 1.89495 and r_B = 1.89483 at tt (trim words 58651 and 58644), 1.89542 and 1.89529 at ss_cold, and 1.89418 and 1.89408 at ff_hot, lower than the schematic stage gave (1.8987 at tt) because of the summing nodes' wiring. The comparator offset is taken at tt alone, from 30 fixed-seed mismatch samples. The OTA's unity-gain frequency in the amplify-phase network, at the worst of zero and plus and minus 0.5 V output, is 22.9 MHz at tt, 16.0 MHz at ss_cold and 30.1 MHz at ff_hot (ota_loop). The power row holds at tt alone, so the other two corners are only printed.
+The radices that adc_trim measured from transistor major-carry jumps are r_A = 1.89488 and r_B = 1.89492 at tt (trim words 58647 and 58650), against the model's 1.89489 (radix_error_pct 0.0015). At ss_cold the calibration run found no SOC where its schedule expects it with the 20 ns reset release of that commit, and at ff_hot the DC run stopped at 6.75 us with 'timestep too small', was repeated at reltol 5e-4, and ran into the bench's 60-minute limit, so neither corner gave a value; the bench has since gone back to the 10 ns release and a 120-minute limit (design notes). In the CI run before (commit 9158cb9, 10 ns release) ss_cold gave 0.4307 LSB and 0.481 mW with r_A = 1.89533 and r_B = 1.89543. The model's radix from the stage's block run is 1.89489 at tt, 1.89660 at ss_cold and 1.89264 at ff_hot. The comparator offset is taken at tt alone, from 30 fixed-seed mismatch samples. The OTA's unity-gain frequency in the amplify-phase network, at the worst of zero and plus and minus 0.5 V output, is 22.9 MHz at tt, 15.9 MHz at ss_cold and 30.0 MHz at ff_hot (ota_loop). The power row holds at tt alone, so the other two corners are only printed.
 
 Outside CI, `make mismatch` runs 30 fixed-seed samples of the stage's offset, of Cs/Cf and of the comparator at every corner. Its last run gave a comparator sigma of 3.52, 3.10 and 4.07 mV at tt, ss_cold and ff_hot, Cs/Cf of 0.89903 with a sigma of 0.036 %, and a stage offset of 2.23 mV sigma referred to the input at tt, on the stage before its first-stage reset and class-AB output were added. The design review in doc/ gives the offset budget and the tolerance study of `make tolerance`.
 
-The rows that are not met or not built yet, with their reasons, are listed in `signoff/pending`: cmfb_startup at ff_hot on the extracted stage, the rows of the model and the logic, the agreement of the model's radices with the transistors, the 1 MS/s stretch row, the CMFB at the ff_cold crossing, the stage offset aim and the sign-off's CPU time.
+The rows that are not met or not built yet, with their reasons, are listed in `signoff/pending`: the stock flow's three rows of the logic, the OTA noise from .noise, the model's circuit fault, the 1 MS/s stretch row, the CMFB at the ff_cold crossing, the stage offset aim and the sign-off's CPU time.
 
 ## Drawn stage
 
@@ -74,15 +80,15 @@ cyc_mdac is drawn flat by `layout/cyc_mdac.py`, which places the kit's PCells (m
 
 Magic extracts every finger as a transistor of its own (326 for the stage's 96 devices), which made the stage's benches about three times slower. `make extract` writes Magic's netlist through `signoff extract` and folds the fingers back into one instance each with `layout/merge_fingers.py`, keeping every wiring capacitor. Both configurations simulate that netlist (their `extracted` key), and the sign-off checks that it matches the schematic. cyc_mdac stands in for its OTA and CMFB in signoff/cyclic_adc.toml, so settle, settle_fast, ota_gain, ota_loop, cmfb_start and adc_trim all run on the extracted stage.
 
-Every port is labelled on its Metal3 track in the top cell, and so are the inner nets that benches probe (cs_p, cf_p, cs_n, cf_n, vb, reset_cm). The last whole run of `signoff run signoff/cyc_mdac.toml` (the CI run, SIGNOFF PASS) gave:
+Every port is labelled on its Metal3 track in the top cell, and so are the inner nets that benches probe (cs_p, cf_p, cs_n, cf_n, vb, reset_cm). The last whole run of `signoff run signoff/cyc_mdac.toml` (the CI run of commit 558b6bf, SIGNOFF PASS) gave:
 
 | check or row | result |
 |---|---|
 | drc | no violation |
-| lvs | 186 devices and 27 ports match |
-| pex | 4176 fF of wiring capacitance |
-| area | 58,334 um2 (329 um by 177 um) |
-| residue_settling on the extracted stage with merged fingers (uV, at most 120) | 23.1 at tt, 27.8 at ss_cold, 30.4 at ff_hot |
+| lvs | 187 devices and 27 ports match |
+| pex | 4300 fF of wiring capacitance |
+| area | 61,903 um2 |
+| residue_settling on the extracted stage with merged fingers (uV, at most 120) | 11.5 at tt, 19.3 at ss_cold, 23.4 at ff_hot |
 | faults | unit_plate_open caught by lvs |
 
 The picture doc/cyc_mdac_layout.png comes from `make layout-png`.
@@ -107,7 +113,7 @@ doc/datasheet.md states the trim procedure step by step, with the pins and the r
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stay open in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
-Run the whole converter at the typical corner (about 27 minutes on two cores, 52 CPU-minutes in the last CI run):
+Run the whole converter at the typical corner (about 45 minutes on two cores, 71 CPU-minutes with the block run in the last CI run):
 
     make adc
 
@@ -115,9 +121,9 @@ Pass the tests (pytest, then `signoff run signoff/cyclic_adc.toml` over every be
 
     .ci/run
 
-`.ci/run` installs what it needs and then calls `make test`, which prints the CPU-minutes of the sign-off run (user and system time of every process below it). The last CI run took 40 minutes on 8 cores and ended SIGNOFF FAIL, on cmfb_startup at ff_hot (since listed in `signoff/pending`) and on the Miller-capacitor fault, which had not yet been rebuilt into the layout. It spent 244.4 CPU-minutes in the sign-off of signoff/cyclic_adc.toml (157 of them in adc_trim) and 16.7 in that of signoff/cyc_mdac.toml. The 200 CPU-minutes aimed at are not met yet, and the figure is listed in `signoff/pending`. Once that is done, `make test` alone runs the same tests. One bench at one corner runs with `make bench BENCH=ota_loop CORNER=ss_cold`, and `make sizing` sweeps the gm/ID and gate delay tables into build/sizing/. `make crossings` runs each block's shortest bench once at the crossings of process, supply, temperature and passives, outside CI (about 3 CPU-hours, results in doc/crossings.md).
+`.ci/run` installs what it needs and then calls `make test`, which prints the CPU-minutes of the sign-off run (user and system time of every process below it). The last CI run (commit 558b6bf) took 68 minutes on 8 cores, shared with other simulations, and ended SIGNOFF FAIL, because adc_trim gave no value at ss_cold and ff_hot (see Results). It spent 305.7 CPU-minutes in the sign-off of signoff/cyclic_adc.toml and 17.9 in that of signoff/cyc_mdac.toml, and the three planted faults of signoff/cyclic_adc.toml were caught. The 200 CPU-minutes aimed at are not met, and the figure is listed in `signoff/pending`. One bench at one corner runs with `make bench BENCH=ota_loop CORNER=ss_cold`, and `make sizing` sweeps the gm/ID and gate delay tables into build/sizing/. `make crossings` runs each block's shortest bench once at the crossings of process, supply, temperature and passives, outside CI (about 3 CPU-hours, results in doc/crossings.md). `make plots` draws the datasheet's curves from the last sign-off run and `make trim`.
 
-The drawn stage is signed off on its own (16.7 CPU-minutes in the last CI run), and its GDS and merged netlist must be built first. `make test` does both.
+The drawn stage is signed off on its own (17.9 CPU-minutes in the last CI run), and its GDS and merged netlist must be built first. `make test` does both.
 
     make extract
     signoff run signoff/cyc_mdac.toml

@@ -120,7 +120,7 @@ ngspice's default sparse solver served the stage benches, while the trim bench u
 
 ## Simulator stall during start-up at ff_hot (adc_trim)
 
-With the VB hold capacitor, the calibration run at ff_hot stopped 2.3 ns into the 10 ns release of RST_N with "timestep too small" at VREFP (CI run of the commit that added the capacitor). The stop is deterministic: the same deck stopped at the same instant on KLU and on the sparse solver, and with gmin at 1e-10. At that instant the stages are still slewing from power-up (stage B's output comes down from 1.25 V), and the time step had grown to 1.5 ns. The deck ran past that instant with RST_N rising over 20 ns, at reltol 5e-4, and with a 10 GOhm shunt on every node, and the first two went on through 26 CPU-minutes (most of the run) without another stop before they were ended. The trim bench now releases reset over 20 ns, and a run that still stops this way is repeated once at reltol 5e-4 and says so in its output (repeated_NAME = 1).
+With the VB hold capacitor, the calibration run at ff_hot stopped 2.3 ns into the 10 ns release of RST_N with "timestep too small" at VREFP (CI run of the commit that added the capacitor). The stop is deterministic: the same deck stopped at the same instant on KLU and on the sparse solver, and with gmin at 1e-10. At that instant the stages are still slewing from power-up (stage B's output comes down from 1.25 V), and the time step had grown to 1.5 ns. The deck ran past that instant with RST_N rising over 20 ns, at reltol 5e-4, and with a 10 GOhm shunt on every node, and the first two went on through 26 CPU-minutes (most of the run) without another stop before they were ended. A run that stops this way is now repeated once at reltol 5e-4 and says so in its output (repeated_NAME = 1). In the CI run of commit 558b6bf, with RST_N rising over 20 ns, the DC run at ff_hot stopped in the middle of a frame at 6.75 us and was repeated, and the calibration run at ss_cold never showed SOC where its schedule expects it, although the same run with a 10 ns release had converted in the CI run before. The trim bench went back to the 10 ns release, with the repeat for the stop at ff_hot.
 
 ## Model radix above the transistors' (model)
 
