@@ -1,0 +1,120 @@
+# Cyclic radix trim: datasheet
+
+Cyclic radix trim is a 12-bit, 500 kS/s cyclic ADC hard macro for a sensor-interface chip on IHP SG13G2 (sg13_lv devices, 1.14 to 1.26 V analog rail). Two identical flip-over MDAC stages pass the residue back and forth and resolve one bit in every 125 ns half-cycle of a 4 MHz clock, 14 raw decisions a conversion. The stages have a nominal radix of 1.9, so the comparators and OTAs may be off by about 25 mV without a missing decision. The logic block cyc_digital weights the raw bits by running products of the two stages' equivalent radices, which production test measures once from major-carry jumps and stores in fuses as two 16-bit trim words.
+
+The macro is delivered as hand-written SPICE for every analog block, a drawn and extracted MDAC stage (layout/cyc_mdac.py), a sequencer of sg13g2_stdcell gates, and synthesisable SystemVerilog for the logic (rtl/cyc_digital.sv).
+
+## Pins
+
+Converter (cyc_adc):
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | analog rail, 1.14 to 1.26 V |
+| INP, INN | input | differential input, 1.0 Vpp full scale around VCM, from up to 1 kOhm a leg |
+| VREFP, VREFN | input | references, 0.85 V and 0.35 V |
+| VCM | input | common mode, 0.6 V |
+| CLK | input | 4 MHz clock |
+| RST_N | input | reset, active low; clears the frame counter and the decision latches while the phases keep running |
+| CAL | input | calibration frame: stage A samples VCM on both plates, 20 decisions |
+| FORCE_SEL | input | forced bit in a calibration frame: low for bit 1, high for bit 2 |
+| FORCE_VAL | input | value of the forced bit |
+| DOUT_A | output | decisions of stage A (D1, D3, ...), each held for a cycle, sampled on the rising edge |
+| DOUT_B | output | decisions of stage B (D2, D4, ...), each held for a cycle, sampled on the falling edge |
+| SOC | output | high for the cycle in which DOUT_A carries D1 |
+
+Logic (cyc_digital), on the same 4 MHz clock:
+
+| port | direction | function |
+|---|---|---|
+| clk, rst_n | input | clock and asynchronous reset |
+| dout_a, dout_b, soc | input | from the converter's pins of the same names |
+| trim_a[15:0], trim_b[15:0] | input | trim words from the fuses, radix = 1 + word / 2^16 |
+| cal_start | input | starts a calibration |
+| raw[13:0], raw_valid | output | the 14 decisions of a normal frame, D1 in bit 13, valid for one cycle |
+| code[12:0], over_range | output | the 13-bit output code and its saturation flag |
+| cal, force_sel, force_val | output | drive the converter's CAL, FORCE_SEL and FORCE_VAL during a calibration |
+| ra_a[15:0], ra_b[15:0], cal_done | output | measured trim words, valid while cal_done is high |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply VDD | 1.14 | 1.2 | 1.26 | V |
+| temperature | -40 | 27 | 85 | C |
+| clock | | 4 | | MHz |
+| sample rate (8 clock cycles a conversion) | | 500 | | kS/s |
+| input, differential | -0.5 | | 0.5 | V |
+| VREFP, VREFN, VCM (each through 10 Ohm) | | 0.85, 0.35, 0.6 | | V |
+| source impedance of each input leg | | | 1 | kOhm |
+| load on DOUT_A, DOUT_B and SOC | | | 200 | fF |
+
+## Conversion
+
+A normal frame takes 8 clock cycles (16 phases of 125 ns). Stage A tracks the input for three phases, and comparator A gives D1 as the first phase ends. From then on the stages take turns: the one that samples hands its comparator's decision to the one that amplifies next. A calibration frame takes 11 cycles and gives 20 decisions. DOUT_A changes about 3 ns after a falling clock edge and DOUT_B after a rising edge, so each is sampled in the middle of its window.
+
+The output code of a frame of N decisions is
+
+    D_out = D_N + D_(N-1) r_A + D_(N-2) r_A r_B + ... + D_1 r_A^a r_B^b
+
+in which every weight is the running product of the radices of the stages that amplified the bits below it. cyc_digital scales D_out of a normal frame to 13 bits (8192 over the sum of the 14 weights), rounds it and saturates it to 0 and 8191 with over_range. Linearity is stated in 12-bit LSB of 1.0 V / 4096 = 244 uV.
+
+## Trim procedure
+
+Production test runs the calibration once a part, through cyc_digital:
+
+1. Power the macro up with RST_N low and the clock running, and keep it so for at least 2 us, so that the references, the bias and the common-mode feedback settle. Release RST_N.
+2. Raise cal_start. On the edge where the next frame completes, cyc_digital drives CAL high with FORCE_SEL low and FORCE_VAL high. The converter takes its frame inputs when a frame's tracking starts, so every change of the three pins takes effect one frame later, and cyc_digital changes them only on the edge where a frame completes.
+3. cyc_digital keeps the 20 decisions of one calibration frame for each forcing, in this order: bit 1 forced to 1, bit 1 forced to 0, bit 2 forced to 1, bit 2 forced to 0. It only accepts a frame that carries its forced value, and a frame that SOC starts again is dropped. Once it holds all four, it drives CAL, FORCE_SEL and FORCE_VAL low again.
+4. From the four frames it computes the major-carry jumps, D_out(forced 1) - D_out(forced 0), with bit 1 left out of both codes when bit 2 is forced, in units of the weight of D20. Starting from radices of 1.9 it updates r_A from bit 1 and r_B from bit 2 in turn, r[n+1] = r[n] - 2^-20 (mcj[n] - 1), 1,024 times in all, with 24 fractional bits. The four frames are kept and reused for every update.
+5. It presents the trim words (r - 1) 2^16 on ra_a and ra_b and raises cal_done.
+6. Test writes ra_a and ra_b into the fuses. In operation the fuses drive trim_a and trim_b, and cyc_digital rebuilds its 14 code weights within about 800 cycles of reset or of a change of the words.
+
+If no frame completes (no SOC, or DOUT stuck), cal_done never rises. `make trim` runs the same procedure with the logic in Icarus against the model of each corner.
+
+## Performance
+
+Every figure below comes from the CI run of the commit named under the table, from the bench that each row names, unless a row names another command. "Extracted" means the MDAC stage's drawn layout with its extracted wiring, "schematic" a block's SPICE with estimated wire loads, and "model" the Python model built from block runs of the extracted stage at the same corner. A limit is the specification's, except the sequencer's, which are the project's own.
+
+| figure | bench | source | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| DC error from the best-fit line, eight inputs (LSB) | adc_trim | transistors, extracted stage | at most 2 | 0.3505 | 0.4307 (commit 9158cb9) | no value (see below) |
+| power (mW) | adc_trim | transistors, extracted stage | at most 1.1 at tt | 0.820 | 0.481 (commit 9158cb9) | |
+| radix, model against major-carry jumps (%) | adc_trim | model and transistors | at most 0.1 | 0.0015 | | |
+| SNDR after trim, -1 dBFS tone near fs/10 (dB) | model | model | at least 66 | 68.73 | 69.23 | 68.30 |
+| SNDR with both radices at 1.9 (dB) | model | model | printed | 57.61 | 60.79 | 54.56 |
+| published proof case, radix error (ppm) | proof | model | at most 10 | 1.93 | | |
+| residue settling at the end of the 125 ns amplify phase (uV) | settle | extracted | at most 120 | 12.2 | 19.3 | 22.3 |
+| residue settling at 1 MS/s (uV, stretch) | settle_fast | extracted | at most 120 | 326.4 | 5547 | 46.7 |
+| lowest OTA DC gain over the 1.0 V swing (dB) | ota_gain | extracted | at least 66 | 71.9 | 72.9 | 70.1 |
+| phase margin in the amplify-phase network (deg) | ota_loop | extracted | at least 60 | 73.3 | 72.3 | 70.4 |
+| unity-gain frequency of that loop (MHz) | ota_loop | extracted | | 22.9 | 15.9 | 30.0 |
+| output common mode 2 us after power-up (mV) | cmfb_start | extracted | at most 20 | 1.53 | 8.78 | 16.44 |
+| bias current after supply ramps (%) | bias_start | schematic | at most 5 | 0 | 0 | 0 |
+| comparator offset, sigma of 30 samples (mV) | comp_offset | schematic | at most 6 | 3.52 | | |
+| phase non-overlap (ns) | seq_timing | schematic | at least 1.5 | 2.077 | 2.302 | 1.925 |
+| bottom-plate lead (ns) | seq_timing | schematic | at least 0.5 | 1.010 | 1.119 | 0.939 |
+| decision to reference switch (ns) | seq_timing | schematic | at most 5 | 1.974 | 2.384 | 1.696 |
+| logic bench failures, unknown outputs after reset | rtl | RTL | 0 | 0, 0 | | |
+
+The table is the CI run of commit 558b6bf. Its trim bench gave no value at ss_cold, where the calibration run with a 20 ns reset release never showed SOC where its schedule expects it, nor at ff_hot, where a DC run stopped with "timestep too small", was repeated, and reached the bench's time limit. The ss_cold figures shown are from the CI run of commit 9158cb9, with the 10 ns release that the bench uses again now. The trim words that the converter measured on itself at tt were 58647 and 58650 (r_A = 1.89488, r_B = 1.89492).
+
+Not met or not yet shown: the stock flow's rows of the logic (routed clean by `make flow`, but too long for CI), the OTA noise from a .noise run (the model takes the 60 uV budget), the stage's 1 mV offset aim, the CMFB common mode at the fast and cold crossing, and the 1 MS/s stretch row. `signoff/pending` lists each with its figure.
+
+## Curves
+
+![Spectra before and after trim](spectrum.png)
+
+The model's tone record at ff_hot, the worst corner for trimmed SNDR, with both radices at 1.9 and with the words that cyc_digital measured (`make trim`, then `make plots`).
+
+![DC error of the transistor converter](dc_error.png)
+
+Error of the eight DC inputs of adc_trim from their best-fit line at tt, in 12-bit LSB, with the radices that the converter measured on itself (`python3 plots/dc_error.py --corners tt`, from the logs of the CI run of commit 558b6bf, which gave no value at the other two corners).
+
+![Residue settling](settling.png)
+
+Residue error of each case of the settle bench at the end of the 125 ns amplify phase, on the extracted stage (`python3 plots/settling.py`, from the same CI run).
+
+![Layout of the MDAC stage](cyc_mdac_layout.png)
+
+The drawn MDAC stage, 61,903 um2 (`make layout-png`).
