@@ -3,7 +3,6 @@
 
 import math
 import os
-import re
 import signal
 import subprocess
 import sys
@@ -253,13 +252,7 @@ def mean_power(per_run):
 
 def drivers(netlist):
     """The kit buffers that the bench uses, unless the netlist of the cells holds them already."""
-    text = Path(netlist).read_text()
-    kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice").read_text()
-    parts = []
-    for cell in ("sg13g2_buf_1", "sg13g2_buf_4"):
-        if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text):
-            parts.append(re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends", kit)[0])
-    return "\n".join(parts) + "\n"
+    return blocks.kit_cells(netlist, ("sg13g2_buf_1", "sg13g2_buf_4"))
 
 
 def simulate(decks, folder, stop_on_failure=True, retry=None):
@@ -343,16 +336,12 @@ def main():
         text, wanted[name] = deck(name, conversions, header, netlist, vdd, vcm)
         decks[name] = text.replace(f'.include "{netlist}"', f'.include "{netlist}"\n.include "{folder}/drivers.spice"')
 
-    # the stage's block run for the model's radix, after the converter's runs so that two cores suffice
-    (folder / "kit_cells.spice").write_text(blocks.kit_cells(netlist))
-    block_deck = blocks.stage_deck(header, netlist, folder / "kit_cells.spice")
-
     try:
         logs = simulate(decks, folder, retry=tighter)
-        logs.update(simulate({"stage_block": block_deck}, folder))
-        frames, power = {}, []
+        # the stage's block run for the model's radix, after the converter's runs so that two cores suffice
         vref = float(os.environ["SIGNOFF_VREFP"]) - float(os.environ["SIGNOFF_VREFN"])
-        model_radices = blocks.equivalent_radices(blocks.terms(blocks.figures(logs["stage_block"][0]), vref))
+        model_radices = blocks.equivalent_radices(blocks.corner_stage(header, netlist, folder, vref)[0])
+        frames, power = {}, []
         for name, conversions in plans.items():
             values = readout.measures(logs[name][0], wanted[name])
             for index, conversion in enumerate(conversions):
