@@ -1,8 +1,8 @@
 // Logic of the cyclic converter: frame assembly, radix-weighted code and the radix calibration engine.
 // We sample DOUT_A on rising and DOUT_B on falling edges, frame the decisions by SOC, and weight a normal
-// frame's 14 bits by code weights that a background shift-and-add loop rebuilds from trim_a and trim_b.
-// On cal_start the engine collects one frame for each of the four forcings, changing CAL, FORCE_SEL and
-// FORCE_VAL only where a frame completes, and iterates all 1,024 radix updates on that one set of decisions.
+// frame's 14 bits by code weights rebuilt from trim_a and trim_b. On cal_start the engine collects one frame
+// for each of the four forcings and iterates all 1,024 radix updates on that one set of decisions.
+// The rebuild and the engine take turns on one shift-and-add unit, so each waits for the other to finish.
 
 module cyc_digital (
     input  logic        clk,
@@ -25,12 +25,21 @@ module cyc_digital (
     output logic        force_val
 );
 
-    localparam int WEIGHT_BITS = 23;  // 13 integer and 10 fractional bits of a code weight
     localparam int CODE_FRACTION = 10;
-    localparam int RUNNING_BITS = 31;  // running products with 16 fractional bits
-    localparam int ACC_BITS = 48;  // jumps with 24 fractional bits, and sign
+    localparam int WEIGHT_BITS = 13 + CODE_FRACTION;
+    localparam int SUM_BITS = WEIGHT_BITS + 1;
+    localparam int RUNNING_BITS = 30;  // sum of the running products, 16 fractional bits
+    localparam int VALUE_BITS = 45;  // jumps: sign, 20 integer and 24 fractional bits
     localparam logic [23:0] NOMINAL = 24'd15099494;  // 0.9 * 2^24
     localparam logic [9:0] LAST_UPDATE = 10'd1023;
+
+    // Integer bits that the weight of D1 .. D14 reaches over all pairs of trim words. The upper bits are
+    // never written, so synthesis drops them.
+    function automatic logic [WEIGHT_BITS-1:0] weight_mask(input int position);
+        int integer_bits;
+        integer_bits = position == 0 ? 13 : position == 1 ? 12 : position < 4 ? 11 : 10;
+        weight_mask = WEIGHT_BITS'((64'd1 << (integer_bits + CODE_FRACTION)) - 64'd1);
+    endfunction
 
     // input sampling
     logic a_q, b_q, soc_q;
@@ -61,36 +70,35 @@ module cyc_digital (
             history_1 <= history_0;
         end
 
-    // code weights
-    logic [13:0][WEIGHT_BITS-1:0] weight;
-    logic                         weights_ready;
+    // code weights, D1 D3 .. D13 and D2 D4 .. D14
+    logic [6:0][WEIGHT_BITS-1:0] weight_a, weight_b;
+    logic                        weights_ready;
 
     // frame assembly
     logic        active;
     logic [3:0]  pair;
     logic [2:0]  tag;
     logic [17:0] frame_bits;
-    logic [WEIGHT_BITS:0] code_sum;
+    logic [SUM_BITS-1:0] code_sum;
 
     wire         frame_cal = soc_q ? history_1[2] : tag[2];
     wire         complete = active && !soc_q && pair == (tag[2] ? 4'd9 : 4'd6);
     wire  [19:0] cal_bits = {frame_bits, a_q, b_q};
     wire  [3:0]  pair_now = soc_q ? 4'd0 : pair;
-    wire  [3:0]  slot_a = {pair_now[2:0], 1'b0};
-    wire  [3:0]  slot_b = {pair_now[2:0], 1'b1};
+    wire  [2:0]  entry_now = pair_now[2:0];
 
-    logic [WEIGHT_BITS:0] pair_sum;
+    logic [SUM_BITS-1:0] pair_sum;
     always_comb begin
         pair_sum = '0;
         if (!frame_cal && pair_now < 4'd7) begin
-            if (a_q) pair_sum = pair_sum + weight[slot_a];
-            if (b_q) pair_sum = pair_sum + weight[slot_b];
+            if (a_q) pair_sum = pair_sum + weight_a[entry_now];
+            if (b_q) pair_sum = pair_sum + weight_b[entry_now];
         end
     end
 
-    wire [WEIGHT_BITS:0] frame_sum = code_sum + pair_sum;
-    wire [WEIGHT_BITS:0] half_up = frame_sum + (WEIGHT_BITS + 1)'(1 << (CODE_FRACTION - 1));
-    wire [13:0]          rounded = half_up[WEIGHT_BITS:CODE_FRACTION];
+    // The sum starts from half an LSB, so its top bits are the rounded code.
+    wire [SUM_BITS-1:0] frame_sum = (soc_q ? SUM_BITS'(1 << (CODE_FRACTION - 1)) : code_sum) + pair_sum;
+    wire [13:0]         rounded = frame_sum[SUM_BITS-1:CODE_FRACTION];
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -112,7 +120,7 @@ module cyc_digital (
                 pair       <= 4'd1;
                 tag        <= history_1;
                 frame_bits <= {16'b0, a_q, b_q};
-                code_sum   <= pair_sum;
+                code_sum   <= frame_sum;
             end else if (active) begin
                 pair       <= pair + 4'd1;
                 frame_bits <= {frame_bits[15:0], a_q, b_q};
@@ -130,117 +138,41 @@ module cyc_digital (
             end
         end
 
-    // Code weights, rebuilt after reset and after every trim change. Running products W of D14 up to D1
-    // are summed in a first pass; a second pass rebuilds them and divides each by the sum, with
-    // 13 + 10 quotient bits, so a trim change takes effect within about 800 cycles.
-    localparam logic [1:0] W_IDLE = 2'd0, W_ADD = 2'd1, W_MULTIPLY = 2'd2, W_DIVIDE = 2'd3;
+    // Shared unit. The rebuild runs after reset and after every trim change: running products W of D14 up
+    // to D1 are summed in a first pass, and a second pass rebuilds them and divides each by the sum, with
+    // 13 + 10 quotient bits, in about 800 cycles. The engine's jump takes the place of W and uses the same
+    // multiplier, 24 steps of a radix fraction against 16 of a trim word.
+    localparam logic [3:0] IDLE = 4'd0, W_SUM = 4'd1, W_MULTIPLY = 4'd2, W_ACCUMULATE = 4'd3, W_DIVIDE = 4'd4,
+                           E_COLLECT = 4'd8, E_MULTIPLY = 4'd9, E_DIFFERENCE = 4'd10, E_ACCUMULATE = 4'd11,
+                           E_UPDATE = 4'd12, E_ROUND_A = 4'd13, E_ROUND_B = 4'd14;
 
-    logic [1:0]              weight_state;
+    logic [3:0]                   state;
+    logic signed [VALUE_BITS-1:0] value, partial;
+    logic [4:0]                   count;
+
     logic                    weight_pass, weights_stale;
     logic [3:0]              position;
-    logic [4:0]              weight_count;
     logic [15:0]             snap_a, snap_b;
-    logic [RUNNING_BITS-1:0] running, running_sum, partial, remainder;
+    logic [RUNNING_BITS-1:0] running_sum;
     logic [WEIGHT_BITS-1:0]  quotient;
 
-    wire [15:0]             multiplier = position[0] ? snap_a : snap_b;
-    wire [RUNNING_BITS-1:0] partial_next = (partial + (multiplier[weight_count[3:0]] ? running : '0)) >> 1;
-    wire [RUNNING_BITS-1:0] doubled = {remainder[RUNNING_BITS-2:0], 1'b0};
-    wire                    fits = doubled >= running_sum;
-    wire [WEIGHT_BITS-1:0]  quotient_next = {quotient[WEIGHT_BITS-2:0], fits};
+    logic             start_q, start_pending;
+    logic [3:0][19:0] store;
+    logic [3:0]       have;
+    logic [23:0]      fraction_a, fraction_b;
+    logic [9:0]       update;
+    logic [4:0]       index;
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            weight_state  <= W_IDLE;
-            weight_pass   <= 1'b0;
-            weights_stale <= 1'b1;
-            weights_ready <= 1'b0;
-            position      <= 4'd0;
-            weight_count  <= 5'd0;
-            snap_a        <= 16'd0;
-            snap_b        <= 16'd0;
-            running       <= '0;
-            running_sum   <= '0;
-            partial       <= '0;
-            remainder     <= '0;
-            quotient      <= '0;
-            weight        <= '0;
-        end else begin
-            case (weight_state)
-                W_IDLE:
-                    if (weights_stale || trim_a != snap_a || trim_b != snap_b) begin
-                        weights_stale <= 1'b0;
-                        snap_a        <= trim_a;
-                        snap_b        <= trim_b;
-                        running       <= RUNNING_BITS'(1) << 16;
-                        running_sum   <= '0;
-                        position      <= 4'd13;
-                        weight_pass   <= 1'b0;
-                        weight_state  <= W_ADD;
-                    end
+    wire engine_busy = state[3];
+    wire start_edge = cal_start && !start_q && !engine_busy;
+    wire rebuild = weights_stale || trim_a != snap_a || trim_b != snap_b;
 
-                W_ADD:
-                    if (!weight_pass) begin
-                        running_sum  <= running_sum + running;
-                        partial      <= '0;
-                        weight_count <= 5'd0;
-                        if (position == 4'd0) begin
-                            running     <= RUNNING_BITS'(1) << 16;
-                            position    <= 4'd13;
-                            weight_pass <= 1'b1;
-                        end else begin
-                            weight_state <= W_MULTIPLY;
-                        end
-                    end else begin
-                        remainder    <= running;
-                        quotient     <= '0;
-                        weight_count <= 5'd0;
-                        weight_state <= W_DIVIDE;
-                    end
+    // multiplier
+    wire [15:0] trim_word = position[0] ? snap_a : snap_b;
+    wire [23:0] step_fraction = index[0] ? fraction_b : fraction_a;
+    wire        multiply_bit = engine_busy ? step_fraction[count] : trim_word[count[3:0]];
 
-                W_MULTIPLY: begin
-                    partial      <= partial_next;
-                    weight_count <= weight_count + 5'd1;
-                    if (weight_count == 5'd15) begin
-                        running      <= running + partial_next;
-                        position     <= position - 4'd1;
-                        weight_state <= W_ADD;
-                    end
-                end
-
-                W_DIVIDE: begin
-                    remainder    <= fits ? doubled - running_sum : doubled;
-                    quotient     <= quotient_next;
-                    weight_count <= weight_count + 5'd1;
-                    if (weight_count == 5'(WEIGHT_BITS - 1)) begin
-                        weight[position] <= quotient_next;
-                        partial          <= '0;
-                        weight_count     <= 5'd0;
-                        if (position == 4'd0) begin
-                            weights_ready <= 1'b1;
-                            weight_state  <= W_IDLE;
-                        end else begin
-                            weight_state <= W_MULTIPLY;
-                        end
-                    end
-                end
-            endcase
-        end
-
-    // calibration engine
-    localparam logic [2:0] E_IDLE = 3'd0, E_COLLECT = 3'd1, E_STEP = 3'd2, E_MULTIPLY = 3'd3, E_UPDATE = 3'd4;
-
-    logic [2:0]                engine_state;
-    logic                      start_q;
-    logic [3:0][19:0]          store;
-    logic [3:0]                have;
-    logic [23:0]               fraction_a, fraction_b;
-    logic [9:0]                update;
-    logic [4:0]                index;
-    logic [4:0]                engine_count;
-    logic signed [ACC_BITS-1:0] jump, product;
-
-    // slots: 0 bit 1 forced 1, 1 bit 1 forced 0, 2 bit 2 forced 1, 3 bit 2 forced 0
+    // calibration slots: 0 bit 1 forced 1, 1 bit 1 forced 0, 2 bit 2 forced 1, 3 bit 2 forced 0
     wire [1:0] slot = {tag[1], ~tag[0]};
     wire       forced_bit = tag[1] ? cal_bits[18] : cal_bits[19];
     wire       accept = complete && tag[2] && forced_bit == tag[0];
@@ -253,11 +185,6 @@ module cyc_digital (
             if (!have_next[candidate]) missing = 2'(candidate);
     end
 
-    // Every operand is signed, so that the shifts are arithmetic.
-    localparam logic signed [ACC_BITS-1:0] NONE = '0;
-    localparam logic signed [ACC_BITS-1:0] ONE = ACC_BITS'(1) << 24;
-    localparam logic signed [ACC_BITS-1:0] HALF_STEP = ACC_BITS'(1) << 19;
-
     // Horner's rule over the differences of the two frames of one bit
     wire        second = update[0];
     wire [19:0] ones = store[{second, 1'b0}];
@@ -265,53 +192,183 @@ module cyc_digital (
     wire        counted = index > 5'd1 || !second;
     wire        one_bit = ones[5'd20 - index];
     wire        zero_bit = zeros[5'd20 - index];
-    wire signed [ACC_BITS-1:0] difference = !counted || one_bit == zero_bit ? NONE : one_bit ? ONE : -ONE;
+    wire        last_index = index == 5'd20;
 
-    wire [23:0] step_fraction = index[0] ? fraction_b : fraction_a;
-    wire signed [ACC_BITS-1:0] addend = step_fraction[engine_count] ? jump : NONE;
-    wire signed [ACC_BITS-1:0] product_next = (product + addend) >>> 1;
+    // The last difference also carries the update's -1 LSB and its rounding, 2^-24 (2^19 - 2^24), so the
+    // update is r -= jump >>> 20.
+    localparam logic signed [VALUE_BITS:0] ONE = (VALUE_BITS + 1)'(1) << 24;
+    localparam logic signed [VALUE_BITS:0] OFFSET = ((VALUE_BITS + 1)'(1) << 19) - ONE;
 
-    // r -= 2^-20 (jump - 1), rounded, kept within [1, 2)
-    wire signed [ACC_BITS-1:0] correction = (jump - ONE + HALF_STEP) >>> 20;
-    wire [23:0]                old_fraction = second ? fraction_b : fraction_a;
-    wire signed [ACC_BITS-1:0] moved = $signed({24'b0, old_fraction}) - correction;
-    wire [23:0]                new_fraction = moved < 0 ? 24'd0 : moved > 48'sh00FFFFFF ? 24'hFFFFFF : moved[23:0];
+    logic signed [VALUE_BITS:0] step_term;
+    always_comb
+        case ({last_index, counted && one_bit != zero_bit, one_bit})
+            3'b010:  step_term = -ONE;
+            3'b011:  step_term = ONE;
+            3'b100,
+            3'b101:  step_term = OFFSET;
+            3'b110:  step_term = OFFSET - ONE;
+            3'b111:  step_term = OFFSET + ONE;
+            default: step_term = '0;
+        endcase
 
-    function automatic logic [15:0] trim_of(input logic [23:0] fraction);
-        logic [24:0] rounded_up;
-        rounded_up = {1'b0, fraction} + 25'd128;
+    // One adder serves every step: a + b + carry_in.
+    wire [23:0] chosen_fraction = state == E_ROUND_B || (state == E_UPDATE && second) ? fraction_b : fraction_a;
+    wire [RUNNING_BITS:0] doubled = {partial[RUNNING_BITS-1:0], 1'b0};
+
+    logic signed [VALUE_BITS:0] term_a, term_b;
+    logic                       carry_in;
+    always_comb begin
+        term_a   = (VALUE_BITS + 1)'(partial);
+        term_b   = '0;
+        carry_in = 1'b0;
+        case (state)
+            W_SUM: begin
+                term_a = (VALUE_BITS + 1)'(running_sum);
+                term_b = (VALUE_BITS + 1)'(value);
+            end
+            W_MULTIPLY, E_MULTIPLY: if (multiply_bit) term_b = (VALUE_BITS + 1)'(value);
+            W_ACCUMULATE, E_ACCUMULATE: term_b = (VALUE_BITS + 1)'(value);
+            W_DIVIDE: begin
+                term_a   = (VALUE_BITS + 1)'(doubled);
+                term_b   = ~(VALUE_BITS + 1)'(running_sum);
+                carry_in = 1'b1;
+            end
+            E_DIFFERENCE: term_b = step_term;
+            E_UPDATE: begin
+                term_a   = (VALUE_BITS + 1)'(chosen_fraction);
+                term_b   = ~((VALUE_BITS + 1)'(value) >>> 20);
+                carry_in = 1'b1;
+            end
+            E_ROUND_A, E_ROUND_B: begin
+                term_a = (VALUE_BITS + 1)'(chosen_fraction);
+                term_b = (VALUE_BITS + 1)'(128);
+            end
+            default: ;
+        endcase
+    end
+
+    wire        [VALUE_BITS+1:0] sum_wide = {term_a, 1'b1} + {term_b, carry_in};
+    wire signed [VALUE_BITS:0]   total = $signed(sum_wide[VALUE_BITS+1:1]);
+    wire signed [VALUE_BITS-1:0] halved = total[VALUE_BITS:1];
+
+    // divider
+    wire                   fits = !total[VALUE_BITS];
+    wire [WEIGHT_BITS-1:0] quotient_next = {quotient[WEIGHT_BITS-2:0], fits};
+
+    // radix kept within [1, 2)
+    wire [23:0] new_fraction = total[VALUE_BITS] ? 24'd0 : |total[VALUE_BITS-1:24] ? 24'hFFFFFF : total[23:0];
+
+    function automatic logic [15:0] trim_of(input logic [24:0] rounded_up);
         trim_of = rounded_up[24] ? 16'hFFFF : rounded_up[23:8];
     endfunction
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            engine_state <= E_IDLE;
-            start_q      <= 1'b0;
-            store        <= '0;
-            have         <= 4'b0;
-            fraction_a   <= NOMINAL;
-            fraction_b   <= NOMINAL;
-            update       <= 10'd0;
-            index        <= 5'd1;
-            engine_count <= 5'd0;
-            jump         <= '0;
-            product      <= '0;
-            cal          <= 1'b0;
-            force_sel    <= 1'b0;
-            force_val    <= 1'b0;
-            cal_done     <= 1'b0;
-            ra_a         <= 16'd0;
-            ra_b         <= 16'd0;
+            state         <= IDLE;
+            value         <= '0;
+            partial       <= '0;
+            count         <= 5'd0;
+            weight_pass   <= 1'b0;
+            weights_stale <= 1'b1;
+            weights_ready <= 1'b0;
+            position      <= 4'd0;
+            snap_a        <= 16'd0;
+            snap_b        <= 16'd0;
+            running_sum   <= '0;
+            quotient      <= '0;
+            weight_a      <= '0;
+            weight_b      <= '0;
+            start_q       <= 1'b0;
+            start_pending <= 1'b0;
+            store         <= '0;
+            have          <= 4'b0;
+            fraction_a    <= NOMINAL;
+            fraction_b    <= NOMINAL;
+            update        <= 10'd0;
+            index         <= 5'd1;
+            cal           <= 1'b0;
+            force_sel     <= 1'b0;
+            force_val     <= 1'b0;
+            cal_done      <= 1'b0;
+            ra_a          <= 16'd0;
+            ra_b          <= 16'd0;
         end else begin
             start_q <= cal_start;
+            if (start_edge) begin
+                start_pending <= 1'b1;
+                cal_done      <= 1'b0;
+            end
 
-            case (engine_state)
-                E_IDLE:
-                    if (cal_start && !start_q) begin
-                        have         <= 4'b0;
-                        cal_done     <= 1'b0;
-                        engine_state <= E_COLLECT;
+            case (state)
+                IDLE:
+                    if (rebuild) begin
+                        weights_stale <= 1'b0;
+                        snap_a        <= trim_a;
+                        snap_b        <= trim_b;
+                        value         <= VALUE_BITS'(1) << 16;
+                        running_sum   <= '0;
+                        position      <= 4'd13;
+                        weight_pass   <= 1'b0;
+                        state         <= W_SUM;
+                    end else if (start_pending || start_edge) begin
+                        start_pending <= 1'b0;
+                        have          <= 4'b0;
+                        state         <= E_COLLECT;
                     end
+
+                // code weights
+                W_SUM: begin
+                    running_sum <= total[RUNNING_BITS-1:0];
+                    partial     <= '0;
+                    count       <= 5'd0;
+                    state       <= W_MULTIPLY;
+                    if (position == 4'd0) begin
+                        value       <= VALUE_BITS'(1) << 16;
+                        partial     <= VALUE_BITS'(1) << 16;
+                        position    <= 4'd13;
+                        weight_pass <= 1'b1;
+                        quotient    <= '0;
+                        state       <= W_DIVIDE;
+                    end
+                end
+
+                W_MULTIPLY, E_MULTIPLY: begin
+                    partial <= halved;
+                    count   <= count + 5'd1;
+                    if (count == (engine_busy ? 5'd23 : 5'd15))
+                        state <= engine_busy ? E_DIFFERENCE : W_ACCUMULATE;
+                end
+
+                // In the second pass the new W is also the dividend.
+                W_ACCUMULATE: begin
+                    value    <= total[VALUE_BITS-1:0];
+                    partial  <= total[VALUE_BITS-1:0];
+                    position <= position - 4'd1;
+                    quotient <= '0;
+                    count    <= 5'd0;
+                    state    <= weight_pass ? W_DIVIDE : W_SUM;
+                end
+
+                W_DIVIDE: begin
+                    partial  <= fits ? total[VALUE_BITS-1:0] : VALUE_BITS'(doubled);
+                    quotient <= quotient_next;
+                    count    <= count + 5'd1;
+                    if (count == 5'(WEIGHT_BITS - 1)) begin
+                        for (int entry = 0; entry < 7; entry++)
+                            if (position[3:1] == 3'(entry)) begin
+                                if (position[0]) weight_b[entry] <= quotient_next & weight_mask(2 * entry + 1);
+                                else weight_a[entry] <= quotient_next & weight_mask(2 * entry);
+                            end
+                        partial <= '0;
+                        count   <= 5'd0;
+                        if (position == 4'd0) begin
+                            weights_ready <= 1'b1;
+                            state         <= IDLE;
+                        end else begin
+                            state <= W_MULTIPLY;
+                        end
+                    end
+                end
 
                 // Pins change only here, on the edge where a frame completes, which is never the edge
                 // where the sequencer takes them for the next frame.
@@ -321,38 +378,32 @@ module cyc_digital (
                         have <= have_next;
                         if (&have_next) begin
                             {cal, force_sel, force_val} <= 3'b000;
-                            fraction_a   <= NOMINAL;
-                            fraction_b   <= NOMINAL;
-                            update       <= 10'd0;
-                            index        <= 5'd1;
-                            jump         <= '0;
-                            engine_state <= E_STEP;
+                            fraction_a <= NOMINAL;
+                            fraction_b <= NOMINAL;
+                            update     <= 10'd0;
+                            index      <= 5'd1;
+                            value      <= '0;
+                            partial    <= '0;
+                            state      <= E_DIFFERENCE;
                         end else begin
                             {cal, force_sel, force_val} <= {1'b1, missing[1], ~missing[0]};
                         end
                     end
 
-                // A zero jump needs no product, which skips the first index and the leading zeros.
-                E_STEP:
-                    if (index == 5'd21) begin
-                        engine_state <= E_UPDATE;
-                    end else if (jump == 0) begin
-                        jump  <= difference;
-                        index <= index + 5'd1;
-                    end else begin
-                        product      <= '0;
-                        engine_count <= 5'd0;
-                        engine_state <= E_MULTIPLY;
-                    end
+                E_DIFFERENCE: begin
+                    partial <= total[VALUE_BITS-1:0];
+                    state   <= E_ACCUMULATE;
+                end
 
-                E_MULTIPLY: begin
-                    product      <= product_next;
-                    engine_count <= engine_count + 5'd1;
-                    if (engine_count == 5'd23) begin
-                        jump         <= jump + product_next + difference;
-                        index        <= index + 5'd1;
-                        engine_state <= E_STEP;
-                    end
+                // A zero jump needs no product, which skips the leading zeros.
+                E_ACCUMULATE: begin
+                    value   <= total[VALUE_BITS-1:0];
+                    partial <= '0;
+                    count   <= 5'd0;
+                    index   <= index + 5'd1;
+                    if (last_index) state <= E_UPDATE;
+                    else if (total == 0) state <= E_DIFFERENCE;
+                    else state <= E_MULTIPLY;
                 end
 
                 E_UPDATE: begin
@@ -360,17 +411,23 @@ module cyc_digital (
                     else fraction_a <= new_fraction;
                     update <= update + 10'd1;
                     index  <= 5'd1;
-                    jump   <= '0;
-                    engine_state <= E_STEP;
-                    if (update == LAST_UPDATE) begin
-                        ra_a         <= trim_of(fraction_a);
-                        ra_b         <= trim_of(new_fraction);
-                        cal_done     <= 1'b1;
-                        engine_state <= E_IDLE;
-                    end
+                    value  <= '0;
+                    state  <= update == LAST_UPDATE ? E_ROUND_A : E_DIFFERENCE;
                 end
 
-                default: engine_state <= E_IDLE;
+                E_ROUND_A: begin
+                    partial <= total[VALUE_BITS-1:0];
+                    state   <= E_ROUND_B;
+                end
+
+                E_ROUND_B: begin
+                    ra_a     <= trim_of(partial[24:0]);
+                    ra_b     <= trim_of(total[24:0]);
+                    cal_done <= 1'b1;
+                    state    <= IDLE;
+                end
+
+                default: state <= IDLE;
             endcase
         end
 
