@@ -87,17 +87,10 @@ module cyc_digital (
     wire  [3:0]  pair_now = soc_q ? 4'd0 : pair;
     wire  [2:0]  entry_now = pair_now[2:0];
 
-    logic [SUM_BITS-1:0] pair_sum;
-    always_comb begin
-        pair_sum = '0;
-        if (!frame_cal && pair_now < 4'd7) begin
-            if (a_q) pair_sum = pair_sum + weight_a[entry_now];
-            if (b_q) pair_sum = pair_sum + weight_b[entry_now];
-        end
-    end
-
-    // The sum starts from half an LSB, so its top bits are the rounded code.
-    wire [SUM_BITS-1:0] frame_sum = (soc_q ? SUM_BITS'(1 << (CODE_FRACTION - 1)) : code_sum) + pair_sum;
+    wire use_pair = !frame_cal && pair_now < 4'd7;
+    wire [SUM_BITS-1:0] frame_sum = (soc_q ? SUM_BITS'(1 << (CODE_FRACTION - 1)) : code_sum)
+                                  + (use_pair && a_q ? SUM_BITS'(weight_a[entry_now]) : '0)
+                                  + (use_pair && b_q ? SUM_BITS'(weight_b[entry_now]) : '0);
     wire [13:0]         rounded = frame_sum[SUM_BITS-1:CODE_FRACTION];
 
     always_ff @(posedge clk or negedge rst_n)
