@@ -229,6 +229,46 @@ async def cyc_digital_bench(dut):
     if report.normal - before < 12:
         report.fail(f"only {report.normal - before} normal frames came out with the measured trim words")
 
+    # The weight rebuild and the engine share one unit. A request during a rebuild must wait for it, and
+    # a trim change during the engine's run must wait for the engine.
+    dut.trim_a.value, dut.trim_b.value = trim_a, trim_b
+    await ClockCycles(dut.clk, 10)
+    await pulse_cal_start(dut)
+    if int(dut.cal_done.value):
+        report.fail("cal_done stayed high after a request during a weight rebuild")
+    await ClockCycles(dut.clk, WEIGHT_CYCLES)
+    first = len(converter.frames)
+    converter.running = True
+    runner = cocotb.start_soon(converter.run())
+    for _ in range(QUIET_CYCLES):
+        later = converter.frames[first:]
+        if any(frame["cal"] for frame in later) and not later[-1]["cal"]:
+            break
+        await RisingEdge(dut.clk)
+    else:
+        report.fail("the request made during a weight rebuild was lost")
+    converter.running = False
+    await runner
+    await ClockCycles(dut.clk, 100)
+    dut.trim_a.value, dut.trim_b.value = words
+    won = await First(RisingEdge(dut.cal_done), ClockCycles(dut.clk, ENGINE_CYCLES))
+    if not isinstance(won, RisingEdge):
+        report.fail(f"cal_done did not rise within {ENGINE_CYCLES} cycles of the second calibration")
+    again = (int(dut.ra_a.value), int(dut.ra_b.value))
+    if again != words:
+        report.fail(f"trim words {again} from the calibration with a trim change, against {words}")
+    await ClockCycles(dut.clk, WEIGHT_CYCLES)
+    before = report.normal
+    converter.running = True
+    converter.inputs = [cases.uniform(-0.5, 0.5) for _ in range(12)]
+    runner = cocotb.start_soon(converter.run())
+    while converter.inputs:
+        await RisingEdge(dut.clk)
+    converter.running = False
+    await runner
+    if report.normal - before < 12:
+        report.fail(f"only {report.normal - before} normal frames came out after the trim change")
+
     # no code stream: a new request clears cal_done, which then stays low
     await pulse_cal_start(dut)
     await RisingEdge(dut.clk)
