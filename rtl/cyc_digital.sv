@@ -2,7 +2,7 @@
 // We sample DOUT_A on rising and DOUT_B on falling edges, frame the decisions by SOC, and weight a normal
 // frame's 14 bits by code weights rebuilt from trim_a and trim_b. On cal_start the engine collects one frame
 // for each of the four forcings and iterates all 1,024 radix updates on that one set of decisions.
-// The rebuild and the engine take turns on one shift-and-add unit, so each waits for the other to finish.
+// The rebuild and the engine take turns on one adder and multiplier, and each waits for the other.
 
 module cyc_digital (
     input  logic        clk,
@@ -87,6 +87,7 @@ module cyc_digital (
     wire  [3:0]  pair_now = soc_q ? 4'd0 : pair;
     wire  [2:0]  entry_now = pair_now[2:0];
 
+    // The sum starts from half an LSB, so its top bits are the rounded code.
     wire use_pair = !frame_cal && pair_now < 4'd7;
     wire [SUM_BITS-1:0] frame_sum = (soc_q ? SUM_BITS'(1 << (CODE_FRACTION - 1)) : code_sum)
                                   + (use_pair && a_q ? SUM_BITS'(weight_a[entry_now]) : '0)
@@ -133,8 +134,9 @@ module cyc_digital (
 
     // Shared unit. The rebuild runs after reset and after every trim change: running products W of D14 up
     // to D1 are summed in a first pass, and a second pass rebuilds them and divides each by the sum, with
-    // 13 + 10 quotient bits, in about 800 cycles. The engine's jump takes the place of W and uses the same
-    // multiplier, 24 steps of a radix fraction against 16 of a trim word.
+    // 13 + 10 quotient bits, in about 800 cycles. The engine's jump takes the place of W in the same
+    // shift-and-add multiplier, for 24 bits of a radix fraction instead of 16 of a trim word. A request
+    // that comes during a rebuild is held until it ends, and a trim change during a calibration waits for it.
     localparam logic [3:0] IDLE = 4'd0, W_SUM = 4'd1, W_MULTIPLY = 4'd2, W_ACCUMULATE = 4'd3, W_DIVIDE = 4'd4,
                            E_COLLECT = 4'd8, E_MULTIPLY = 4'd9, E_DIFFERENCE = 4'd10, E_ACCUMULATE = 4'd11,
                            E_UPDATE = 4'd12, E_ROUND_A = 4'd13, E_ROUND_B = 4'd14;
@@ -204,7 +206,7 @@ module cyc_digital (
             default: step_term = '0;
         endcase
 
-    // One adder serves every step: a + b + carry_in.
+    // one adder for every step
     wire [23:0] chosen_fraction = state == E_ROUND_B || (state == E_UPDATE && second) ? fraction_b : fraction_a;
     wire [RUNNING_BITS:0] doubled = {partial[RUNNING_BITS-1:0], 1'b0};
 
