@@ -23,11 +23,13 @@ def main():
 
     try:
         found, cpu = blocks.corner_stage(header, netlist, folder, vref)
+        ota_rms, next_rms, noise_cpu = blocks.corner_noise(header, netlist, folder)
     except blocks.BlockError as error:
         sys.exit(f"model: {error}")
     print(f"block_cpu_seconds = {cpu:.1f}")
+    print(f"noise_cpu_seconds = {noise_cpu:.1f}")
 
-    stage_a, stage_b, input_noise, residue_noise = blocks.corner_model(found, temperature)
+    stage_a, stage_b, input_noise, residue_noise = blocks.corner_model(found, temperature, ota_rms)
     rng = numpy.random.default_rng(SEED)
     radices = radix.calibrate(calibration_frames(stage_a, stage_b, CAL_DECISIONS, rng=rng))
 
@@ -46,6 +48,9 @@ def main():
     print(f"r_b_model = {blocks.equivalent_radices(found)[1]:.7f}")
     print(f"r_a_trim = {radices[0]:.7f}")
     print(f"r_b_trim = {radices[1]:.7f}")
+    # the amplify phase's own noise referred to the stage's held input, as the architecture budgets it
+    print(f"ota_noise_uv = {1e6 * ota_rms / found['input_gain']:.1f}")
+    print(f"next_stage_noise_uv = {1e6 * next_rms:.1f}")
     print(f"input_noise_uv = {1e6 * input_noise:.1f}")
     print(f"residue_noise_uv = {1e6 * residue_noise:.1f}")
     print(f"sndr_db = {trimmed:.3f}")

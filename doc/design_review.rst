@@ -56,7 +56,8 @@ cell names another run. Nothing in a "pending" cell has been run yet.
      - cyc_ota has 1.8 pF a side with a 2.7 kOhm rppd nulling resistor. ``model.radix.output_code``
        and cyc_digital keep 13 bits. The model bench gives sndr_trimmed of 68.73, 69.23 and
        68.30 dB at tt, ss_cold and ff_hot (extracted stage, see doc/model.md), with kT/C from the drawn capacitors and the OTA's amplify-phase noise
-       still taken from the 60 uV budget rather than a .noise run (listed in ``signoff/pending``).
+       taken from the 60 uV budget. With a .noise run of the stage in place of the budget they are
+       66.428, 67.936 and 65.265 dB, which misses sndr_trimmed at ff_hot (listed in ``signoff/pending``).
    * - R5
      - medium
      - Full-scale input wraps a 12-bit code to 0, and a small stage offset reads the top of the

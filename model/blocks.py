@@ -13,6 +13,7 @@ from .stage import TermStage
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "stage_block.sp"
+NOISE_DECK = ROOT / "benches" / "ota_noise.sp"
 CASES = 8
 # (input V differential, decision, mid level) of each case, as the deck lists them
 PLAN = [(0.0, 1, 0), (0.25, 1, 1), (0.0, 1, 0), (-0.25, 1, 1), (0.0, 0, 0), (0.125, 1, 1), (-0.125, 1, 1), (0.0, 1, 1)]
@@ -51,15 +52,28 @@ def kit_cells(netlist, names=KIT_CELLS):
     return "\n".join(parts) + "\n"
 
 
-def stage_deck(header, netlist, cells):
-    """The stage deck with its own includes of the schematic replaced by signoff's header and netlist."""
-    lines = DECK.read_text().split("\n")
+def bench_deck(deck, header, netlist, cells):
+    """A bench deck with its own includes of the schematic replaced by signoff's header and netlist."""
+    lines = deck.read_text().split("\n")
     body = [line for line in lines[1:] if not line.lower().startswith(".include ../spice/")]
-    body = [f'.include "{DECK.parent / "stage_phases.inc"}"' if line.strip() == ".include stage_phases.inc" else line
+    body = [f'.include "{deck.parent / "stage_phases.inc"}"' if line.strip() == ".include stage_phases.inc" else line
             for line in body]
     if len(body) != len(lines) - 6:
-        raise BlockError(f"{DECK.name} no longer holds the five schematic includes and stage_phases.inc")
+        raise BlockError(f"{deck.name} no longer holds the five schematic includes")
     return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', f'.include "{cells}"'] + body)
+
+
+def stage_deck(header, netlist, cells):
+    """The stage deck, which also includes stage_phases.inc."""
+    text = bench_deck(DECK, header, netlist, cells)
+    if f'.include "{DECK.parent / "stage_phases.inc"}"' not in text:
+        raise BlockError(f"{DECK.name} no longer includes stage_phases.inc")
+    return text
+
+
+def noise_deck(header, netlist, cells):
+    """The amplify-phase noise deck, whose includes are the five schematic cells."""
+    return bench_deck(NOISE_DECK, header, netlist, cells)
 
 
 def figures(text):
@@ -125,15 +139,83 @@ def terms(block, vref):
     }
 
 
-# The OTA's noise at the residue in the amplify phase, from the architecture's budget of 60 uV
-# referred to the input times the radix. ngspice has no periodic noise analysis.
-OTA_RMS = 60e-6 * 1.9
+# ota_noise.sp: the instances whose noise stays out of the amplify-phase figure, and the run's files
+SAMPLING_LOAD = ("xnext",)
+SPECTRUM = "noise_spectrum.raw"
+NOISE_WANTED = ["noise_output_difference", "noise_output_cm_error", "noise_hold_error_p", "noise_hold_error_n"]
+
+
+def raw_ascii(text):
+    """(names, rows) of an ngspice ASCII raw file of one real plot, rows as lists of floats."""
+    try:
+        head, values = text.split("Values:\n", 1)
+        count = int(re.search(r"^No\. Variables:\s*(\d+)", head, re.M)[1])
+        points = int(re.search(r"^No\. Points:\s*(\d+)", head, re.M)[1])
+        names = [line.split()[1] for line in head.split("Variables:\n", 1)[1].strip().split("\n")]
+        numbers = [float(value) for value in values.split()]
+    except (TypeError, ValueError, IndexError) as error:
+        raise BlockError(f"the noise spectrum is not an ASCII raw file of one real plot ({error})") from None
+    if len(names) != count or len(numbers) != points * (count + 1):
+        raise BlockError(f"the noise spectrum holds {len(names)} names and {len(numbers)} numbers, "
+                         f"not {count} names at {points} points")
+    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in names]
+    rows = [numbers[start + 1:start + 1 + count] for start in range(0, len(numbers), count + 1)]
+    return names, rows
+
+
+def source_instance(name):
+    """The top-level instance of a noise source, from its density's name (onoise_n.xdut.x5.nsg13_lv_pmos)."""
+    path = name[len("onoise_"):].split(".")
+    # OSDI devices and resistors inside subcircuits carry their type letter in front
+    if len(path) > 1 and len(path[0]) == 1:
+        path = path[1:]
+    return path[0]
+
+
+def integrate(frequency, density):
+    """Integral of a power density over a logarithmic sweep, trapezoidal in log frequency."""
+    total = 0.0
+    for index in range(1, len(frequency)):
+        low, high = frequency[index - 1], frequency[index]
+        if not 0 < low < high:
+            raise BlockError(f"the noise sweep is not increasing at {low:g} Hz")
+        total += 0.5 * (density[index - 1] * low + density[index] * high) * math.log(high / low)
+    return total
+
+
+def amplify_noise(text, left_out=SAMPLING_LOAD):
+    """(kept, left out) noise in V rms from the spectrum of ota_noise.sp, split by the sources' instances.
+
+    Each source's total density is kept and its parts (thermal, flicker and so on, which ngspice names
+    after the total) are dropped. The totals must add up to the output's density at every frequency."""
+    names, rows = raw_ascii(text)
+    if "frequency" not in names or "onoise_spectrum" not in names:
+        raise BlockError("the noise spectrum has no frequency or onoise_spectrum")
+    densities = {name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"}
+    sources = [index for index, name in enumerate(names) if name in densities
+               and not any(name[:cut] in densities for cut in range(len(name)) if name[cut] == "_")]
+    outside = [index for index in sources if source_instance(names[index]) in left_out]
+    if not outside or len(outside) == len(sources):
+        raise BlockError(f"the noise spectrum has {len(outside)} of its {len(sources)} sources in {', '.join(left_out)}")
+
+    frequency = [row[names.index("frequency")] for row in rows]
+    kept, dropped = [], []
+    for row in rows:
+        total = row[names.index("onoise_spectrum")] ** 2
+        left = sum(row[index] ** 2 for index in outside)
+        summed = sum(row[index] ** 2 for index in sources)
+        if not math.isclose(summed, total, rel_tol=1e-3):
+            raise BlockError(f"the noise sources add up to {summed:.4g} V^2/Hz against the output's {total:.4g}")
+        kept.append(summed - left)
+        dropped.append(left)
+    return math.sqrt(integrate(frequency, kept)), math.sqrt(integrate(frequency, dropped))
 
 
 def noise(temperature, ota_rms):
     """Input sampling and per-amplification noise, V rms differential.
 
-    Each sampling leaves kT/C on both sides. ota_rms is the OTA's own noise at the residue."""
+    Each sampling leaves kT/C on both sides. ota_rms is the stage's own noise at the residue in the
+    amplify phase, from corner_noise."""
     sampled = math.sqrt(2 * BOLTZMANN * (temperature + 273.15) / SAMPLING_CAP)
     return sampled, math.sqrt(sampled ** 2 + ota_rms ** 2)
 
@@ -144,12 +226,12 @@ def stage(found, noise_rms=0.0):
                      threshold=found["threshold"], gains=found["gains"], memory=found["memory"], noise=noise_rms)
 
 
-def run(header, netlist, folder, name="stage_block"):
-    """One ngspice run of the stage deck in folder/name, as (log text, CPU seconds)."""
+def run(header, netlist, folder, name="stage_block", deck=stage_deck, label="block"):
+    """One ngspice run of a bench deck in folder/name, as (log text, CPU seconds)."""
     place = Path(folder) / name
     place.mkdir(parents=True, exist_ok=True)
     (place / "kit_cells.spice").write_text(kit_cells(netlist))
-    (place / "deck.sp").write_text(stage_deck(header, netlist, place / "kit_cells.spice"))
+    (place / "deck.sp").write_text(deck(header, netlist, place / "kit_cells.spice"))
     began = time.monotonic()
     with open(place / "ngspice.log", "w") as log:
         job = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
@@ -161,7 +243,7 @@ def run(header, netlist, folder, name="stage_block"):
         raise BlockError(f"ngspice exited with {job.returncode} in {place}/ngspice.log")
     if "Transient op finished" in text:
         raise BlockError(f"the stage run's operating point needed ngspice's transient fallback ({place})")
-    print(f"block_seconds = {time.monotonic() - began:.1f}")
+    print(f"{label}_seconds = {time.monotonic() - began:.1f}")
     return text, cpu
 
 
@@ -169,6 +251,29 @@ def corner_stage(header, netlist, folder, vref):
     """Terms and CPU seconds of the stage at the corner that signoff set up."""
     text, cpu = run(header, netlist, folder)
     return terms(figures(text), vref), cpu
+
+
+def corner_noise(header, netlist, folder):
+    """The stage's own noise at the held residue in the amplify phase (V rms differential) at the corner
+    that signoff set up, the next stage's sampling noise left out of it, and CPU seconds."""
+    spectrum = Path(folder) / "ota_noise" / SPECTRUM
+    spectrum.unlink(missing_ok=True)
+    text, cpu = run(header, netlist, folder, "ota_noise", noise_deck, "noise")
+    try:
+        level = readout.measures(text, NOISE_WANTED)
+    except readout.ReadoutError as error:
+        raise BlockError(f"noise run: {error}") from None
+    # a stage that has fallen into its dead state sits with both outputs near a rail
+    if abs(level["noise_output_difference"]) > 0.005 or abs(level["noise_output_cm_error"]) > 0.05:
+        raise BlockError(f"the noise run's outputs sit {level['noise_output_difference']:.4f} V apart and "
+                         f"{level['noise_output_cm_error']:.4f} V off VCM")
+    if max(abs(level["noise_hold_error_p"]), abs(level["noise_hold_error_n"])) > 0.005:
+        raise BlockError(f"leakage moves the noise run's summing nodes {level['noise_hold_error_p']:.4f} V "
+                         "off the level that their resistors hold")
+    if not spectrum.exists():
+        raise BlockError(f"the noise run wrote no {spectrum}")
+    kept, left = amplify_noise(spectrum.read_text())
+    return kept, left, cpu
 
 
 def equivalent_radices(stage_a, stage_b=None):
@@ -190,9 +295,9 @@ def radix_error_pct(measured, model):
     return max(100 * abs(got / want - 1) for got, want in zip(measured, model))
 
 
-def corner_model(found, temperature):
+def corner_model(found, temperature, ota_rms):
     """Stages A and B of the model from one block run, with their noise. Both are the same drawn cell
     under the same load, so one run gives both."""
-    input_noise, residue_noise = noise(temperature, OTA_RMS)
+    input_noise, residue_noise = noise(temperature, ota_rms)
     both = stage(found, residue_noise)
     return both, both, input_noise, residue_noise

@@ -35,9 +35,11 @@ def main():
         sys.exit(f"spectrum: no result of make trim at {path}")
     found = json.loads(path.read_text())
     terms = dict(found["terms"], gains=[tuple(point) for point in found["terms"]["gains"]])
+    if "ota_noise" not in terms:
+        sys.exit(f"spectrum: {path} holds no OTA noise, so it predates the noise run; run make trim again")
 
     temperature = {"tt": 27.0, "ss_cold": -40.0, "ff_hot": 85.0}[args.corner]
-    stage_a, stage_b, input_noise, _ = blocks.corner_model(terms, temperature)
+    stage_a, stage_b, input_noise, _ = blocks.corner_model(terms, temperature, terms["ota_noise"])
     # the same draws as make trim's, calibration frames first, so the figures match its table
     rng = numpy.random.default_rng(spectrum.SEED)
     calibration_frames(stage_a, stage_b, spectrum.CAL_DECISIONS, rng=rng)

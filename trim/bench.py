@@ -28,9 +28,10 @@ def main():
 
     try:
         found, _ = blocks.corner_stage(header, netlist, folder, vref)
+        found["ota_noise"], _, _ = blocks.corner_noise(header, netlist, folder)
     except blocks.BlockError as error:
         sys.exit(f"trim: {error}")
-    stage_a, stage_b, input_noise, _ = blocks.corner_model(found, float(os.environ["SIGNOFF_TEMP"]))
+    stage_a, stage_b, input_noise, _ = blocks.corner_model(found, float(os.environ["SIGNOFF_TEMP"]), found["ota_noise"])
     rng = numpy.random.default_rng(spectrum.SEED)
     frames = calibration_frames(stage_a, stage_b, spectrum.CAL_DECISIONS, rng=rng)
 
@@ -52,7 +53,7 @@ def main():
         if key != "corner":
             print(f"{key} = {value}")
     # the stage's terms go along, so that plots/spectrum.py can rebuild the model without simulating
-    result["terms"] = {key: found[key] for key in ("alpha", "beta", "delta", "offset", "threshold", "gains", "memory")}
+    result["terms"] = {key: found[key] for key in ("alpha", "beta", "delta", "offset", "threshold", "gains", "memory", "ota_noise")}
     (RESULTS / f"{corner}.json").write_text(json.dumps(result, indent=1) + "\n")
 
 

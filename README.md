@@ -42,7 +42,7 @@ A normal conversion takes 8 clock cycles and gives 14 decisions. A calibration f
 
 ## Results
 
-Every figure below comes from the last whole run of `signoff run signoff/cyclic_adc.toml`, the CI run of commit 558b6bf, from the bench named in each row. The MDAC stage in them is the extracted layout, with its fingers merged (see Drawn stage), and every other block is a schematic with estimated wire loads. The model's rows come from the Python model built from the extracted stage's block run at the same corner. A row's limit is the specification's, except the four sequencer rows, which are the project's own.
+Every figure below comes from the last whole run of `signoff run signoff/cyclic_adc.toml`, the CI run of commit 558b6bf, from the bench named in each row. The MDAC stage in them is the extracted layout, with its fingers merged (see Drawn stage), and every other block is a schematic with estimated wire loads. The model's rows come from the Python model built from the extracted stage's block run at the same corner. They predate the .noise run of the stage's amplify-phase noise, which has since replaced the architecture's 60 uV budget in the model. With it, `signoff sim signoff/cyclic_adc.toml model --corner CORNER` gives sndr_trimmed of 66.428, 67.936 and 65.265 dB at tt, ss_cold and ff_hot, so the row misses at ff_hot ("Converter model", section Noise). A row's limit is the specification's, except the four sequencer rows, which are the project's own.
 
 | row | bench | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -72,7 +72,7 @@ The radices that adc_trim measured from transistor major-carry jumps are r_A = 1
 
 Outside CI, `make mismatch` runs 30 fixed-seed samples of the stage's offset, of Cs/Cf and of the comparator at every corner. Its last run gave a comparator sigma of 3.52, 3.10 and 4.07 mV at tt, ss_cold and ff_hot, Cs/Cf of 0.89903 with a sigma of 0.036 %, and a stage offset of 2.23 mV sigma referred to the input at tt, on the stage before its first-stage reset and class-AB output were added. The design review in doc/ gives the offset budget and the tolerance study of `make tolerance`.
 
-The rows that are not met or not built yet, with their reasons, are listed in `signoff/pending`: the stock flow's three rows of the logic, the OTA noise from .noise, the model's circuit fault, the 1 MS/s stretch row, the CMFB at the ff_cold crossing, the stage offset aim and the sign-off's CPU time.
+The rows that are not met or not built yet, with their reasons, are listed in `signoff/pending`: the stock flow's three rows of the logic, the typical SNDR stretch row, the model's circuit fault, the 1 MS/s stretch row, the CMFB at the ff_cold crossing, the stage offset aim and the sign-off's CPU time.
 
 ## Drawn stage
 
@@ -95,11 +95,11 @@ The picture doc/cyc_mdac_layout.png comes from `make layout-png`.
 
 ## Model, logic and trim
 
-The Python model in model/ converts with the two stages in the terms of Section 2 of "An Extended Radix-Based Digital Calibration Technique for Multi-Stage ADC", Vo = (1 + delta)((2 + alpha) Vi - D (1 + beta) Vref), and weights the decisions by running products of the equivalent radices. Its terms come from a block run of the extracted stage at the same corner (benches/stage_block.sp): input and reference gains taken against the stage's own held input, delta from the OTA's gain table over the swing, the offset, the memory of the last residue and the comparator's threshold. kT/C comes from the drawn capacitors, and the OTA's amplify-phase noise is still the architecture's 60 uV budget. doc/model.md gives the details and the published proof case.
+The Python model in model/ converts with the two stages in the terms of Section 2 of "An Extended Radix-Based Digital Calibration Technique for Multi-Stage ADC", Vo = (1 + delta)((2 + alpha) Vi - D (1 + beta) Vref), and weights the decisions by running products of the equivalent radices. Its terms come from a block run of the extracted stage at the same corner (benches/stage_block.sp): input and reference gains taken against the stage's own held input, delta from the OTA's gain table over the swing, the offset, the memory of the last residue and the comparator's threshold. kT/C comes from the drawn capacitors, and the stage's amplify-phase noise from a .noise run of the extracted stage at the same corner (benches/ota_noise.sp). That estimate comes to 100.9 uV referred to the input at tt, against the architecture's budget of 60 uV. doc/model.md gives the details and the published proof case.
 
 cyc_digital (rtl/cyc_digital.sv) samples DOUT_A on rising and DOUT_B on falling edges, frames the decisions by SOC, weights a normal frame's 14 bits by code weights that it rebuilds from trim_a and trim_b, and holds the calibration engine, which drives CAL, FORCE_SEL and FORCE_VAL itself and measures the two radices. `make rtl` runs its Icarus reset test and its self-checking cocotb bench against the model. `make flow` takes it through the kit's stock OpenROAD flow (flow/), which routes it clean but takes 68 CPU-minutes, so the flow is not part of the CI run yet (see `signoff/pending`).
 
-`make trim` runs the production trim at each corner: the stage's block run builds the corner's model, cyc_digital calibrates in Icarus on the model's forced frames starting from radices of 1.9, the words go to build/trim/, and the model converts the tone again with them. The last run gave:
+`make trim` runs the production trim at each corner: the stage's block runs build the corner's model, cyc_digital calibrates in Icarus on the model's forced frames starting from radices of 1.9, the words go to build/trim/, and the model converts the tone again with them. The last whole run, made while the model still took the OTA's noise from the 60 uV budget, gave:
 
 | corner | trim_a | trim_b | r_A | r_B | SNDR before (dB) | SNDR after (dB) |
 |---|---|---|---|---|---|---|

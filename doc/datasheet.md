@@ -99,7 +99,7 @@ Every figure below comes from the CI run of the commit named under the table, fr
 
 The table is the CI run of commit 558b6bf. Its trim bench gave no value at ss_cold, where the calibration run with a 20 ns reset release never showed SOC where its schedule expects it, nor at ff_hot, where a DC run stopped with "timestep too small", was repeated, and reached the bench's time limit. The ss_cold figures shown are from the CI run of commit 9158cb9, with the 10 ns release that the bench uses again now. The trim words that the converter measured on itself at tt were 58647 and 58650 (r_A = 1.89488, r_B = 1.89492).
 
-Not met or not yet shown: the stock flow's rows of the logic (routed clean by `make flow`, but too long for CI), the OTA noise from a .noise run (the model takes the 60 uV budget), the stage's 1 mV offset aim, the CMFB common mode at the fast and cold crossing, and the 1 MS/s stretch row. `signoff/pending` lists each with its figure.
+Not met or not yet shown: the stock flow's rows of the logic (routed clean by `make flow`, but too long for CI), SNDR after trim at ff_hot and the typical SNDR stretch row with the stage's amplify-phase noise from a .noise run (65.265 dB at ff_hot and 66.428 dB at tt), the stage's 1 mV offset aim, the CMFB common mode at the fast and cold crossing, and the 1 MS/s stretch row. `signoff/pending` lists each with its figure. The table's SNDR rows predate that run and take the OTA's noise from the architecture's 60 uV budget, while the .noise run gives 100.9 uV referred to the input at tt and 118.3 uV at ff_hot ("Converter model", section Noise).
 
 ## Curves
 

@@ -135,3 +135,15 @@ The first cyc_digital came out at 8,294 cells in the stock flow, 891 flip-flops 
 The weight rebuild and the calibration engine now take turns on one adder and one shift-and-add multiplier. The rebuild keeps its running product where the engine keeps its jump, and its partial product and remainder where the engine keeps its product. A calibration requested during a rebuild starts when the rebuild ends (within about 800 cycles), and a trim change that arrives during a calibration is taken up after cal_done. The jump and product registers are 45 bits wide, which holds any jump of 20 decisions with radices below 2. Each weight keeps its 10 fractional bits but only the integer bits that its position reaches for any pair of trim words: 13 for D1, 12 for D2, 11 for D3 and D4 and 10 for the rest, because every weight is 585 at a radix of 1. The arithmetic is unchanged, so the bit-accurate model did not change.
 
 We count cells with the flow's own synthesis step, `make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/synth NUM_CORES=2 $PWD/build/synth/results/ihp-sg13g2/cyc_digital/base/1_2_yosys.v`, which writes synth_stat.txt under build/synth/reports. It gave 8,225 cells and 891 flip-flops for the first cyc_digital and gives 4,662 cells and 750 flip-flops now. The stock mapping spends about nine cells on every adder bit (a lone registered 46-bit adder came out at 407 cells besides its flip-flops in the same step), because it builds Kogge-Stone carry trees and ABC then maps them for speed. Trial syntheses with 6 fractional bits (4,468 cells) and with weights sized for radices near 1.9 only (4,504 cells) saved little, and the model's known answers at radices of 1 and 1.5 rule both out. The logic is therefore still well above a third of its first size, and `make flow` has not been run on it.
+
+## Noise deck's operating point (ota_noise)
+
+The first noise deck held the floating summing nodes and CMC through noiseless 10 GOhm resistors, so that they would sit far below the band. Leakage through the open reset and CMFB switches (about 70 pA on the schematic at tt) outweighed them, and the operating point came out with both outputs at 0 V. The holds are now 10 MOhm, with their levels taken from the stage's own reset_cm and VB through controlled sources, and the model fails a run whose summing nodes sit more than 5 mV from those levels (0.2 mV at tt). The OTA's inner nets are named differently in the extracted netlist (xota_fold_p), and the deck is not rewritten by signoff, so it sets guesses on the pins only, and each of its two operating points takes about 4 s of gmin stepping.
+
+## Integrated noise of the kit's transistors (ota_noise)
+
+ngspice's integrated noise plot gave the PSP transistors totals of up to 45,000 V each, while their densities in the spectrum added up to the output's density at every frequency. The model therefore integrates the densities of the spectrum itself and fails a run where the sources do not add up to the output.
+
+## OTA noise above its budget (cyc_ota)
+
+With the model's OTA term taken from the .noise run in place of the 60 uV budget, the stage's amplify-phase noise came out at 100.9, 80.1 and 118.3 uV referred to the input at tt, ss_cold and ff_hot, and the trimmed SNDR at ff_hot fell to 65.265 dB against the 66 dB of sndr_trimmed (`signoff sim signoff/cyclic_adc.toml model --corner ff_hot`). The cause is thermal noise of the OTA over the closed loop's bandwidth. At tt the input pair gives 116 uV at the residue, and the folding sinks (96 uV) and the first stage's PMOS loads (87 uV) together add more than the pair. No fix has gone in yet. The row stands in signoff/pending until the OTA is sized for noise again, for example with sinks and loads at a lower gm/ID.
