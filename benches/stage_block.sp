@@ -161,6 +161,20 @@ xw_probe_qb probe_qb 0 cparasitic c=1.5f
 .csparam ramp_start = {ramp_start}
 .csparam ramp_stop = {ramp_stop}
 
+* A third comparator sees 300 mV on the same timing, in steps of 26 mV. The model takes its reading only
+* when the threshold lies off the fine ramp, so that a comparator far out of balance gives a figure
+* rather than a failed run.
+.param wide_low = -150m wide_high = 150m
+vwide_p wide_src_p 0 PWL(0 {vcm + wide_low / 2} {ramp_start} {vcm + wide_low / 2} {ramp_stop} {vcm + wide_high / 2})
+vwide_n wide_src_n 0 PWL(0 {vcm - wide_low / 2} {ramp_start} {vcm - wide_low / 2} {ramp_stop} {vcm - wide_high / 2})
+rwide_p wide_src_p wide_p 1k
+rwide_n wide_src_n wide_n 1k
+xwide VDD 0 wide_p wide_n CK wide_q wide_qb cyc_comp
+xw_wide_q wide_q 0 cparasitic c=1.5f
+xw_wide_qb wide_qb 0 cparasitic c=1.5f
+.csparam wide_low = {wide_low}
+.csparam wide_high = {wide_high}
+
 * KLU gives the same figures to the last printed digit at about 0.83 of the CPU time. reltol 1e-4 took a
 * further quarter off but moved the input gain by 1.7e-5 relative at tt, through the held input.
 .options klu reltol=3e-5 vntol=1e-9
@@ -168,7 +182,7 @@ xw_probe_qb probe_qb 0 cparasitic c=1.5f
 .control
 save v(xnext.cs_p) v(xnext.cf_p) v(next_sum_p) v(xnext.cs_n) v(xnext.cf_n) v(next_sum_n)
 save v(xdut.cs_p) v(xdut.cf_p) v(xdut.cs_n) v(xdut.cf_n)
-save v(VOP) v(VON) v(dut_sum_p) v(dut_sum_n) v(probe_q) v(VDD)
+save v(VOP) v(VON) v(dut_sum_p) v(dut_sum_n) v(probe_q) v(wide_q) v(VDD)
 let stop = (warmup + 8) * period + close
 tran 0.1n $&stop 0 5n
 
@@ -225,11 +239,25 @@ while k < 8
 end
 
 * comparator threshold: the ramp's level at the clock edge of the first decision of 1, less half a step
+* A probe that never rises keeps a flip time of zero, which reads below its ramp. The rise is measured
+* only when the probe starts low and ends high, because a failed measure voids the log.
 let half = 0.5 * v(VDD)[0]
 let flip = 0
-meas tran flip when v(probe_q)=$&half rise=1 from=0.4u
+meas tran probe_start find v(probe_q) at=0.4u
+meas tran probe_end find v(probe_q) at=$&stop
+if probe_start < half & probe_end > half
+  meas tran flip when v(probe_q)=$&half rise=1 from=0.4u
+end
 let slope = (ramp_high - ramp_low) / (ramp_stop - ramp_start)
 let threshold = ramp_low + slope * (flip - 3n - ramp_start) - slope * period / 2
+let wide_flip = 0
+meas tran wide_start find v(wide_q) at=0.4u
+meas tran wide_end find v(wide_q) at=$&stop
+if wide_start < half & wide_end > half
+  meas tran wide_flip when v(wide_q)=$&half rise=1 from=0.4u
+end
+let wide_slope = (wide_high - wide_low) / (ramp_stop - ramp_start)
+let wide_threshold = wide_low + wide_slope * (wide_flip - 3n - ramp_start) - wide_slope * period / 2
 
 * print keeps ten digits, echo six
 set numdgt=10
@@ -270,8 +298,10 @@ let error_6 = error[6]
 let error_7 = error[7]
 print error_0 error_1 error_2 error_3 error_4 error_5 error_6 error_7
 echo "flip_time = $&flip"
+echo "wide_flip_time = $&wide_flip"
 let comparator_threshold = threshold
-print comparator_threshold
+let comparator_threshold_wide = wide_threshold
+print comparator_threshold comparator_threshold_wide
 .endc
 
 .end

@@ -17,7 +17,11 @@ CASES = 8
 # (input V differential, decision, mid level) of each case, as the deck lists them
 PLAN = [(0.0, 1, 0), (0.25, 1, 1), (0.0, 1, 0), (-0.25, 1, 1), (0.0, 0, 0), (0.125, 1, 1), (-0.125, 1, 1), (0.0, 1, 1)]
 NAMES = ("held", "own", "out", "error")
-WANTED = [f"{name}_{k}" for name in NAMES for k in range(CASES)] + ["comparator_threshold"]
+WANTED = [f"{name}_{k}" for name in NAMES for k in range(CASES)] + ["comparator_threshold", "comparator_threshold_wide"]
+# the probe comparators' ramps, +-3 mV and +-150 mV over 11.6 periods of 250 ns
+FINE_RAMP = 0.003
+WIDE_RAMP = 0.15
+WIDE_STEP = 2 * WIDE_RAMP * 250e-9 / 2.9e-6
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_inv_1", "sg13g2_inv_4", "sg13g2_nand2_1", "sg13g2_nand3_1")
 BOLTZMANN = 1.380649e-23
 # 38 units of 52 fF a side, as drawn
@@ -75,9 +79,21 @@ def figures(text):
         raise BlockError(f"the stage's held input lies off the source: {found['own']}")
     if any(abs(value) > 0.05 for value in found["error"]):
         raise BlockError(f"a summing-node error of the stage run is not small: {found['error']}")
-    if abs(values["comparator_threshold"]) > 0.003:
-        raise BlockError(f"the comparator's threshold {values['comparator_threshold']} lies off the ramp")
-    return BlockFigures(found["held"], found["own"], found["out"], found["error"], values["comparator_threshold"])
+    return BlockFigures(found["held"], found["own"], found["out"], found["error"], threshold(values))
+
+
+def threshold(values):
+    """The fine probe's threshold, or the wide probe's where the fine ramp does not reach it.
+
+    A probe whose threshold lies off its ramp never rises within it, and reads below the ramp's low end."""
+    fine, wide = values["comparator_threshold"], values["comparator_threshold_wide"]
+    if abs(wide) > WIDE_RAMP:
+        raise BlockError(f"the comparator's threshold {wide} lies off the wide ramp")
+    if abs(fine) > FINE_RAMP:
+        return wide
+    if abs(wide - fine) > WIDE_STEP:
+        raise BlockError(f"the fine and wide probes disagree on the comparator's threshold: {fine} and {wide}")
+    return fine
 
 
 def terms(block, vref):

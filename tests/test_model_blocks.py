@@ -9,7 +9,7 @@ from model.stage import Stage, TermStage, equivalent_radix
 
 
 def block_log(input_gain=1.8981, reference_gain=0.8991, offset=0.0, threshold=0.0004,
-              gains=(4000.0, 4500.0, 4500.0, 4000.0), memory=0.0, hold=1.003, hold_offset=-6e-4):
+              gains=(4000.0, 4500.0, 4500.0, 4000.0), memory=0.0, hold=1.003, hold_offset=-6e-4, wide=-0.0083):
     """An ngspice log of the stage deck for a stage of known gains, which holds hold times the source."""
     own = [hold * vin + hold_offset for vin, _, _ in blocks.PLAN]
     held = []
@@ -30,6 +30,7 @@ def block_log(input_gain=1.8981, reference_gain=0.8991, offset=0.0, threshold=0.
     lines = [f"{name}_{k} = {values[k]:.12e}" for name, values in
              (("held", held), ("own", own), ("out", outputs), ("error", error)) for k in range(blocks.CASES)]
     lines.append(f"comparator_threshold = {threshold:.6e}")
+    lines.append(f"comparator_threshold_wide = {wide:.6e}")
     return "\n".join(lines) + "\n"
 
 
@@ -120,6 +121,23 @@ def test_missing_and_garbled_logs_fail():
         blocks.figures(text.replace("held_5 = ", "held_5 = 1e3 ; "))
     with pytest.raises(blocks.BlockError):
         blocks.figures(text + "Error: timestep too small\n")
+
+
+def test_threshold_off_the_fine_ramp_takes_the_wide_probe():
+    # a fine probe that never rose reads 3.89 mV below zero
+    assert blocks.figures(block_log(threshold=-0.00389, wide=-0.1164)).threshold == pytest.approx(-0.1164)
+    assert blocks.figures(block_log(threshold=0.0004, wide=-0.0083)).threshold == pytest.approx(0.0004)
+
+
+def test_threshold_off_both_ramps_fails():
+    for wide in (-0.194, 0.16):
+        with pytest.raises(blocks.BlockError, match="wide ramp"):
+            blocks.figures(block_log(threshold=-0.00389, wide=wide))
+
+
+def test_probes_that_disagree_fail():
+    with pytest.raises(blocks.BlockError, match="disagree"):
+        blocks.figures(block_log(threshold=0.0004, wide=0.05))
 
 
 def test_equivalent_radix_of_one_cell_is_its_input_gain():

@@ -135,3 +135,11 @@ The first cyc_digital came out at 8,294 cells in the stock flow, 891 flip-flops 
 The weight rebuild and the calibration engine now take turns on one adder and one shift-and-add multiplier. The rebuild keeps its running product where the engine keeps its jump, and its partial product and remainder where the engine keeps its product. A calibration requested during a rebuild starts when the rebuild ends (within about 800 cycles), and a trim change that arrives during a calibration is taken up after cal_done. The jump and product registers are 45 bits wide, which holds any jump of 20 decisions with radices below 2. Each weight keeps its 10 fractional bits but only the integer bits that its position reaches for any pair of trim words: 13 for D1, 12 for D2, 11 for D3 and D4 and 10 for the rest, because every weight is 585 at a radix of 1. The arithmetic is unchanged, so the bit-accurate model did not change.
 
 We count cells with the flow's own synthesis step, `make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/synth NUM_CORES=2 $PWD/build/synth/results/ihp-sg13g2/cyc_digital/base/1_2_yosys.v`, which writes synth_stat.txt under build/synth/reports. It gave 8,225 cells and 891 flip-flops for the first cyc_digital and gives 4,662 cells and 750 flip-flops now. The stock mapping spends about nine cells on every adder bit (a lone registered 46-bit adder came out at 407 cells besides its flip-flops in the same step), because it builds Kogge-Stone carry trees and ABC then maps them for speed. Trial syntheses with 6 fractional bits (4,468 cells) and with weights sized for radices near 1.9 only (4,504 cells) saved little, and the model's known answers at radices of 1 and 1.5 rule both out. The logic is therefore still well above a third of its first size, and `make flow` has not been run on it.
+
+## Comparator threshold off the probe's ramp (model)
+
+The block run read the comparator's threshold from one probe on a 6 mV ramp. With one input device of cyc_comp at a quarter of its width (the comp_input_quarter fault), the threshold lay near -116 mV, the probe never rose inside its ramp, and the failed measure voided the whole log, so the model bench stopped without a figure. A third comparator now sees a 300 mV ramp on the same timing, each probe's rise is measured only when the probe starts low and ends high, and the model takes the coarse reading when the fine probe misses. With the fault the block run then read a threshold of -116.5 mV at tt, ss_cold and ff_hot, and the model a trimmed SNDR of 26.69, 26.66 and 26.75 dB, while the clean stage kept its -0.26 mV and 68.72 dB at tt (`signoff sim signoff/cyclic_adc.toml model --corner CORNER`, with and without the patch).
+
+## Short OTA output drivers, a slip that moved no row (cyc_ota)
+
+The first slip tried for a fault of the model drew both output drivers of cyc_ota at 0.13 um in place of 0.4 um. Their lower output resistance cut the OTA gain, but not below the 66 dB row, and the calibration takes up the larger gain error. On the schematic at tt the lowest OTA gain was 66.54 dB in ota_gain and 66.63 dB in the block run, and the trimmed SNDR 68.63 dB (`signoff sim signoff/cyclic_adc.toml ota_gain model --corner tt --schematic`). The layout script cannot place the stage with those drivers (no slot for xota.bias_c), so the slip has no extracted figures. The comparator's input device at a quarter of its width replaced it as the model's fault.

@@ -22,7 +22,7 @@ benches/stage_block.sp runs one extracted cyc_mdac stage at the corner, loaded b
 
 The residue is read as the charge that the next stage holds after its input switches open, so the gains carry the settling error at the real edge. The stage's own held input is read in the same way after its own input switches open, and both gains are taken against it. This matters because the held charge of the stage reads 0.31% above the swing of the 1 kOhm source (0.501566 V for cases 1 and 3 against 0.5 V at tt), while in the converter each stage samples the other's held residue. Taken against the source, the input gain came out at 1.9008 at tt and the radix 0.31% above the one from major-carry jumps. Taken against the held input it is 1.89489.
 
-The OTA's incremental gain between neighbouring mid-level outputs comes from the summing-node error of the same run, as in ota_gain, and gives the model its gain against output swing. A second comparator on the same clock sees a 6 mV differential ramp and gives the comparator threshold at the corner (no mismatch, so this is the systematic part alone).
+The OTA's incremental gain between neighbouring mid-level outputs comes from the summing-node error of the same run, as in ota_gain, and gives the model its gain against output swing. A second comparator on the same clock sees a 6 mV differential ramp and gives the comparator threshold at the corner (no mismatch, so this is the systematic part alone). A third sees a 300 mV ramp on the same timing, in steps of 26 mV. Its reading is used only when the threshold lies off the fine ramp, and is then good to 13 mV. This matters for a comparator far out of balance, which would otherwise stop the run with a failed measure instead of giving the model a threshold and the bench a figure. When both probes read, they must agree within one coarse step, and a threshold off the coarse ramp as well still fails the run.
 
 Stages A and B are the same drawn cell, so one run gives both, and the model's r_A and r_B are then both equal to the input gain. The block run does not include cyc_inmux, through which stage A samples stage B's residue. The mux sits in stage B's output path only, and the converter's r_A and r_B differ by 6e-5 relative, which bounds its effect well inside the 0.1% of radix_agreement.
 
@@ -44,7 +44,7 @@ All rows are from the extracted stage. ss_cold and ff_hot come from `signoff sim
 
 The model's radix is the input gain, since both stages are the same cell. Against the radices that adc_trim found from major-carry jumps in the last CI run, before the stage deck took its gains against the held input, it lies within 0.003% at tt (1.89495 and 1.89483), 0.069% high at ss_cold (1.89542 and 1.89529) and 0.081% low at ff_hot (1.89418 and 1.89408). Note that the block run moves three times as much across the corners as the converter does, so the margin to the 0.1% of radix_agreement is thin at the outer corners. The cause of that spread has not been found yet.
 
-The block run takes 280 to 320 CPU-seconds a corner with KLU at reltol 3e-5. KLU gives the same figures at about 0.83 of the time. reltol 1e-4 took a further quarter off but moved the input gain by 1.7e-5 relative at tt, through the held input, so it was not taken.
+The block run takes 280 to 320 CPU-seconds a corner with KLU at reltol 3e-5. With the third comparator it took 311 and 285 CPU-seconds in two runs of `signoff sim signoff/cyclic_adc.toml model --corner tt`, each of which printed sndr_db = 68.72 and the other terms of the tt row below. KLU gives the same figures at about 0.83 of the time. reltol 1e-4 took a further quarter off but moved the input gain by 1.7e-5 relative at tt, through the held input, so it was not taken.
 
 adc_trim runs the same stage deck after its converter runs and prints radix_error_pct, the worst stage's distance between its radix from major-carry jumps and the model's equivalent radix, in percent.
 
