@@ -147,3 +147,11 @@ ngspice's integrated noise plot gave the PSP transistors totals of up to 45,000 
 ## OTA noise above its budget (cyc_ota)
 
 With the model's OTA term taken from the .noise run in place of the 60 uV budget, the stage's amplify-phase noise came out at 100.9, 80.1 and 118.3 uV referred to the input at tt, ss_cold and ff_hot, and the trimmed SNDR at ff_hot fell to 65.265 dB against the 66 dB of sndr_trimmed (`signoff sim signoff/cyclic_adc.toml model --corner ff_hot`). The cause is thermal noise of the OTA over the closed loop's bandwidth. At tt the input pair gives 116 uV at the residue, and the folding sinks (96 uV) and the first stage's PMOS loads (87 uV) together add more than the pair. No fix has gone in yet. The row stands in signoff/pending until the OTA is sized for noise again, for example with sinks and loads at a lower gm/ID.
+
+## Comparator threshold off the probe's ramp (model)
+
+The block run read the comparator's threshold from one probe on a 6 mV ramp. With one input device of cyc_comp at a quarter of its width (the comp_input_quarter fault), the threshold lay near -116 mV, the probe never rose inside its ramp, and the failed measure voided the whole log, so the model bench stopped without a figure. A third comparator now sees a 300 mV ramp on the same timing, each probe's rise is measured only when the probe starts low and ends high, and the model takes the coarse reading when the fine probe misses. With the fault the block run then read a threshold of -116.5 mV at tt, ss_cold and ff_hot, and the model a trimmed SNDR of 26.69, 26.66 and 26.75 dB, while the clean stage kept its -0.26 mV and 68.72 dB at tt (`signoff sim signoff/cyclic_adc.toml model --corner CORNER`, with and without the patch).
+
+## Short OTA output drivers, a slip that moved no row (cyc_ota)
+
+The first slip tried for a fault of the model drew both output drivers of cyc_ota at 0.13 um in place of 0.4 um. Their lower output resistance cut the OTA gain, but not below the 66 dB row, and the calibration takes up the larger gain error. On the schematic at tt the lowest OTA gain was 66.54 dB in ota_gain and 66.63 dB in the block run, and the trimmed SNDR 68.63 dB (`signoff sim signoff/cyclic_adc.toml ota_gain model --corner tt --schematic`). The layout script cannot place the stage with those drivers (no slot for xota.bias_c), so the slip has no extracted figures. The comparator's input device at a quarter of its width replaced it as the model's fault.
