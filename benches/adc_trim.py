@@ -20,16 +20,19 @@ FIRST_RISE = 250e-9
 RESET_RELEASE = 0.3125e-6
 # A 2 ns edge stopped the normal-frame run at ss_cold with "timestep too small" 0.6 ns into the release.
 # With a 20 ns edge, SOC was never where the schedule expects it in the calibration run at ss_cold.
-# With 10 ns the calibration run at ff_hot stops 2.3 ns into the release and is repeated by the retry below.
+# With 10 ns the calibration run at ff_hot stopped 2.3 ns into the release on gear.
 RESET_EDGE = 10e-9
 RAMP, RAMP_POINTS = 0.2e-6, 100
 WINDOW, WINDOW_STEP = 8e-9, 50e-12
 NORMAL_CYCLES, CAL_CYCLES = 8, 11
-# Gear, from the configuration. Trapezoidal integration took 0.53 of its CPU time on the tolerance
-# bench's two frames, within 14 uV of the reltol 1e-5 run, but stopped with "timestep too small" at
-# VREFP just after the reset release in two of the six runs of a sign-off.
-OPTIONS = "reltol=1e-3"
-RETRY_OPTIONS = "reltol=5e-4"
+# Trapezoidal integration at reltol 1e-3 stays within 14 uV of a reltol 1e-5 run on the tolerance bench's
+# two frames, at about two thirds of gear's time steps. Plain trapezoidal (xmu 0.5) stopped with "timestep
+# too small" at the reset release at tt and ss_cold, and a little damping carried the same decks through.
+# The tolerance bench has not run the damped setting.
+OPTIONS = "reltol=1e-3 method=trap xmu=0.45"
+# A run that stops all the same is started again with the next setting, each of which takes another
+# sequence of time steps: 1 fF on every node, then gear (the configuration's method) at half the tolerance.
+RETRIES = ("reltol=1e-3 method=trap xmu=0.45 cshunt=1e-15", "reltol=5e-4")
 MAX_STEP = 10e-9
 FORCED = [(1, 1), (1, 0), (2, 1), (2, 0)]
 DC_INPUTS = [round(-0.47 + 0.94 * index / 7, 4) for index in range(8)]
@@ -255,13 +258,13 @@ def drivers(netlist):
     return blocks.kit_cells(netlist, ("sg13g2_buf_1", "sg13g2_buf_4"))
 
 
-def simulate(decks, folder, stop_on_failure=True, retry=None):
+def simulate(decks, folder, stop_on_failure=True, retries=()):
     """Every deck side by side, one ngspice each, as {name: (log, CPU seconds)}.
 
-    A run that stops with "timestep too small" is started once more from retry(deck), when retry is
-    given. The first failure stops the others, unless stop_on_failure is off, in which case a failed
-    run's log is None."""
-    jobs, spent, retried = {}, {}, set()
+    A run that stops with "timestep too small" is started again with each setting of retries in turn.
+    The first failure stops the others, unless stop_on_failure is off, in which case a failed run's log
+    is None."""
+    jobs, spent, attempts = {}, {}, {}
 
     def stop_all(*_):
         for job, _, _ in jobs.values():
@@ -293,12 +296,13 @@ def simulate(decks, folder, stop_on_failure=True, retry=None):
         job.returncode = os.waitstatus_to_exitcode(status)
         cpu = spent.get(name, 0.0) + usage.ru_utime + usage.ru_stime
         text = (folder / name / log_name).read_text()
-        if job.returncode != 0 and STALL in text and retry and name not in retried:
-            print(f"adc_trim: run {name} stopped with '{STALL}'; repeated once with the retry setting", file=sys.stderr)
-            print(f"repeated_{name} = 1")
-            retried.add(name)
+        done = attempts.get(name, 0)
+        if job.returncode != 0 and STALL in text and done < len(retries):
+            print(f"adc_trim: run {name} stopped with '{STALL}'; started again with '{retries[done]}'", file=sys.stderr)
+            attempts[name] = done + 1
+            print(f"repeated_{name} = {done + 1}")
             spent[name] = cpu
-            start(name, retry(decks[name]), "ngspice_retry.log")
+            start(name, with_options(decks[name], retries[done]), f"ngspice_retry{done + 1}.log")
             continue
         waiting.discard(name)
         print(f"minutes_{name} = {(time.monotonic() - began) / 60:.1f}")
@@ -316,12 +320,12 @@ def simulate(decks, folder, stop_on_failure=True, retry=None):
     return results
 
 
-def tighter(text):
-    """The same deck at half the relative tolerance, which takes another sequence of time steps."""
-    options = f".options {OPTIONS} klu"
-    if options not in text:
-        raise BenchError(f"the deck has no line '{options}' to tighten")
-    return text.replace(options, f".options {RETRY_OPTIONS} klu")
+def with_options(text, options):
+    """The same deck with its options line set to options."""
+    line = f".options {OPTIONS} klu"
+    if line not in text:
+        raise BenchError(f"the deck has no line '{line}' to replace")
+    return text.replace(line, f".options {options} klu")
 
 
 def main():
@@ -337,7 +341,7 @@ def main():
         decks[name] = text.replace(f'.include "{netlist}"', f'.include "{netlist}"\n.include "{folder}/drivers.spice"')
 
     try:
-        logs = simulate(decks, folder, retry=tighter)
+        logs = simulate(decks, folder, retries=RETRIES)
         # the stage's block run for the model's radix, after the converter's runs so that two cores suffice
         vref = float(os.environ["SIGNOFF_VREFP"]) - float(os.environ["SIGNOFF_VREFN"])
         model_radices = blocks.equivalent_radices(blocks.corner_stage(header, netlist, folder, vref)[0])

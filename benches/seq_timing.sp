@@ -81,8 +81,9 @@ xl34 dout_b 0 cparasitic c=200f
 xl35 soc 0 cparasitic c=200f
 
 * KLU in place of the default sparse solver took 8% off this deck at tt, run side by side with the same
-* deck on the sparse solver, with the same figures.
-.options klu
+* deck on the sparse solver, with the same figures. Trapezoidal integration, damped a little as in the
+* trim bench, takes fewer time points through the edge bursts.
+.options klu method=trap xmu=0.45
 
 .control
 save vdd_src#branch vdd qa qb dout_a dout_b soc ck_a ck_b tp ntp tc ntc tr ntr

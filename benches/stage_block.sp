@@ -161,9 +161,9 @@ xw_probe_qb probe_qb 0 cparasitic c=1.5f
 .csparam ramp_start = {ramp_start}
 .csparam ramp_stop = {ramp_stop}
 
-* KLU gives the same figures to the last printed digit at about 0.83 of the CPU time. reltol 1e-4 took a
-* further quarter off but moved the input gain by 1.7e-5 relative at tt, through the held input.
-.options klu reltol=3e-5 vntol=1e-9
+* reltol 1e-4 moved the input gain by 1.7e-5 relative at tt against 3e-5, through the held input, at
+* three quarters of the CPU time. The model calibrates its own radices, and radix_agreement allows 1e-3.
+.options klu reltol=1e-4 vntol=1e-9
 
 .control
 save v(xnext.cs_p) v(xnext.cf_p) v(next_sum_p) v(xnext.cs_n) v(xnext.cf_n) v(next_sum_n)

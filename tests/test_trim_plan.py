@@ -79,13 +79,14 @@ def test_clock_windows_keep_the_level_after_each_edge():
     assert after_rise and set(after_rise) == {1}
 
 
-def test_retry_halves_the_tolerance_and_keeps_klu():
+def test_retries_replace_the_options_and_keep_klu():
     text = f"* run\n.options {adc_trim.OPTIONS} klu\n.tran 0.1n 1u\n"
-    retried = adc_trim.tighter(text)
-    assert ".options reltol=5e-4 klu" in retried
-    assert adc_trim.OPTIONS not in retried.split("\n")[1]
+    for options in adc_trim.RETRIES:
+        retried = adc_trim.with_options(text, options)
+        assert retried.split("\n")[1] == f".options {options} klu"
+    assert adc_trim.RETRIES[-1] == "reltol=5e-4"
 
 
 def test_retry_needs_the_options_line():
     with pytest.raises(adc_trim.BenchError):
-        adc_trim.tighter("* run\n.options reltol=1e-4\n")
+        adc_trim.with_options("* run\n.options reltol=1e-4\n", adc_trim.RETRIES[0])

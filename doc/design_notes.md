@@ -135,3 +135,7 @@ The first cyc_digital came out at 8,294 cells in the stock flow, 891 flip-flops 
 The weight rebuild and the calibration engine now take turns on one adder and one shift-and-add multiplier. The rebuild keeps its running product where the engine keeps its jump, and its partial product and remainder where the engine keeps its product. A calibration requested during a rebuild starts when the rebuild ends (within about 800 cycles), and a trim change that arrives during a calibration is taken up after cal_done. The jump and product registers are 45 bits wide, which holds any jump of 20 decisions with radices below 2. Each weight keeps its 10 fractional bits but only the integer bits that its position reaches for any pair of trim words: 13 for D1, 12 for D2, 11 for D3 and D4 and 10 for the rest, because every weight is 585 at a radix of 1. The arithmetic is unchanged, so the bit-accurate model did not change.
 
 We count cells with the flow's own synthesis step, `make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/synth NUM_CORES=2 $PWD/build/synth/results/ihp-sg13g2/cyc_digital/base/1_2_yosys.v`, which writes synth_stat.txt under build/synth/reports. It gave 8,225 cells and 891 flip-flops for the first cyc_digital and gives 4,662 cells and 750 flip-flops now. The stock mapping spends about nine cells on every adder bit (a lone registered 46-bit adder came out at 407 cells besides its flip-flops in the same step), because it builds Kogge-Stone carry trees and ABC then maps them for speed. Trial syntheses with 6 fractional bits (4,468 cells) and with weights sized for radices near 1.9 only (4,504 cells) saved little, and the model's known answers at radices of 1 and 1.5 rule both out. The logic is therefore still well above a third of its first size, and `make flow` has not been run on it.
+
+## Shorter delay line with MIM loads (cyc_seq)
+
+Each clock edge ripples through the 14 dlygate4sd3 cells of the sequencer's delay line, four internal edges a cell. On a 2 us start-up of the whole top at tt (gear, reltol 1e-3), five cells with MIM loads on the long steps took 13% fewer time points and 17% less CPU time (184 s against 222 s), so we tried a line of eight cells, a dlygate4sd3 into a MIM load followed by a second dlygate4sd3 for each long step. It failed. The loaded pairs do not track the plain chain over the corners. Measured on the pairs alone (ngspice, the sign-off's corner headers), the step in place of six plain taps was 2.09 ns at tt but 3.00 ns at ss_cold against 2.28 ns, and 1.53 ns at ff_hot against 1.89 ns, which leaves no margin on the 1.5 ns non-overlap. seq_timing also found the frame sequence broken at ss_cold (level errors from the 16th phase boundary on) and stopped with "timestep too small" at tt. The line stays at 14 plain cells.
