@@ -155,3 +155,7 @@ The block run read the comparator's threshold from one probe on a 6 mV ramp. Wit
 ## Short OTA output drivers, a slip that moved no row (cyc_ota)
 
 The first slip tried for a fault of the model drew both output drivers of cyc_ota at 0.13 um in place of 0.4 um. Their lower output resistance cut the OTA gain, but not below the 66 dB row, and the calibration takes up the larger gain error. On the schematic at tt the lowest OTA gain was 66.54 dB in ota_gain and 66.63 dB in the block run, and the trimmed SNDR 68.63 dB (`signoff sim signoff/cyclic_adc.toml ota_gain model --corner tt --schematic`). The layout script cannot place the stage with those drivers (no slot for xota.bias_c), so the slip has no extracted figures. The comparator's input device at a quarter of its width replaced it as the model's fault.
+
+## Shorter delay line with MIM loads (cyc_seq)
+
+Each clock edge ripples through the 14 dlygate4sd3 cells of the sequencer's delay line, four internal edges a cell. On a 2 us start-up of the whole top at tt (gear, reltol 1e-3), five cells with MIM loads on the long steps took 13% fewer time points and 17% less CPU time (184 s against 222 s), so we tried a line of eight cells, a dlygate4sd3 into a MIM load followed by a second dlygate4sd3 for each long step. It failed. The loaded pairs do not track the plain chain over the corners. Measured on the pairs alone (ngspice, the sign-off's corner headers), the step in place of six plain taps was 2.09 ns at tt but 3.00 ns at ss_cold against 2.28 ns, and 1.53 ns at ff_hot against 1.89 ns, which leaves no margin on the 1.5 ns non-overlap. seq_timing also found the frame sequence broken at ss_cold (level errors from the 16th phase boundary on) and stopped with "timestep too small" at tt. The line stays at 14 plain cells.
