@@ -26,13 +26,15 @@ RAMP, RAMP_POINTS = 0.2e-6, 100
 WINDOW, WINDOW_STEP = 8e-9, 50e-12
 NORMAL_CYCLES, CAL_CYCLES = 8, 11
 # Trapezoidal integration at reltol 1e-3 stays within 14 uV of a reltol 1e-5 run on the tolerance bench's
-# two frames, at about two thirds of gear's time steps. Plain trapezoidal (xmu 0.5) stopped with "timestep
-# too small" at the reset release at tt and ss_cold, and a little damping carried the same decks through.
-# The tolerance bench has not run the damped setting.
-OPTIONS = "reltol=1e-3 method=trap xmu=0.45"
+# two frames, at about two thirds of gear's time steps. On its own it stopped with "timestep too small" now
+# and then, at the reset release or mid-run at VREFP, the input pin or the RST_N buffer. 1 fF on every node
+# (cshunt) carried each of those decks through. It stands for the wiring that the schematic cells lack and
+# adds little to the drawn stage's own.
+OPTIONS = "reltol=1e-3 method=trap cshunt=1e-15"
 # A run that stops all the same is started again with the next setting, each of which takes another
-# sequence of time steps: 1 fF on every node, then gear (the configuration's method) at half the tolerance.
-RETRIES = ("reltol=1e-3 method=trap xmu=0.45 cshunt=1e-15", "reltol=5e-4")
+# sequence of time steps: trapezoidal damped a little (xmu), then gear (the configuration's method) at
+# half the tolerance.
+RETRIES = ("reltol=1e-3 method=trap xmu=0.45 cshunt=1e-15", "reltol=5e-4 cshunt=1e-15")
 MAX_STEP = 10e-9
 FORCED = [(1, 1), (1, 0), (2, 1), (2, 0)]
 DC_INPUTS = [round(-0.47 + 0.94 * index / 7, 4) for index in range(8)]

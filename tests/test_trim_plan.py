@@ -84,7 +84,7 @@ def test_retries_replace_the_options_and_keep_klu():
     for options in adc_trim.RETRIES:
         retried = adc_trim.with_options(text, options)
         assert retried.split("\n")[1] == f".options {options} klu"
-    assert adc_trim.RETRIES[-1] == "reltol=5e-4"
+    assert adc_trim.RETRIES[-1].startswith("reltol=5e-4")
 
 
 def test_retry_needs_the_options_line():

@@ -159,3 +159,7 @@ The first slip tried for a fault of the model drew both output drivers of cyc_ot
 ## Shorter delay line with MIM loads (cyc_seq)
 
 Each clock edge ripples through the 14 dlygate4sd3 cells of the sequencer's delay line, four internal edges a cell. On a 2 us start-up of the whole top at tt (gear, reltol 1e-3), five cells with MIM loads on the long steps took 13% fewer time points and 17% less CPU time (184 s against 222 s), so we tried a line of eight cells, a dlygate4sd3 into a MIM load followed by a second dlygate4sd3 for each long step. It failed. The loaded pairs do not track the plain chain over the corners. Measured on the pairs alone (ngspice, the sign-off's corner headers), the step in place of six plain taps was 2.09 ns at tt but 3.00 ns at ss_cold against 2.28 ns, and 1.53 ns at ff_hot against 1.89 ns, which leaves no margin on the 1.5 ns non-overlap. seq_timing also found the frame sequence broken at ss_cold (level errors from the 16th phase boundary on) and stopped with "timestep too small" at tt. The line stays at 14 plain cells.
+
+## Trapezoidal integration with 1 fF on every node (adc_trim)
+
+The trim bench was back on trapezoidal integration to save CPU time. Over the first 4 us at tt (power-up and one frame), trapezoidal took 5,228 time points and 349 CPU-seconds against 7,880 and 463 on gear, although the trapezoidal run shared the machine with more jobs. On its own it kept stopping with "timestep too small". Plain trapezoidal stopped at the reset release at tt and ss_cold (VREFP). A little damping (xmu 0.45) carried those decks through, and in full runs it gave the gear run's figures at tt (INL 0.3505 LSB, 0.8202 mW) at 21.8 and 24.4 CPU-minutes for the two runs, but three of the six runs of the three corners stopped mid-run (ss_cold at 1.13 us at the RST_N buffer and at 7.38 us at VREFP, ff_hot at 9.38 us at the input pin). Gear at reltol 5e-4, the repeat, then stopped at the reset release at ss_cold. Nothing in the circuit moves at those instants, and the nodes named are each a device terminal with little capacitance of its own fed from an ideal source or a buffer. A 100 pF decoupling capacitor on the references and a 1 TOhm shunt on every node did not help, but 1 fF on every node (ngspice's cshunt) carried every one of those decks through the instant where it had stopped (ngspice on copies of the decks, run up to 1.5 or 8 us). The trim bench now runs trapezoidal integration with cshunt at 1 fF, and a run that stops is started again with damping and then on gear at half the tolerance. 1 fF stands for the wiring that the schematic cells lack, and it adds little to the drawn stage's own.

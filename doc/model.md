@@ -56,7 +56,7 @@ All rows are from the extracted stage. The stage's terms come from the runs befo
 
 The model's radix is the input gain, since both stages are the same cell. Against the radices that adc_trim found from major-carry jumps in the last CI run, before the stage deck took its gains against the held input, it lies within 0.003% at tt (1.89495 and 1.89483), 0.069% high at ss_cold (1.89542 and 1.89529) and 0.081% low at ff_hot (1.89418 and 1.89408). Note that the block run moves three times as much across the corners as the converter does, so the margin to the 0.1% of radix_agreement is thin at the outer corners. The cause of that spread has not been found yet.
 
-The block run takes 280 to 320 CPU-seconds a corner with KLU at reltol 3e-5, and the noise run 6 to 11. With the third comparator it took 311 and 285 CPU-seconds in two runs of `signoff sim signoff/cyclic_adc.toml model --corner tt`, each of which printed sndr_db = 68.72 and the other terms of the tt row below. KLU gives the same figures at about 0.83 of the time. reltol 1e-4 took a further quarter off but moved the input gain by 1.7e-5 relative at tt, through the held input, so it was not taken.
+The block run took 280 to 320 CPU-seconds a corner with KLU at reltol 3e-5, and the noise run takes 6 to 11. With the third comparator it took 311 and 285 CPU-seconds in two runs of `signoff sim signoff/cyclic_adc.toml model --corner tt`, each of which printed sndr_db = 68.72 and the other terms of the tt row below. The deck now runs at reltol 1e-4, which took a quarter off and moved the input gain by 1.7e-5 relative at tt, far inside the 0.1% of radix_agreement, and the model calibrates its own radices. The rows below were run at 3e-5.
 
 adc_trim runs the same stage deck after its converter runs and prints radix_error_pct, the worst stage's distance between its radix from major-carry jumps and the model's equivalent radix, in percent.
 
