@@ -53,11 +53,13 @@ cell names another run. Nothing in a "pending" cell has been run yet.
      - The noise budget left out the OTA's amplify-phase noise, which brings trimmed SNDR to
        67.4 dB at 85 C before distortion.
      - Cc near 2 pF with a nulling resistor, and a 13-bit output code.
-     - cyc_ota has 1.8 pF a side with a 2.7 kOhm rppd nulling resistor. ``model.radix.output_code``
+     - cyc_ota has 2.5 pF a side with a 2.1 kOhm rppd nulling resistor. ``model.radix.output_code``
        and cyc_digital keep 13 bits. The model bench gives sndr_trimmed of 68.73, 69.23 and
        68.30 dB at tt, ss_cold and ff_hot (extracted stage, see doc/model.md), with kT/C from the drawn capacitors and the OTA's amplify-phase noise
-       taken from the 60 uV budget. With a .noise run of the stage in place of the budget they are
-       66.428, 67.936 and 65.265 dB, which misses sndr_trimmed at ff_hot (listed in ``signoff/pending``).
+       taken from the 60 uV budget. With a .noise run of the stage in place of the budget the first
+       cut of the OTA gave 66.428, 67.936 and 65.265 dB and missed sndr_trimmed at ff_hot. With the
+       OTA resized for noise they are 67.776, 69.071 and 66.652 dB (``signoff sim`` of the model
+       bench at each corner, "Design notes", OTA noise above its budget).
    * - R5
      - medium
      - Full-scale input wraps a 12-bit code to 0, and a small stage offset reads the top of the

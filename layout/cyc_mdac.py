@@ -456,10 +456,11 @@ NMOS_SIDE = [name + "_n" for name in SWITCHES] + ["xota.xab_set_p", "xota.xab_ho
 PMOS_SIDE = [name + "_p" for name in SWITCHES]
 # centre of the lower row, under the array: the OTA's matched devices
 NMOS_CENTRE_LEFT = ["xprecharge_feed", "xprecharge", "xreset_sink", "xota.xbias_in", "xota.xbias_n", "xota.xcas_bias",
-                    "xota.xvb", "xota.xcm_ctl"]
+                    "xota.xvb", "xota.xcm_ctl", "xota.xbias_t", "xota.xsink_bias"]
 PAIRS_LOW = [("xota.xsink_p", "xota.xsink_n"), ("xota.xcas_p", "xota.xcas_n"), ("xota.xload_p", "xota.xload_n"),
              ("xota.xin_p", "xota.xin_n"), ("xota.xtop_p", "xota.xtop_n"), ("xota.xdrv_p", "xota.xdrv_n")]
-PMOS_CENTRE = ["xota.xtail", "xota.xbias_p", "xota.xcas_feed", "xota.xvb_feed", "xota.xcm_mirror"]
+PMOS_CENTRE = ["xota.xtail", "xota.xbias_p", "xota.xtop_bias", "xota.xsink_feed", "xota.xcas_feed", "xota.xvb_feed",
+               "xota.xcm_mirror"]
 NMOS_CENTRE_RIGHT = ["xequal_n", "xshort_n", "xota.xequal_first_n"]
 PMOS_UPPER = ["xequal_p", "xshort_p", "xota.xequal_first_p", "xreset_diode"]
 CAPS_SIDE = ["xota.xcc_p", "xota.xrz_p", "xota.xab_p", "xcmfb.xsense_p", "xcmfb.xa_cap_p", "xcmfb.xb_cap_p"]
@@ -662,7 +663,9 @@ def main():
     outer_right = [build_group(kit, devices, name, 1) for name in NMOS_CENTRE_RIGHT + mirrored(NMOS_SIDE) if name not in long]
     long_left = [build_group(kit, devices, name) for name in LONG_LEFT]
     long_right = [build_group(kit, devices, name) for name in LONG_RIGHT]
-    inner = ([build_group(kit, devices, item, 2) for item in PAIRS_LOW[:3]] + [build_group(kit, devices, PAIRS_LOW[3], 2)]
+    # The sinks, cascodes and second-stage loads stand over the switches' drops, so they get a third
+    # spare slot; bias_c found no free drop above the cascodes with two.
+    inner = ([build_group(kit, devices, item, 3) for item in PAIRS_LOW[:3]] + [build_group(kit, devices, PAIRS_LOW[3], 2)]
              + [build_group(kit, devices, PMOS_CENTRE[0], 2)] + [build_group(kit, devices, item, 2) for item in PAIRS_LOW[4:]]
              + [build_group(kit, devices, name, 2) for name in PMOS_CENTRE[1:]])
     upper_left = [build_group(kit, devices, name, 1) for name in PMOS_SIDE + PMOS_UPPER[:2]]

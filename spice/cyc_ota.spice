@@ -2,18 +2,31 @@
 .subckt cyc_ota VDD VSS INP INN OUTP OUTN CMC VB IBIAS SR SRB
 
 * bias master and PMOS bias
-* 2 x 1u fingers at L 1u, 10 uA, gm/ID 10; every NMOS mirror below uses the same 1u finger
+* 2 x 1u fingers at L 1u, 10 uA, gm/ID 10; every NMOS mirror on IBIAS uses the same 1u finger
 xbias_in IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 * copy of the master, 10 uA
 xbias_n bias_p IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 * 4u fingers at L 1u, 10 uA, gm/ID 10; every PMOS mirror on bias_p uses the same finger
 xbias_p bias_p bias_p VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
+* long-channel bias of the first stage's loads and sinks
+* copy of the master, 10 uA
+xbias_t bias_t IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+* 2.5u fingers at L 2u, 10 uA, gm/ID 6, the loads' own finger
+xtop_bias bias_t bias_t VDD VDD sg13_lv_pmos w=5u l=2u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
+* 10 uA into the sinks' master
+xsink_feed bias_s bias_t VDD VDD sg13_lv_pmos w=5u l=2u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
+* One 1u finger at L 2u, 10 uA. The sinks mirror it with the same finger, because sinks of another
+* length than their master drift in current across the corners ("Design notes", Longer sinks against
+* the bias master).
+xsink_bias bias_s bias_s VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * cascode bias
 * one finger, 5 uA
 xcas_feed bias_c bias_p VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* W/L 1/8 at 5 uA puts bias_c one cascode VGS plus about 0.3 V above VSS, so the sinks keep 0.25 to 0.4 V
-xcas_bias bias_c bias_c VSS VSS sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* W/L 1/12 at 5 uA puts bias_c one cascode VGS plus about 0.4 V above VSS, so the sinks keep 0.25 V at
+* ss_cold to 0.59 V at ff_hot, above their saturation voltage of 0.21 to 0.41 V
+xcas_bias bias_c bias_c VSS VSS sg13_lv_nmos w=0.5u l=6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * common-mode reference for the CMFB
 * one finger, 5 uA
@@ -27,24 +40,29 @@ xvb_hold VB VSS cap_cmim w=25.6u l=25.6u
 * common-mode control of the tail
 * the CMFB drives this device; gm/ID 14 at L 2u keeps the common-mode error small for a given current error
 xcm_ctl cm_mirror CMC VSS VSS sg13_lv_nmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
-* 3u fingers at L 0.5u like the tail; 4 against the tail's 31 keep the mirror pole near 70 MHz
+* 3u fingers at L 0.5u like the tail; 4 against the tail's 43 keep the mirror pole well above the
+* common-mode loop's crossover (6 to 10 MHz)
 xcm_mirror cm_mirror cm_mirror VDD VDD sg13_lv_pmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 
 * first stage
-* 88 uA at balance, gm/ID 12, L 0.5u for a fast mirror pole
-xtail tail cm_mirror VDD VDD sg13_lv_pmos w=93u l=0.5u ng=31 as=18.12p ad=18.12p ps=108.1u pd=108.1u
-* gm/ID 16 at L 0.5u, 44 uA each; bulk at the common source for headroom at ss_cold
-xin_p fold_p INP tail tail sg13_lv_pmos w=60u l=0.5u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u
-xin_n fold_n INN tail tail sg13_lv_pmos w=60u l=0.5u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u
-* 16 master fingers, 76 uA at 0.3 V drain
-xsink_p fold_p IBIAS VSS VSS sg13_lv_nmos w=16u l=1u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u
-xsink_n fold_n IBIAS VSS VSS sg13_lv_nmos w=16u l=1u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u
-* gm/ID 14 at L 0.5u, 32 uA
+* The stage's amplify-phase noise is mostly this stage's thermal noise over the closed loop's bandwidth.
+* The pair gives about kT/Cc whatever its gm, and each current source adds its gm over the pair's, so the
+* sinks and loads run near gm/ID 6 and the pair's current and Cc are both 1.4 times the first cut's.
+* 120 uA at balance, gm/ID 15, L 0.5u for a fast mirror pole
+xtail tail cm_mirror VDD VDD sg13_lv_pmos w=129u l=0.5u ng=43 as=24.96p ad=24.96p ps=148.6u pd=148.6u
+* gm/ID 16 at L 0.5u, 60 uA each; bulk at the common source for headroom at ss_cold
+xin_p fold_p INP tail tail sg13_lv_pmos w=84u l=0.5u ng=14 as=17.76p ad=15.96p ps=101.9u pd=89.32u
+xin_n fold_n INN tail tail sg13_lv_pmos w=84u l=0.5u ng=14 as=17.76p ad=15.96p ps=101.9u pd=89.32u
+* 9 fingers of xsink_bias, 90 uA at gm/ID 5.6 and 0.4 V drain
+xsink_p fold_p bias_s VSS VSS sg13_lv_nmos w=9u l=2u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u
+xsink_n fold_n bias_s VSS VSS sg13_lv_nmos w=9u l=2u ng=9 as=1.86p ad=1.86p ps=13.72u pd=13.72u
+* gm/ID 14 at L 0.5u, 31 uA
 xcas_p first_p bias_c fold_p VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xcas_n first_n bias_c fold_n VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-* 6 bias fingers, 32 uA; no cascode here because the driver's VSG (0.4 to 0.55 V) is all the room there is
-xtop_p first_p bias_p VDD VDD sg13_lv_pmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-xtop_n first_n bias_p VDD VDD sg13_lv_pmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+* 6 fingers of xtop_bias, 31 uA at gm/ID 6.1. There is no cascode here because the driver's VSG (0.43 to
+* 0.52 V) is all the room there is, and it still covers the saturation voltage of 0.35 V at ff_hot.
+xtop_p first_p bias_t VDD VDD sg13_lv_pmos w=15u l=2u ng=6 as=3.6p ad=2.85p ps=22.88u pd=17.28u
+xtop_n first_n bias_t VDD VDD sg13_lv_pmos w=15u l=2u ng=6 as=3.6p ad=2.85p ps=22.88u pd=17.28u
 
 * output stage
 * gm/ID 14 at L 0.4u, 62 uA; 5u fingers because wide PMOS fingers fail in this model
@@ -67,12 +85,12 @@ xab_hold_p load_p VDD IBIAS VSS sg13_lv_nmos w=0.15u l=40u as=0.051p ad=0.051p p
 xab_hold_n load_n VDD IBIAS VSS sg13_lv_nmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * Miller compensation
-* 1.8 pF a side sets the OTA noise; 2.7 kOhm against 1/gm of about 0.75 kOhm (driver and class-AB load) puts a
+* 2.5 pF a side sets the OTA noise; 2.1 kOhm against 1/gm of about 0.75 kOhm (driver and class-AB load) puts a
 * left-half-plane zero near 45 MHz
-xcc_p first_p zero_p cap_cmim w=34.6u l=34.6u
-xcc_n first_n zero_n cap_cmim w=34.6u l=34.6u
-xrz_p zero_p OUTP VSS rppd w=1u l=10.2u
-xrz_n zero_n OUTN VSS rppd w=1u l=10.2u
+xcc_p first_p zero_p cap_cmim w=40.9u l=40.9u
+xcc_n first_n zero_n cap_cmim w=40.9u l=40.9u
+xrz_p zero_p OUTP VSS rppd w=1u l=8u
+xrz_n zero_n OUTN VSS rppd w=1u l=8u
 
 * first-stage reset
 * SR shorts the outputs, and the step kicks first_p and first_n apart through the Miller capacitors with

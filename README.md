@@ -78,17 +78,17 @@ The rows that are not met or not built yet, with their reasons, are listed in `s
 
 cyc_mdac is drawn flat by `layout/cyc_mdac.py`, which places the kit's PCells (made one at a time through KLayout's Python module) and its own straight wires with gdstk, and writes build/layout/cyc_mdac.gds. Every W, L and finger count is read from spice/cyc_mdac.spice, spice/cyc_ota.spice and spice/cyc_cmfb.spice, so a resized device needs only `make layout`. The 76 units form a common-centroid array of 8 by 10 in a ring of grounded dummies, and the N columns are the mirror image of the P columns. The OTA's matched devices sit under the array in ABBA order, with the input pair in a well of its own on the tail, and the NMOS switches are placed in a second row below them. The PMOS switches, the other capacitors and the three 40 um devices are placed on both sides of the array. Every net meets the others in one Metal3 channel, where each P and N pair runs on neighbouring tracks of equal length between VSS shields, the CMFB's high-impedance nets vb and cmc each run between shields of their own, and the tracks are ordered so that drops from above and from below seldom run side by side. The estimated wire loads are gone from the stage's and the OTA's schematics.
 
-Magic extracts every finger as a transistor of its own (326 for the stage's 96 devices), which made the stage's benches about three times slower. `make extract` writes Magic's netlist through `signoff extract` and folds the fingers back into one instance each with `layout/merge_fingers.py`, keeping every wiring capacitor. Both configurations simulate that netlist (their `extracted` key), and the sign-off checks that it matches the schematic. cyc_mdac stands in for its OTA and CMFB in signoff/cyclic_adc.toml, so settle, settle_fast, ota_gain, ota_loop, cmfb_start and adc_trim all run on the extracted stage.
+Magic extracts every finger as a transistor of its own (339 for the stage's 100 devices), which made the stage's benches about three times slower. `make extract` writes Magic's netlist through `signoff extract` and folds the fingers back into one instance each with `layout/merge_fingers.py`, keeping every wiring capacitor. Both configurations simulate that netlist (their `extracted` key), and the sign-off checks that it matches the schematic. cyc_mdac stands in for its OTA and CMFB in signoff/cyclic_adc.toml, so settle, settle_fast, ota_gain, ota_loop, cmfb_start and adc_trim all run on the extracted stage.
 
-Every port is labelled on its Metal3 track in the top cell, and so are the inner nets that benches probe (cs_p, cf_p, cs_n, cf_n, vb, reset_cm). The last whole run of `signoff run signoff/cyc_mdac.toml` (the CI run of commit 558b6bf, SIGNOFF PASS) gave:
+Every port is labelled on its Metal3 track in the top cell, and so are the inner nets that benches probe (cs_p, cf_p, cs_n, cf_n, vb, reset_cm). The last whole run of `signoff run signoff/cyc_mdac.toml`, after the OTA was resized for noise (SIGNOFF PASS, 20.1 CPU-minutes on two cores), gave:
 
 | check or row | result |
 |---|---|
 | drc | no violation |
-| lvs | 187 devices and 27 ports match |
-| pex | 4300 fF of wiring capacitance |
-| area | 61,903 um2 |
-| residue_settling on the extracted stage with merged fingers (uV, at most 120) | 11.5 at tt, 19.3 at ss_cold, 23.4 at ff_hot |
+| lvs | 191 devices and 27 ports match |
+| pex | 4595 fF of wiring capacitance |
+| area | 64,792 um2 |
+| residue_settling on the extracted stage with merged fingers (uV, at most 120) | 16.7 at tt, 53.7 at ss_cold, 39.3 at ff_hot |
 | faults | unit_plate_open caught by lvs |
 
 The picture doc/cyc_mdac_layout.png comes from `make layout-png`.

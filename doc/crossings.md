@@ -60,7 +60,7 @@ Without mismatch the comparator's threshold is within its 0.1 mV search step of 
 
 ## Open items and repairs
 
-The CMFB miss stays open and is listed in signoff/pending. The lead at ff_cold was mended in the sequencer.
+The lead at ff_cold was mended in the sequencer. The CMFB miss closed when the OTA was resized for noise, which moved the tail's balance ("Design notes", OTA noise above its budget). The drawn stage then read -8.1 mV at ff_cold (`signoff sim crossings/crossings.toml cmfb_start --corner ff_cold`), and the other crossings have not been run again with that OTA.
 
 **CMFB common mode at ff_cold.** cmfb_start reads 30.9 mV against the 20 mV of cmfb_startup. The start-up itself works, because the starts from VDD, from VSS and from the supply ramp end within 0.8 mV of each other (-30.2, -30.9 and -30.2 mV). It is the settled common mode that is off. The switched-capacitor CMFB holds the output common mode at VCM + (CMC - VB), so any gap between the replica level VB in cyc_ota and the CMC that the tail really needs reaches the output one to one. The ota_loop deck holds CMC by that same relation without switching, and its DC output common mode shows the gap with the same sign wherever it exceeds a few millivolts (-17.6 mV at ff_cold, +14.9 mV at ss_hot, +12.7 mV at ff_hot_low). We think the replica is the main cause, and that switch charge adds the rest when cold. A scratch copy of cyc_mdac with the CMC precharge feed ten times longer (l = 40u to 400u) gave -33.1 mV at ff_cold (and 14.3 mV at ss_hot), so the precharge path is not the cause. Cold and high supply each add to the gap. The same crossing at 1.14 V gives 19.8 mV, only just inside the row (`signoff sim crossings/crossings.toml cmfb_start --corner ff_cold --at vdd=1.14`), and ff_hot gives 2.0 mV (`signoff sim signoff/cyclic_adc.toml cmfb_start --corner ff_hot`).
 

@@ -117,4 +117,4 @@ Residue error of each case of the settle bench at the end of the 125 ns amplify 
 
 ![Layout of the MDAC stage](cyc_mdac_layout.png)
 
-The drawn MDAC stage, 61,903 um2 (`make layout-png`).
+The drawn MDAC stage, 64,792 um2 (`make layout-png`).

@@ -146,4 +146,26 @@ ngspice's integrated noise plot gave the PSP transistors totals of up to 45,000 
 
 ## OTA noise above its budget (cyc_ota)
 
-With the model's OTA term taken from the .noise run in place of the 60 uV budget, the stage's amplify-phase noise came out at 100.9, 80.1 and 118.3 uV referred to the input at tt, ss_cold and ff_hot, and the trimmed SNDR at ff_hot fell to 65.265 dB against the 66 dB of sndr_trimmed (`signoff sim signoff/cyclic_adc.toml model --corner ff_hot`). The cause is thermal noise of the OTA over the closed loop's bandwidth. At tt the input pair gives 116 uV at the residue, and the folding sinks (96 uV) and the first stage's PMOS loads (87 uV) together add more than the pair. No fix has gone in yet. The row stands in signoff/pending until the OTA is sized for noise again, for example with sinks and loads at a lower gm/ID.
+With the model's OTA term taken from the .noise run in place of the 60 uV budget, the stage's amplify-phase noise came out at 100.9, 80.1 and 118.3 uV referred to the input at tt, ss_cold and ff_hot, and the trimmed SNDR at ff_hot fell to 65.265 dB against the 66 dB of sndr_trimmed (`signoff sim signoff/cyclic_adc.toml model --corner ff_hot`). The cause was thermal noise of the OTA's first stage over the closed loop's bandwidth. At tt the input pair gave 116 uV at the residue, and the folding sinks (96 uV) and the PMOS loads (87 uV) together added more than the pair. Both sat at gm/ID 10, and the sinks had more gm than the pair.
+
+The pair's share is about kT/Cc whatever its gm, and each current source adds its gm over the pair's. The sinks and loads therefore now run near gm/ID 6 at about their old currents, and the pair's current and Cc both went up by 1.4, so that the loop keeps its bandwidth:
+
+| device | first cut | now |
+|---|---|---|
+| sinks (xsink) | 16 x 1u/1u on IBIAS, 76 uA, gm/ID 10 | 9 x 1u/2u on xsink_bias, 90 uA, gm/ID 5.6 |
+| loads (xtop) | 6 x 4u/1u on bias_p, 32 uA, gm/ID 10 | 6 x 2.5u/2u on xtop_bias, 31 uA, gm/ID 6.1 |
+| input pair (xin) | 10 x 6u/0.5u, 44 uA | 14 x 6u/0.5u, 60 uA |
+| tail (xtail) | 31 x 3u/0.5u, 88 uA | 43 x 3u/0.5u, 120 uA |
+| Miller capacitor (xcc) | 1.8 pF | 2.5 pF |
+| zero resistor (xrz) | 10.2 squares | 8 squares, zero still near 45 MHz |
+| cascode bias (xcas_bias) | 0.5u/4u | 0.5u/6u, bias_c 0.1 V higher |
+
+The sinks and loads mirror masters of their own finger (xsink_bias and xtop_bias, 10 uA each from a copy of the bias master), so that their currents still track across the corners as in the note on the longer sinks above. The higher bias_c gives the sinks 0.25 V of drain at ss_cold and 0.59 V at ff_hot, against saturation voltages of 0.21 and 0.41 V. On the schematic at tt the OTA draws 61 uA more (the noise deck's supply current, run by ngspice alone with the model bench's header). That is about 0.15 mW for both stages, so we expect the converter near 0.97 mW against the 0.820 mW of the last CI run and the 1.1 mW of the power row, though adc_trim has not been run since. The layout script at first found no free drop for bias_c above the cascodes, which the shorter sink pair had moved over the switches' drops. The sinks, cascodes and second-stage loads now get three spare slots each, and the drawn stage grew from 348 um to 361 um in width.
+
+| corner | ota_noise_uv (uV) | sndr_db | lowest gain (dB) | phase margin (deg) | settling error (uV) | common-mode error (mV) |
+|---|---|---|---|---|---|---|
+| tt | 100.9 to 77.1 | 66.428 to 67.776 | 71.9 to 77.4 | 73.3 to 74.0 | 12.2 to 16.7 | 1.53 to 1.69 |
+| ss_cold | 80.1 to 61.2 | 67.936 to 69.071 | 72.9 to 70.3 | 72.3 to 71.8 | 19.3 to 53.7 | 8.78 to 0.69 |
+| ff_hot | 118.3 to 90.9 | 65.265 to 66.652 | 70.1 to 70.4 | 70.4 to 72.5 | 22.3 to 39.3 | 16.44 to 4.48 |
+
+Every figure is from the extracted stage, the first cut's on the left and the resized OTA's on the right. ota_noise_uv and sndr_db come from `signoff sim signoff/cyclic_adc.toml model --corner CORNER`, the lowest gain, the phase margin and the common-mode error from `signoff sim` of ota_gain, ota_loop and cmfb_start at each corner, and the settling error from `signoff run signoff/cyc_mdac.toml`. The first cut's figures of those four benches are from the CI run of commit 558b6bf. The settling error rose, most likely because the loads' 31 uA now slews 2.5 pF in place of 1.8 pF. The common-mode error fell at ff_hot because the tail's balance moved the other way, by 16 mV on the schematic (cmfb_start at ff_hot read -13.4 mV against +2.4 mV for the first cut). At the ff_cold crossing the drawn stage now reads -8.1 mV against -34.1 mV (`signoff sim crossings/crossings.toml cmfb_start --corner ff_cold`), and the other crossings have not been run again. At tt on the extracted stage the pair now gives 100 uV at the residue, the sinks 57 uV, the loads 50 uV and the zero resistors 48 uV.

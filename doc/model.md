@@ -34,13 +34,13 @@ The deck holds the extracted stage in its amplify phase with decision 1 and a re
 
 The figure is an estimate. It is a linear .noise at the amplify phase's operating point, not the noise of the switched-capacitor stage with its folding and sampling, for which ngspice has no periodic analysis. The summing nodes and CMC have no DC path in this phase, so the deck holds them through noiseless 10 MOhm resistors at the levels of the stage's own reset and CMFB references. Below about 16 kHz these resistors lower the noise gain, so part of the OTA's flicker noise is left out. With 100 MOhm the figure rose by 1.4% on the schematic at tt, but leakage moved the output common mode by 30 mV. The noise is drawn from numpy's generator with a fixed seed.
 
-| corner | ota_noise_uv (uV, referred to the input) | residue_noise_uv (uV, with kT/C) | next_stage_noise_uv (uV) | sndr_db with the budget | sndr_db with the .noise run |
-|---|---|---|---|---|---|
-| tt | 100.9 | 202.0 | 49.1 | 68.73 | 66.428 |
-| ss_cold | 80.1 | 162.2 | 52.2 | 69.23 | 67.936 |
-| ff_hot | 118.3 | 234.8 | 54.6 | 68.30 | 65.265 |
+| corner | ota_noise_uv (uV, referred to the input) | residue_noise_uv (uV, with kT/C) | next_stage_noise_uv (uV) | sndr_db |
+|---|---|---|---|---|
+| tt | 77.1 | 159.7 | 49.1 | 67.776 |
+| ss_cold | 61.2 | 129.3 | 52.6 | 69.071 |
+| ff_hot | 90.9 | 185.7 | 54.4 | 66.652 |
 
-The rows come from `signoff sim signoff/cyclic_adc.toml model --corner CORNER` on the extracted stage, one corner at a time. The SNDR with the budget is that of the last CI run (commit 558b6bf), and the same command before the noise deck gave 68.73 dB again at tt. The amplify-phase noise is 1.3 to 2.0 times the 60 uV of the budget, and at ff_hot it takes the trimmed SNDR below the 66 dB of sndr_trimmed. The same deck run by ngspice alone on the schematic at tt gives 188 uV at the residue, 185 uV of it from the OTA and most of the rest from the reference and feedback switches. The OTA's transistors give 175 uV, of which 166 uV lies above 1 MHz and flicker noise makes up about 58 uV in quadrature. Their density at the residue is 24 nV/sqrt(Hz) at 10 MHz, so the excess over the budget is mostly thermal noise of the OTA over the closed loop's bandwidth. On the extracted stage at tt (the deck run by ngspice alone with the model bench's header) the input pair gives 116 uV at the residue, the folding sinks 96 uV and the first stage's PMOS loads 87 uV. The folded cascode's current sources thus add more noise power than the input pair itself.
+The rows come from `signoff sim signoff/cyclic_adc.toml model --corner CORNER` on the extracted stage, one corner at a time, with the OTA as resized for noise. The amplify-phase noise is still 1.0 to 1.5 times the 60 uV of the budget, and it is mostly thermal noise of the OTA over the closed loop's bandwidth. On the extracted stage at tt the input pair gives 100 uV at the residue, the folding sinks 57 uV, the first stage's PMOS loads 50 uV, the zero resistors 48 uV and the output drivers 41 uV, from the same run's spectrum with each source placed by its terminals in the merged netlist. The first cut of the OTA gave 100.9, 80.1 and 118.3 uV with the same command, and 116, 96 and 87 uV at the residue from its pair, sinks and loads at tt. Its trimmed SNDR of 65.265 dB at ff_hot missed sndr_trimmed, and with the budget in place of the noise run the last CI run (commit 558b6bf) had given 68.73 dB at tt ("Design notes", OTA noise above its budget).
 
 ## Model bench
 
@@ -48,13 +48,13 @@ The rows come from `signoff sim signoff/cyclic_adc.toml model --corner CORNER` o
 
 | corner | input gain | reference gain | delta | OTA gain, lowest (dB) | comparator threshold (mV) | sndr_db | sndr_untrimmed_db |
 |---|---|---|---|---|---|---|---|
-| tt | 1.89489 | 0.89891 | -0.00045 | 71.85 | -0.26 | 66.428 | 57.393 |
-| ss_cold | 1.89660 | 0.89826 | -0.00040 | 73.04 | -0.26 | 67.936 | 60.582 |
-| ff_hot | 1.89264 | 0.89950 | -0.00055 | 70.07 | -0.26 | 65.265 | 54.421 |
+| tt | 1.89315 | 0.89861 | -0.00024 | 77.60 | -0.26 | 67.776 | 55.151 |
+| ss_cold | 1.89508 | 0.89782 | -0.00020 | 78.48 | -0.26 | 69.071 | 57.946 |
+| ff_hot | 1.89035 | 0.89900 | -0.00053 | 70.26 | -0.26 | 66.652 | 52.270 |
 
-All rows are from the extracted stage. The stage's terms come from the runs before the noise deck (ss_cold and ff_hot from `signoff sim signoff/cyclic_adc.toml model --corner CORNER`, tt from the same stage deck run by ngspice alone, with the model bench's own code applied to its log), and the runs with the noise deck printed the same terms to their five digits. Both SNDR columns come from `signoff sim signoff/cyclic_adc.toml model --corner CORNER` with the noise deck. The untrimmed figure is low because the radix lies 0.2% to 0.4% below 1.9.
+All rows are from the extracted stage with the OTA as resized for noise, from `signoff sim signoff/cyclic_adc.toml model --corner CORNER`. The untrimmed figure is low because the radix lies 0.26% to 0.51% below 1.9. With the first cut of the OTA the input gain was 1.89489, 1.89660 and 1.89264, and the untrimmed SNDR 57.393, 60.582 and 54.421 dB.
 
-The model's radix is the input gain, since both stages are the same cell. Against the radices that adc_trim found from major-carry jumps in the last CI run, before the stage deck took its gains against the held input, it lies within 0.003% at tt (1.89495 and 1.89483), 0.069% high at ss_cold (1.89542 and 1.89529) and 0.081% low at ff_hot (1.89418 and 1.89408). Note that the block run moves three times as much across the corners as the converter does, so the margin to the 0.1% of radix_agreement is thin at the outer corners. The cause of that spread has not been found yet.
+The model's radix is the input gain, since both stages are the same cell. With the first cut of the OTA, against the radices that adc_trim found from major-carry jumps in the last CI run, before the stage deck took its gains against the held input, it lay within 0.003% at tt (1.89495 and 1.89483), 0.069% high at ss_cold (1.89542 and 1.89529) and 0.081% low at ff_hot (1.89418 and 1.89408). Note that the block run moves three times as much across the corners as the converter does, so the margin to the 0.1% of radix_agreement is thin at the outer corners. The cause of that spread has not been found yet.
 
 The block run takes 280 to 320 CPU-seconds a corner with KLU at reltol 3e-5, and the noise run 6 to 11. KLU gives the same figures at about 0.83 of the time. reltol 1e-4 took a further quarter off but moved the input gain by 1.7e-5 relative at tt, through the held input, so it was not taken.
 
