@@ -41,6 +41,16 @@ module cyc_digital (
         weight_mask = WEIGHT_BITS'((64'd1 << (integer_bits + CODE_FRACTION)) - 64'd1);
     endfunction
 
+    // The 250 ns clock leaves room for ripple carries, which take fewer cells than the flow's own adder
+    // mapping.
+    function automatic logic [VALUE_BITS:0] ripple_sum(input logic [VALUE_BITS:0] a, input logic [VALUE_BITS:0] b,
+                                                      input logic carry);
+        for (int column = 0; column <= VALUE_BITS; column++) begin
+            ripple_sum[column] = a[column] ^ b[column] ^ carry;
+            carry = a[column] & b[column] | carry & (a[column] ^ b[column]);
+        end
+    endfunction
+
     // input sampling
     logic a_q, b_q, soc_q;
 
@@ -89,9 +99,15 @@ module cyc_digital (
 
     // The sum starts from half an LSB, so its top bits are the rounded code.
     wire use_pair = !frame_cal && pair_now < 4'd7;
-    wire [SUM_BITS-1:0] frame_sum = (soc_q ? SUM_BITS'(1 << (CODE_FRACTION - 1)) : code_sum)
-                                  + (use_pair && a_q ? SUM_BITS'(weight_a[entry_now]) : '0)
-                                  + (use_pair && b_q ? SUM_BITS'(weight_b[entry_now]) : '0);
+    wire [SUM_BITS-1:0] start_sum = soc_q ? SUM_BITS'(1 << (CODE_FRACTION - 1)) : code_sum;
+    wire [SUM_BITS-1:0] weight_1 = use_pair && a_q ? SUM_BITS'(weight_a[entry_now]) : '0;
+    wire [SUM_BITS-1:0] weight_2 = use_pair && b_q ? SUM_BITS'(weight_b[entry_now]) : '0;
+
+    // carry-save, then one ripple
+    wire [SUM_BITS-1:0] save_sum = start_sum ^ weight_1 ^ weight_2;
+    wire [SUM_BITS-1:0] save_carry = start_sum & weight_1 | start_sum & weight_2 | weight_1 & weight_2;
+    wire [VALUE_BITS:0] frame_wide = ripple_sum((VALUE_BITS + 1)'(save_sum), (VALUE_BITS + 1)'({save_carry, 1'b0}), 1'b0);
+    wire [SUM_BITS-1:0] frame_sum = frame_wide[SUM_BITS-1:0];
     wire [13:0]         rounded = frame_sum[SUM_BITS-1:CODE_FRACTION];
 
     always_ff @(posedge clk or negedge rst_n)
@@ -242,8 +258,7 @@ module cyc_digital (
         endcase
     end
 
-    wire        [VALUE_BITS+1:0] sum_wide = {term_a, 1'b1} + {term_b, carry_in};
-    wire signed [VALUE_BITS:0]   total = $signed(sum_wide[VALUE_BITS+1:1]);
+    wire signed [VALUE_BITS:0]   total = $signed(ripple_sum(term_a, term_b, carry_in));
     wire signed [VALUE_BITS-1:0] halved = total[VALUE_BITS:1];
 
     // divider
