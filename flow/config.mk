@@ -16,8 +16,12 @@ export FAST_LIB_FILES = $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_fas
 export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan
-export CORE_UTILIZATION = 45
+# Two sites of padding beside every cell cut pin access, which runs in both global and detailed routing,
+# from 3.6 to 0.7 CPU-minutes each time, and left the detailed router fewer violations to repair.
+export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.65
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
 export MAKE_TRACKS = $(PROJECT_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 
@@ -26,6 +30,9 @@ export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
 export CYC_SDC_FILE = $(SDC_FILE)
+
+# The repair after global routing found nothing to do on the 250 ns clock, so it is left out.
+export SKIP_INCREMENTAL_REPAIR = 1
 
 # Liberty's fanout limit of 8 holds on the clock tree too.
 export CTS_CLUSTER_SIZE = 8
