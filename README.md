@@ -97,7 +97,7 @@ The picture doc/cyc_mdac_layout.png comes from `make layout-png`.
 
 The Python model in model/ converts with the two stages in the terms of Section 2 of "An Extended Radix-Based Digital Calibration Technique for Multi-Stage ADC", Vo = (1 + delta)((2 + alpha) Vi - D (1 + beta) Vref), and weights the decisions by running products of the equivalent radices. Its terms come from a block run of the extracted stage at the same corner (benches/stage_block.sp): input and reference gains taken against the stage's own held input, delta from the OTA's gain table over the swing, the offset, the memory of the last residue and the comparator's threshold. kT/C comes from the drawn capacitors, and the OTA's amplify-phase noise is still the architecture's 60 uV budget. doc/model.md gives the details and the published proof case.
 
-cyc_digital (rtl/cyc_digital.sv) samples DOUT_A on rising and DOUT_B on falling edges, frames the decisions by SOC, weights a normal frame's 14 bits by code weights that it rebuilds from trim_a and trim_b, and holds the calibration engine, which drives CAL, FORCE_SEL and FORCE_VAL itself and measures the two radices. `make rtl` runs its Icarus reset test and its self-checking cocotb bench against the model. `make flow` takes it through the kit's stock OpenROAD flow (flow/), which routes it clean but takes 68 CPU-minutes, so the flow is not part of the CI run yet (see `signoff/pending`).
+cyc_digital (rtl/cyc_digital.sv) samples DOUT_A on rising and DOUT_B on falling edges, frames the decisions by SOC, weights a normal frame's 14 bits by code weights that it rebuilds from trim_a and trim_b, and holds the calibration engine, which drives CAL, FORCE_SEL and FORCE_VAL itself and measures the two radices. `make rtl` runs its Icarus reset test and its self-checking cocotb bench against the model. `make flow` takes it through the kit's stock OpenROAD flow (flow/). On two threads it routes the 4,521 cells clean with 73.71 ns of setup and 0.104 ns of hold slack over the slow and fast corners, but takes 16.4 CPU-minutes, more than the flow's share of the CI run, so the flow is not part of the CI run yet (see `signoff/pending`).
 
 `make trim` runs the production trim at each corner: the stage's block run builds the corner's model, cyc_digital calibrates in Icarus on the model's forced frames starting from radices of 1.9, the words go to build/trim/, and the model converts the tone again with them. The last run gave:
 

@@ -134,4 +134,12 @@ The first cyc_digital came out at 8,294 cells in the stock flow, 891 flip-flops 
 
 The weight rebuild and the calibration engine now take turns on one adder and one shift-and-add multiplier. The rebuild keeps its running product where the engine keeps its jump, and its partial product and remainder where the engine keeps its product. A calibration requested during a rebuild starts when the rebuild ends (within about 800 cycles), and a trim change that arrives during a calibration is taken up after cal_done. The jump and product registers are 45 bits wide, which holds any jump of 20 decisions with radices below 2. Each weight keeps its 10 fractional bits but only the integer bits that its position reaches for any pair of trim words: 13 for D1, 12 for D2, 11 for D3 and D4 and 10 for the rest, because every weight is 585 at a radix of 1. The arithmetic is unchanged, so the bit-accurate model did not change.
 
-We count cells with the flow's own synthesis step, `make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/synth NUM_CORES=2 $PWD/build/synth/results/ihp-sg13g2/cyc_digital/base/1_2_yosys.v`, which writes synth_stat.txt under build/synth/reports. It gave 8,225 cells and 891 flip-flops for the first cyc_digital and gives 4,662 cells and 750 flip-flops now. The stock mapping spends about nine cells on every adder bit (a lone registered 46-bit adder came out at 407 cells besides its flip-flops in the same step), because it builds Kogge-Stone carry trees and ABC then maps them for speed. Trial syntheses with 6 fractional bits (4,468 cells) and with weights sized for radices near 1.9 only (4,504 cells) saved little, and the model's known answers at radices of 1 and 1.5 rule both out. The logic is therefore still well above a third of its first size, and `make flow` has not been run on it.
+We count cells with the flow's own synthesis step, `make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/synth NUM_CORES=2 $PWD/build/synth/results/ihp-sg13g2/cyc_digital/base/1_2_yosys.v`, which writes synth_stat.txt under build/synth/reports. It gave 8,225 cells and 891 flip-flops for the first cyc_digital and 4,662 cells and 750 flip-flops with the shared unit. The stock mapping spends about nine cells on every adder bit (a lone registered 46-bit adder came out at 407 cells besides its flip-flops in the same step), because it builds Kogge-Stone carry trees and ABC then maps them for speed. Trial syntheses with 6 fractional bits (4,468 cells) and with weights sized for radices near 1.9 only (4,504 cells) saved little, and the model's known answers at radices of 1 and 1.5 rule both out. The logic is therefore still well above a third of its first size.
+
+## Routing time in the stock flow (cyc_digital)
+
+The first `make flow` on the 4,662-cell logic, at 45% utilization on two threads, was stopped after the second iteration of detailed routing with 522 violations left, at 32.2 CPU-minutes and 17 min 43 s. Pin access ran once in global routing and again in detailed routing, at about 3.5 CPU-minutes each time, the repair after global routing found nothing to do, and each routing iteration took 8 to 9 CPU-minutes. Two sites of padding beside every cell at 35% utilization bring pin access down to 0.7 CPU-minutes each time, and the repair after global routing is left out. The two adders are now written as ripple carries, which took the logic from 4,662 to 4,521 cells in the flow's synthesis step.
+
+With these changes `make flow` routed clean in 23.3 CPU-minutes (15 min 3 s), 17.5 of them in detailed routing, and its first iteration left 1,128 violations, most of them Metal2 spacing violations and shorts. Global routing now derates Metal2 to 0.6 instead of 0.3, which moves about a fifth of its demand to Metal4. `make flow` (slow and fast corners, two threads) then routes cyc_digital with 0 violations, 73.71 ns of setup slack and 0.104 ns of hold slack in 16.4 CPU-minutes and 9 min 54 s. Detailed routing takes 10.9 CPU-minutes of it, its first iteration leaves 932 violations and the third repair iteration clears them.
+
+That is still more than the 12 CPU-minutes that the CI run can give the flow, so the flow stays outside CI until the logic is smaller. The 14 code weights are the largest part of the logic. With the weights held at zero, the same synthesis step gave 3,252 cells instead of 4,662 (before the ripple adders).
