@@ -185,3 +185,13 @@ Each clock edge ripples through the 14 dlygate4sd3 cells of the sequencer's dela
 ## Trapezoidal integration with 1 fF on every node (adc_trim)
 
 The trim bench was back on trapezoidal integration to save CPU time. Over the first 4 us at tt (power-up and one frame), trapezoidal took 5,228 time points and 349 CPU-seconds against 7,880 and 463 on gear, although the trapezoidal run shared the machine with more jobs. On its own it kept stopping with "timestep too small". Plain trapezoidal stopped at the reset release at tt and ss_cold (VREFP). A little damping (xmu 0.45) carried those decks through, and in full runs it gave the gear run's figures at tt (INL 0.3505 LSB, 0.8202 mW) at 21.8 and 24.4 CPU-minutes for the two runs, but three of the six runs of the three corners stopped mid-run (ss_cold at 1.13 us at the RST_N buffer and at 7.38 us at VREFP, ff_hot at 9.38 us at the input pin). Gear at reltol 5e-4, the repeat, then stopped at the reset release at ss_cold. Nothing in the circuit moves at those instants, and the nodes named are each a device terminal with little capacitance of its own fed from an ideal source or a buffer. A 100 pF decoupling capacitor on the references and a 1 TOhm shunt on every node did not help, but 1 fF on every node (ngspice's cshunt) carried every one of those decks through the instant where it had stopped (ngspice on copies of the decks, run up to 1.5 or 8 us). The trim bench now runs trapezoidal integration with cshunt at 1 fF, and a run that stops is started again with damping and then on gear at half the tolerance. 1 fF stands for the wiring that the schematic cells lack, and it adds little to the drawn stage's own.
+
+We count cells with the flow's own synthesis step, `make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/synth NUM_CORES=2 $PWD/build/synth/results/ihp-sg13g2/cyc_digital/base/1_2_yosys.v`, which writes synth_stat.txt under build/synth/reports. It gave 8,225 cells and 891 flip-flops for the first cyc_digital and 4,662 cells and 750 flip-flops with the shared unit. The stock mapping spends about nine cells on every adder bit (a lone registered 46-bit adder came out at 407 cells besides its flip-flops in the same step), because it builds Kogge-Stone carry trees and ABC then maps them for speed. Trial syntheses with 6 fractional bits (4,468 cells) and with weights sized for radices near 1.9 only (4,504 cells) saved little, and the model's known answers at radices of 1 and 1.5 rule both out. The logic is therefore still well above a third of its first size.
+
+## Routing time in the stock flow (cyc_digital)
+
+The first `make flow` on the 4,662-cell logic, at 45% utilization on two threads, was stopped after the second iteration of detailed routing with 522 violations left, at 32.2 CPU-minutes and 17 min 43 s. Pin access ran once in global routing and again in detailed routing, at about 3.5 CPU-minutes each time, the repair after global routing found nothing to do, and each routing iteration took 8 to 9 CPU-minutes. Two sites of padding beside every cell at 35% utilization bring pin access down to 0.7 CPU-minutes each time, and the repair after global routing is left out. The two adders are now written as ripple carries, which took the logic from 4,662 to 4,521 cells in the flow's synthesis step.
+
+With these changes `make flow` routed clean in 23.3 CPU-minutes (15 min 3 s), 17.5 of them in detailed routing, and its first iteration left 1,128 violations, most of them Metal2 spacing violations and shorts. Global routing now derates Metal2 to 0.6 instead of 0.3, which moves about a fifth of its demand to Metal4. `make flow` (slow and fast corners, two threads) then routes cyc_digital with 0 violations, 73.71 ns of setup slack and 0.104 ns of hold slack in 16.4 CPU-minutes and 9 min 54 s. Detailed routing takes 10.9 CPU-minutes of it, its first iteration leaves 932 violations and the third repair iteration clears them.
+
+That is still more than the 12 CPU-minutes that the CI run can give the flow, so the flow stays outside CI until the logic is smaller. The 14 code weights are the largest part of the logic. With the weights held at zero, the same synthesis step gave 3,252 cells instead of 4,662 (before the ripple adders).
