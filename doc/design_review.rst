@@ -54,12 +54,12 @@ cell names another run. Nothing in a "pending" cell has been run yet.
        67.4 dB at 85 C before distortion.
      - Cc near 2 pF with a nulling resistor, and a 13-bit output code.
      - cyc_ota has 2.5 pF a side with a 2.1 kOhm rppd nulling resistor. ``model.radix.output_code``
-       and cyc_digital keep 13 bits. The model bench gives sndr_trimmed of 68.73, 69.23 and
-       68.30 dB at tt, ss_cold and ff_hot (extracted stage, see doc/model.md), with kT/C from the drawn capacitors and the OTA's amplify-phase noise
-       taken from the 60 uV budget. With a .noise run of the stage in place of the budget the first
-       cut of the OTA gave 66.428, 67.936 and 65.265 dB and missed sndr_trimmed at ff_hot. With the
-       OTA resized for noise they are 67.776, 69.071 and 66.652 dB (``signoff sim`` of the model
-       bench at each corner, "Design notes", OTA noise above its budget).
+       and cyc_digital keep 13 bits. With kT/C from the drawn capacitors and the OTA's
+       amplify-phase noise from the 60 uV budget, the model bench gave sndr_trimmed of 68.73, 69.23
+       and 68.30 dB at tt, ss_cold and ff_hot (CI run of commit 558b6bf). With a .noise run of the
+       stage in place of the budget, the first cut of the OTA gave 66.428, 67.936 and 65.265 dB and
+       missed the row at ff_hot. With the OTA resized for noise the CI run of commit 1f8138d gave
+       67.746, 69.066 and 66.687 dB (design notes, OTA noise above its budget).
    * - R5
      - medium
      - Full-scale input wraps a 12-bit code to 0, and a small stage offset reads the top of the
@@ -135,7 +135,8 @@ last whole sign-off run.
      - An equalising switch across the first-stage outputs, closed with SR, at no static power.
      - settle runs eight cases, each decision and input once after a residue of the same sign
        and once after one of the other sign, and prints each. On the extracted stage the worst case
-       is 12.2 uV at tt, 19.3 uV at ss_cold and 22.3 uV at ff_hot. On the first-cut bench the switch
+       is 15.7 uV at tt, 50.7 uV at ss_cold and 40.3 uV at ff_hot with the OTA resized for noise
+       (CI run of commit 1f8138d), 12.2, 19.3 and 22.3 uV before it. On the first-cut bench the switch
        alone took the ss_cold cases from 193, 189, 17 and 201 uV to 40, 40, 131 and 133 uV, so
        the history effect was about 150 uV of the full-scale cases (design notes).
    * - R11
@@ -154,8 +155,8 @@ last whole sign-off run.
        unchanged.
      - residue_settling on the schematic with estimated wire loads, 44.9 uV at ss_cold against
        the 60 uV aim and the 120 uV row (``signoff sim`` of settle, before the stage was drawn), and
-       19.3 uV at ss_cold on the extracted stage. The stage draws 318 uA at tt in both
-       phases, as before.
+       50.7 uV at ss_cold on the extracted stage with the OTA resized for noise (CI run of commit
+       1f8138d). The resized OTA raised the converter's power at tt from 0.820 to 0.937 mW.
    * - R13
      - medium
      - The stage benches reached an operating point only through ngspice's transient fallback,
@@ -171,8 +172,8 @@ last whole sign-off run.
      - Copy B starts with its outputs and OTA held low by ``.ic`` from an operating point, because
        uic left each cap_cmim's inner node at 0 V and pulled the held nodes along. A third case
        ramps the supply from zero.
-     - cmfb_startup, worst of the three starts: 1.53 mV at tt, 8.78 mV at ss_cold and
-       16.44 mV at ff_hot, against 20 mV, on the extracted stage. Before VB had its 1 pF hold
+     - cmfb_startup, worst of the three starts: 1.69 mV at tt, 0.69 mV at ss_cold and
+       4.48 mV at ff_hot, against 20 mV, on the extracted stage (CI run of commit 1f8138d). Before VB had its 1 pF hold
        capacitor, ff_hot read 20.99 mV, because clock edges coupled into VB through the drawn
        switches as each bank let go of it (design notes).
    * - R15
@@ -182,8 +183,8 @@ last whole sign-off run.
      - 1.1 MOhm rhigh resistors with a DC source across each Cf hold the real operating point at
        zero and plus and minus 0.5 V differential output. A Middlebrook probe cuts the loop at
        the OTA outputs. Ideal resistors in their place moved the margin by less than 0.3 degrees.
-     - ota_phase_margin, worst of the three outputs, on the extracted stage: 73.3 deg at tt,
-       72.3 deg at ss_cold and 70.4 deg at ff_hot. The planted fault (Miller capacitors at a
+     - ota_phase_margin, worst of the three outputs, on the extracted stage: 74.0 deg at tt,
+       71.8 deg at ss_cold and 72.5 deg at ff_hot (CI run of commit 1f8138d). The planted fault (Miller capacitors at a
        tenth of their area, drawn by the layout script from the patched netlist) fails the row
        in the faults check.
    * - R16
@@ -197,9 +198,9 @@ last whole sign-off run.
      - No sequencer margin was a row, and a missing edge read as a pass.
      - seq_timing prints the three margins and an error count from failing start values, and the
        project's configuration holds them as rows.
-     - phase_nonoverlap 2.077, 2.302 and 1.925 ns (at least 1.5); bottom_plate_lead
-       1.010, 1.119 and 0.939 ns (at least 0.5); decision_to_reference 1.974,
-       2.384 and 1.696 ns (at most 5), at tt, ss_cold and ff_hot.
+     - phase_nonoverlap 2.089, 2.328 and 1.899 ns (at least 1.5); bottom_plate_lead
+       1.057, 1.131 and 0.951 ns (at least 0.5); decision_to_reference 2.086,
+       2.484 and 1.753 ns (at most 5), at tt, ss_cold and ff_hot (CI run of commit 1f8138d).
    * - R18
      - medium
      - The trim bench's interleaving, SOC check, power sum and frame weighting had no test.
@@ -216,8 +217,9 @@ last whole sign-off run.
    * - R20
      - medium
      - One sign-off run cost 428 CPU-minutes.
-     - Tolerance from R19, two trim runs a corner in place of three, a 10 ns largest step, and a
-       leaner sequencer.
+     - Tolerance from R19, two trim runs a corner in place of three, a 10 ns largest step, a
+       leaner sequencer, trapezoidal integration with 1 fF on every node in adc_trim and seq_timing's
+       damped trapezoidal integration. Not met: see the run time below.
      - See the run time below.
    * - R21
      - low
@@ -226,8 +228,8 @@ last whole sign-off run.
        cyc_adc, which holds only instances and wires, stays included by path, because a listed
        parent would hide its children's layouts. The first failed run stops the other, and a
        stop of the bench kills both.
-     - adc_trim on the extracted stage: 0.3505, no value (SOC error) and no value (time-out) LSB at tt, ss_cold and
-       ff_hot against the 2 LSB row.
+     - adc_trim on the extracted stage: 0.4461, 0.2130 and 0.2699 LSB at tt, ss_cold and
+       ff_hot against the 2 LSB row (CI run of commit 1f8138d).
    * - R22
      - high
      - The published proof case cannot reach 1e-5 with 20-decision frames.
@@ -241,8 +243,8 @@ last whole sign-off run.
      - ota_loop rebuilt the stage's network inside the deck.
      - ota_loop instantiates cyc_mdac. The OTA outputs (ota_p, ota_n), the summing nodes and CMC
        are ports of cyc_mdac, and cyc_adc joins the OTA outputs to VOP and VON.
-     - ota_phase_margin on the extracted stage, worst of the three outputs: 73.3, 72.3 and
-       70.4 deg. ota_loop reaches the OTA's inner nets through the names that the extracted
+     - ota_phase_margin on the extracted stage, worst of the three outputs: 74.0, 71.8 and
+       72.5 deg (CI run of commit 1f8138d). ota_loop reaches the OTA's inner nets through the names that the extracted
        netlist keeps from the schematic.
 
 Tolerance of the whole top (R19)
@@ -349,4 +351,4 @@ took 346 CPU seconds against 411 s with 1 ns and gave the same decisions, and th
 318 s for the first cut's. These four runs were scratch decks built with ``adc_trim.deck()`` and started
 from the operating point.
 
-The last CI run (commit 558b6bf) took 305.7 CPU-minutes for the sign-off of signoff/cyclic_adc.toml and 17.9 for that of signoff/cyc_mdac.toml, 68 minutes of wall time on 8 cores, while other simulations shared the machine. Each adc_trim run took 31 to 35 CPU-minutes against 25 to 28 in the run before, the DC run at ff_hot stopped after 22 minutes and was repeated, and the model bench and adc_trim's block run added about 5.5 CPU-minutes each a corner. KLU in settle, settle_fast, ota_gain, cmfb_start and seq_timing took a quarter to a third off those benches, and alter in place of reset took about a fifth off comp_offset. trtol 20 and trapezoidal integration for adc_trim were tried again and withdrawn after 'timestep too small' at ff_hot and ss_cold (design notes). The 200 CPU-minutes aimed at are not met, and the figure stands in ``signoff/pending``.
+The CI run of commit 558b6bf took 305.7 CPU-minutes for the sign-off of signoff/cyclic_adc.toml and 17.9 for that of signoff/cyc_mdac.toml, with each adc_trim run at 31 to 35 CPU-minutes on gear. KLU in settle, settle_fast, ota_gain, cmfb_start and seq_timing took a quarter to a third off those benches, and alter in place of reset took about a fifth off comp_offset. adc_trim now runs trapezoidal integration with 1 fF on every node (ngspice's cshunt), which carried every deck through the instants where plain and damped trapezoidal integration and gear had stopped with 'timestep too small' (design notes), and a run that stops all the same is started again with damping and then on gear. seq_timing runs damped trapezoidal integration, and the stage's block runs reltol 1e-4. A delay line of eight MIM-loaded cells in place of the sequencer's 14 was tried and withdrawn, because its steps spread too far over the corners. The CI run of commit 1f8138d took 299.1 CPU-minutes for signoff/cyclic_adc.toml and 19.7 for signoff/cyc_mdac.toml, 56 minutes on 8 cores. Its six adc_trim runs took 20.7 to 26.0 CPU-minutes each, none repeated, about 150 with the block runs, and the same run added the flow bench, the model's planted fault and the noise runs. The 200 CPU-minutes aimed at are not met, and the figure stands in ``signoff/pending``.

@@ -165,6 +165,21 @@ async def stays_low(dut, signal, cycles):
     return not isinstance(won, RisingEdge)
 
 
+async def convert_inputs(dut, converter, report, cases, when, count=12):
+    """Once the weights are rebuilt, count random inputs as normal frames, each of which must come out."""
+    await ClockCycles(dut.clk, WEIGHT_CYCLES)
+    before = report.normal
+    converter.running = True
+    converter.inputs = [cases.uniform(-0.5, 0.5) for _ in range(count)]
+    runner = cocotb.start_soon(converter.run())
+    while converter.inputs:
+        await RisingEdge(dut.clk)
+    converter.running = False
+    await runner
+    if report.normal - before < count:
+        report.fail(f"only {report.normal - before} normal frames came out {when}")
+
+
 @cocotb.test()
 async def cyc_digital_bench(dut):
     report = Report(dut._log)
@@ -217,17 +232,7 @@ async def cyc_digital_bench(dut):
 
     # codes with the measured trim words
     dut.trim_a.value, dut.trim_b.value = words
-    await ClockCycles(dut.clk, WEIGHT_CYCLES)
-    before = report.normal
-    converter.running = True
-    converter.inputs = [cases.uniform(-0.5, 0.5) for _ in range(12)]
-    runner = cocotb.start_soon(converter.run())
-    while converter.inputs:
-        await RisingEdge(dut.clk)
-    converter.running = False
-    await runner
-    if report.normal - before < 12:
-        report.fail(f"only {report.normal - before} normal frames came out with the measured trim words")
+    await convert_inputs(dut, converter, report, cases, "with the measured trim words")
 
     # The weight rebuild and the engine share one unit. A request during a rebuild must wait for it, and
     # a trim change during the engine's run must wait for the engine.
@@ -257,17 +262,7 @@ async def cyc_digital_bench(dut):
     again = (int(dut.ra_a.value), int(dut.ra_b.value))
     if again != words:
         report.fail(f"trim words {again} from the calibration with a trim change, against {words}")
-    await ClockCycles(dut.clk, WEIGHT_CYCLES)
-    before = report.normal
-    converter.running = True
-    converter.inputs = [cases.uniform(-0.5, 0.5) for _ in range(12)]
-    runner = cocotb.start_soon(converter.run())
-    while converter.inputs:
-        await RisingEdge(dut.clk)
-    converter.running = False
-    await runner
-    if report.normal - before < 12:
-        report.fail(f"only {report.normal - before} normal frames came out after the trim change")
+    await convert_inputs(dut, converter, report, cases, "after the trim change")
 
     # no code stream: a new request clears cal_done, which then stays low
     await pulse_cal_start(dut)
