@@ -214,10 +214,11 @@ def amplify_noise(text, left_out=SAMPLING_LOAD):
     if not outside or len(outside) == len(sources):
         raise BlockError(f"the noise spectrum has {len(outside)} of its {len(sources)} sources in {', '.join(left_out)}")
 
-    frequency = [row[names.index("frequency")] for row in rows]
+    at_frequency, at_output = names.index("frequency"), names.index("onoise_spectrum")
+    frequency = [row[at_frequency] for row in rows]
     kept, dropped = [], []
     for row in rows:
-        total = row[names.index("onoise_spectrum")] ** 2
+        total = row[at_output] ** 2
         left = sum(row[index] ** 2 for index in outside)
         summed = sum(row[index] ** 2 for index in sources)
         if not math.isclose(summed, total, rel_tol=1e-3):
