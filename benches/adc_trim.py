@@ -29,7 +29,7 @@ NORMAL_CYCLES, CAL_CYCLES = 8, 11
 # two frames, at about two thirds of gear's time steps. On its own it stopped with "timestep too small" now
 # and then, at the reset release or mid-run at VREFP, the input pin or the RST_N buffer. 1 fF on every node
 # (cshunt) carried each of those decks through. It stands for the wiring that the schematic cells lack and
-# adds little to the drawn stage's own.
+# adds little to the drawn stage's own. The tolerance bench has not yet run this setting.
 OPTIONS = "reltol=1e-3 method=trap cshunt=1e-15"
 # A run that stops all the same is started again with the next setting, each of which takes another
 # sequence of time steps: trapezoidal damped a little (xmu), then gear (the configuration's method) at
