@@ -124,7 +124,7 @@ doc/datasheet.md states the trim procedure step by step, with the pins and the r
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, the stock OpenROAD flow under `$FLOW_HOME`, Python 3.11 with the packages of requirements.txt (cocotb among them), and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. A specification row listed in `signoff/pending` turns a failing verdict into SIGNOFF OPEN, and the project's own open figures stand there too.
 
-Run the whole converter at the typical corner (36 minutes on two cores and 48.7 CPU-minutes with the block run in the last CI run):
+Run the whole converter at the typical corner (36 minutes of wall time and 48.7 CPU-minutes with the block run, in the CI run of commit 1f8138d):
 
     make adc
 
