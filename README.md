@@ -132,9 +132,9 @@ Pass the tests (pytest, then `signoff run signoff/cyclic_adc.toml` over every be
 
     .ci/run
 
-`.ci/run` installs what it needs and then calls `make test`, which prints the CPU-minutes of the sign-off run (user and system time of every process below it). The last CI run (commit 1f8138d) took 56 minutes on 8 cores and ended SIGNOFF PASS for both configurations, with all four planted faults of signoff/cyclic_adc.toml caught. It spent 299.1 CPU-minutes in the sign-off of signoff/cyclic_adc.toml and 19.7 in that of signoff/cyc_mdac.toml, about 150 of them in adc_trim's six runs and three block runs. The CI run of commit 5327204, with the same benches, gave the same figures and SIGNOFF PASS in 60 minutes, at 317.3 and 19.7 CPU-minutes. The 200 CPU-minutes aimed at are not met, and the figure is listed in `signoff/pending`. One bench at one corner runs with `make bench BENCH=ota_loop CORNER=ss_cold`, and `make sizing` sweeps the gm/ID and gate delay tables into build/sizing/. `make crossings` runs each block's shortest bench once at the crossings of process, supply, temperature and passives, outside CI (about 3 CPU-hours, results in doc/crossings.md). `make plots` draws the datasheet's curves from the last sign-off run and `make trim`.
+`.ci/run` installs what it needs and then calls `make test`, which prints the CPU-minutes of the sign-off run (user and system time of every process below it). The CI run of commit 1f8138d took 56 minutes on 8 cores and ended SIGNOFF PASS for both configurations, with all four planted faults of signoff/cyclic_adc.toml caught. It spent 299.1 CPU-minutes in the sign-off of signoff/cyclic_adc.toml and 19.7 in that of signoff/cyc_mdac.toml, about 150 of them in adc_trim's six runs and three block runs. The CI run of commit 5327204, with the same benches, gave the same figures and SIGNOFF PASS in 60 minutes, at 317.3 and 19.7 CPU-minutes. The 200 CPU-minutes aimed at are not met, and the figure is listed in `signoff/pending`. One bench at one corner runs with `make bench BENCH=ota_loop CORNER=ss_cold`, and `make sizing` sweeps the gm/ID and gate delay tables into build/sizing/. `make crossings` runs each block's shortest bench once at the crossings of process, supply, temperature and passives, outside CI (about 3 CPU-hours, results in doc/crossings.md). `make plots` draws the datasheet's curves from the last sign-off run and `make trim`.
 
-The drawn stage is signed off on its own (19.7 CPU-minutes in the last CI run), and its GDS and merged netlist must be built first. `make test` does both.
+The drawn stage is signed off on its own (19.7 CPU-minutes in the CI runs of commits 1f8138d and 5327204), and its GDS and merged netlist must be built first. `make test` does both.
 
     make extract
     signoff run signoff/cyc_mdac.toml
