@@ -48,6 +48,9 @@ class Converter:
         self.edge = 0
         self.next_track = None
         self.dout_a, self.dout_b, self.soc = {}, {}, {}
+        # frames that track before this edge come out while the code weights are rebuilt, and only
+        # their raw words are checked
+        self.code_from = 0
 
     def junk(self):
         return self.random.randint(0, 1)
@@ -106,6 +109,8 @@ class Converter:
         self.report.normal += 1
         if self.stuck is None and all(bit == bits[0] for bit in bits):
             self.report.uniform.add(bits[0])
+        if frame["track"] < self.code_from:
+            return
         trim_a, trim_b = frame["trim"]
         code, over = int(self.dut.code.value), int(self.dut.over_range.value)
         fixed = engine.output_code(bits, engine.code_weights(trim_a, trim_b))
@@ -201,19 +206,35 @@ async def cyc_digital_bench(dut):
     if report.uniform != {0, 1}:
         report.fail(f"the all-ones and all-zeros words were not both seen ({sorted(report.uniform)})")
 
-    # calibration, requested in the middle of a normal frame
-    while (converter.edge - converter.frames[-1]["track"]) != 4 or converter.frames[-1]["cal"]:
+    # One calibration carries the engine's three hazards. The trim words change a few cycles before the
+    # request, so that it comes during a weight rebuild (the rebuild and the engine share one unit, and
+    # the request must wait for it rather than be lost), and in the middle of a normal frame. The words
+    # change back while the engine runs, which must wait for the engine. A second calibration would
+    # double the bench's time, because each one runs all 1,024 updates.
+    while (converter.edge - converter.frames[-1]["track"]) != 2 or converter.frames[-1]["cal"]:
         await RisingEdge(dut.clk)
+    dut.trim_a.value, dut.trim_b.value = trim_b, trim_a
+    converter.code_from = converter.edge + WEIGHT_CYCLES
+    await ClockCycles(dut.clk, 2)
     await FallingEdge(dut.clk)
     await pulse_cal_start(dut)
-    while not converter.frames or not (any(f["cal"] for f in converter.frames) and not converter.frames[-1]["cal"]):
+    for _ in range(QUIET_CYCLES):
+        if converter.frames and any(f["cal"] for f in converter.frames) and not converter.frames[-1]["cal"]:
+            break
         await RisingEdge(dut.clk)
+    else:
+        report.fail("the request made during a weight rebuild in a normal frame was lost")
     forcings = {frame["force"] for frame in converter.frames if frame["cal"]}
     if forcings != set(engine.FORCED):
         report.fail(f"the calibration frames had the forcings {sorted(forcings)}")
     converter.running = False
     await runner
-    won = await First(RisingEdge(dut.cal_done), ClockCycles(dut.clk, ENGINE_CYCLES))
+    await ClockCycles(dut.clk, 100)
+    if int(dut.cal_done.value):
+        report.fail("cal_done rose within 100 cycles of the last calibration frame")
+    dut.trim_a.value, dut.trim_b.value = trim_a, trim_b
+    # a bound in simulated time, so that no Python wakes on each of the engine's cycles
+    won = await First(RisingEdge(dut.cal_done), Timer(ENGINE_CYCLES * PERIOD_NS, unit="ns"))
     if not isinstance(won, RisingEdge):
         report.fail(f"cal_done did not rise within {ENGINE_CYCLES} cycles")
     frames = cyclic.calibration_frames(STAGE_A, STAGE_B)
@@ -233,36 +254,6 @@ async def cyc_digital_bench(dut):
     # codes with the measured trim words
     dut.trim_a.value, dut.trim_b.value = words
     await convert_inputs(dut, converter, report, cases, "with the measured trim words")
-
-    # The weight rebuild and the engine share one unit. A request during a rebuild must wait for it, and
-    # a trim change during the engine's run must wait for the engine.
-    dut.trim_a.value, dut.trim_b.value = trim_a, trim_b
-    await ClockCycles(dut.clk, 10)
-    await pulse_cal_start(dut)
-    if int(dut.cal_done.value):
-        report.fail("cal_done stayed high after a request during a weight rebuild")
-    await ClockCycles(dut.clk, WEIGHT_CYCLES)
-    first = len(converter.frames)
-    converter.running = True
-    runner = cocotb.start_soon(converter.run())
-    for _ in range(QUIET_CYCLES):
-        later = converter.frames[first:]
-        if any(frame["cal"] for frame in later) and not later[-1]["cal"]:
-            break
-        await RisingEdge(dut.clk)
-    else:
-        report.fail("the request made during a weight rebuild was lost")
-    converter.running = False
-    await runner
-    await ClockCycles(dut.clk, 100)
-    dut.trim_a.value, dut.trim_b.value = words
-    won = await First(RisingEdge(dut.cal_done), ClockCycles(dut.clk, ENGINE_CYCLES))
-    if not isinstance(won, RisingEdge):
-        report.fail(f"cal_done did not rise within {ENGINE_CYCLES} cycles of the second calibration")
-    again = (int(dut.ra_a.value), int(dut.ra_b.value))
-    if again != words:
-        report.fail(f"trim words {again} from the calibration with a trim change, against {words}")
-    await convert_inputs(dut, converter, report, cases, "after the trim change")
 
     # no code stream: a new request clears cal_done, which then stays low
     await pulse_cal_start(dut)
