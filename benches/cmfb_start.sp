@@ -81,8 +81,9 @@ xw_outn_b outn_b 0 cparasitic c=20f
 .ic v(xnext_b.reset_cm)={start_sum} v(next_b_sum_p)={start_sum} v(next_b_sum_n)={start_sum}
 
 * KLU in place of ngspice's default sparse solver took a quarter to a third off this deck's CPU time at tt,
-* and left its figure unchanged to 0.001 mV.
-.options klu
+* and left its figure unchanged to 0.001 mV. Trapezoidal integration in place of gear took 160 against
+* 190 CPU-seconds at tt and moved the figure from 1.69 to 1.74 mV.
+.options klu method=trap
 
 .control
 save v(outp_a) v(outn_a) v(outp_b) v(outn_b) v(vcm_a) v(vcm_b)

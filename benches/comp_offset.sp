@@ -2,11 +2,13 @@ comparator offset from a slow differential ramp
 
 .include ../spice/cyc_comp.spice
 
-* reltol 1e-4 is needed for right decisions within a few millivolts of the threshold
-.options reltol=1e-4
+* reltol 1e-4 is needed for right decisions within a few millivolts of the threshold. Trapezoidal
+* integration in place of gear took 718 against 883 CPU-seconds for the 30 samples at tt, gave a sigma of
+* 3.496 against 3.515 mV, and moved no sample by more than one step of the fine ramp, then 0.1 mV.
+.options reltol=1e-4 method=trap
 
 * differential input held at va until t1, then moved linearly to vb at t2
-.param va=-30m vb=30m t1=1n t2=7.501u
+.param va=-30m vb=30m t1=1n t2=3.751u
 .csparam vcm = {vcm}
 
 vdd_src VDD 0 {vdd}
@@ -34,41 +36,43 @@ xwqb QB 0 cparasitic c=1.5f
 .control
 save v(VDD) v(CLK) v(Q) v(src_p) v(src_n) i(vdd_comp)
 
-* coarse ramp, 2 mV a cycle from -30 mV
+* coarse ramp, 4 mV a cycle from -30 mV
 * Values that later runs need are kept in control variables, because vectors stay with their plot.
-tran 1n 7.5u 0 10n
+tran 1n 3.75u 0 10n
 let half = 0.5*v(VDD)[0]
 set half = $&half
 let vd = v(src_p) - v(src_n)
 meas tran tcoarse WHEN v(Q)=$half RISE=1 FROM=100n
 meas tran vcoarse FIND vd AT=tcoarse
-meas tran icomp AVG i(vdd_comp) FROM=25n TO=7.025u
+meas tran icomp AVG i(vdd_comp) FROM=25n TO=3.525u
 let idd = -1e6*icomp
 echo "idd_ua = $&idd"
 
-* fine ramp, 0.1 mV a cycle, across the last coarse step
+* fine ramp, 0.2 mV a cycle, across the last coarse step
+* Steps of 4 and 0.2 mV take 40 cycles where 2 and 0.1 mV took 60; a 0.2 mV step adds 0.06 mV rms
+* to a sample, against a sigma of about 3.5 mV.
 * The ramps are set with alter, not alterparam and reset, because a reset parses the kit's mismatch
 * models again, which took about 9 s of the 35 s of CPU time a sample.
-let lo = vcoarse - 2.4e-3
+let lo = vcoarse - 4.4e-3
 let hi = vcoarse + 0.6e-3
 let p_lo = vcm + lo / 2
 let p_hi = vcm + hi / 2
 let n_lo = vcm - lo / 2
 let n_hi = vcm - hi / 2
-alter @vip[pwl] = [ 0 $&p_lo 1n $&p_lo 7.501u $&p_hi ]
-alter @vin[pwl] = [ 0 $&n_lo 1n $&n_lo 7.501u $&n_hi ]
-tran 1n 7.5u 0 10n
+alter @vip[pwl] = [ 0 $&p_lo 1n $&p_lo 6.251u $&p_hi ]
+alter @vin[pwl] = [ 0 $&n_lo 1n $&n_lo 6.251u $&n_hi ]
+tran 1n 6.25u 0 10n
 let vd = v(src_p) - v(src_n)
 meas tran tfine WHEN v(Q)=$half RISE=1 FROM=100n
 meas tran vfine FIND vd AT=tfine
-* the threshold lies within the last 0.1 mV step, so take its middle
-let offset = 1000*vfine - 0.05
+* the threshold lies within the last 0.2 mV step, so take its middle
+let offset = 1000*vfine - 0.1
 echo "offset_mv = $&offset"
 set threshold = "$&vfine"
 
 * decision time for 1 mV beyond the threshold, after a decision the other way
-let lo = $threshold - 0.05e-3 - 1e-3
-let hi = $threshold - 0.05e-3 + 1e-3
+let lo = $threshold - 0.1e-3 - 1e-3
+let hi = $threshold - 0.1e-3 + 1e-3
 let p_lo = vcm + lo / 2
 let p_hi = vcm + hi / 2
 let n_lo = vcm - lo / 2

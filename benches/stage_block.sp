@@ -177,7 +177,9 @@ xw_wide_qb wide_qb 0 cparasitic c=1.5f
 
 * reltol 1e-4 moved the input gain by 1.7e-5 relative at tt against 3e-5, through the held input, at
 * three quarters of the CPU time. The model calibrates its own radices, and radix_agreement allows 1e-3.
-.options klu reltol=1e-4 vntol=1e-9
+* Trapezoidal integration in place of gear took 192 against 230 CPU-seconds at tt and moved the input
+* gain by 1.5e-5 relative and the model's SNDR after trim from 67.746 to 67.786 dB.
+.options klu reltol=1e-4 vntol=1e-9 method=trap
 
 .control
 save v(xnext.cs_p) v(xnext.cf_p) v(next_sum_p) v(xnext.cs_n) v(xnext.cf_n) v(next_sum_n)

@@ -15,8 +15,8 @@ from model import readout  # noqa: E402
 
 # (options, clock breakpoints after the first samplings, largest step); the trim bench runs the first setting
 REFERENCE = ("reltol=1e-5", True, 1e-9)
-SETTINGS = [(adc_trim.OPTIONS, True, adc_trim.MAX_STEP), ("reltol=1e-3 method=trap", True, adc_trim.MAX_STEP),
-            ("reltol=1e-3 method=trap", False, adc_trim.MAX_STEP), ("reltol=1e-3", False, 1e-9), ("reltol=3e-4", False, 1e-9)]
+SETTINGS = [(adc_trim.OPTIONS, True, adc_trim.MAX_STEP), (adc_trim.OPTIONS, False, adc_trim.MAX_STEP),
+            (adc_trim.OPTIONS + " trtol=20", True, adc_trim.MAX_STEP)]
 STAGE_GAIN = 1.9
 LIMIT_UV = 61.0
 

@@ -194,4 +194,19 @@ The first `make flow` on the 4,662-cell logic, at 45% utilization on two threads
 
 With these changes `make flow` routed clean in 23.3 CPU-minutes (15 min 3 s), 17.5 of them in detailed routing, and its first iteration left 1,128 violations, most of them Metal2 spacing violations and shorts. Global routing now derates Metal2 to 0.6 instead of 0.3, which moves about a fifth of its demand to Metal4. `make flow` (slow and fast corners, two threads) then routes cyc_digital with 0 violations, 73.71 ns of setup slack and 0.104 ns of hold slack in 16.4 CPU-minutes and 9 min 54 s. Detailed routing takes 10.9 CPU-minutes of it, its first iteration leaves 932 violations and the third repair iteration clears them.
 
-That is still more than the 12 CPU-minutes that the CI run can give the flow, so the flow stays outside CI until the logic is smaller. The 14 code weights are the largest part of the logic. With the weights held at zero, the same synthesis step gave 3,252 cells instead of 4,662 (before the ripple adders).
+That is still more than the 12 CPU-minutes first budgeted for the flow in the sign-off run. The flow runs there all the same, as the bench flow, because the three logic rows need it, and its time counts in the sign-off's CPU figure, which is not met yet (signoff/pending). The 14 code weights are the largest part of the logic. With the weights held at zero, the same synthesis step gave 3,252 cells instead of 4,662 (before the ripple adders).
+
+## Two calibrations in the logic bench (cyc_digital)
+
+The cocotb bench ran the engine's 1,024 updates twice: once for a request in the middle of a normal frame, and once for a request during a weight rebuild, with a trim change during the engine's run. benches/rtl.py on its own took 706 CPU-seconds, almost all of it in Icarus while the engine ran, and the planted fault dout_b_rising runs the same bench again. Waking Python on a timer in place of every clock cycle of the engine's run saved only 3%. One calibration now carries all three hazards: the trim words change two cycles before a request that comes in the middle of a normal frame, and change back while the engine runs. Frames that come out while the weights are rebuilt have their raw words checked but not their codes. The bench took 321 CPU-seconds with no failure and no unknown output, and with the planted fault it gave 297 failures (benches/rtl.py on copies of the tree).
+
+## Trapezoidal integration in the stage benches
+
+Each stage bench ran on gear. On scratch copies of the decks with `method=trap` added (`signoff sim` at one corner, one thread), the figures moved as follows, against gear at the same tolerance in the CI run of commit 5327204 or, at tt, in the same kind of run on gear:
+
+- settle at tt: 11.95 uV on trapezoidal and 15.73 uV on gear at reltol 1e-4, against 16.33 uV on gear at reltol 1e-5; trapezoidal at reltol 5e-5 gave 17.9 uV at the same CPU time as gear at 1e-4. settle stays on gear.
+- settle_fast: 399.9 against 383.5 uV at tt, 5681 against 6380 uV at ss_cold, and 96.5 against 170.0 uV at ff_hot, where the stretch row would read as met on trapezoidal integration alone. It stays on gear.
+- ota_gain: the lowest gain moved from 77.40 to 77.35 dB at tt but from 70.31 to 70.52 dB at ss_cold, against 0.03 dB between gear at reltol 3e-5 and 1e-5. It stays on gear.
+- cmfb_start: 1.74, 0.60 and 4.51 mV against 1.69, 0.69 and 4.48 mV at tt, ss_cold and ff_hot, in 160 against 190 CPU-seconds at tt. It now runs trapezoidal.
+- The stage's block run for the model (stage_block.sp): SNDR after trim 67.786, 69.112 and 66.648 dB against 67.746, 69.066 and 66.687 dB, the input gain within 1.5e-5 relative, in 192 against 230 CPU-seconds at tt. It now runs trapezoidal.
+- comp_offset (30 samples at tt): a sigma of 3.496 against 3.515 mV, no sample moved by more than its 0.1 mV step, in 718 against 883 CPU-seconds. It now runs trapezoidal, and with coarse and fine steps of 4 and 0.2 mV (40 clock cycles where 60 were) it gave 3.492 mV, no sample more than 0.16 mV from the gear run, in 429 CPU-seconds.
