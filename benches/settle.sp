@@ -9,12 +9,11 @@ MDAC residue settling, held by the next stage at its sampling edge
 * phases of the stage under test
 .param sample = 125n
 .param amplify = 125n
-* The operating point leaves the output common mode at a rail, and the common-mode loop needs about
-* 0.9 us to recover at ss_cold, so the warm-up must last longer than that. The reference run needs
-* fewer cycles, because its phases are longer.
-.param warmup = 5
+* Both stages' outputs start at VCM (.ic below), and the common-mode loop holds them within 1.5 mV of
+* their level after three cycles at ss_cold. The reference run's longer phases need two.
+.param warmup = 3
 .param amplify_reference = 500n
-.param warmup_reference = 3
+.param warmup_reference = 2
 .include stage_phases.inc
 .csparam warmup = {warmup}
 .csparam amplify_reference = {amplify_reference}
@@ -114,6 +113,11 @@ xw_next_n next_n 0 cparasitic c=20f
 * Against reltol 1e-5 with a 1 ns largest step, this setting moved every case by at most 2.3 uV at ss_cold.
 * KLU in place of ngspice's default sparse solver took a quarter to a third off this deck's CPU time at tt,
 * and moved its figure by 0.1 uV.
+* With the sensing capacitors open, the operating point leaves the output common mode at a rail, and
+* from there the common-mode loop took about 0.9 us to recover at ss_cold. Started at VCM, with three
+* warm-up cycles in place of five and two reference cycles in place of three, the figure moved by
+* 0.95, 0.52 and 1.72 uV at tt, ss_cold and ff_hot, in 229 against 310 CPU-seconds at tt.
+.ic v(VOP)={vcm} v(VON)={vcm} v(next_p)={vcm} v(next_n)={vcm}
 .options reltol=1e-4 klu
 
 .control

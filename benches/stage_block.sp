@@ -9,8 +9,9 @@ MDAC stage gains, OTA gain over the swing and comparator threshold, for the mode
 * ordinary phases, so that the gains carry the settling at the real edge
 .param sample = 125n
 .param amplify = 125n
-* the common-mode loop needs about 0.9 us to recover from the operating point at ss_cold
-.param warmup = 5
+* Both stages' outputs start at VCM (.ic below), and the common-mode loop holds them within 1.5 mV of
+* their level after three cycles at ss_cold.
+.param warmup = 3
 .include stage_phases.inc
 .csparam warmup = {warmup}
 
@@ -147,8 +148,8 @@ xw_next_p next_p 0 cparasitic c=20f
 xw_next_n next_n 0 cparasitic c=20f
 
 * A second comparator on the same clock sees a differential ramp of 6 mV through 1 kOhm legs. Its
-* first decision of 1 gives its threshold within one 0.52 mV step.
-.param ramp_low = -3m ramp_high = 3m ramp_start = 0.3u ramp_stop = 3.2u
+* first decision of 1 gives its threshold within one 0.62 mV step.
+.param ramp_low = -3m ramp_high = 3m ramp_start = 0.3u ramp_stop = 2.7u
 vprobe_p probe_src_p 0 PWL(0 {vcm + ramp_low / 2} {ramp_start} {vcm + ramp_low / 2} {ramp_stop} {vcm + ramp_high / 2})
 vprobe_n probe_src_n 0 PWL(0 {vcm - ramp_low / 2} {ramp_start} {vcm - ramp_low / 2} {ramp_stop} {vcm - ramp_high / 2})
 rprobe_p probe_src_p probe_p 1k
@@ -179,6 +180,11 @@ xw_wide_qb wide_qb 0 cparasitic c=1.5f
 * three quarters of the CPU time. The model calibrates its own radices, and radix_agreement allows 1e-3.
 * Trapezoidal integration in place of gear took 192 against 230 CPU-seconds at tt and moved the input
 * gain by 1.5e-5 relative and the model's SNDR after trim from 67.746 to 67.786 dB.
+* With the sensing capacitors open, the operating point leaves the output common mode at a rail, and
+* from there the common-mode loop took about 0.9 us to recover at ss_cold. Started at VCM with three
+* warm-up cycles in place of five, the run took 152 against 192 CPU-seconds at tt, and the model's SNDR
+* after trim read 67.802, 69.115 and 66.633 dB at tt, ss_cold and ff_hot.
+.ic v(VOP)={vcm} v(VON)={vcm} v(next_p)={vcm} v(next_n)={vcm}
 .options klu reltol=1e-4 vntol=1e-9 method=trap
 
 .control
@@ -246,7 +252,9 @@ end
 let half = 0.5 * v(VDD)[0]
 let flip = 0
 meas tran probe_start find v(probe_q) at=0.4u
-meas tran probe_end find v(probe_q) at=$&stop
+* the last reading 1 ns before the run's end, because a reading at its very end can fall outside it
+let last = stop - 1n
+meas tran probe_end find v(probe_q) at=$&last
 if probe_start < half & probe_end > half
   meas tran flip when v(probe_q)=$&half rise=1 from=0.4u
 end
@@ -254,7 +262,7 @@ let slope = (ramp_high - ramp_low) / (ramp_stop - ramp_start)
 let threshold = ramp_low + slope * (flip - 3n - ramp_start) - slope * period / 2
 let wide_flip = 0
 meas tran wide_start find v(wide_q) at=0.4u
-meas tran wide_end find v(wide_q) at=$&stop
+meas tran wide_end find v(wide_q) at=$&last
 if wide_start < half & wide_end > half
   meas tran wide_flip when v(wide_q)=$&half rise=1 from=0.4u
 end

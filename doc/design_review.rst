@@ -334,9 +334,14 @@ use it. In a sign-off run with the drawn stage, two of its six runs stopped with
 small" at VREFP 1 ns after the reset release, and the same deck cut short at 1.2 us ran through,
 so the failure depends on the step sequence. The next run, back on gear, stopped at the same
 instant, and a 10 ns reset release (design notes) cured it, so trapezoidal integration may yet
-serve once it is tried again with that release. It was not
-taken for the stage benches either. On settle_fast at tt it moved the worst case from 575 to
-160 uV against gear at reltol 1e-4, and on settle at ff_hot by 6.6 uV.
+serve once it is tried again with that release. On the first cut's stage it
+moved settle_fast's worst case at tt from 575 to 160 uV against gear at reltol 1e-4, and settle's
+at ff_hot by 6.6 uV. On the present stage (scratch copies of the decks, ``signoff sim`` at one
+corner), settle at tt gave 11.95 uV on trapezoidal integration and 15.73 uV on gear at reltol
+1e-4, against 16.33 uV on gear at reltol 1e-5, and settle_fast at ff_hot 96.5 against 170.0 uV,
+so both stay on gear, and so does ota_gain, whose lowest gain moved by 0.21 dB at ss_cold.
+cmfb_start, comp_offset and the stage's block run for the model moved by little and now run
+trapezoidal integration (design notes).
 
 Run time of the whole top (R8, R20)
 -----------------------------------

@@ -19,10 +19,10 @@ CASES = 8
 PLAN = [(0.0, 1, 0), (0.25, 1, 1), (0.0, 1, 0), (-0.25, 1, 1), (0.0, 0, 0), (0.125, 1, 1), (-0.125, 1, 1), (0.0, 1, 1)]
 NAMES = ("held", "own", "out", "error")
 WANTED = [f"{name}_{k}" for name in NAMES for k in range(CASES)] + ["comparator_threshold", "comparator_threshold_wide"]
-# the probe comparators' ramps, +-3 mV and +-150 mV over 11.6 periods of 250 ns
+# the probe comparators' ramps in stage_block.sp, +-3 mV and +-150 mV over 9.6 periods of 250 ns
 FINE_RAMP = 0.003
 WIDE_RAMP = 0.15
-WIDE_STEP = 2 * WIDE_RAMP * 250e-9 / 2.9e-6
+WIDE_STEP = 2 * WIDE_RAMP * 250e-9 / 2.4e-6
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_inv_1", "sg13g2_inv_4", "sg13g2_nand2_1", "sg13g2_nand3_1")
 BOLTZMANN = 1.380649e-23
 # 38 units of 52 fF a side, as drawn
