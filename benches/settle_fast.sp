@@ -9,12 +9,11 @@ MDAC residue settling, held by the next stage at its sampling edge
 * phases of the stage under test
 .param sample = 62.5n
 .param amplify = 62.5n
-* The operating point leaves the output common mode at a rail, and the common-mode loop needs about
-* 0.9 us to recover at ss_cold, so the warm-up must last longer than that. The reference run needs
-* fewer cycles, because its phases are longer.
-.param warmup = 8
+* Both stages' outputs start at VCM (.ic below), and six warm-up cycles of 125 ns give the common-mode
+* loop as long as settle's three of 250 ns. The reference run's longer phases need two.
+.param warmup = 6
 .param amplify_reference = 500n
-.param warmup_reference = 3
+.param warmup_reference = 2
 .include stage_phases.inc
 .csparam warmup = {warmup}
 .csparam amplify_reference = {amplify_reference}
@@ -114,6 +113,12 @@ xw_next_n next_n 0 cparasitic c=20f
 * Against reltol 1e-5 with a 1 ns largest step, this setting moved every case by at most 2.3 uV at ss_cold.
 * KLU in place of ngspice's default sparse solver took a quarter to a third off this deck's CPU time at tt,
 * and moved its figure by 0.1 uV.
+* With the sensing capacitors open, the operating point leaves the output common mode at a rail. In
+* settle's deck at ss_cold it was still 5.7 mV below its level 1 us after such a start, the length of
+* the eight warm-up cycles that this deck had. Started at VCM, the
+* figure read 373.9 against 383.5 uV at tt and 6829 against 6380 uV at ss_cold, in 250 against 337
+* CPU-seconds at tt.
+.ic v(VOP)={vcm} v(VON)={vcm} v(next_p)={vcm} v(next_n)={vcm}
 .options reltol=1e-4 klu
 
 .control

@@ -216,3 +216,5 @@ Each stage bench ran on gear. On scratch copies of the decks with `method=trap` 
 settle and the stage's block run each began with five cycles in which nothing was measured, because the operating point, with the sensing capacitors open, leaves both stages' outputs at a rail, and the common-mode loop took about 0.9 us to bring them back at ss_cold. With `.ic` holding the outputs at VCM through the operating point, the output common mode of settle's stage at ss_cold read 0.6228, 0.6061, 0.6022 and 0.6010 V at the end of its first four amplify phases, against 0.2640, 0.5254, 0.5799 and 0.5951 V from the rail (ngspice on a copy of the sign-off's deck). Both decks now start at VCM with three warm-up cycles, and settle's reference run with two of its longer cycles in place of three. settle moved by 0.95, 0.52 and 1.72 uV at tt, ss_cold and ff_hot, inside the 2.6 uV of its tolerance study, in 229 against 310 CPU-seconds at tt. The block run took 152 against 192 CPU-seconds at tt, and the model's SNDR after trim read 67.802, 69.115 and 66.633 dB. Its probe comparators' ramps end at 2.7 us in place of 3.2 us, so the fine probe reads in steps of 0.62 mV. The planted fault comp_input_quarter still fails sndr_trimmed (27.7 dB at ff_hot).
 
 ota_gain, started the same way with two warm-up cycles in place of three, read 79.63 dB at ss_cold against 70.31 dB, so it keeps its start. settle_fast with five warm-up cycles of 125 ns in place of eight moved by 8% at ss_cold (6877 against 6380 uV).
+
+settle_fast now starts the same way, with six warm-up cycles of 125 ns in place of eight and two reference cycles in place of three. Its figure read 373.9 against 383.5 uV at tt and 6829 against 6380 uV at ss_cold, in 250 against 337 CPU-seconds at tt. From the rail, its eight cycles had left the common mode a few millivolts short of its level at ss_cold, where the stage slews through most of the 62.5 ns phase; the row is a stretch row and is missed at both starts.
