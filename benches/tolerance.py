@@ -15,7 +15,7 @@ from model import readout  # noqa: E402
 
 # (options, clock breakpoints after the first samplings, largest step); the trim bench runs the first setting
 REFERENCE = ("reltol=1e-5", True, 1e-9)
-SETTINGS = [(adc_trim.OPTIONS, True, adc_trim.MAX_STEP), (adc_trim.OPTIONS, False, adc_trim.MAX_STEP),
+SETTINGS = [(adc_trim.OPTIONS, adc_trim.WINDOWS, adc_trim.MAX_STEP), (adc_trim.OPTIONS, not adc_trim.WINDOWS, adc_trim.MAX_STEP),
             (adc_trim.OPTIONS + " trtol=20", True, adc_trim.MAX_STEP)]
 STAGE_GAIN = 1.9
 LIMIT_UV = 61.0

@@ -258,6 +258,56 @@ amplify phase it reads the amplifying stage's residue, divides its difference fr
 which the two runs differ, because every residue after it differs by design. A setting is accepted
 within 61 uV, a quarter of an LSB.
 
+The latest run, on the drawn stage with the OTA resized for noise (``signoff sim
+signoff/cyclic_adc.toml tolerance --corner tt`` on a copy of the tree), compared the trim bench's
+setting, trapezoidal integration at reltol 1e-3 with 1 fF on every node, with and without the
+clock's breakpoints:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 10 12
+
+   * - setting
+     - calibration frame (uV)
+     - normal frame (uV)
+     - phases compared
+     - CPU-minutes
+     - CPU ratio
+     - accepted
+   * - reltol 1e-5, gear, 1 ns, breakpoints (reference)
+     -
+     -
+     -
+     - 59.6
+     - 1
+     -
+   * - reltol 1e-3, trapezoidal, cshunt 1 fF, 10 ns (trim bench)
+     - 24.0
+     - 1.2
+     - 14 and 13
+     - 8.4
+     - 0.140
+     - yes
+   * - reltol 1e-3, trapezoidal, cshunt 1 fF, 10 ns, breakpoints
+     - 29.8
+     - 3.5
+     - 16 and 13
+     - 9.8
+     - 0.164
+     - yes
+   * - the same with trtol 20
+     - stopped at 6.88 us
+     -
+     -
+     - 9.5
+     -
+     - no
+
+The breakpoints no longer buy accuracy, so the trim bench leaves them out. The same setting with
+chgtol 1e-13 (a scratch run of the deck) took 4% less CPU time but misplaced SOC in the calibration
+frame, and chgtol 1e-13 in seq_timing gave 1,420 errors, so the charge tolerance stays at its default.
+The earlier run, on the schematic stage, gave:
+
 .. list-table::
    :header-rows: 1
    :widths: 30 12 12 12 12 10 12
