@@ -218,8 +218,10 @@ last whole sign-off run.
      - medium
      - One sign-off run cost 428 CPU-minutes.
      - Tolerance from R19, two trim runs a corner in place of three, a 10 ns largest step, a
-       leaner sequencer, trapezoidal integration with 1 fF on every node in adc_trim and seq_timing's
-       damped trapezoidal integration. Not met: see the run time below.
+       leaner sequencer, trapezoidal integration with 1 fF on every node and no clock breakpoints
+       in adc_trim, seq_timing's damped trapezoidal integration, stage benches started at VCM,
+       and one calibration in the logic bench. Not met, and out of reach with the present
+       sequencer: see the run time below.
      - See the run time below.
    * - R21
      - low
@@ -340,7 +342,7 @@ The earlier run, on the schematic stage, gave:
      - 5.4
      - 0.097
      - yes
-   * - reltol 1e-3, gear, 10 ns, breakpoints (trim bench)
+   * - reltol 1e-3, gear, 10 ns, breakpoints (the trim bench's setting then)
      - 1.6
      - 0.5
      - 19 and 13
@@ -367,7 +369,7 @@ came from a scratch copy of the bench that ran only those two settings and compa
 reference run's log of that same ``make tolerance`` run, on the same netlist. The bench now lists
 them as settings of its own, so its next run repeats them beside the reference.
 
-The bench was run three times. On the first cut, the errors sat at the first two samplings of a
+The bench has been run four times. On the first cut, the errors sat at the first two samplings of a
 frame, when stage A samples the input and stage B samples stage A's first residue, and stayed the
 same referred to the input after that. Over seven settings they scattered between -77 and +126 uV
 with no trend in reltol (1e-4 gave 63 uV, 3e-4 52 uV and 1e-3 77 uV), and a clock with a
@@ -376,15 +378,15 @@ breakpoint every 50 ps through the 8 ns after those two edges gave 29 uV in one 
 setting came within 12 uV: reltol 1e-3 with 1 ns steps 11.6 uV over the 12 phases that the two
 runs decided alike, 3e-4 2.2 uV, 1e-4 1.1 uV, and 1e-5 with trtol 700 0.8 uV. The scatter therefore
 came from the first cut's floating first-stage outputs (R10), whose state at each sampling edge
-was left to the simulator. The table above is the third run, on the present schematic. In it, reltol
+was left to the simulator. The earlier table is the third run, on the schematic stage. In it, reltol
 1e-3 with a 1 ns largest step and no breakpoints stopped at 5.25 us with "timestep too small" at
 the input pin, which the settings with a 10 ns step did not. Trapezoidal integration with the
-breakpoints halves gear's CPU time and stays well inside the 61 uV, but the trim bench does not
-use it. In a sign-off run with the drawn stage, two of its six runs stopped with "timestep too
+breakpoints halves gear's CPU time and stays well inside the 61 uV, but the trim bench did not
+use it then. In a sign-off run with the drawn stage, two of its six runs stopped with "timestep too
 small" at VREFP 1 ns after the reset release, and the same deck cut short at 1.2 us ran through,
 so the failure depends on the step sequence. The next run, back on gear, stopped at the same
-instant, and a 10 ns reset release (design notes) cured it, so trapezoidal integration may yet
-serve once it is tried again with that release. On the first cut's stage it
+instant, and a 10 ns reset release (design notes) cured it. Trapezoidal integration with 1 fF on
+every node now carries the trim bench (the fourth run, above). On the first cut's stage it
 moved settle_fast's worst case at tt from 575 to 160 uV against gear at reltol 1e-4, and settle's
 at ff_hot by 6.6 uV. On the present stage (scratch copies of the decks, ``signoff sim`` at one
 corner), settle at tt gave 11.95 uV on trapezoidal integration and 15.73 uV on gear at reltol

@@ -218,3 +218,7 @@ settle and the stage's block run each began with five cycles in which nothing wa
 ota_gain, started the same way with two warm-up cycles in place of three, read 79.63 dB at ss_cold against 70.31 dB, so it keeps its start. settle_fast with five warm-up cycles of 125 ns in place of eight moved by 8% at ss_cold (6877 against 6380 uV).
 
 settle_fast now starts the same way, with six warm-up cycles of 125 ns in place of eight and two reference cycles in place of three. Its figure read 373.9 against 383.5 uV at tt and 6829 against 6380 uV at ss_cold, in 250 against 337 CPU-seconds at tt. From the rail, its eight cycles had left the common mode a few millivolts short of its level at ss_cold, where the stage slews through most of the 62.5 ns phase; the row is a stretch row and is missed at both starts.
+
+## Clock breakpoints that no longer buy accuracy (adc_trim)
+
+The trim bench put a clock corner every 50 ps through the 8 ns after the first two samplings of every frame, because on the first cut those edges carried errors of up to 126 uV referred to the input. The tolerance bench had not run the bench's present setting (trapezoidal integration with 1 fF on every node). Its run on the present stage (`signoff sim signoff/cyclic_adc.toml tolerance --corner tt`) found that setting within 29.8 uV of the reltol 1e-5 run with the breakpoints and within 24.0 uV without them, in 8.4 against 9.8 CPU-minutes, so the trim bench now leaves them out. trtol 20 stopped with "timestep too small" at VREFP at 6.88 us. chgtol 1e-13 took 4% off a copy of the same deck but misplaced SOC in the calibration frame, and in seq_timing it gave 1,420 errors, because it loosens the time step on the small charges of the logic's nodes. seq_timing with 1 fF on every node moved its non-overlap from 2.089 to 2.418 ns, so it keeps its damped trapezoidal integration without cshunt.
