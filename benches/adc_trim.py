@@ -24,17 +24,18 @@ RESET_RELEASE = 0.3125e-6
 RESET_EDGE = 10e-9
 RAMP, RAMP_POINTS = 0.2e-6, 100
 WINDOW, WINDOW_STEP = 8e-9, 50e-12
-# The tolerance bench (make tolerance, at tt) found the trim bench's setting within 29.8 uV of a reltol 1e-5
-# run with these breakpoints after the first samplings of each frame and within 24.0 uV without them, in
-# 14% less CPU time, so the trim bench leaves them out. They served the first cut's stage, whose
-# floating outputs left the sampled charge to the simulator.
-WINDOWS = False
+# Breakpoints after the first samplings of each frame. The tolerance bench (make tolerance, at tt) found the
+# trim bench's setting within 29.8 uV of a reltol 1e-5 run with them and within 24.0 uV without them, in
+# 14% less CPU time. Without them, three of the six runs of a sign-off run stopped with "timestep too
+# small" at VREFP, where none had stopped with them in two sign-off runs, so the bench keeps them.
+WINDOWS = True
 NORMAL_CYCLES, CAL_CYCLES = 8, 11
 # Trapezoidal integration at reltol 1e-3 took about two thirds of gear's time steps. On its own it stopped
 # with "timestep too small" now and then, at the reset release or mid-run at VREFP, the input pin or the
 # RST_N buffer. 1 fF on every node (cshunt) carried each of those decks through. It stands for the wiring
-# that the schematic cells lack and adds little to the drawn stage's own. With cshunt, the tolerance bench
-# found this setting within 24.0 uV of a reltol 1e-5 run over its two frames, referred to the input.
+# that the schematic cells lack and adds little to the drawn stage's own. With cshunt and the breakpoints, the
+# tolerance bench found this setting within 29.8 uV of a reltol 1e-5 run over its two frames, referred to
+# the input.
 OPTIONS = "reltol=1e-3 method=trap cshunt=1e-15"
 # A run that stops all the same is started again with the next setting, each of which takes another
 # sequence of time steps: trapezoidal damped a little (xmu), then gear (the configuration's method) at

@@ -218,8 +218,7 @@ last whole sign-off run.
      - medium
      - One sign-off run cost 428 CPU-minutes.
      - Tolerance from R19, two trim runs a corner in place of three, a 10 ns largest step, a
-       leaner sequencer, trapezoidal integration with 1 fF on every node and no clock breakpoints
-       in adc_trim, seq_timing's damped trapezoidal integration, stage benches started at VCM,
+       leaner sequencer, trapezoidal integration with 1 fF on every node in adc_trim, seq_timing's damped trapezoidal integration, stage benches started at VCM,
        and one calibration in the logic bench. Not met, and out of reach with the present
        sequencer: see the run time below.
      - See the run time below.
@@ -283,14 +282,14 @@ clock's breakpoints:
      - 59.6
      - 1
      -
-   * - reltol 1e-3, trapezoidal, cshunt 1 fF, 10 ns (trim bench)
+   * - reltol 1e-3, trapezoidal, cshunt 1 fF, 10 ns
      - 24.0
      - 1.2
      - 14 and 13
      - 8.4
      - 0.140
      - yes
-   * - reltol 1e-3, trapezoidal, cshunt 1 fF, 10 ns, breakpoints
+   * - reltol 1e-3, trapezoidal, cshunt 1 fF, 10 ns, breakpoints (trim bench)
      - 29.8
      - 3.5
      - 16 and 13
@@ -305,7 +304,12 @@ clock's breakpoints:
      -
      - no
 
-The breakpoints no longer buy accuracy, so the trim bench leaves them out. The same setting with
+The breakpoints no longer buy accuracy. Without them, though, three of the six trim runs of a
+sign-off run (commit 25b7f87, stopped once that was seen) stopped with "timestep too small" at
+VREFP, at 15.75 us at tt, 14.38 us at ss_cold and 9.13 us at ff_hot, and were started again,
+where none had stopped with them in the two sign-off runs before, so the trim bench keeps them.
+The runs that went through took 15.3 to 17.6 CPU-minutes, against 22.0 to 27.7 with the
+breakpoints. The same setting with
 chgtol 1e-13 (a scratch run of the deck) took 4% less CPU time but misplaced SOC in the calibration
 frame, and chgtol 1e-13 in seq_timing gave 1,420 errors, so the charge tolerance stays at its default.
 The earlier run, on the schematic stage, gave:

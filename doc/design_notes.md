@@ -221,4 +221,4 @@ settle_fast now starts the same way, with six warm-up cycles of 125 ns in place 
 
 ## Clock breakpoints that no longer buy accuracy (adc_trim)
 
-The trim bench put a clock corner every 50 ps through the 8 ns after the first two samplings of every frame, because on the first cut those edges carried errors of up to 126 uV referred to the input. The tolerance bench had not run the bench's present setting (trapezoidal integration with 1 fF on every node). Its run on the present stage (`signoff sim signoff/cyclic_adc.toml tolerance --corner tt`) found that setting within 29.8 uV of the reltol 1e-5 run with the breakpoints and within 24.0 uV without them, in 8.4 against 9.8 CPU-minutes, so the trim bench now leaves them out. trtol 20 stopped with "timestep too small" at VREFP at 6.88 us. chgtol 1e-13 took 4% off a copy of the same deck but misplaced SOC in the calibration frame, and in seq_timing it gave 1,420 errors, because it loosens the time step on the small charges of the logic's nodes. seq_timing on undamped trapezoidal integration with 1 fF on every node moved its non-overlap from 2.089 to 2.418 ns at tt, so it keeps its damped trapezoidal integration without cshunt.
+The trim bench put a clock corner every 50 ps through the 8 ns after the first two samplings of every frame, because on the first cut those edges carried errors of up to 126 uV referred to the input. The tolerance bench had not run the bench's present setting (trapezoidal integration with 1 fF on every node). Its run on the present stage (`signoff sim signoff/cyclic_adc.toml tolerance --corner tt`) found that setting within 29.8 uV of the reltol 1e-5 run with the breakpoints and within 24.0 uV without them, in 8.4 against 9.8 CPU-minutes. The sign-off run of commit 25b7f87, with the breakpoints left out, was stopped once three of its six trim runs had stopped with "timestep too small" at VREFP (at 15.75 us at tt, 14.38 us at ss_cold and 9.13 us at ff_hot) and had been started again. The runs that went through took 15.3 to 17.6 CPU-minutes, against 22.0 to 27.7 with the breakpoints, but none of the twelve runs of the two sign-off runs before had stopped with them, so the bench keeps them. trtol 20 stopped with "timestep too small" at VREFP at 6.88 us. chgtol 1e-13 took 4% off a copy of the same deck but misplaced SOC in the calibration frame, and in seq_timing it gave 1,420 errors, because it loosens the time step on the small charges of the logic's nodes. seq_timing on undamped trapezoidal integration with 1 fF on every node moved its non-overlap from 2.089 to 2.418 ns at tt, so it keeps its damped trapezoidal integration without cshunt.
