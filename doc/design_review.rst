@@ -59,7 +59,9 @@ cell names another run. Nothing in a "pending" cell has been run yet.
        and 68.30 dB at tt, ss_cold and ff_hot (CI run of commit 558b6bf). With a .noise run of the
        stage in place of the budget, the first cut of the OTA gave 66.428, 67.936 and 65.265 dB and
        missed the row at ff_hot. With the OTA resized for noise the CI run of commit 1f8138d gave
-       67.746, 69.066 and 66.687 dB (design notes, OTA noise above its budget).
+       67.746, 69.066 and 66.687 dB (design notes, OTA noise above its budget), and with the block
+       run started at VCM on trapezoidal integration that of commit eeda49d 67.802, 69.115 and
+       66.633 dB.
    * - R5
      - medium
      - Full-scale input wraps a 12-bit code to 0, and a small stage offset reads the top of the
@@ -98,8 +100,8 @@ cell names another run. Nothing in a "pending" cell has been run yet.
      - medium
      - The offset budget used 25.8 of the 26.3 mV of redundancy.
      - Comparator sigma aimed at 4 mV and OTA offset sigma at 1 mV.
-     - comp_offset, 30 fixed-seed samples at tt: 3.52 mV sigma against the 6 mV row and
-       the 4 mV aim. ``make mismatch`` (30 samples each, outside CI) gives the comparator 3.10 mV
+     - comp_offset, 30 fixed-seed samples at tt: 3.49 mV sigma against the 6 mV row and
+       the 4 mV aim (CI run of commit eeda49d; 3.52 mV with the earlier 0.1 mV search). ``make mismatch`` (30 samples each, outside CI) gives the comparator 3.10 mV
        at ss_cold and 4.07 mV at ff_hot, and the stage (stage_offset, OTA and switches through a
        real sample and amplify with the mid level) 4.23 mV sigma at its output, 2.23 mV referred
        to its input, against the 1 mV aim (listed in ``signoff/pending``). The NMOS sinks of the
@@ -135,8 +137,9 @@ last whole sign-off run.
      - An equalising switch across the first-stage outputs, closed with SR, at no static power.
      - settle runs eight cases, each decision and input once after a residue of the same sign
        and once after one of the other sign, and prints each. On the extracted stage the worst case
-       is 15.7 uV at tt, 50.7 uV at ss_cold and 40.3 uV at ff_hot with the OTA resized for noise
-       (CI run of commit 1f8138d), 12.2, 19.3 and 22.3 uV before it. On the first-cut bench the switch
+       is 14.8 uV at tt, 50.2 uV at ss_cold and 42.1 uV at ff_hot with the OTA resized for noise
+       and the bench started at VCM (CI run of commit eeda49d), 15.7, 50.7 and 40.3 uV from the
+       rail (commit 1f8138d), and 12.2, 19.3 and 22.3 uV before the OTA was resized. On the first-cut bench the switch
        alone took the ss_cold cases from 193, 189, 17 and 201 uV to 40, 40, 131 and 133 uV, so
        the history effect was about 150 uV of the full-scale cases (design notes).
    * - R11
@@ -155,8 +158,8 @@ last whole sign-off run.
        unchanged.
      - residue_settling on the schematic with estimated wire loads, 44.9 uV at ss_cold against
        the 60 uV aim and the 120 uV row (``signoff sim`` of settle, before the stage was drawn), and
-       50.7 uV at ss_cold on the extracted stage with the OTA resized for noise (CI run of commit
-       1f8138d). The resized OTA raised the converter's power at tt from 0.820 to 0.937 mW.
+       50.2 uV at ss_cold on the extracted stage with the OTA resized for noise (CI run of commit
+       eeda49d). The resized OTA raised the converter's power at tt from 0.820 to 0.937 mW.
    * - R13
      - medium
      - The stage benches reached an operating point only through ngspice's transient fallback,
@@ -172,8 +175,8 @@ last whole sign-off run.
      - Copy B starts with its outputs and OTA held low by ``.ic`` from an operating point, because
        uic left each cap_cmim's inner node at 0 V and pulled the held nodes along. A third case
        ramps the supply from zero.
-     - cmfb_startup, worst of the three starts: 1.69 mV at tt, 0.69 mV at ss_cold and
-       4.48 mV at ff_hot, against 20 mV, on the extracted stage (CI run of commit 1f8138d). Before VB had its 1 pF hold
+     - cmfb_startup, worst of the three starts: 1.74 mV at tt, 0.60 mV at ss_cold and
+       4.51 mV at ff_hot, against 20 mV, on the extracted stage (CI run of commit eeda49d). Before VB had its 1 pF hold
        capacitor, ff_hot read 20.99 mV, because clock edges coupled into VB through the drawn
        switches as each bank let go of it (design notes).
    * - R15
@@ -413,3 +416,72 @@ took 346 CPU seconds against 411 s with 1 ns and gave the same decisions, and th
 from the operating point.
 
 The CI run of commit 558b6bf took 305.7 CPU-minutes for the sign-off of signoff/cyclic_adc.toml and 17.9 for that of signoff/cyc_mdac.toml, with each adc_trim run at 31 to 35 CPU-minutes on gear. KLU in settle, settle_fast, ota_gain, cmfb_start and seq_timing took a quarter to a third off those benches, and alter in place of reset took about a fifth off comp_offset. adc_trim now runs trapezoidal integration with 1 fF on every node (ngspice's cshunt), which carried every deck through the instants where plain and damped trapezoidal integration and gear had stopped with 'timestep too small' (design notes), and a run that stops all the same is started again with damping and then on gear. seq_timing runs damped trapezoidal integration, and the stage's block runs reltol 1e-4. A delay line of eight MIM-loaded cells in place of the sequencer's 14 was tried and withdrawn, because its steps spread too far over the corners. The CI run of commit 1f8138d took 299.1 CPU-minutes for signoff/cyclic_adc.toml and 19.7 for signoff/cyc_mdac.toml, 56 minutes on 8 cores. Its six adc_trim runs took 20.7 to 26.0 CPU-minutes each, none repeated, about 150 with the block runs, and the same run added the flow bench, the model's planted fault and the noise runs. The 200 CPU-minutes aimed at are not met, and the figure stands in ``signoff/pending``.
+
+Where the sign-off's time goes. Each bench below ran alone at one corner on a scratch copy of the
+tree (``signoff sim signoff/cyclic_adc.toml BENCH --corner tt -j 1``, user and system time from GNU
+time, on an 8-core machine shared with other runs), with the decks of commit 1d494cd and with
+those of today. The trim bench's figures are those of its runs in the CI run of commit 5327204.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - bench at tt
+     - CPU-seconds before
+     - CPU-seconds after
+   * - adc_trim, two transistor runs (CI run of commit 5327204)
+     - 2,856
+     - 2,856
+   * - the stage's block run, in adc_trim and in model
+     - 234
+     - 152
+   * - model, with the block run
+     - 245
+     - 166
+   * - seq_timing
+     - 401
+     - 401
+   * - settle_fast
+     - 337
+     - 250
+   * - settle
+     - 310
+     - 229
+   * - ota_gain
+     - 247
+     - 247
+   * - cmfb_start
+     - 190
+     - 160
+   * - comp_offset, 30 samples
+     - 883
+     - 429
+   * - ota_loop and bias_start
+     - 43
+     - 43
+   * - rtl (tt only)
+     - 706
+     - 321
+   * - flow (no corner; ``make flow``)
+     - 984
+     - 984
+
+The planted faults run the rtl bench once and the model bench at every corner again. rtl, flow and
+comp_offset run at tt alone, the rest at all three corners, where ss_cold costs a few percent more
+than tt and ff_hot a few percent less. Together the changes took about 40 CPU-minutes off the
+sign-off. The CI run of commit eeda49d took 239.5 CPU-minutes for signoff/cyclic_adc.toml against
+317.3 for that of commit 5327204; the rest of the difference is the machine's own spread, because
+adc_trim's transistor runs, whose decks did not change, took 127.7 CPU-minutes in the first and
+146.6 in the second.
+
+The 200 CPU-minutes are out of reach with this top. It costs 81 to 93 CPU-seconds a simulated
+microsecond (those 127.7 and 146.6 CPU-minutes over the 94.5 us of adc_trim's six runs), and 27.5
+us a corner of that is conversions that the rows need: four calibration frames of 11 cycles and
+eight normal frames of 8. At the lower rate those cost 111 CPU-minutes for the three corners before
+any start-up, and the other benches, the block runs and the faults took 112 in the same run, 223
+in all. The sequencer is 720 of the top's 992 transistors, and seq_timing, the sequencer alone with
+its loads, runs at 53 CPU-seconds a simulated microsecond at tt, more than half of the whole top's
+rate. Each clock edge ripples through its 14 dlygate4sd3 cells, four internal edges a cell, and
+the MIM-loaded line that saved 17% of the CPU time of a 2 us start-up of the top failed on its
+spread over the corners (design notes). Meeting the figure needs a sequencer with far fewer
+transistors and internal edges, which would also take seq_timing down with it.

@@ -42,26 +42,26 @@ A normal conversion takes 8 clock cycles and gives 14 decisions. A calibration f
 
 ## Results
 
-Every figure below comes from the last whole run of `signoff run signoff/cyclic_adc.toml`, the CI run of commit 1f8138d, which ended SIGNOFF PASS, from the bench named in each row. The MDAC stage in them is the extracted layout with the OTA resized for noise, with its fingers merged (see Drawn stage), and every other block is a schematic with estimated wire loads. The model's rows come from the Python model built from the extracted stage's block runs at the same corner, its amplify-phase noise included. A row's limit is the specification's, except the four sequencer rows, which are the project's own.
+Every figure below comes from the last whole run of `signoff run signoff/cyclic_adc.toml`, the CI run of commit eeda49d, which ended SIGNOFF PASS, from the bench named in each row. The MDAC stage in them is the extracted layout with the OTA resized for noise, with its fingers merged (see Drawn stage), and every other block is a schematic with estimated wire loads. The model's rows come from the Python model built from the extracted stage's block runs at the same corner, its amplify-phase noise included. A row's limit is the specification's, except the four sequencer rows, which are the project's own.
 
 | row | bench | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | dc_linearity_tt, dc_linearity (LSB from the best-fit line) | adc_trim | at most 2 | 0.4461 | 0.2130 | 0.2699 |
 | power (mW) | adc_trim | at most 1.1, at tt | 0.937 | 0.558 | 1.450 |
-| radix_agreement (%, model against major-carry jumps) | adc_trim | at most 0.1 | 0.0235 | 0.0479 | 0.0882 |
-| sndr_trimmed (dB, model) | model | at least 66 | 67.746 | 69.066 | 66.687 |
-| sndr_untrimmed (dB, model, stretch) | model | printed | 55.18 | 57.95 | 52.27 |
-| sndr_typical (dB, model, stretch) | model | at least 68, at tt | 67.746 | | |
+| radix_agreement (%, model against major-carry jumps) | adc_trim | at most 0.1 | 0.0247 | 0.0474 | 0.0874 |
+| sndr_trimmed (dB, model) | model | at least 66 | 67.802 | 69.115 | 66.633 |
+| sndr_untrimmed (dB, model, stretch) | model | printed | 55.16 | 57.93 | 52.29 |
+| sndr_typical (dB, model, stretch) | model | at least 68, at tt | 67.802 | | |
 | radix_proof (ppm, model) | proof | at most 10 | 1.93 | | |
-| residue_settling (uV) | settle | at most 120 | 15.7 | 50.7 | 40.3 |
+| residue_settling (uV) | settle | at most 120 | 14.8 | 50.2 | 42.1 |
 | ota_dc_gain (dB) | ota_gain | at least 66 | 77.4 | 70.3 | 70.4 |
 | ota_phase_margin (deg) | ota_loop | at least 60 | 74.0 | 71.8 | 72.5 |
-| cmfb_startup (mV) | cmfb_start | at most 20 | 1.69 | 0.69 | 4.48 |
+| cmfb_startup (mV) | cmfb_start | at most 20 | 1.74 | 0.60 | 4.51 |
 | bias_startup (%) | bias_start | at most 5 | 0.0001 | 0 | 0 |
-| comparator_offset (mV, sigma of 30 samples) | comp_offset | at most 6 | 3.52 | | |
+| comparator_offset (mV, sigma of 30 samples) | comp_offset | at most 6 | 3.49 | | |
 | logic_bench, logic_reset (failures, unknown outputs) | rtl | 0 | 0, 0 | | |
 | logic_route, logic_setup, logic_hold (violations, ns, ns) | flow | 0, at least 0, at least 0 | 0, 73.71, 0.104 | | |
-| settling_1msps (uV, stretch) | settle_fast | at most 120 | 383.5 | 6380 | 170.0 |
+| settling_1msps (uV, stretch) | settle_fast | at most 120 | 373.9 | 6829 | 168.5 |
 | phase_nonoverlap (ns, project row) | seq_timing | at least 1.5 | 2.089 | 2.328 | 1.899 |
 | bottom_plate_lead (ns, project row) | seq_timing | at least 0.5 | 1.057 | 1.131 | 0.951 |
 | decision_to_reference (ns, project row) | seq_timing | at most 5 | 2.086 | 2.484 | 1.753 |
@@ -69,17 +69,17 @@ Every figure below comes from the last whole run of `signoff run signoff/cyclic_
 
 adc_trim, settle, settle_fast, ota_gain, ota_loop, cmfb_start and model simulate the extracted stage; bias_start, comp_offset and seq_timing use no part of it. The run's own table marks every row "schematic", because signoff/cyclic_adc.toml is a configuration of kind models, and its notes name the blocks that were simulated from SPICE (all but cyc_mdac). The flow's slacks are the worst of its slow and fast corners.
 
-The radices that adc_trim measured from transistor major-carry jumps are r_A = 1.89337 and r_B = 1.89362 at tt (trim words 58548 and 58564), 1.89419 and 1.89417 at ss_cold, and 1.89192 and 1.89202 at ff_hot. The model's radix from the stage's block runs is 1.89318, 1.89507 and 1.89035, so the agreement is thinnest at ff_hot (0.088% against 0.1%). Every trim run went through without a repeat, and each took 20.7 to 26.0 CPU-minutes. The comparator offset is taken at tt alone, from 30 fixed-seed mismatch samples. The OTA's unity-gain frequency in the amplify-phase network, at the worst of zero and plus and minus 0.5 V output, is 21.8 MHz at tt, 15.9 MHz at ss_cold and 27.1 MHz at ff_hot (ota_loop). The power row holds at tt alone, so the other two corners are only printed.
+The radices that adc_trim measured from transistor major-carry jumps are r_A = 1.89337 and r_B = 1.89362 at tt (trim words 58548 and 58564), 1.89419 and 1.89417 at ss_cold, and 1.89192 and 1.89202 at ff_hot. The model's radix from the stage's block runs is 1.89315, 1.89507 and 1.89037, so the agreement is thinnest at ff_hot (0.087% against 0.1%). Every trim run went through without a repeat, and each took 19.7 to 23.5 CPU-minutes. The comparator offset is taken at tt alone, from 30 fixed-seed mismatch samples. The OTA's unity-gain frequency in the amplify-phase network, at the worst of zero and plus and minus 0.5 V output, is 21.8 MHz at tt, 15.9 MHz at ss_cold and 27.1 MHz at ff_hot (ota_loop). The power row holds at tt alone, so the other two corners are only printed.
 
 Outside CI, `make mismatch` runs 30 fixed-seed samples of the stage's offset, of Cs/Cf and of the comparator at every corner. On the stage with the OTA resized for noise, its stage offset run (`signoff sim signoff/cyclic_adc.toml stage_offset --corner tt --samples 30`) gave 1.38 mV sigma referred to the input, against 2.23 mV before. The comparator and Cs/Cf runs were not repeated since the earlier run, which gave a comparator sigma of 3.52, 3.10 and 4.07 mV at tt, ss_cold and ff_hot and Cs/Cf of 0.89903 with a sigma of 0.036 %. The design review in doc/ gives the offset budget and the tolerance study of `make tolerance`.
 
-The planted faults are patches in tests/faults/ that the sign-off applies to a copy of the project. Each was caught in the CI run of commit 1f8138d:
+The planted faults are patches in tests/faults/ that the sign-off applies to a copy of the project. Each was caught in the CI run of commit eeda49d:
 
 | fault | slip | caught by |
 |---|---|---|
 | miller_cap_tenth | both Miller capacitors of cyc_ota at a tenth of their area | ota_phase_margin, 10.1 deg at ff_hot |
-| comp_input_quarter | one input device of cyc_comp written with the width of one finger, a quarter of its twin | sndr_trimmed, 26.7 dB |
-| dout_b_rising | cyc_digital samples DOUT_B on the rising edge | logic_bench, 261 failures |
+| comp_input_quarter | one input device of cyc_comp written with the width of one finger, a quarter of its twin | sndr_trimmed, 27.7 dB at every corner |
+| dout_b_rising | cyc_digital samples DOUT_B on the rising edge | logic_bench, 297 failures |
 | radix_update_sign | the calibration's radix update with its sign reversed, in the model | radix_proof, 100,025 ppm |
 | unit_plate_open | one sampling unit of the drawn stage without the via from its bottom plate to its line (signoff/cyc_mdac.toml) | lvs |
 
@@ -91,7 +91,7 @@ cyc_mdac is drawn flat by `layout/cyc_mdac.py`, which places the kit's PCells (m
 
 Magic extracts every finger as a transistor of its own (339 for the stage's 100 devices), which made the stage's benches about three times slower. `make extract` writes Magic's netlist through `signoff extract` and folds the fingers back into one instance each with `layout/merge_fingers.py`, keeping every wiring capacitor. Both configurations simulate that netlist (their `extracted` key), and the sign-off checks that it matches the schematic. cyc_mdac stands in for its OTA and CMFB in signoff/cyclic_adc.toml, so settle, settle_fast, ota_gain, ota_loop, cmfb_start and adc_trim all run on the extracted stage.
 
-Every port is labelled on its Metal3 track in the top cell, and so are the inner nets that benches probe (cs_p, cf_p, cs_n, cf_n, vb, reset_cm). The last whole run of `signoff run signoff/cyc_mdac.toml`, after the OTA was resized for noise (SIGNOFF PASS, 20.1 CPU-minutes on two cores), gave:
+Every port is labelled on its Metal3 track in the top cell, and so are the inner nets that benches probe (cs_p, cf_p, cs_n, cf_n, vb, reset_cm). The last whole run of `signoff run signoff/cyc_mdac.toml`, in the CI run of commit eeda49d (SIGNOFF PASS, 15.4 CPU-minutes), gave:
 
 | check or row | result |
 |---|---|
@@ -99,7 +99,7 @@ Every port is labelled on its Metal3 track in the top cell, and so are the inner
 | lvs | 191 devices and 27 ports match |
 | pex | 4595 fF of wiring capacitance |
 | area | 64,792 um2 |
-| residue_settling on the extracted stage with merged fingers (uV, at most 120) | 16.7 at tt, 53.7 at ss_cold, 39.3 at ff_hot |
+| residue_settling on the extracted stage with merged fingers (uV, at most 120) | 13.1 at tt, 53.2 at ss_cold, 42.1 at ff_hot |
 | faults | unit_plate_open caught by lvs |
 
 The picture doc/cyc_mdac_layout.png comes from `make layout-png`.
@@ -110,13 +110,13 @@ The Python model in model/ converts with the two stages in the terms of Section 
 
 cyc_digital (rtl/cyc_digital.sv) samples DOUT_A on rising and DOUT_B on falling edges, frames the decisions by SOC, weights a normal frame's 14 bits by code weights that it rebuilds from trim_a and trim_b, and holds the calibration engine, which drives CAL, FORCE_SEL and FORCE_VAL itself and measures the two radices. `make rtl` runs its Icarus reset test and its self-checking cocotb bench against the model. `make flow` takes it through the kit's stock OpenROAD flow (flow/). On two threads it routed the 4,521 cells clean with 73.71 ns of setup and 0.104 ns of hold slack over the slow and fast corners in 16.4 CPU-minutes (`make flow`), and the same script is the sign-off's bench flow, which judges the three logic rows.
 
-`make trim` runs the production trim at each corner: the stage's block runs build the corner's model, cyc_digital calibrates in Icarus on the model's forced frames starting from radices of 1.9, the words go to build/trim/, and the model converts the tone again with them. The last whole run, on the stage with the OTA resized for noise and the noise from its .noise run, gave:
+`make trim` runs the production trim at each corner: the stage's block runs build the corner's model, cyc_digital calibrates in Icarus on the model's forced frames starting from radices of 1.9, the words go to build/trim/, and the model converts the tone again with them. Its run on the build of the CI run of commit eeda49d, on the stage with the OTA resized for noise and the noise from its .noise run, gave:
 
 | corner | trim_a | trim_b | r_A | r_B | SNDR before (dB) | SNDR after (dB) |
 |---|---|---|---|---|---|---|
-| tt | 58521 | 58507 | 1.892960 | 1.892746 | 55.22 | 67.87 |
-| ss_cold | 58648 | 58639 | 1.894897 | 1.894760 | 57.96 | 69.19 |
-| ff_hot | 58333 | 58317 | 1.890091 | 1.889847 | 52.33 | 66.71 |
+| tt | 58520 | 58507 | 1.892944 | 1.892746 | 55.20 | 67.93 |
+| ss_cold | 58648 | 58638 | 1.894897 | 1.894745 | 57.93 | 69.20 |
+| ff_hot | 58334 | 58318 | 1.890106 | 1.889862 | 52.34 | 66.74 |
 
 doc/datasheet.md states the trim procedure step by step, with the pins and the results.
 
@@ -124,7 +124,7 @@ doc/datasheet.md states the trim procedure step by step, with the pins and the r
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, the stock OpenROAD flow under `$FLOW_HOME`, Python 3.11 with the packages of requirements.txt (cocotb among them), and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. A specification row listed in `signoff/pending` turns a failing verdict into SIGNOFF OPEN, and the project's own open figures stand there too.
 
-Run the whole converter at the typical corner (36 minutes of wall time and 48.7 CPU-minutes with the block run, in the CI run of commit 1f8138d):
+Run the whole converter at the typical corner (about 31 minutes of wall time and 43.3 CPU-minutes with the block run, in the CI run of commit eeda49d):
 
     make adc
 
@@ -132,9 +132,9 @@ Pass the tests (pytest, then `signoff run signoff/cyclic_adc.toml` over every be
 
     .ci/run
 
-`.ci/run` installs what it needs and then calls `make test`, which prints the CPU-minutes of the sign-off run (user and system time of every process below it). The CI run of commit 1f8138d took 56 minutes on 8 cores and ended SIGNOFF PASS for both configurations, with all four planted faults of signoff/cyclic_adc.toml caught. It spent 299.1 CPU-minutes in the sign-off of signoff/cyclic_adc.toml and 19.7 in that of signoff/cyc_mdac.toml, about 150 of them in adc_trim's six runs and three block runs. The CI run of commit 5327204, with the same benches, gave the same figures and SIGNOFF PASS in 60 minutes, at 317.3 and 19.7 CPU-minutes. The 200 CPU-minutes aimed at are not met, and the figure is listed in `signoff/pending`. One bench at one corner runs with `make bench BENCH=ota_loop CORNER=ss_cold`, and `make sizing` sweeps the gm/ID and gate delay tables into build/sizing/. `make crossings` runs each block's shortest bench once at the crossings of process, supply, temperature and passives, outside CI (about 3 CPU-hours, results in doc/crossings.md). `make plots` draws the datasheet's curves from the last sign-off run and `make trim`.
+`.ci/run` installs what it needs and then calls `make test`, which prints the CPU-minutes of the sign-off run (user and system time of every process below it). The CI run of commit eeda49d took 42 minutes on 8 cores and ended SIGNOFF PASS for both configurations, with all four planted faults of signoff/cyclic_adc.toml caught. It spent 239.5 CPU-minutes in the sign-off of signoff/cyclic_adc.toml and 15.4 in that of signoff/cyc_mdac.toml, 127.7 of them in adc_trim's six transistor runs. The CI runs of commits 1f8138d and 5327204 had spent 299.1 and 317.3 (19.7 for the stage). About 40 CPU-minutes of the difference come from the changes in between (one calibration in the logic bench, the stage benches started at VCM with fewer warm-up cycles, trapezoidal integration in three benches, a shorter comparator search); the rest is the machine's own spread, since adc_trim's transistor runs, unchanged, took 127.7 CPU-minutes here against 146.6 in the run of 5327204. The 200 CPU-minutes aimed at are not met, and the design review in doc/ shows them out of reach with the present sequencer, which is 720 of the top's 992 transistors; the figure is listed in `signoff/pending`. One bench at one corner runs with `make bench BENCH=ota_loop CORNER=ss_cold`, and `make sizing` sweeps the gm/ID and gate delay tables into build/sizing/. `make crossings` runs each block's shortest bench once at the crossings of process, supply, temperature and passives, outside CI (about 3 CPU-hours, results in doc/crossings.md). `make plots` draws the datasheet's curves from the last sign-off run and `make trim`.
 
-The drawn stage is signed off on its own (19.7 CPU-minutes in the CI runs of commits 1f8138d and 5327204), and its GDS and merged netlist must be built first. `make test` does both.
+The drawn stage is signed off on its own (15.4 CPU-minutes in the CI run of commit eeda49d), and its GDS and merged netlist must be built first. `make test` does both.
 
     make extract
     signoff run signoff/cyc_mdac.toml

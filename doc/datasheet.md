@@ -80,38 +80,38 @@ Every figure below comes from the CI run of the commit named under the table, fr
 |---|---|---|---|---|---|---|
 | DC error from the best-fit line, eight inputs (LSB) | adc_trim | transistors, extracted stage | at most 2 | 0.4461 | 0.2130 | 0.2699 |
 | power (mW) | adc_trim | transistors, extracted stage | at most 1.1 at tt | 0.937 | 0.558 | 1.450 |
-| radix, model against major-carry jumps (%) | adc_trim | model and transistors | at most 0.1 | 0.0235 | 0.0479 | 0.0882 |
-| SNDR after trim, -1 dBFS tone near fs/10 (dB) | model | model | at least 66 | 67.75 | 69.07 | 66.69 |
-| SNDR with both radices at 1.9 (dB) | model | model | printed | 55.18 | 57.95 | 52.27 |
+| radix, model against major-carry jumps (%) | adc_trim | model and transistors | at most 0.1 | 0.0247 | 0.0474 | 0.0874 |
+| SNDR after trim, -1 dBFS tone near fs/10 (dB) | model | model | at least 66 | 67.80 | 69.12 | 66.63 |
+| SNDR with both radices at 1.9 (dB) | model | model | printed | 55.16 | 57.93 | 52.29 |
 | OTA noise in the amplify phase, referred to the input (uV) | model | model, .noise of the extracted stage | | 77.1 | 61.2 | 90.9 |
 | published proof case, radix error (ppm) | proof | model | at most 10 | 1.93 | | |
-| residue settling at the end of the 125 ns amplify phase (uV) | settle | extracted | at most 120 | 15.7 | 50.7 | 40.3 |
-| residue settling at 1 MS/s (uV, stretch) | settle_fast | extracted | at most 120 | 383.5 | 6380 | 170.0 |
+| residue settling at the end of the 125 ns amplify phase (uV) | settle | extracted | at most 120 | 14.8 | 50.2 | 42.1 |
+| residue settling at 1 MS/s (uV, stretch) | settle_fast | extracted | at most 120 | 373.9 | 6829 | 168.5 |
 | lowest OTA DC gain over the 1.0 V swing (dB) | ota_gain | extracted | at least 66 | 77.4 | 70.3 | 70.4 |
 | phase margin in the amplify-phase network (deg) | ota_loop | extracted | at least 60 | 74.0 | 71.8 | 72.5 |
 | unity-gain frequency of that loop (MHz) | ota_loop | extracted | | 21.8 | 15.9 | 27.1 |
-| output common mode 2 us after power-up (mV) | cmfb_start | extracted | at most 20 | 1.69 | 0.69 | 4.48 |
+| output common mode 2 us after power-up (mV) | cmfb_start | extracted | at most 20 | 1.74 | 0.60 | 4.51 |
 | bias current after supply ramps (%) | bias_start | schematic | at most 5 | 0.0001 | 0 | 0 |
-| comparator offset, sigma of 30 samples (mV) | comp_offset | schematic | at most 6 | 3.52 | | |
+| comparator offset, sigma of 30 samples (mV) | comp_offset | schematic | at most 6 | 3.49 | | |
 | phase non-overlap (ns) | seq_timing | schematic | at least 1.5 | 2.089 | 2.328 | 1.899 |
 | bottom-plate lead (ns) | seq_timing | schematic | at least 0.5 | 1.057 | 1.131 | 0.951 |
 | decision to reference switch (ns) | seq_timing | schematic | at most 5 | 2.086 | 2.484 | 1.753 |
 | logic bench failures, unknown outputs after reset | rtl | RTL | 0 | 0, 0 | | |
 | route violations, worst setup and hold slack (ns) | flow | layout of cyc_digital, slow and fast corners | 0, at least 0, at least 0 | 0, 73.71, 0.104 | | |
 
-The table is the CI run of commit 1f8138d, which ended SIGNOFF PASS. The trim words that the converter measured on itself at tt were 58548 and 58564 (r_A = 1.89337, r_B = 1.89362).
+The table is the CI run of commit eeda49d, which ended SIGNOFF PASS. The trim words that the converter measured on itself at tt were 58548 and 58564 (r_A = 1.89337, r_B = 1.89362).
 
-Not met yet: the typical SNDR stretch row (67.75 dB against 68), the 1 MS/s stretch row and the stage's 1 mV offset aim (1.38 mV sigma at tt). `signoff/pending` lists each with its figure.
+Not met yet: the typical SNDR stretch row (67.80 dB against 68), the 1 MS/s stretch row and the stage's 1 mV offset aim (1.38 mV sigma at tt). `signoff/pending` lists each with its figure.
 
 ## Curves
 
 ![Spectra before and after trim](spectrum.png)
 
-The model's tone record at ff_hot, the worst corner for trimmed SNDR, with both radices at 1.9 and with the words that cyc_digital measured (`make trim`, then `make plots`).
+The model's tone record at ff_hot, the worst corner for trimmed SNDR, with both radices at 1.9 and with the words that cyc_digital measured (`make trim`, then `make plots`, on the build of the CI run of commit eeda49d).
 
 ![DC error of the transistor converter](dc_error.png)
 
-Error of the eight DC inputs of adc_trim from their best-fit line at each corner, in 12-bit LSB, with the radices that the converter measured on itself (`python3 plots/dc_error.py`, from the logs of the CI run of commit 1f8138d).
+Error of the eight DC inputs of adc_trim from their best-fit line at each corner, in 12-bit LSB, with the radices that the converter measured on itself (`python3 plots/dc_error.py`, from the logs of the CI run of commit eeda49d).
 
 ![Residue settling](settling.png)
 
