@@ -149,7 +149,10 @@ last whole sign-off run.
        with 125 ns phases throughout, against the same case amplified for 500 ns.
      - At ss_cold, reltol 1e-5 with a 1 ns largest step gave 45.82 uV, reltol 1e-4 with 1 ns
        46.67 uV, and reltol 1e-4 with 5 ns (the bench's setting) 44.87 uV, no case moving by more
-       than 2.6 uV (``signoff sim`` on scratch copies of the deck).
+       than 2.6 uV (``signoff sim`` on scratch copies of the deck). On the present stage at tt,
+       reltol 1e-5 gave 16.33 uV against 15.73 uV at the bench's setting. Started at VCM with
+       three warm-up cycles, the bench moved by 0.95, 0.52 and 1.72 uV at tt, ss_cold and ff_hot
+       (scratch copies), and the CI run of commit eeda49d gave 14.8, 50.2 and 42.1 uV.
    * - R12
      - high
      - Residue settling missed at ss_cold (200.9 uV) because the class-A output stage slewed.

@@ -180,7 +180,7 @@ The first slip tried for a fault of the model drew both output drivers of cyc_ot
 
 ## Shorter delay line with MIM loads (cyc_seq)
 
-Each clock edge ripples through the 14 dlygate4sd3 cells of the sequencer's delay line, four internal edges a cell. On a 2 us start-up of the whole top at tt (gear, reltol 1e-3), five cells with MIM loads on the long steps took 13% fewer time points and 17% less CPU time (184 s against 222 s), so we tried a line of eight cells, a dlygate4sd3 into a MIM load followed by a second dlygate4sd3 for each long step. It failed. The loaded pairs do not track the plain chain over the corners. Measured on the pairs alone (ngspice, the sign-off's corner headers), the step in place of six plain taps was 2.09 ns at tt but 3.00 ns at ss_cold against 2.28 ns, and 1.53 ns at ff_hot against 1.89 ns, which leaves no margin on the 1.5 ns non-overlap. seq_timing also found the frame sequence broken at ss_cold (level errors from the 16th phase boundary on) and stopped with "timestep too small" at tt. The line stays at 14 plain cells.
+Each clock edge ripples through the 14 dlygate4sd3 cells of the sequencer's delay line, four internal edges a cell. On a 2 us start-up of the whole top at tt (gear, reltol 1e-3), five cells with MIM loads on the long steps took 13% fewer time points and 17% less CPU time (184 s against 222 s), so we tried a line of eight cells, a dlygate4sd3 into a MIM load followed by a second dlygate4sd3 for each long step. It failed. The loaded pairs do not track the plain chain over the corners. Measured on the pairs alone (ngspice, the sign-off's corner headers), the step in place of six plain taps was 2.09 ns at tt but 3.00 ns at ss_cold against 2.28 ns, and 1.53 ns at ff_hot against 1.89 ns, which leaves no margin on the 1.5 ns non-overlap. seq_timing also found the frame sequence broken at ss_cold (level errors from the 16th phase boundary on) and stopped with "timestep too small" at tt. The line stays at 14 plain cells. A later scratch trial replaced the five delay segments between the used taps by RC sections into kit buffers (ideal R and C, only to count the simulator's work) on a copy of the whole top at tt: it took about as many time points as the plain line, with 11 Newton iterations a point against 4.4, most likely because the slow edges hold each buffer in its linear region for longer, and it stopped with "timestep too small" at 2.25 us, so no RC line was drawn.
 
 ## Trapezoidal integration with 1 fF on every node (adc_trim)
 
@@ -213,7 +213,7 @@ Each stage bench ran on gear. On scratch copies of the decks with `method=trap` 
 
 ## Idle warm-up in the stage benches
 
-settle and the stage's block run each began with five cycles in which nothing was measured, because the operating point, with the sensing capacitors open, leaves both stages' outputs at a rail, and the common-mode loop took about 0.9 us to bring them back at ss_cold. With `.ic` holding the outputs at VCM through the operating point, the output common mode of settle's stage at ss_cold read 0.6228, 0.6061, 0.6022 and 0.6010 V at the end of its first four amplify phases, against 0.2640, 0.5254, 0.5799 and 0.5951 V from the rail (ngspice on a copy of the sign-off's deck). Both decks now start at VCM with three warm-up cycles, and settle's reference run with two of its longer cycles in place of three. settle moved by 0.95, 0.52 and 1.72 uV at tt, ss_cold and ff_hot, inside the 2.6 uV of its tolerance study, in 229 against 310 CPU-seconds at tt. The block run took 152 against 192 CPU-seconds at tt, and the model's SNDR after trim read 67.802, 69.115 and 66.633 dB. Its probe comparators' ramps end at 2.7 us in place of 3.2 us, so the fine probe reads in steps of 0.62 mV. The planted fault comp_input_quarter still fails sndr_trimmed (27.7 dB at ff_hot).
+settle and the stage's block run each began with five cycles in which nothing was measured, because the operating point, with the sensing capacitors open, leaves both stages' outputs at a rail, and the common-mode loop took about 0.9 us to bring them back at ss_cold. With `.ic` holding the outputs at VCM through the operating point, the output common mode of settle's stage at ss_cold read 0.6228, 0.6061, 0.6022 and 0.6010 V at the end of its first four amplify phases, against 0.2640, 0.5254, 0.5799 and 0.5951 V from the rail (ngspice on a copy of the sign-off's deck). Both decks now start at VCM with three warm-up cycles, and settle's reference run with two of its longer cycles in place of three. settle moved by 0.95, 0.52 and 1.72 uV at tt, ss_cold and ff_hot, inside the 2.6 uV of its tolerance study, in 229 against 310 CPU-seconds at tt. The block run took 152 against 192 CPU-seconds at tt, and the model's SNDR after trim read 67.802, 69.115 and 66.633 dB. Its probe comparators' ramps end at 2.7 us in place of 3.2 us, so the fine probe reads in steps of 0.62 mV. The first shortened run failed at all three corners: the probes' last reading, taken at the run's very end (2.7532 us), fell outside the simulated interval and voided the log. It is now read 1 ns earlier. The planted fault comp_input_quarter still fails sndr_trimmed (27.7 dB at ff_hot).
 
 ota_gain, started the same way with two warm-up cycles in place of three, read 79.63 dB at ss_cold against 70.31 dB, so it keeps its start. settle_fast with five warm-up cycles of 125 ns in place of eight moved by 8% at ss_cold (6877 against 6380 uV).
 
