@@ -9,6 +9,8 @@ CODE_BITS = 13
 RADIX_FRACTION = 24
 STEP_SHIFT = 20
 UPDATES = 1024
+# frames averaged for each forcing, so that each jump is a mean of 2^8 frames
+FRAMES_PER_FORCING = 256
 ONE = 1 << RADIX_FRACTION
 # 1.9 with 24 fractional bits, rounded
 NOMINAL = ONE + round(0.9 * ONE)
