@@ -8,6 +8,12 @@ PYTHON ?= python3
 
 all: test
 
+# Python packages of requirements.txt, installed once per build folder
+REQUIREMENTS := build/requirements.stamp
+$(REQUIREMENTS): requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@mkdir -p build && touch $@
+
 # the whole converter at the typical corner
 adc: extract
 	signoff sim $(CONFIG) adc_trim --corner tt
@@ -17,7 +23,7 @@ bench: extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # gm/ID and gate delay tables, into build/sizing/
-sizing:
+sizing: $(REQUIREMENTS)
 	$(PYTHON) sizing/gmid_tables.py sweep
 	$(PYTHON) sizing/delay_tables.py sweep
 
@@ -36,7 +42,7 @@ test: extract
 		awk "{ printf \"sign-off CPU-minutes = %.1f\n\", \$$1 + \$$2 / 60 + \$$3 + \$$4 / 60 }"; exit $$status'
 
 # the logic's Icarus reset test and cocotb bench, into build/rtl/
-rtl:
+rtl: $(REQUIREMENTS)
 	$(PYTHON) benches/rtl.py
 
 pending:
@@ -54,11 +60,11 @@ trim: extract
 
 # cyc_digital through the stock OpenROAD flow, into build/flow/
 .PHONY: flow
-flow:
+flow: $(REQUIREMENTS)
 	$(PYTHON) flow/run_flow.py
 
 # the drawn stage, into build/layout/cyc_mdac.gds, which signoff/cyc_mdac.toml reads
-layout:
+layout: $(REQUIREMENTS)
 	$(PYTHON) layout/cyc_mdac.py
 
 layout-png: layout
@@ -89,9 +95,10 @@ mismatch: extract
 	signoff sim $(CONFIG) comp_offset --corner ff_hot --samples 30 -j 2 --out build/signoff/comp_offset_ff_hot
 
 # Each block's shortest bench once at every crossing of process, supply, temperature and passives
-# (outside CI), three single-thread runs at a time. make crossings resumes where it stopped, and a run
+# (outside CI), CROSSING_JOBS single-thread runs at a time. make crossings resumes where it stopped, and a run
 # that fails leaves its .part log and is tried again.
 CROSSINGS := crossings/crossings.toml
+CROSSING_JOBS ?= 3
 CROSSING_CORNERS := ss_hot ff_cold ff_hot_low ss_bcs ff_wcs sf_cold sf_hot fs_cold fs_hot
 CROSSING_BENCHES := seq_timing settle ota_loop ota_gain cmfb_start comp_offset bias_start
 CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)/$(corner).log))
@@ -99,7 +106,7 @@ CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING
 .PHONY: crossings crossing-runs
 crossings: extract
 	@mkdir -p build/crossings
-	@bash -c '$(MAKE) --no-print-directory -k -j 3 crossing-runs; status=$$?; times > build/crossings/times.txt; \
+	@bash -c '$(MAKE) --no-print-directory -k -j $(CROSSING_JOBS) crossing-runs; status=$$?; times > build/crossings/times.txt; \
 		grep -h -s -E "^[a-z_]+ [a-z_]+: " $(CROSSING_LOGS) $(CROSSING_LOGS:=.part); \
 		tail -1 build/crossings/times.txt | tr "ms" "  " | \
 		awk "{ printf \"crossings CPU-minutes = %.1f\n\", \$$1 + \$$2 / 60 + \$$3 + \$$4 / 60 }"; exit $$status'

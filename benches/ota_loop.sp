@@ -5,6 +5,7 @@ OTA loop gain in the amplify phase, phase margin and unity-gain frequency at thr
 .include ../spice/cyc_cmfb.spice
 .include ../spice/cyc_mdac.spice
 .include ../spice/cyc_comp.spice
+.include ../spice/cyc_inmux.spice
 
 * The stage is held in its amplify phase with decision 1, and its loop is cut between the OTA outputs
 * (ota_p, ota_n) and the network (VOP, VON) by a Middlebrook probe, a voltage and a current injection
@@ -13,6 +14,10 @@ OTA loop gain in the amplify phase, phase margin and unity-gain frequency at thr
 * series carry the voltage that Cf and the CMFB capacitors hold. The resistors are 1.1 MOhm, so their
 * zeros sit near 0.14 MHz against a crossover above 10 MHz. Ideal resistors or inductors in their place
 * moved the margin at tt by less than 0.3 degrees.
+
+* A second copy of the whole network, on references and a bias of its own, is stage B: its residue
+* goes through the input selector's TR path to stage A and comparator A. Both copies are probed in the
+* same AC runs, and the row takes the worst of the two.
 
 * At the default reltol the plus and minus 0.5 V cases moved by 0.1 degrees with the operating-point guesses.
 .options reltol=1e-4
@@ -37,6 +42,14 @@ OTA loop gain in the amplify phase, phase margin and unity-gain frequency at thr
 .nodeset v(xnext.xota.fold_p)={guess_next_fold_p} v(xnext.xota.fold_n)={guess_next_fold_n}
 .nodeset v(xnext.xota.tail)={guess_next_tail} v(xnext.xota.cm_mirror)={guess_next_mirror}
 .nodeset v(comp_q)=0 v(comp_qb)={vdd} v(xcomp.qs)={vdd} v(xcomp.bs)={vdd}
+.nodeset v(BOP)={vcm+vod/2} v(BON)={vcm-vod/2} v(ota_b_p)={vcm+vod/2} v(ota_b_n)={vcm-vod/2}
+.nodeset v(cmc_b)={vcm+hold_cmc} v(sum_b_p)={guess_sum_p} v(sum_b_n)={guess_sum_n}
+.nodeset v(xdut_b.xota.fold_p)={guess_fold_p} v(xdut_b.xota.fold_n)={guess_fold_n}
+.nodeset v(xdut_b.xota.tail)={guess_tail} v(xdut_b.xota.cm_mirror)={guess_mirror}
+.nodeset v(xnext_b.xota.first_p)={guess_next_first_p} v(xnext_b.xota.first_n)={guess_next_first_n}
+.nodeset v(xnext_b.xota.fold_p)={guess_next_fold_p} v(xnext_b.xota.fold_n)={guess_next_fold_n}
+.nodeset v(xnext_b.xota.tail)={guess_next_tail} v(xnext_b.xota.cm_mirror)={guess_next_mirror}
+.nodeset v(comp_b_q)=0 v(comp_b_qb)={vdd} v(xcomp_b.qs)={vdd} v(xcomp_b.bs)={vdd}
 
 vdd_src VDD 0 {vdd}
 
@@ -98,12 +111,48 @@ xcomp VDD 0 VOP VON LOW comp_q comp_qb cyc_comp
 xw_res_p VOP 0 cparasitic c=20f
 xw_res_n VON 0 cparasitic c=20f
 
+* stage B into stage A through the selector
+vrefp_b_src refp_b_src 0 {vrefp}
+vrefn_b_src refn_b_src 0 {vrefn}
+vcm_b_src vcm_b_src 0 {vcm}
+rrefp_b refp_b_src VREFP_B 10
+rrefn_b refn_b_src VREFN_B 10
+rvcm_b vcm_b_src VCM_B 10
+xbias_b VDD 0 ibias_dut_b ibias_next_b cyc_bias
+rip_b vcm_b_src VIP_B 1k
+rin_b vcm_b_src VIN_B 1k
+xdut_b VDD 0 VIP_B VIN_B BOP BON VREFP_B VREFN_B VCM_B ibias_dut_b
++ LOW HIGH LOW HIGH HIGH LOW HIGH LOW LOW HIGH LOW HIGH ota_b_p ota_b_n sum_b_p sum_b_n cmc_b cyc_mdac
+vprobe_b_p BOP ota_b_p DC 0 AC {vinj}
+vprobe_b_n BON ota_b_n DC 0 AC {vinj*sign}
+iprobe_b_p 0 ota_b_p DC 0 AC {iinj}
+iprobe_b_n 0 ota_b_n DC 0 AC {iinj*sign}
+vhold_b_p BOP hold_b_p DC {hold_cm+vod/2}
+vhold_b_n BON hold_b_n DC {hold_cm-vod/2}
+xhold_b_p hold_b_p sum_b_p hold_b_p rhigh w=0.5u l=340u
+xhold_b_n hold_b_n sum_b_n hold_b_n rhigh w=0.5u l=340u
+xcm_sense_b_p BOP cm_b_mid 0 rhigh w=0.5u l=340u
+xcm_sense_b_n BON cm_b_mid 0 rhigh w=0.5u l=340u
+vhold_b_cmc cmc_b cm_b_mid DC {hold_cmc}
+
+* selector with TR closed, pins idle at VCM through 1 kOhm
+rpin_p vcm_b_src pin_p 1k
+rpin_n vcm_b_src pin_n 1k
+xmux VDD 0 pin_p pin_n VCM_B BOP BON LOW HIGH LOW HIGH HIGH LOW STAGE_P STAGE_N cyc_inmux
+xnext_b VDD 0 STAGE_P STAGE_N next_b_p next_b_n VREFP_B VREFN_B VCM_B ibias_next_b
++ HIGH LOW HIGH LOW LOW HIGH LOW HIGH LOW HIGH LOW HIGH next_b_p next_b_n next_b_sum_p next_b_sum_n next_b_cmc cyc_mdac
+xnext_b_cm_sense_p next_b_p next_b_cm_mid 0 rhigh w=0.5u l=340u
+xnext_b_cm_sense_n next_b_n next_b_cm_mid 0 rhigh w=0.5u l=340u
+vnext_b_hold_cmc next_b_cmc next_b_cm_mid DC {hold_next_cmc}
+xcomp_b VDD 0 STAGE_P STAGE_N LOW comp_b_q comp_b_qb cyc_comp
+
 .control
 set num_threads=1
 save v(VOP) v(VON) v(sum_p) v(sum_n) v(ota_p) v(ota_n) i(vprobe_p) i(vprobe_n) v(vcm_src) v(xdut.reset_cm) v(xdut.vb) v(xnext.vb)
 save v(xnext.xota.first_p) v(xnext.xota.first_n) v(xnext.xota.fold_p) v(xnext.xota.fold_n)
 save v(xnext.xota.tail) v(xnext.xota.cm_mirror)
 save v(xdut.xota.fold_p) v(xdut.xota.fold_n) v(xdut.xota.tail) v(xdut.xota.cm_mirror)
+save v(BOP) v(BON) v(ota_b_p) v(ota_b_n) i(vprobe_b_p) i(vprobe_b_n)
 
 * levels that the stage's own reset and CMFB references set
 op
@@ -142,6 +191,13 @@ alterparam guess_next_tail = $&level
 let level = v(xnext.xota.cm_mirror)
 alterparam guess_next_mirror = $&level
 
+* worst figures so far, each replaced by the first run's value below it
+set margin_into_b = 1000
+set margin_into_a = 1000
+set ugf_worst = 1e6
+set cm_margin_worst = 1000
+set cm_ugf_worst = 1e6
+
 foreach case 1 2 3
   if $case = 1
     set name = zero
@@ -163,6 +219,10 @@ foreach case 1 2 3
   echo "vop_{$name}_v = $&output"
   let output = v(VON)
   echo "von_{$name}_v = $&output"
+  let output = v(BOP)
+  echo "vop_b_{$name}_v = $&output"
+  let output = v(BON)
+  echo "von_b_{$name}_v = $&output"
 
   foreach mode -1 1
     alterparam sign = $mode
@@ -170,64 +230,77 @@ foreach case 1 2 3
     alterparam iinj = 0
     reset
     ac dec 40 10k 1g
-    let vret = -(v(ota_p) + $mode * v(ota_n))
-    let vfwd = v(VOP) + $mode * v(VON)
-    let tv = vret / vfwd
     set voltage_run = $curplot
     alterparam vinj = 0
     alterparam iinj = 1
     reset
     ac dec 40 10k 1g
-    let iy = -(i(vprobe_p) + $mode * i(vprobe_n)) / 2
-    let ti = (1 - iy) / iy
-    let tv = {$voltage_run}.tv
-    let loop = (tv * ti - 1) / (tv + ti + 2)
-    let loop_db = db(loop)
-    let loop_deg = 180 / pi * cph(loop)
-    * A missed crossing leaves these values, which fail the row.
-    let crossing = 0
-    let phase = -180
-    meas ac crossing when loop_db = 0 fall = 1
-    meas ac phase find loop_deg at = crossing
-    let margin = 180 + phase
-    let mhz = crossing / 1e6
-    if $mode < 0
-      echo "phase_margin_{$name}_deg = $&margin"
-      echo "ugf_{$name}_mhz = $&mhz"
-      set margin_{$name} = "$&margin"
-      set ugf_{$name} = "$&mhz"
-    else
-      set cm_margin_{$name} = "$&margin"
-      set cm_ugf_{$name} = "$&mhz"
+    * path 1 is stage A into stage B, path 2 stage B into stage A through the selector
+    foreach path 1 2
+      if $path = 1
+        set out = VO
+        set ota = ota
+        set probe = vprobe
+        set into = into_b
+      else
+        set out = BO
+        set ota = ota_b
+        set probe = vprobe_b
+        set into = into_a
+      end
+      let vret = -({$voltage_run}.v({$ota}_p) + $mode * {$voltage_run}.v({$ota}_n))
+      let vfwd = {$voltage_run}.v({$out}P) + $mode * {$voltage_run}.v({$out}N)
+      let tv = vret / vfwd
+      let iy = -(i({$probe}_p) + $mode * i({$probe}_n)) / 2
+      let ti = (1 - iy) / iy
+      let loop = (tv * ti - 1) / (tv + ti + 2)
+      let loop_db = db(loop)
+      let loop_deg = 180 / pi * cph(loop)
+      * A missed crossing leaves these values, which fail the row.
+      let crossing = 0
+      let phase = -180
+      meas ac crossing when loop_db = 0 fall = 1
+      meas ac phase find loop_deg at = crossing
+      let margin = 180 + phase
+      let mhz = crossing / 1e6
+      if $mode < 0
+        echo "phase_margin_{$into}_{$name}_deg = $&margin"
+        echo "ugf_{$into}_{$name}_mhz = $&mhz"
+        if $path = 1
+          if margin < $margin_into_b
+            set margin_into_b = "$&margin"
+          end
+        else
+          if margin < $margin_into_a
+            set margin_into_a = "$&margin"
+          end
+        end
+        if mhz < $ugf_worst
+          set ugf_worst = "$&mhz"
+        end
+      else
+        if margin < $cm_margin_worst
+          set cm_margin_worst = "$&margin"
+        end
+        if mhz < $cm_ugf_worst
+          set cm_ugf_worst = "$&mhz"
+        end
+      end
     end
   end
 end
 
-* worst of the three cases
-let margin = vector(3)
-let margin[0] = $margin_zero
-let margin[1] = $margin_pos
-let margin[2] = $margin_neg
-let ugf = vector(3)
-let ugf[0] = $ugf_zero
-let ugf[1] = $ugf_pos
-let ugf[2] = $ugf_neg
-let cm_margin = vector(3)
-let cm_margin[0] = $cm_margin_zero
-let cm_margin[1] = $cm_margin_pos
-let cm_margin[2] = $cm_margin_neg
-let cm_ugf = vector(3)
-let cm_ugf[0] = $cm_ugf_zero
-let cm_ugf[1] = $cm_ugf_pos
-let cm_ugf[2] = $cm_ugf_neg
-let worst = vecmin(margin)
+* worst of the three cases on both paths
+echo "phase_margin_into_b_deg = $margin_into_b"
+echo "phase_margin_into_a_deg = $margin_into_a"
+let worst = $margin_into_b
+if $margin_into_a < worst
+  let worst = $margin_into_a
+end
 echo "phase_margin_deg = $&worst"
-let worst = vecmin(ugf)
-echo "ugf_mhz = $&worst"
-let worst = vecmin(cm_margin)
-echo "cm_phase_margin_deg = $&worst"
-let worst = vecmin(cm_ugf)
-echo "cm_ugf_mhz = $&worst"
+echo "ugf_mhz = $ugf_worst"
+echo "cm_phase_margin_deg = $cm_margin_worst"
+echo "cm_ugf_mhz = $cm_ugf_worst"
 .endc
 
 .end

@@ -5,6 +5,7 @@ MDAC residue settling, held by the next stage at its sampling edge
 .include ../spice/cyc_cmfb.spice
 .include ../spice/cyc_mdac.spice
 .include ../spice/cyc_comp.spice
+.include ../spice/cyc_inmux.spice
 
 * phases of the stage under test
 .param sample = 125n
@@ -110,6 +111,28 @@ xw_res_n VON 0 cparasitic c=20f
 xw_next_p next_p 0 cparasitic c=20f
 xw_next_n next_n 0 cparasitic c=20f
 
+* Stage B into stage A: a second stage under test on the same controls drives the input selector's TR
+* path into a loading stage and comparator A on the selector's output, as stage B does in the converter.
+xbias_b VDD 0 ibias_dut_b ibias_next_b cyc_bias
+rip_b vip_src VIP_B 1k
+rin_b vin_src VIN_B 1k
+xdut_b VDD 0 VIP_B VIN_B VOP_B VON_B VREFP VREFN VCM ibias_dut_b
++ SR SRB SI SIB AM AMB RP RPB RN RNB LOW HIGH VOP_B VON_B dut_b_sum_p dut_b_sum_n dut_b_cmc cyc_mdac
+rpin_p vcm_src pin_p 1k
+rpin_n vcm_src pin_n 1k
+xmux VDD 0 pin_p pin_n VCM VOP_B VON_B LOW HIGH LOW HIGH TR TRB STAGE_P STAGE_N cyc_inmux
+xnext_b VDD 0 STAGE_P STAGE_N next_b_p next_b_n VREFP VREFN VCM ibias_next_b
++ SR_NEXT SRB_NEXT SI_NEXT SIB_NEXT AM_NEXT AMB_NEXT RP_NEXT RPB_NEXT RN_NEXT RNB_NEXT LOW HIGH next_b_p next_b_n next_b_sum_p next_b_sum_n next_b_cmc cyc_mdac
+xcomp_b VDD 0 STAGE_P STAGE_N CK comp_b_q comp_b_qb cyc_comp
+xw_next_b_p next_b_p 0 cparasitic c=20f
+xw_next_b_n next_b_n 0 cparasitic c=20f
+
+* TR closes with the loading stage's input switches and opens as its AM closes, both on the
+* sequencer's t9 tap
+vtr_src tr_src 0 PULSE({vdd} 0 {period + close} {edge} {edge} {sample - edge} {period})
+xtr_buf TR tr_src VDD 0 sg13g2_buf_4
+xtrb_inv TRB tr_src VDD 0 sg13g2_inv_4
+
 * Against reltol 1e-5 with a 1 ns largest step, this setting moved every case by at most 2.3 uV at ss_cold.
 * KLU in place of ngspice's default sparse solver took a quarter to a third off this deck's CPU time at tt,
 * and moved its figure by 0.1 uV.
@@ -118,34 +141,42 @@ xw_next_n next_n 0 cparasitic c=20f
 * warm-up cycles in place of five and two reference cycles in place of three, the figure moved by
 * 0.95, 0.52 and 1.72 uV at tt, ss_cold and ff_hot, in 229 against 310 CPU-seconds at tt.
 .ic v(VOP)={vcm} v(VON)={vcm} v(next_p)={vcm} v(next_n)={vcm}
+.ic v(VOP_B)={vcm} v(VON_B)={vcm} v(next_b_p)={vcm} v(next_b_n)={vcm}
 .options reltol=1e-4 klu
 
 .control
-* The held residue of a case is the charge on the next stage's capacitors, read after its input
+* The held residue of a case is the charge on the loading stage's capacitors, read after its input
 * switches open and before its AM closes, as a voltage: (18 (cs - sum) + 20 (cf - sum)) / 38 a side.
+* Entries 0 to 7 are the cases into stage B, 8 to 15 those through the selector into stage A.
 save v(xnext.cs_p) v(xnext.cf_p) v(next_sum_p) v(xnext.cs_n) v(xnext.cf_n) v(next_sum_n)
+save v(xnext_b.cs_p) v(xnext_b.cf_p) v(next_b_sum_p) v(xnext_b.cs_n) v(xnext_b.cf_n) v(next_b_sum_n)
 
 * the eight cases at the ordinary phases
-let stop = (warmup + 8) * period + close
+let cases = 8
+let stop = (warmup + cases) * period + close
 tran 0.1n $&stop 0 5n
-let held = vector(8)
-let k = 0
-while k < 8
-  let at = (warmup + k + 1) * period + (lead + close) / 2
-  let cs_p = 1e3
-  let cf_p = 1e3
-  let sum_p = 1e3
-  let cs_n = 1e3
-  let cf_n = 1e3
-  let sum_n = 1e3
-  meas tran cs_p find v(xnext.cs_p) at=$&at
-  meas tran cf_p find v(xnext.cf_p) at=$&at
-  meas tran sum_p find v(next_sum_p) at=$&at
-  meas tran cs_n find v(xnext.cs_n) at=$&at
-  meas tran cf_n find v(xnext.cf_n) at=$&at
-  meas tran sum_n find v(next_sum_n) at=$&at
-  let held[k] = (18 * (cs_p - sum_p) + 20 * (cf_p - sum_p) - 18 * (cs_n - sum_n) - 20 * (cf_n - sum_n)) / 38
-  let k = k + 1
+let held = vector(2 * cases)
+let load = 0
+foreach next next next_b
+  let k = 0
+  while k < cases
+    let at = (warmup + k + 1) * period + (lead + close) / 2
+    let cs_p = 1e3
+    let cf_p = 1e3
+    let sum_p = 1e3
+    let cs_n = 1e3
+    let cf_n = 1e3
+    let sum_n = 1e3
+    meas tran cs_p find v(x{$next}.cs_p) at=$&at
+    meas tran cf_p find v(x{$next}.cf_p) at=$&at
+    meas tran sum_p find v({$next}_sum_p) at=$&at
+    meas tran cs_n find v(x{$next}.cs_n) at=$&at
+    meas tran cf_n find v(x{$next}.cf_n) at=$&at
+    meas tran sum_n find v({$next}_sum_n) at=$&at
+    let held[load * cases + k] = (18 * (cs_p - sum_p) + 20 * (cf_p - sum_p) - 18 * (cs_n - sum_n) - 20 * (cf_n - sum_n)) / 38
+    let k = k + 1
+  end
+  let load = load + 1
 end
 set case_plot = $curplot
 
@@ -153,29 +184,34 @@ set case_plot = $curplot
 alterparam amplify = $&amplify_reference
 alterparam warmup = $&warmup_reference
 reset
-let stop = (warmup + 4) * period + close
+let cases = 4
+let stop = (warmup + cases) * period + close
 tran 0.1n $&stop 0 5n
-let held = vector(4)
-let k = 0
-while k < 4
-  let at = (warmup + k + 1) * period + (lead + close) / 2
-  let cs_p = 1e3
-  let cf_p = 1e3
-  let sum_p = 1e3
-  let cs_n = 1e3
-  let cf_n = 1e3
-  let sum_n = 1e3
-  meas tran cs_p find v(xnext.cs_p) at=$&at
-  meas tran cf_p find v(xnext.cf_p) at=$&at
-  meas tran sum_p find v(next_sum_p) at=$&at
-  meas tran cs_n find v(xnext.cs_n) at=$&at
-  meas tran cf_n find v(xnext.cf_n) at=$&at
-  meas tran sum_n find v(next_sum_n) at=$&at
-  let held[k] = (18 * (cs_p - sum_p) + 20 * (cf_p - sum_p) - 18 * (cs_n - sum_n) - 20 * (cf_n - sum_n)) / 38
-  let k = k + 1
+let held = vector(2 * cases)
+let load = 0
+foreach next next next_b
+  let k = 0
+  while k < cases
+    let at = (warmup + k + 1) * period + (lead + close) / 2
+    let cs_p = 1e3
+    let cf_p = 1e3
+    let sum_p = 1e3
+    let cs_n = 1e3
+    let cf_n = 1e3
+    let sum_n = 1e3
+    meas tran cs_p find v(x{$next}.cs_p) at=$&at
+    meas tran cf_p find v(x{$next}.cf_p) at=$&at
+    meas tran sum_p find v({$next}_sum_p) at=$&at
+    meas tran cs_n find v(x{$next}.cs_n) at=$&at
+    meas tran cf_n find v(x{$next}.cf_n) at=$&at
+    meas tran sum_n find v({$next}_sum_n) at=$&at
+    let held[load * cases + k] = (18 * (cs_p - sum_p) + 20 * (cf_p - sum_p) - 18 * (cs_n - sum_n) - 20 * (cf_n - sum_n)) / 38
+    let k = k + 1
+  end
+  let load = load + 1
 end
 
-* case k repeats the input and decision of reference case pair[k]
+* case k repeats the input and decision of reference case pair[k], on the same loading path
 let reference = held
 let case_held = {$case_plot}.held
 let pair = vector(8)
@@ -183,17 +219,25 @@ let pair[4] = 1
 let pair[5] = 0
 let pair[6] = 3
 let pair[7] = 2
-let error = vector(8)
-let k = 0
-while k < 8
-  let index = pair[k]
-  let error[k] = 1e6 * abs(case_held[k] - reference[index])
-  let k = k + 1
+let error = vector(16)
+let load = 0
+while load < 2
+  let k = 0
+  while k < 8
+    let index = load * 4 + pair[k]
+    let error[load * 8 + k] = 1e6 * abs(case_held[load * 8 + k] - reference[index])
+    let k = k + 1
+  end
+  let load = load + 1
 end
 
 * A read that failed keeps its placeholder of 1 kV, and the error then reads far over the limit.
-echo "held reference residues in V: $&reference"
-echo "case errors in uV: $&error"
+echo "held reference residues in V, into stage B then into stage A: $&reference"
+echo "case errors in uV, into stage B then into stage A: $&error"
+let error_b_uv = vecmax(error[0,7])
+let error_a_uv = vecmax(error[8,15])
+echo "error_into_b_uv = $&error_b_uv"
+echo "error_into_a_uv = $&error_a_uv"
 let error_uv = vecmax(error)
 echo "error_uv = $&error_uv"
 .endc
