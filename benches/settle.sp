@@ -113,17 +113,25 @@ xw_next_n next_n 0 cparasitic c=20f
 
 * Stage B into stage A: a second stage under test on the same controls drives the input selector's TR
 * path into a loading stage and comparator A on the selector's output, as stage B does in the converter.
+* It has references of its own, so that the two paths do not disturb each other.
+vrefp_b_src refp_b_src 0 {vrefp}
+vrefn_b_src refn_b_src 0 {vrefn}
+vcm_b_src vcm_b_src 0 {vcm}
+rrefp_b refp_b_src VREFP_B 10
+rrefn_b refn_b_src VREFN_B 10
+rvcm_b vcm_b_src VCM_B 10
 xbias_b VDD 0 ibias_dut_b ibias_next_b cyc_bias
 rip_b vip_src VIP_B 1k
 rin_b vin_src VIN_B 1k
-xdut_b VDD 0 VIP_B VIN_B VOP_B VON_B VREFP VREFN VCM ibias_dut_b
-+ SR SRB SI SIB AM AMB RP RPB RN RNB LOW HIGH VOP_B VON_B dut_b_sum_p dut_b_sum_n dut_b_cmc cyc_mdac
-rpin_p vcm_src pin_p 1k
-rpin_n vcm_src pin_n 1k
-xmux VDD 0 pin_p pin_n VCM VOP_B VON_B LOW HIGH LOW HIGH TR TRB STAGE_P STAGE_N cyc_inmux
-xnext_b VDD 0 STAGE_P STAGE_N next_b_p next_b_n VREFP VREFN VCM ibias_next_b
-+ SR_NEXT SRB_NEXT SI_NEXT SIB_NEXT AM_NEXT AMB_NEXT RP_NEXT RPB_NEXT RN_NEXT RNB_NEXT LOW HIGH next_b_p next_b_n next_b_sum_p next_b_sum_n next_b_cmc cyc_mdac
-xcomp_b VDD 0 STAGE_P STAGE_N CK comp_b_q comp_b_qb cyc_comp
+xdut_b VDD 0 VIP_B VIN_B VOP_B VON_B VREFP_B VREFN_B VCM_B ibias_dut_b
++ SR_B SRB_B SI_B SIB_B AM_B AMB_B RP_B RPB_B RN_B RNB_B LOW HIGH VOP_B VON_B dut_b_sum_p dut_b_sum_n dut_b_cmc cyc_mdac
+rpin_p vcm_b_src pin_p 1k
+rpin_n vcm_b_src pin_n 1k
+xmux VDD 0 pin_p pin_n VCM_B VOP_B VON_B LOW HIGH LOW HIGH TR TRB STAGE_P STAGE_N cyc_inmux
+xnext_b VDD 0 STAGE_P STAGE_N next_b_p next_b_n VREFP_B VREFN_B VCM_B ibias_next_b
++ SR_NEXT_B SRB_NEXT_B SI_NEXT_B SIB_NEXT_B AM_NEXT_B AMB_NEXT_B RP_NEXT_B RPB_NEXT_B RN_NEXT_B RNB_NEXT_B LOW HIGH
++ next_b_p next_b_n next_b_sum_p next_b_sum_n next_b_cmc cyc_mdac
+xcomp_b VDD 0 STAGE_P STAGE_N CK_B comp_b_q comp_b_qb cyc_comp
 xw_next_b_p next_b_p 0 cparasitic c=20f
 xw_next_b_n next_b_n 0 cparasitic c=20f
 
@@ -132,6 +140,33 @@ xw_next_b_n next_b_n 0 cparasitic c=20f
 vtr_src tr_src 0 PULSE({vdd} 0 {period + close} {edge} {edge} {sample - edge} {period})
 xtr_buf TR tr_src VDD 0 sg13g2_buf_4
 xtrb_inv TRB tr_src VDD 0 sg13g2_inv_4
+
+* drivers of the second path from the same sources, so that no driver carries two stages
+xsr_b_buf SR_B sr_src VDD 0 sg13g2_buf_4
+xsrb_b_inv SRB_B sr_src VDD 0 sg13g2_inv_4
+xsi_b_buf SI_B si_src VDD 0 sg13g2_buf_4
+xsib_b_inv SIB_B si_src VDD 0 sg13g2_inv_4
+xam_b_buf AM_B am_src VDD 0 sg13g2_buf_4
+xamb_b_inv AMB_B am_src VDD 0 sg13g2_inv_4
+xrp_b_gate rp_b_n ref_src decision VDD 0 sg13g2_nand2_1
+xrn_b_gate rn_b_n ref_src decision_n VDD 0 sg13g2_nand2_1
+xrp_b_inv RP_B rp_b_n VDD 0 sg13g2_inv_4
+xrpb_b_buf RPB_B rp_b_n VDD 0 sg13g2_buf_4
+xrn_b_inv RN_B rn_b_n VDD 0 sg13g2_inv_4
+xrnb_b_buf RNB_B rn_b_n VDD 0 sg13g2_buf_4
+xsr_next_b_buf SR_NEXT_B sr_next_src VDD 0 sg13g2_buf_4
+xsrb_next_b_inv SRB_NEXT_B sr_next_src VDD 0 sg13g2_inv_4
+xsi_next_b_buf SI_NEXT_B si_next_src VDD 0 sg13g2_buf_4
+xsib_next_b_inv SIB_NEXT_B si_next_src VDD 0 sg13g2_inv_4
+xam_next_b_buf AM_NEXT_B am_next_src VDD 0 sg13g2_buf_4
+xamb_next_b_inv AMB_NEXT_B am_next_src VDD 0 sg13g2_inv_4
+xrp_next_b_gate rp_next_b_n ref_next_src next_decision VDD 0 sg13g2_nand2_1
+xrn_next_b_gate rn_next_b_n ref_next_src next_decision_n VDD 0 sg13g2_nand2_1
+xrp_next_b_inv RP_NEXT_B rp_next_b_n VDD 0 sg13g2_inv_4
+xrpb_next_b_buf RPB_NEXT_B rp_next_b_n VDD 0 sg13g2_buf_4
+xrn_next_b_inv RN_NEXT_B rn_next_b_n VDD 0 sg13g2_inv_4
+xrnb_next_b_buf RNB_NEXT_B rn_next_b_n VDD 0 sg13g2_buf_4
+xck_b_buf CK_B ck_src VDD 0 sg13g2_buf_4
 
 * Against reltol 1e-5 with a 1 ns largest step, this setting moved every case by at most 2.3 uV at ss_cold.
 * KLU in place of ngspice's default sparse solver took a quarter to a third off this deck's CPU time at tt,
