@@ -122,7 +122,9 @@ doc/datasheet.md states the trim procedure step by step, with the pins and the r
 
 ## Setting up
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, the stock OpenROAD flow under `$FLOW_HOME`, Python 3.11 with the packages of requirements.txt (cocotb among them), and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. A specification row listed in `signoff/pending` turns a failing verdict into SIGNOFF OPEN, and the project's own open figures stand there too.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, the stock OpenROAD flow under `$FLOW_HOME`, Python 3.11 with the packages of requirements.txt (cocotb and gdstk among them), and the sign-off command `signoff`, which judges every figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. A specification row listed in `signoff/pending` turns a failing verdict into SIGNOFF OPEN, and the project's own open figures stand there too.
+
+Every make target that runs Python installs requirements.txt with pip first, once for each build folder (build/requirements.stamp), so a fresh clone needs nothing more than the tools above.
 
 Run the whole converter at the typical corner (about 31 minutes of wall time and 43.3 CPU-minutes with the block run, in the CI run of commit eeda49d):
 
