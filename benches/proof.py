@@ -39,15 +39,15 @@ def closed_form(stage_a, stage_b):
 
 
 def extract(frames, decisions=DECISIONS):
-    """The radices from the four forced code streams. A missing, short or garbled stream raises."""
+    """The radices from the four forced code streams, {(bit, value): [streams]}. A missing, short or garbled stream raises."""
     if not frames:
         raise ProofError("no code stream: the model gave no forced frames")
     for key in ((1, 1), (1, 0), (2, 1), (2, 0)):
-        stream = frames.get(key)
-        if not stream:
+        streams = frames.get(key)
+        if not streams or not all(isinstance(stream, list) and stream for stream in streams):
             raise ProofError(f"no code stream for bit {key[0]} forced {key[1]}")
-        if len(stream) != decisions or any(bit not in (0, 1) for bit in stream):
-            raise ProofError(f"the stream of bit {key[0]} forced {key[1]} is not {decisions} decisions of 0 and 1")
+        if any(len(stream) != decisions or any(bit not in (0, 1) for bit in stream) for stream in streams):
+            raise ProofError(f"a stream of bit {key[0]} forced {key[1]} is not {decisions} decisions of 0 and 1")
     return radix.calibrate(frames, NOMINAL, NOMINAL, STEP, UPDATES)
 
 

@@ -1,6 +1,7 @@
 """Conversion loop of the two stages, A deciding and amplifying odd bits and B even bits."""
 
 VREF = 0.5
+FORCED = ((1, 1), (1, 0), (2, 1), (2, 0))
 
 
 def convert(vin, stage_a, stage_b, decisions, force=None, vref=VREF, rng=None):
@@ -24,7 +25,17 @@ def convert(vin, stage_a, stage_b, decisions, force=None, vref=VREF, rng=None):
     return bits
 
 
-def calibration_frames(stage_a, stage_b, decisions=20, vin=0.0, rng=None):
-    """The four forced frames that calibration uses: bit 1 forced 1 and 0, then bit 2 forced 1 and 0."""
-    return {(bit, value): convert(vin, stage_a, stage_b, decisions, force=(bit, value), rng=rng)
-            for bit in (1, 2) for value in (1, 0)}
+def calibration_frames(stage_a, stage_b, decisions=20, vin=0.0, rng=None, count=1, input_noise=0.0):
+    """{(bit, value): [frames]} of the four forcings that calibration uses, count frames each.
+
+    The logic takes bit 1 forced 1 and 0, then bit 2 forced 1 and 0, each forcing count times in a row.
+    With a random generator every frame samples its input with input_noise on top."""
+    if count < 1:
+        raise ValueError(f"calibration needs one frame or more per forcing, not {count}")
+    frames = {}
+    for force in FORCED:
+        frames[force] = []
+        for _ in range(count):
+            sampled = vin if rng is None else vin + rng.normal(0.0, input_noise)
+            frames[force].append(convert(sampled, stage_a, stage_b, decisions, force=force, rng=rng))
+    return frames

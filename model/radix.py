@@ -8,6 +8,7 @@ UPDATES = 1024
 # largest radix of 24 fractional bits below 2
 TOP = 2.0 - 2.0 ** -24
 CODE_BITS = 13
+FORCED = ((1, 1), (1, 0), (2, 1), (2, 0))
 
 
 def weights(radix_a, radix_b, decisions):
@@ -25,24 +26,52 @@ def code(bits, radix_a, radix_b, skip=0):
     return sum(bit * weight for bit, weight in zip(bits[skip:], weights(radix_a, radix_b, len(bits))[skip:]))
 
 
-def major_carry_jump(frames, bit, radix_a, radix_b):
-    """D_out(forced 1) - D_out(forced 0) for bit 1 or 2. Bit 1 is left out of both codes when bit 2 is forced."""
-    ones, zeros = frames[(bit, 1)], frames[(bit, 0)]
+def mean_frames(frames):
+    """{(bit, value): mean of each decision} over the frames of each forcing. A missing, empty or garbled forcing raises."""
+    missing = [key for key in FORCED if key not in frames]
+    if missing:
+        raise ValueError(f"calibration needs the forced frames {missing}")
+    means = {}
+    for key in FORCED:
+        streams = frames[key]
+        if not isinstance(streams, (list, tuple)) or not streams or not all(isinstance(one, (list, tuple)) for one in streams):
+            raise ValueError(f"the forcing {key} needs a list of one or more frames")
+        length = len(streams[0])
+        for bits in streams:
+            if not bits or len(bits) != length or any(bit not in (0, 1) for bit in bits):
+                raise ValueError(f"a frame of the forcing {key} is not {length} decisions of 0 and 1")
+        means[key] = [sum(column) / len(streams) for column in zip(*streams)]
+    return means
+
+
+def mean_jump(means, bit, radix_a, radix_b):
+    """Mean major-carry jump of bit 1 or 2 from the mean decisions of its two forcings.
+
+    The code is linear in the decisions, so this is the mean of the frames' jumps."""
+    ones, zeros = means[(bit, 1)], means[(bit, 0)]
     if len(ones) != len(zeros):
         raise ValueError("the forced frames of one bit differ in length")
-    return code(ones, radix_a, radix_b, bit - 1) - code(zeros, radix_a, radix_b, bit - 1)
+    weight = weights(radix_a, radix_b, len(ones))
+    return sum((one - zero) * value for one, zero, value in zip(ones[bit - 1:], zeros[bit - 1:], weight[bit - 1:]))
+
+
+def major_carry_jump(frames, bit, radix_a, radix_b):
+    """D_out(forced 1) - D_out(forced 0) for bit 1 or 2, averaged over the frames of each forcing.
+
+    Bit 1 is left out of both codes when bit 2 is forced."""
+    return mean_jump(mean_frames(frames), bit, radix_a, radix_b)
 
 
 def calibrate(frames, radix_a=NOMINAL, radix_b=NOMINAL, step=STEP, updates=UPDATES):
-    """Alternate r_A (from bit 1) and r_B (from bit 2) by r[n+1] = r[n] - step (mcj[n] - 1 LSB)."""
-    missing = [key for key in ((1, 1), (1, 0), (2, 1), (2, 0)) if key not in frames]
-    if missing:
-        raise ValueError(f"calibration needs the forced frames {missing}")
+    """Alternate r_A (from bit 1) and r_B (from bit 2) by r[n+1] = r[n] - step (mcj[n] - 1 LSB).
+
+    frames is {(bit, value): [frames]}, and each jump is the mean over the frames of its forcings."""
+    means = mean_frames(frames)
     for update in range(updates):
         if update % 2 == 0:
-            radix_a -= step * (major_carry_jump(frames, 1, radix_a, radix_b) - 1.0)
+            radix_a -= step * (mean_jump(means, 1, radix_a, radix_b) - 1.0)
         else:
-            radix_b -= step * (major_carry_jump(frames, 2, radix_a, radix_b) - 1.0)
+            radix_b -= step * (mean_jump(means, 2, radix_a, radix_b) - 1.0)
         # held in [1, 2) as the logic holds them, so that a calibration that runs away ends at a limit
         radix_a, radix_b = min(max(radix_a, 1.0), TOP), min(max(radix_b, 1.0), TOP)
     return radix_a, radix_b

@@ -33,6 +33,14 @@ def test_twenty_decisions_fall_short():
     assert max(abs(got - want) for got, want in zip(found, exact)) > 5e-6
 
 
+def test_bare_stream_in_place_of_a_list_fails():
+    stage_a, stage_b = proof.stages()
+    frames = calibration_frames(stage_a, stage_b, proof.DECISIONS)
+    frames[(2, 0)] = frames[(2, 0)][0]
+    with pytest.raises(proof.ProofError):
+        proof.extract(frames)
+
+
 def test_missing_code_stream_fails():
     stage_a, stage_b = proof.stages()
     frames = calibration_frames(stage_a, stage_b, proof.DECISIONS)
@@ -46,8 +54,8 @@ def test_missing_code_stream_fails():
 @pytest.mark.parametrize("garble", [lambda stream: stream[:20], lambda stream: [2] + stream[1:], lambda stream: []])
 def test_garbled_code_stream_fails(garble):
     stage_a, stage_b = proof.stages()
-    frames = calibration_frames(stage_a, stage_b, proof.DECISIONS)
-    frames[(1, 0)] = garble(frames[(1, 0)])
+    frames = calibration_frames(stage_a, stage_b, proof.DECISIONS, count=2)
+    frames[(1, 0)][1] = garble(frames[(1, 0)][1])
     with pytest.raises(proof.ProofError):
         proof.extract(frames)
 
@@ -55,6 +63,6 @@ def test_garbled_code_stream_fails(garble):
 def test_engine_without_a_stream_fails():
     stage_a, stage_b = proof.stages()
     frames = calibration_frames(stage_a, stage_b, proof.DECISIONS)
-    frames[(1, 1)] = []
+    frames[(1, 1)] = [[]]
     with pytest.raises(ValueError):
         radix.calibrate(frames)

@@ -31,8 +31,8 @@ def test_garbled_frame_fails(bits):
 def test_ideal_radix_two_jump_is_one_lsb():
     ideal = Stage(ratio=1.0, gain=1e12)
     frames = calibration_frames(ideal, ideal, decisions=12)
-    assert frames[(1, 1)] == [1] + [0] * 11
-    assert frames[(1, 0)] == [0] + [1] * 11
+    assert frames[(1, 1)] == [[1] + [0] * 11]
+    assert frames[(1, 0)] == [[0] + [1] * 11]
     assert radix.major_carry_jump(frames, 1, 2.0, 2.0) == pytest.approx(1.0)
 
 
@@ -75,6 +75,44 @@ def test_missing_frame_fails():
     frames = calibration_frames(stage, stage)
     del frames[(2, 0)]
     with pytest.raises(ValueError, match="forced frames"):
+        radix.calibrate(frames)
+
+
+def test_frames_come_in_count_per_forcing():
+    stage = Stage(ratio=0.9, gain=4000, threshold=0.003)
+    frames = calibration_frames(stage, stage, count=3)
+    assert sorted(frames) == [(1, 0), (1, 1), (2, 0), (2, 1)]
+    assert all(len(streams) == 3 and all(len(bits) == 20 for bits in streams) for streams in frames.values())
+    with pytest.raises(ValueError):
+        calibration_frames(stage, stage, count=0)
+
+
+def test_jump_is_the_mean_over_frames():
+    # two frames a forcing whose jumps are 1 and 2 at radix 2 average to 1.5
+    frames = {(1, 1): [[1, 0, 0], [1, 0, 0]], (1, 0): [[0, 1, 1], [0, 1, 0]],
+              (2, 1): [[1, 1, 0], [1, 1, 0]], (2, 0): [[1, 0, 1], [1, 0, 1]]}
+    assert radix.major_carry_jump(frames, 1, 2.0, 2.0) == pytest.approx(1.5)
+    assert radix.major_carry_jump(frames, 2, 2.0, 2.0) == pytest.approx(1.0)
+    swapped = dict(frames)
+    swapped[(1, 0)] = [[0, 1, 0], [0, 1, 1]]
+    assert radix.major_carry_jump(swapped, 1, 2.0, 2.0) == pytest.approx(1.5)
+
+
+def test_averaged_frames_match_one_noiseless_frame():
+    stage_a = Stage(ratio=0.9 * 1.002, gain=3000, parasitic=0.3, threshold=0.004)
+    stage_b = Stage(ratio=0.9 * 0.999, gain=3000, parasitic=0.3, threshold=-0.003)
+    one = radix.calibrate(calibration_frames(stage_a, stage_b))
+    many = radix.calibrate(calibration_frames(stage_a, stage_b, count=4))
+    assert many == pytest.approx(one, abs=1e-12)
+
+
+@pytest.mark.parametrize("garble", [lambda streams: streams[0], lambda streams: [], lambda streams: streams + [[1, 0]],
+                                    lambda streams: [[2] + streams[0][1:]]])
+def test_garbled_forcing_fails(garble):
+    stage = Stage()
+    frames = calibration_frames(stage, stage, count=2)
+    frames[(1, 0)] = garble(frames[(1, 0)])
+    with pytest.raises(ValueError):
         radix.calibrate(frames)
 
 
