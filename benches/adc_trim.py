@@ -352,7 +352,7 @@ def main():
         logs = simulate(decks, folder, retries=RETRIES)
         # the stage's block run for the model's radix, after the converter's runs so that two cores suffice
         vref = float(os.environ["SIGNOFF_VREFP"]) - float(os.environ["SIGNOFF_VREFN"])
-        model_radices = blocks.equivalent_radices(blocks.corner_stage(header, netlist, folder, vref)[0])
+        model_radices = blocks.equivalent_radices(*blocks.stage_terms(header, netlist, folder, vref)[:2])
         frames, power = {}, []
         for name, conversions in plans.items():
             values = readout.measures(logs[name][0], wanted[name])
@@ -363,7 +363,7 @@ def main():
         sys.exit(f"adc_trim: {error}")
 
     forced = {conversion.force: bits for conversion, bits in frames.values() if conversion.force}
-    radix_a, radix_b = radix.calibrate(forced)
+    radix_a, radix_b = radix.calibrate({force: [bits] for force, bits in forced.items()})
     inputs, codes = [], []
     for conversion, bits in frames.values():
         if not conversion.force:

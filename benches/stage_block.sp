@@ -194,9 +194,11 @@ save v(VOP) v(VON) v(dut_sum_p) v(dut_sum_n) v(probe_q) v(wide_q) v(VDD)
 let stop = (warmup + 8) * period + close
 tran 0.1n $&stop 0 5n
 
-* held residue as in settle, output and summing-node error 1 ns before the next stage holds
-* The stage's own held input is read the same way, and the gains are taken against it rather than
-* against the source, because the held charge reads 0.3% above the 1 kOhm source's swing.
+* Each held charge is read 0.5 ns after its summing-node switches open, before its input switches open.
+* Read after the input switches, the floating bottom plates carried their channel charge, which raised the
+* reading by 0.23% at ss_cold to 0.50% at ff_hot, and by other amounts for a stage fed from 1 kOhm. The
+* gains are taken against the stage's own held input. Output and summing-node error are read 1 ns before
+* the next stage holds.
 let held = vector(8)
 let own = vector(8)
 let out = vector(8)
@@ -204,7 +206,7 @@ let error = vector(8)
 * Each measure starts from a value it cannot give, so that a failed one leaves a residue far off the swing.
 let k = 0
 while k < 8
-  let at = (warmup + k + 1) * period + (lead + close) / 2
+  let at = (warmup + k + 1) * period + lead - 0.2n
   let cs_p = 1e3
   let cf_p = 1e3
   let sum_p = -1e3
@@ -218,7 +220,7 @@ while k < 8
   meas tran cf_n find v(xnext.cf_n) at=$&at
   meas tran sum_n find v(next_sum_n) at=$&at
   let held[k] = (18 * (cs_p - sum_p) + 20 * (cf_p - sum_p) - 18 * (cs_n - sum_n) - 20 * (cf_n - sum_n)) / 38
-  let at = (warmup + k) * period + sample + (lead + close) / 2
+  let at = (warmup + k) * period + sample + lead - 0.2n
   let cs_p = 1e3
   let cf_p = 1e3
   let sum_p = -1e3

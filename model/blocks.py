@@ -13,7 +13,11 @@ from .stage import TermStage
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "stage_block.sp"
+DECK_B = ROOT / "benches" / "stage_block_b.sp"
 NOISE_DECK = ROOT / "benches" / "ota_noise.sp"
+# production test trims every part at this temperature and supply
+TEST_TEMPERATURE = 27.0
+TEST_VDD = 1.2
 CASES = 8
 # (input V differential, decision, mid level) of each case, as the deck lists them
 PLAN = [(0.0, 1, 0), (0.25, 1, 1), (0.0, 1, 0), (-0.25, 1, 1), (0.0, 0, 0), (0.125, 1, 1), (-0.125, 1, 1), (0.0, 1, 1)]
@@ -62,17 +66,55 @@ def bench_deck(deck, header, netlist, cells):
     body = [line for line in lines[1:] if not line.lower().startswith(".include ../spice/")]
     body = [f'.include "{deck.parent / "stage_phases.inc"}"' if line.strip() == ".include stage_phases.inc" else line
             for line in body]
-    if len(body) != len(lines) - 6:
+    if len(lines) - 1 - len(body) < 5:
         raise BlockError(f"{deck.name} no longer holds the five schematic includes")
     return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', f'.include "{cells}"'] + body)
 
 
-def stage_deck(header, netlist, cells):
-    """The stage deck, which also includes stage_phases.inc."""
-    text = bench_deck(DECK, header, netlist, cells)
-    if f'.include "{DECK.parent / "stage_phases.inc"}"' not in text:
-        raise BlockError(f"{DECK.name} no longer includes stage_phases.inc")
+def stage_deck(header, netlist, cells, deck=DECK):
+    """Stage A's deck, which also includes stage_phases.inc."""
+    text = bench_deck(deck, header, netlist, cells)
+    if f'.include "{deck.parent / "stage_phases.inc"}"' not in text:
+        raise BlockError(f"{deck.name} no longer includes stage_phases.inc")
     return text
+
+
+def stage_b_deck(header, netlist, cells):
+    """Stage B's deck, with stage A as its source and the input selector and stage A as its load."""
+    return stage_deck(header, netlist, cells, DECK_B)
+
+
+def condition(header_text):
+    """(temperature, supply) that a header of signoff sets."""
+    temperature = re.findall(r"(?im)^\.temp\s+(\S+)\s*$", header_text)
+    supply = re.findall(r"(?im)^\.param\s+vdd\s*=\s*(\S+)\s*$", header_text)
+    if len(temperature) != 1 or len(supply) != 1:
+        raise BlockError("the header does not set .temp and .param vdd once each")
+    try:
+        return float(temperature[0]), float(supply[0])
+    except ValueError:
+        raise BlockError(f"the header's temperature {temperature[0]!r} or supply {supply[0]!r} is not a number") from None
+
+
+def derived_header(header_text, temperature, supply):
+    """The header of the same process and passives at another temperature and supply."""
+    condition(header_text)
+    text = re.sub(r"(?im)^\.temp\s+\S+\s*$", f".temp {temperature:g}", header_text)
+    text = re.sub(r"(?im)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={supply:g}", text)
+    title, _, rest = text.partition("\n")
+    return f"{title} at {temperature:g} C and {supply:g} V\n{rest}"
+
+
+def test_header(header, folder):
+    """Path of a header for production test's condition on the corner's process and passives, or None
+    when the corner is that condition already."""
+    text = Path(header).read_text()
+    if condition(text) == (TEST_TEMPERATURE, TEST_VDD):
+        return None
+    place = Path(folder) / "test_condition"
+    place.mkdir(parents=True, exist_ok=True)
+    (place / "header.spice").write_text(derived_header(text, TEST_TEMPERATURE, TEST_VDD))
+    return place / "header.spice"
 
 
 def noise_deck(header, netlist, cells):
@@ -157,7 +199,10 @@ def terms(block, vref):
 
 # ota_noise.sp: the instances whose noise stays out of the amplify-phase figure, and the run's files
 SAMPLING_LOAD = ("xnext",)
+# stage B's TR switches belong to stage A's sampling network, whose noise is its kT/C
+SAMPLING_LOAD_B = ("xnext_b", "xmux_b")
 SPECTRUM = "noise_spectrum.raw"
+SPECTRUM_B = "noise_spectrum_b.raw"
 NOISE_WANTED = ["noise_output_difference", "noise_output_cm_error", "noise_hold_error_p", "noise_hold_error_n"]
 
 
@@ -243,16 +288,22 @@ def stage(found, noise_rms=0.0):
                      threshold=found["threshold"], gains=found["gains"], memory=found["memory"], noise=noise_rms)
 
 
-def run(header, netlist, folder, name="stage_block", deck=stage_deck, label="block"):
-    """One ngspice run of a bench deck in folder/name, as (log text, CPU seconds)."""
+def launch(header, netlist, folder, name, deck):
+    """Start one ngspice run of a bench deck in folder/name."""
     place = Path(folder) / name
     place.mkdir(parents=True, exist_ok=True)
     (place / "kit_cells.spice").write_text(kit_cells(netlist))
     (place / "deck.sp").write_text(deck(header, netlist, place / "kit_cells.spice"))
-    began = time.monotonic()
-    with open(place / "ngspice.log", "w") as log:
-        job = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(job.pid, 0)
+    log = open(place / "ngspice.log", "w")
+    job = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
+    log.close()
+    return place, job, time.monotonic()
+
+
+def collect(started, label):
+    """(log text, CPU seconds) of a started run, once it has ended."""
+    place, job, began = started
+    _, status, usage = os.wait4(job.pid, 0)
     job.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     text = (place / "ngspice.log").read_text()
@@ -264,33 +315,97 @@ def run(header, netlist, folder, name="stage_block", deck=stage_deck, label="blo
     return text, cpu
 
 
+def run(header, netlist, folder, name="stage_block", deck=stage_deck, label="block"):
+    """One ngspice run of a bench deck in folder/name, as (log text, CPU seconds)."""
+    return collect(launch(header, netlist, folder, name, deck), label)
+
+
+def side_by_side(header, netlist, folder, runs):
+    """[(log text, CPU seconds)] of the runs (name, deck, label), all started at once. A failure stops the rest."""
+    started = [launch(header, netlist, folder, name, deck) for name, deck, _ in runs]
+    try:
+        return [collect(one, label) for one, (_, _, label) in zip(started, runs)]
+    finally:
+        for _, job, _ in started:
+            if job.returncode is None and job.poll() is None:
+                job.kill()
+                job.wait()
+
+
 def corner_stage(header, netlist, folder, vref):
-    """Terms and CPU seconds of the stage at the corner that signoff set up."""
+    """Stage A's terms and CPU seconds at the corner that signoff set up."""
     text, cpu = run(header, netlist, folder)
     return terms(figures(text), vref), cpu
 
 
-def corner_noise(header, netlist, folder):
-    """The stage's own noise at the held residue in the amplify phase (V rms differential) at the corner
-    that signoff set up, the next stage's sampling noise left out of it, and CPU seconds."""
-    spectrum = Path(folder) / "ota_noise" / SPECTRUM
-    spectrum.unlink(missing_ok=True)
-    text, cpu = run(header, netlist, folder, "ota_noise", noise_deck, "noise")
+def stage_terms(header, netlist, folder, vref, label=""):
+    """Terms of stages A and B from their own block runs, run side by side, and the CPU seconds of both."""
+    (text_a, cpu_a), (text_b, cpu_b) = side_by_side(header, netlist, folder, [
+        ("stage_block", stage_deck, f"{label}block"), ("stage_block_b", stage_b_deck, f"{label}block_b")])
     try:
-        level = readout.measures(text, NOISE_WANTED)
+        found_a = terms(figures(text_a), vref)
+    except BlockError as error:
+        raise BlockError(f"stage A: {error}") from None
+    try:
+        found_b = terms(figures(text_b), vref)
+    except BlockError as error:
+        raise BlockError(f"stage B: {error}") from None
+    return found_a, found_b, cpu_a + cpu_b
+
+
+def noise_figures(text, place):
+    """{stage: (kept, left out)} noise in V rms of stages A and B from a finished noise run in place."""
+    wanted = NOISE_WANTED + [name.replace("noise_", "noise_b_", 1) for name in NOISE_WANTED]
+    try:
+        level = readout.measures(text, wanted)
     except readout.ReadoutError as error:
         raise BlockError(f"noise run: {error}") from None
-    # a stage that has fallen into its dead state sits with both outputs near a rail
-    if abs(level["noise_output_difference"]) > 0.005 or abs(level["noise_output_cm_error"]) > 0.05:
-        raise BlockError(f"the noise run's outputs sit {level['noise_output_difference']:.4f} V apart and "
-                         f"{level['noise_output_cm_error']:.4f} V off VCM")
-    if max(abs(level["noise_hold_error_p"]), abs(level["noise_hold_error_n"])) > 0.005:
-        raise BlockError(f"leakage moves the noise run's summing nodes {level['noise_hold_error_p']:.4f} V "
-                         "off the level that their resistors hold")
-    if not spectrum.exists():
-        raise BlockError(f"the noise run wrote no {spectrum}")
-    kept, left = amplify_noise(spectrum.read_text())
-    return kept, left, cpu
+    found = {}
+    for stage_name, prefix, spectrum, left_out in (("a", "noise_", SPECTRUM, SAMPLING_LOAD), ("b", "noise_b_", SPECTRUM_B, SAMPLING_LOAD_B)):
+        # a stage that has fallen into its dead state sits with both outputs near a rail
+        difference, common = level[f"{prefix}output_difference"], level[f"{prefix}output_cm_error"]
+        if abs(difference) > 0.005 or abs(common) > 0.05:
+            raise BlockError(f"the noise run's outputs of stage {stage_name.upper()} sit {difference:.4f} V apart and "
+                             f"{common:.4f} V off VCM")
+        hold = max(abs(level[f"{prefix}hold_error_p"]), abs(level[f"{prefix}hold_error_n"]))
+        if hold > 0.005:
+            raise BlockError(f"leakage moves the summing nodes of stage {stage_name.upper()} in the noise run {hold:.4f} V "
+                             "off the level that their resistors hold")
+        path = Path(place) / spectrum
+        if not path.exists():
+            raise BlockError(f"the noise run wrote no {path}")
+        found[stage_name] = amplify_noise(path.read_text(), left_out)
+    return found
+
+
+def corner_noise(header, netlist, folder):
+    """The stages' own noise at the held residue in the amplify phase (V rms differential) at the corner
+    that signoff set up, the next stage's sampling noise left out of it, as {stage: (kept, left out)},
+    and CPU seconds."""
+    place = Path(folder) / "ota_noise"
+    for spectrum in (SPECTRUM, SPECTRUM_B):
+        (place / spectrum).unlink(missing_ok=True)
+    text, cpu = run(header, netlist, folder, "ota_noise", noise_deck, "noise")
+    return noise_figures(text, place), cpu
+
+
+def block_runs(header, netlist, folder, vref, label=""):
+    """Both stages' terms and noise from the two stage runs and the noise run, started side by side.
+
+    Returns (terms A, terms B, {stage: (kept, left out) noise}, CPU seconds of the three runs)."""
+    folder = Path(folder)
+    for spectrum in (SPECTRUM, SPECTRUM_B):
+        (folder / "ota_noise" / spectrum).unlink(missing_ok=True)
+    (text_a, cpu_a), (text_b, cpu_b), (text_noise, cpu_noise) = side_by_side(header, netlist, folder, [
+        ("stage_block", stage_deck, f"{label}block"), ("stage_block_b", stage_b_deck, f"{label}block_b"),
+        ("ota_noise", noise_deck, f"{label}noise")])
+    found = []
+    for name, text in (("A", text_a), ("B", text_b)):
+        try:
+            found.append(terms(figures(text), vref))
+        except BlockError as error:
+            raise BlockError(f"stage {name}: {error}") from None
+    return found[0], found[1], noise_figures(text_noise, folder / "ota_noise"), cpu_a + cpu_b + cpu_noise
 
 
 def equivalent_radices(stage_a, stage_b=None):
@@ -312,9 +427,8 @@ def radix_error_pct(measured, model):
     return max(100 * abs(got / want - 1) for got, want in zip(measured, model))
 
 
-def corner_model(found, temperature, ota_rms):
-    """Stages A and B of the model from one block run, with their noise. Both are the same drawn cell
-    under the same load, so one run gives both."""
-    input_noise, residue_noise = noise(temperature, ota_rms)
-    both = stage(found, residue_noise)
-    return both, both, input_noise, residue_noise
+def corner_model(found_a, found_b, temperature, noise_a, noise_b):
+    """Stages A and B of the model from their own block runs and noise runs, and the input's sampling noise."""
+    input_noise, residue_a = noise(temperature, noise_a)
+    _, residue_b = noise(temperature, noise_b)
+    return stage(found_a, residue_a), stage(found_b, residue_b), input_noise

@@ -217,3 +217,65 @@ def test_noise_needs_the_generator():
     assert convert(0.01, stage, stage, 14) == convert(0.01, stage, stage, 14)
     first = convert(0.01, stage, stage, 14, rng=numpy.random.default_rng(1))
     assert first == convert(0.01, stage, stage, 14, rng=numpy.random.default_rng(1))
+
+
+HEADER = """* ff_hot
+.lib /kit/cornerMOSlv.lib mos_ff
+.lib /kit/cornerRES.lib res_bcs
+.option seed=1 method=gear
+.temp 85
+.param vdd=1.26
+.param vrefp=0.85
+"""
+
+
+def test_derived_header_changes_temperature_and_supply_alone():
+    text = blocks.derived_header(HEADER, 27.0, 1.2)
+    assert blocks.condition(text) == (27.0, 1.2)
+    lines, before = text.split("\n"), HEADER.split("\n")
+    assert lines[0] == "* ff_hot at 27 C and 1.2 V"
+    assert [line for line in lines[1:] if line not in before] == [".temp 27", ".param vdd=1.2"]
+    assert len(lines) == len(before)
+
+
+def test_condition_of_a_header():
+    assert blocks.condition(HEADER) == (85.0, 1.26)
+    assert blocks.condition(HEADER.replace(".temp 85", ".temp -40").replace("vdd=1.26", "vdd = 1.14")) == (-40.0, 1.14)
+
+
+@pytest.mark.parametrize("text", [HEADER.replace(".temp 85\n", ""), HEADER.replace(".param vdd=1.26\n", ""),
+                                  HEADER + ".temp 27\n", HEADER.replace(".temp 85", ".temp hot")])
+def test_header_without_one_condition_fails(text):
+    with pytest.raises(blocks.BlockError):
+        blocks.condition(text)
+    with pytest.raises(blocks.BlockError):
+        blocks.derived_header(text, 27.0, 1.2)
+
+
+def test_test_header_only_off_the_test_condition(tmp_path):
+    corner = tmp_path / "header.spice"
+    corner.write_text(HEADER)
+    written = blocks.test_header(corner, tmp_path / "run")
+    assert blocks.condition(written.read_text()) == (blocks.TEST_TEMPERATURE, blocks.TEST_VDD)
+    assert written.parent != corner.parent
+    corner.write_text(HEADER.replace(".temp 85", ".temp 27").replace("vdd=1.26", "vdd=1.2"))
+    assert blocks.test_header(corner, tmp_path / "run") is None
+
+
+def test_stage_b_deck_takes_signoff_includes():
+    lines = blocks.stage_b_deck("header.spice", "cells.spice", "kit.spice").split("\n")
+    assert lines[1:4] == ['.include "header.spice"', '.include "cells.spice"', '.include "kit.spice"']
+    assert not any(line.lower().startswith(".include ../spice/") for line in lines)
+    assert any(line.startswith("xmux ") and "cyc_inmux" in line for line in lines)
+
+
+def test_stages_keep_their_own_terms():
+    found_a = blocks.terms(blocks.figures(block_log(input_gain=1.8921, reference_gain=0.8945)), 0.5)
+    found_b = blocks.terms(blocks.figures(block_log(input_gain=1.8919, reference_gain=0.8946, offset=0.001)), 0.5)
+    stage_a, stage_b, input_noise = blocks.corner_model(found_a, found_b, 27.0, 1e-4, 2e-4)
+    assert (stage_a.alpha, stage_b.alpha) == (found_a["alpha"], found_b["alpha"])
+    assert stage_b.offset == pytest.approx(0.001)
+    assert stage_a.noise < stage_b.noise
+    assert stage_b.noise == pytest.approx(math.hypot(input_noise, 2e-4))
+    radices = blocks.equivalent_radices(found_a, found_b)
+    assert radices == pytest.approx((0.8945 * 1.8919 / 0.8946, 0.8946 * 1.8921 / 0.8945), rel=1e-9)

@@ -75,3 +75,41 @@ def test_spectrum_without_the_next_stage_fails():
 def test_garbled_raw_fails(text):
     with pytest.raises(blocks.BlockError):
         blocks.raw_ascii(text)
+
+
+def noise_log(**changes):
+    values = {"noise_output_difference": 1e-4, "noise_output_cm_error": 2e-3, "noise_hold_error_p": 1e-4,
+              "noise_hold_error_n": -1e-4, "noise_b_output_difference": -2e-4, "noise_b_output_cm_error": 1e-3,
+              "noise_b_hold_error_p": 1e-4, "noise_b_hold_error_n": 1e-4}
+    values.update(changes)
+    return "\n".join(f"{name} = {value:.6e}" for name, value in values.items()) + "\n"
+
+
+def spectrum_b(kept=9e-14, left=4e-14):
+    sources = {"onoise_n.xdut_b.x5.nsg13_lv_pmos": kept, "onoise_n.xmux_b.xtrn1.nsg13_lv_nmos": left / 2,
+               "onoise_n.xnext_b.x5.nsg13_lv_pmos": left / 2}
+    densities = {"onoise_spectrum": lambda f: math.sqrt((kept + left) / f)}
+    for name, power in sources.items():
+        densities[name] = lambda f, power=power: math.sqrt(power / f)
+    return raw_text(densities)
+
+
+def test_noise_of_both_stages(tmp_path):
+    (tmp_path / blocks.SPECTRUM).write_text(spectrum())
+    (tmp_path / blocks.SPECTRUM_B).write_text(spectrum_b())
+    found = blocks.noise_figures(noise_log(), tmp_path)
+    band = math.log(FREQUENCIES[-1] / FREQUENCIES[0])
+    assert found["a"] == pytest.approx((math.sqrt(4e-14 * band), math.sqrt(1e-14 * band)), rel=1e-9)
+    # stage B's TR switches go with the next stage's sampling noise
+    assert found["b"] == pytest.approx((math.sqrt(9e-14 * band), math.sqrt(4e-14 * band)), rel=1e-9)
+
+
+def test_noise_of_a_stage_missing_or_dead_fails(tmp_path):
+    (tmp_path / blocks.SPECTRUM).write_text(spectrum())
+    with pytest.raises(blocks.BlockError, match="noise_spectrum_b.raw"):
+        blocks.noise_figures(noise_log(), tmp_path)
+    (tmp_path / blocks.SPECTRUM_B).write_text(spectrum_b())
+    with pytest.raises(blocks.BlockError, match="stage B"):
+        blocks.noise_figures(noise_log(noise_b_output_difference=0.9), tmp_path)
+    with pytest.raises(blocks.BlockError, match="noise_b_hold_error_n"):
+        blocks.noise_figures("\n".join(line for line in noise_log().split("\n") if "b_hold_error_n" not in line), tmp_path)
