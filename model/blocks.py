@@ -4,7 +4,6 @@ import math
 import os
 import re
 import subprocess
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -297,12 +296,12 @@ def launch(header, netlist, folder, name, deck):
     log = open(place / "ngspice.log", "w")
     job = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
     log.close()
-    return place, job, time.monotonic()
+    return place, job
 
 
 def collect(started, label):
     """(log text, CPU seconds) of a started run, once it has ended."""
-    place, job, began = started
+    place, job = started
     _, status, usage = os.wait4(job.pid, 0)
     job.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
@@ -311,7 +310,7 @@ def collect(started, label):
         raise BlockError(f"ngspice exited with {job.returncode} in {place}/ngspice.log")
     if "Transient op finished" in text:
         raise BlockError(f"the stage run's operating point needed ngspice's transient fallback ({place})")
-    print(f"{label}_seconds = {time.monotonic() - began:.1f}")
+    print(f"{label}_cpu_seconds = {cpu:.1f}")
     return text, cpu
 
 
@@ -326,7 +325,7 @@ def side_by_side(header, netlist, folder, runs):
     try:
         return [collect(one, label) for one, (_, _, label) in zip(started, runs)]
     finally:
-        for _, job, _ in started:
+        for _, job in started:
             if job.returncode is None and job.poll() is None:
                 job.kill()
                 job.wait()
