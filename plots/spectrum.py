@@ -15,7 +15,6 @@ sys.path.insert(0, str(ROOT))
 from figure import save  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
 from model import blocks, radix, spectrum  # noqa: E402
-from model.cyclic import calibration_frames  # noqa: E402
 
 
 def spectrum_db(codes):
@@ -34,15 +33,13 @@ def main():
     if not path.exists():
         sys.exit(f"spectrum: no result of make trim at {path}")
     found = json.loads(path.read_text())
-    terms = dict(found["terms"], gains=[tuple(point) for point in found["terms"]["gains"]])
-    if "ota_noise" not in terms:
-        sys.exit(f"spectrum: {path} holds no OTA noise, so it predates the noise run; run make trim again")
-
-    temperature = {"tt": 27.0, "ss_cold": -40.0, "ff_hot": 85.0}[args.corner]
-    stage_a, stage_b, input_noise, _ = blocks.corner_model(terms, temperature, terms["ota_noise"])
-    # the same draws as make trim's, calibration frames first, so the figures match its table
-    rng = numpy.random.default_rng(spectrum.SEED)
-    calibration_frames(stage_a, stage_b, spectrum.CAL_DECISIONS, rng=rng)
+    if "terms" not in found or set(found["terms"]) != {"a", "b"} or "temperature" not in found:
+        sys.exit(f"spectrum: {path} does not hold both stages' terms, so it predates them; run make trim again")
+    terms = {name: dict(values, gains=[tuple(point) for point in values["gains"]]) for name, values in found["terms"].items()}
+    stage_a, stage_b, input_noise = blocks.corner_model(terms["a"], terms["b"], found["temperature"],
+                                                        terms["a"]["ota_noise"], terms["b"]["ota_noise"])
+    # make trim's own record draws, so that the figures match its table
+    rng = numpy.random.default_rng(spectrum.SEED + 1)
     words = (found["r_a"], found["r_b"])
     records = {"before trim (radices 1.9)": (radix.NOMINAL, radix.NOMINAL), "after trim": words}
 
