@@ -17,7 +17,8 @@ Stage B gains, OTA gain over the swing and comparator threshold, with its own so
 .csparam warmup = {warmup}
 
 * Cases in order. Case 2 repeats case 0 after a residue of the other sign, for the stage's memory.
-* Mid means Cs on VCM (D = 0), as stage A does in phase 1 when bit 2 is forced.
+* Mid means Cs on VCM (D = 0). Stage B never takes it in the converter, where its RM switches stay open,
+* but the cases use it as stage A's deck does, so that both stages' gains are measured alike.
 * in (V differential)  decision  mid  residue
 *  0                   1         0    -0.45
 *  +0.25               -         1    +0.475

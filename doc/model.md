@@ -4,11 +4,11 @@ The Python model in model/ converts with two stages written in the terms of Sect
 
     Vo = (1 + delta)((2 + alpha) Vi - D (1 + beta) Vref),   D = +1, -1, or 0 for the mid level
 
-and weights the decisions by the equivalent radices r_i = (1 + beta_i)(1 + delta_i)(2 + alpha_(i+1)) / (1 + beta_(i+1)). A block run gives each stage's input gain G_in = (1 + delta)(2 + alpha) and reference gain G_ref = (1 + delta)(1 + beta), so the radices are r_A = G_ref_A G_in_B / G_ref_B and r_B = G_ref_B G_in_A / G_ref_A, whatever the split into the three terms. We take 1 + delta as the closed loop's 1 / (1 + 1/(A f)) with the OTA gain A of the same run and f = 1 / (2 + alpha), which comes to 1 + delta = 1 - G_in / A, so delta is always negative. Alpha and beta take the rest, including the settling error at the 125 ns phase, so they differ by a few tenths of a percent even though the input and the reference see the same Cs and Cf.
+and weights the decisions by the equivalent radices r_i = (1 + beta_i)(1 + delta_i)(2 + alpha_(i+1)) / (1 + beta_(i+1)). A block run gives each stage's input gain G_in = (1 + delta)(2 + alpha) and reference gain G_ref = (1 + delta)(1 + beta), so the radices are r_A = G_ref_A G_in_B / G_ref_B and r_B = G_ref_B G_in_A / G_ref_A, whatever the split into the three terms. We take 1 + delta as the closed loop's 1 / (1 + 1/(A f)) with the OTA gain A of the same run and f = 1 / (2 + alpha), which comes to 1 + delta = 1 - G_in / A, so delta is always negative. Alpha and beta take the rest, including the settling error at the 125 ns phase, so they differ by a few tenths of a percent even though the input and the reference see the same Cs and Cf. The summing node's own capacitance would lower f and move part of alpha into delta, but it changes neither gain and so no radix. It only shapes the model's compression against output swing.
 
 ## Block runs
 
-benches/stage_block.sp runs one extracted cyc_mdac stage at the corner, loaded by a second stage and a comparator as in settle, at the ordinary 125 ns phases. It starts in the reset and sampling state, warms up for five periods and then spends one period on each of eight cases:
+Each stage has a block run of its own, on the extracted cyc_mdac at the ordinary 125 ns phases, with the loads that the converter gives it. benches/stage_block.sp runs stage A from a 1 kOhm source, loaded by stage B and comparator B. benches/stage_block_b.sp runs stage B fed by stage A, which samples the same source and amplifies it with its mid level, and loaded by the input selector's TR switches into stage A with comparator A on the selector's output, as in spice/cyc_adc.spice. The selector's pins sit at VCM through 1 kOhm with TP and TC open. TR closes with stage A's sampling and opens after stage A's input switches, as the sequencer has it. Both decks start in the reset and sampling state, warm up for three periods and then spend one period on each of eight cases:
 
 | case | input (V) | reference | residue (V) | used for |
 |---|---|---|---|---|
@@ -20,49 +20,67 @@ benches/stage_block.sp runs one extracted cyc_mdac stage at the corner, loaded b
 | 5, 6 | +0.125, -0.125 | mid | +0.2375, -0.2375 | OTA gain |
 | 7 | 0 | mid | 0 | output offset |
 
-The residue is read as the charge that the next stage holds after its input switches open, so the gains carry the settling error at the real edge. The stage's own held input is read in the same way after its own input switches open, and both gains are taken against it. This matters because the held charge of the stage reads 0.31% above the swing of the 1 kOhm source (0.501566 V for cases 1 and 3 against 0.5 V at tt), while in the converter each stage samples the other's held residue. Taken against the source, the input gain came out at 1.9008 at tt and the radix 0.31% above the one from major-carry jumps. Taken against the held input it is 1.89489.
+The residue is read as the charge that the next stage holds, and the stage's own input as the charge that it holds itself. Both are read 0.5 ns after the summing-node switches open, before the input switches open, because that charge is what the summing node carries into the amplify phase. Both gains are taken against the stage's own held input. In stage B's deck the source is stage A, so the held input of stage B lies within a few millivolts of the planned one rather than exactly on it.
 
 The OTA's incremental gain between neighbouring mid-level outputs comes from the summing-node error of the same run, as in ota_gain, and gives the model its gain against output swing. A second comparator on the same clock sees a 6 mV differential ramp and gives the comparator threshold at the corner (no mismatch, so this is the systematic part alone). A third sees a 300 mV ramp on the same timing, in steps of 26 mV. Its reading is used only when the threshold lies off the fine ramp, and is then good to 13 mV. This matters for a comparator far out of balance, which would otherwise stop the run with a failed measure instead of giving the model a threshold and the bench a figure. When both probes read, they must agree within one coarse step, and a threshold off the coarse ramp as well still fails the run.
 
-Stages A and B are the same drawn cell, so one run gives both, and the model's r_A and r_B are then both equal to the input gain. The block run does not include cyc_inmux, through which stage A samples stage B's residue. The mux sits in stage B's output path only, and the converter's r_A and r_B differ by 6e-5 relative, which bounds its effect well inside the 0.1% of radix_agreement.
+adc_trim runs both decks after its converter runs and prints radix_error_pct, the worst stage's distance between its radix from major-carry jumps and the model's equivalent radix, in percent.
+
+## Radix against the transistors
+
+Until the present decks, the held charges were read 1.95 ns after the sampling edge, after the input switches had opened. At that instant the bottom plates float, and part of the input switches' channel charge sits on them. Both halves of the transmission gate release more charge the higher the input, so the reading grew with the signal. Against the output that the stage drove 1 ns before, the next stage's reading came out 0.235% high at ss_cold, 0.367% at tt and 0.503% at ff_hot. The stage under test sampled from the 1 kOhm source, where its own reading was raised by a different amount. The input gain is the ratio of the two readings, so the model's radix took up their difference, which moves with the corner and with temperature. The summing node's charge, which the amplify phase passes on, is not moved by the input switches at all.
+
+The transistor radices below are from adc_trim's major-carry jumps (r_A and r_B), from its last CI run at the three sign-off corners and from the design review at tt and 85 C. The model's radices are from the stage decks at the same corner, first with the old reading and stage A's terms for both stages, then with the present reading and each stage's own run.
+
+| condition | transistors r_A, r_B | old reading, one stage | present reading, r_A, r_B | worst distance (old, present) |
+|---|---|---|---|---|
+| tt | 1.89337, 1.89362 | 1.89315 | 1.89342, 1.89338 | 0.025%, 0.013% |
+| ss_cold | 1.89419, 1.89417 | 1.89507 | 1.89400, 1.89400 | 0.047%, 0.010% |
+| ff_hot | 1.89192, 1.89202 | 1.89037 | 1.89196, 1.89211 | 0.087%, 0.005% |
+| tt, 85 C | 1.89296, 1.89322 | | 1.89307, 1.89300 | 0.012% |
+
+From 27 C to 85 C at tt the present model's radices fall by 183 and 201 ppm, against 217 and 211 ppm for the transistors (566 ppm with the old reading). Two other differences between the block runs and the converter were tried with the old reading. With the reference switches closing 1.6 ns after the amplify switches, as the sequencer's taps give, in place of 5 ns, the input gain moved by less than 1e-6 at ss_cold and ff_hot. Stage B's own source and load moved its input gain by -287, -373 and +405 ppm from stage A's at tt, ss_cold and ff_hot with the old reading, and by -133, -23 and -81 ppm with the present one.
 
 ## Noise
 
-Every sampling leaves kT/C on both sides of the 38 units of 52 fF (64 uV rms differential at 27 C). Each amplification adds the stage's own noise in the amplify phase, which benches/ota_noise.sp estimates at the corner. The model bench and the trim bench run it after the stage deck, and it takes about 10 CPU-seconds.
+Every sampling leaves kT/C on both sides of the 38 units of 52 fF (64 uV rms differential at 27 C). Each amplification adds the stage's own noise in the amplify phase, which benches/ota_noise.sp estimates at the corner for both stages. The model bench and the trim bench run it beside the stage decks, and it takes 10 to 16 CPU-seconds.
 
-The deck holds the extracted stage in its amplify phase with decision 1 and a residue of zero. Cf is flipped around the OTA, Cs sits on the references, and the residue is loaded by a second stage that samples it and by a comparator in reset, as in ota_loop. A .noise run from 100 Hz (about the tone record's lowest bin) to 10 GHz gives the density of the differential charge that the next stage holds, source by source. The model integrates every source except those of the next stage, because they make up its sampling noise, which the model already counts as kT/C. The result is the noise that each amplification adds to the residue. The model bench prints it referred to the stage's held input (divided by the input gain) as ota_noise_uv, the figure that the architecture budgets at 60 uV, and the left-out part as next_stage_noise_uv.
+The deck holds each extracted stage in its amplify phase with decision 1 and a residue of zero. Cf is flipped around the OTA, Cs sits on the references, and the residue is loaded as in the stage decks: stage A's by stage B sampling and by comparator B in reset, stage B's through the selector's closed TR switches by stage A and comparator A. Each stage has its own reference and VCM resistors, so that neither stage's noise reaches the other. Two .noise runs from 100 Hz (about the tone record's lowest bin) to 10 GHz give the density of the differential charge that the next stage holds, source by source. The model integrates every source except those of the next stage and, for stage B, of the TR switches, because they make up the next stage's sampling noise, which the model already counts as kT/C. The result is the noise that each amplification adds to the residue. The model bench prints it referred to the stage's held input (divided by the input gain) as ota_noise_uv_a and ota_noise_uv_b, the figure that the architecture budgets at 60 uV, and the left-out part as next_stage_noise_uv_a and next_stage_noise_uv_b.
 
-The figure is an estimate. It is a linear .noise at the amplify phase's operating point, not the noise of the switched-capacitor stage with its folding and sampling, for which ngspice has no periodic analysis. The summing nodes and CMC have no DC path in this phase, so the deck holds them through noiseless 10 MOhm resistors at the levels of the stage's own reset and CMFB references. Below about 16 kHz these resistors lower the noise gain, so part of the OTA's flicker noise is left out. With 100 MOhm the figure rose by 1.4% on the schematic at tt, but leakage moved the output common mode by 30 mV. The noise is drawn from numpy's generator with a fixed seed.
+The figure is an estimate. It is a linear .noise at the amplify phase's operating point, not the noise of the switched-capacitor stage with its folding and sampling, for which ngspice has no periodic analysis. The summing nodes and CMC have no DC path in this phase, so the deck holds them through noiseless 10 MOhm resistors at the levels of the stage's own reset and CMFB references. Below about 16 kHz these resistors lower the noise gain, so part of the OTA's flicker noise is left out. With 100 MOhm the figure rose by 1.4% on the schematic at tt, but leakage moved the output common mode by 30 mV. The noise is drawn from numpy's generator with fixed seeds.
 
-| corner | ota_noise_uv (uV, referred to the input) | residue_noise_uv (uV, with kT/C) | next_stage_noise_uv (uV) | sndr_db |
-|---|---|---|---|---|
-| tt | 77.1 | 159.7 | 49.1 | 67.776 |
-| ss_cold | 61.2 | 129.3 | 52.6 | 69.071 |
-| ff_hot | 90.9 | 185.7 | 54.4 | 66.652 |
-
-The rows come from `signoff sim signoff/cyclic_adc.toml model --corner CORNER` on the extracted stage, one corner at a time, with the OTA as resized for noise. The amplify-phase noise is still 1.0 to 1.5 times the 60 uV of the budget, and it is mostly thermal noise of the OTA over the closed loop's bandwidth. On the extracted stage at tt the input pair gives 100 uV at the residue, the folding sinks 57 uV, the first stage's PMOS loads 50 uV, the zero resistors 48 uV and the output drivers 41 uV, from the same run's spectrum with each source placed by its terminals in the merged netlist. The first cut of the OTA gave 100.9, 80.1 and 118.3 uV with the same command, and 116, 96 and 87 uV at the residue from its pair, sinks and loads at tt. Its trimmed SNDR of 65.265 dB at ff_hot missed sndr_trimmed, and with the budget in place of the noise run the last CI run (commit 558b6bf) had given 68.73 dB at tt ("Design notes", OTA noise above its budget).
+On the extracted stage at tt the input pair gives 100 uV at the residue, the folding sinks 57 uV, the first stage's PMOS loads 50 uV, the zero resistors 48 uV and the output drivers 41 uV, from the spectrum with each source placed by its terminals in the merged netlist. The amplify-phase noise is 1.2 to 1.5 times the 60 uV of the budget, and it is mostly thermal noise of the OTA over the closed loop's bandwidth.
 
 ## Model bench
 
-`signoff sim signoff/cyclic_adc.toml model --corner CORNER` runs the stage deck and the noise deck, builds both stages, calibrates on the model's own four forced frames of 20 decisions with noise, and converts a -1 dBFS coherent tone of 409 cycles in 4,096 samples (49.9 kHz at 500 kS/s) into 13-bit codes of 14 decisions. It prints sndr_db with the trimmed radices and sndr_untrimmed_db with both radices at 1.9.
+`signoff sim signoff/cyclic_adc.toml model --corner CORNER` repeats what production test does to a part of that corner. Test trims every part once at 27 C and 1.2 V and stores the words in fuses, so the bench runs the two stage decks and the noise deck twice, once at the corner and once on a header for the test condition. That header is the corner's own with only .temp and .param vdd changed, so process, resistors and capacitors stay at the corner's. At tt the corner is the test condition, and one set of runs serves both.
 
-| corner | input gain | reference gain | delta | OTA gain, lowest (dB) | comparator threshold (mV) | sndr_db | sndr_untrimmed_db |
-|---|---|---|---|---|---|---|---|
-| tt | 1.89315 | 0.89861 | -0.00024 | 77.60 | -0.26 | 67.776 | 55.151 |
-| ss_cold | 1.89508 | 0.89782 | -0.00020 | 78.48 | -0.26 | 69.071 | 57.946 |
-| ff_hot | 1.89035 | 0.89900 | -0.00053 | 70.26 | -0.26 | 66.652 | 52.270 |
+The bench calibrates on the test condition's model. Each of the four forcings takes FRAMES_PER_FORCING (256, from model/engine.py) frames of 20 decisions, each with its own sampling and amplify noise, and each major-carry jump is the mean over those frames. The radices go into 16-bit trim words, and the model of the corner converts a -1 dBFS coherent tone of 409 cycles in 4,096 samples (49.9 kHz at 500 kS/s) into 13-bit codes of 14 decisions with those words. This is repeated for 16 fixed seeds, each of which draws new calibration and record noise.
 
-All rows are from the extracted stage with the OTA as resized for noise, from `signoff sim signoff/cyclic_adc.toml model --corner CORNER`. The untrimmed figure is low because the radix lies 0.26% to 0.51% below 1.9. With the first cut of the OTA the input gain was 1.89489, 1.89660 and 1.89264, and the untrimmed SNDR 57.393, 60.582 and 54.421 dB.
+| figure | meaning |
+|---|---|
+| sndr_db | worst SNDR of the 16 seeds, for sndr_trimmed |
+| sndr_median_db | median SNDR of the 16 seeds |
+| sndr_untrimmed_db | SNDR at the corner with both radices at 1.9 |
+| radix_drift_ppm | worst stage's equivalent radix at the corner against the test condition's, unsigned |
+| radix_noise_ppm | worst stage's rms distance of the 16 trimmed radices from a trim on noiseless frames |
+| r_a_model, r_b_model | equivalent radices at the corner |
+| r_a_test, r_b_test | equivalent radices at the test condition |
+| spice_cpu_seconds | CPU time of the ngspice runs |
 
-The model's radix is the input gain, since both stages are the same cell. With the first cut of the OTA, against the radices that adc_trim found from major-carry jumps in the last CI run, before the stage deck took its gains against the held input, it lay within 0.003% at tt (1.89495 and 1.89483), 0.069% high at ss_cold (1.89542 and 1.89529) and 0.081% low at ff_hot (1.89418 and 1.89408). Note that the block run moves three times as much across the corners as the converter does, so the margin to the 0.1% of radix_agreement is thin at the outer corners. The cause of that spread has not been found yet.
+| corner | r_A, r_B at the corner | radix_drift_ppm | radix_noise_ppm | sndr_db | sndr_median_db | sndr_untrimmed_db |
+|---|---|---|---|---|---|---|
+| tt | 1.89342, 1.89338 | 0.0 | 39.6 | 67.703 | 67.901 | 55.474 |
+| ss_cold | 1.89400, 1.89399 | 63.8 | 39.6 | 68.999 | 69.255 | 56.312 |
+| ff_hot | 1.89196, 1.89211 | 334.8 | 44.2 | 66.176 | 66.400 | 53.836 |
 
-The block run took 280 to 320 CPU-seconds a corner with KLU at reltol 3e-5, and the noise run takes 6 to 11. With the third comparator it took 311 and 285 CPU-seconds in two runs of `signoff sim signoff/cyclic_adc.toml model --corner tt`, each of which printed sndr_db = 68.72 and the other terms of the tt row below. The deck now runs at reltol 1e-4, which took a quarter off and moved the input gain by 1.7e-5 relative at tt, far inside the 0.1% of radix_agreement, and the model calibrates its own radices. The rows below were run at 3e-5.
+The rows are from `signoff sim signoff/cyclic_adc.toml model --corner CORNER` on the extracted stage. The 256 frames matter. Replayed on the same ff_hot runs with one frame per forcing, the trimmed radices spread by 661 ppm and the 16 seeds gave 63.64 to 66.97 dB, six of them below 66 dB. With 256 frames the spread is 44 ppm and the seeds give 66.18 to 66.65 dB. A noiseless trim on the corner's own model gives 66.64 dB there, so the drift from the test condition costs up to about 0.4 dB at ff_hot.
 
-adc_trim runs the same stage deck after its converter runs and prints radix_error_pct, the worst stage's distance between its radix from major-carry jumps and the model's equivalent radix, in percent.
+Each condition takes 155 to 180 CPU-seconds of ngspice (54 to 62 for stage A, 87 to 100 for stage B and 10 to 18 for the noise), and the 16 trims and records take a few seconds of Python. The three runs of a condition run side by side. The whole bench took 167 CPU-seconds at tt, where one condition serves, 327 at ff_hot and 363 at ss_cold, against 64 at tt and 67 at ff_hot when it ran stage A's deck alone at the corner.
 
 ## Proof
 
-benches/proof.py repeats the published case of Section 3 of the same paper: two stages, nominal radix 1.95, 40 dB loop gain and 1% capacitor mismatch. The paper's closed-form radices come out exactly with Cs/Cf of 0.94 for the first stage and 0.96 for the second (0.95 less and plus 1% of Cf) and 1 + delta = 0.99, that is delta = -1/T for a loop gain T of 100. We place the mismatch in this way. The calibration starts both radices at 1.95 and runs 1,024 updates with a step of 2^-20 on frames of 24 decisions, with the comparators at zero threshold. Frames of 20 decisions quantize each jump too coarsely and leave r_B about 8 ppm off, and 22 decisions give 1.4 ppm.
+benches/proof.py repeats the published case of Section 3 of the same paper: two stages, nominal radix 1.95, 40 dB loop gain and 1% capacitor mismatch. The paper's closed-form radices come out exactly with Cs/Cf of 0.94 for the first stage and 0.96 for the second (0.95 less and plus 1% of Cf) and 1 + delta = 0.99, that is delta = -1/T for a loop gain T of 100. We place the mismatch in this way. The calibration starts both radices at 1.95 and runs 1,024 updates with a step of 2^-20 on frames of 24 decisions, one noiseless frame per forcing, with the comparators at zero threshold. Frames of 20 decisions quantize each jump too coarsely and leave r_B about 8 ppm off, and 22 decisions give 1.4 ppm.
 
 | radix | closed form (paper) | extracted (paper, 128 iterations) | closed form (ours) | extracted (ours, `signoff sim signoff/cyclic_adc.toml proof`) |
 |---|---|---|---|---|
