@@ -276,7 +276,7 @@ def noise(temperature, ota_rms):
     """Input sampling and per-amplification noise, V rms differential.
 
     Each sampling leaves kT/C on both sides. ota_rms is the stage's own noise at the residue in the
-    amplify phase, from corner_noise."""
+    amplify phase, from the noise run."""
     sampled = math.sqrt(2 * BOLTZMANN * (temperature + 273.15) / SAMPLING_CAP)
     return sampled, math.sqrt(sampled ** 2 + ota_rms ** 2)
 
@@ -314,11 +314,6 @@ def collect(started, label):
     return text, cpu
 
 
-def run(header, netlist, folder, name="stage_block", deck=stage_deck, label="block"):
-    """One ngspice run of a bench deck in folder/name, as (log text, CPU seconds)."""
-    return collect(launch(header, netlist, folder, name, deck), label)
-
-
 def side_by_side(header, netlist, folder, runs):
     """[(log text, CPU seconds)] of the runs (name, deck, label), all started at once. A failure stops the rest."""
     started = [launch(header, netlist, folder, name, deck) for name, deck, _ in runs]
@@ -331,24 +326,22 @@ def side_by_side(header, netlist, folder, runs):
                 job.wait()
 
 
-def corner_stage(header, netlist, folder, vref):
-    """Stage A's terms and CPU seconds at the corner that signoff set up."""
-    text, cpu = run(header, netlist, folder)
-    return terms(figures(text), vref), cpu
+def both_terms(text_a, text_b, vref):
+    """Terms of stages A and B from the logs of their block runs."""
+    found = []
+    for name, text in (("A", text_a), ("B", text_b)):
+        try:
+            found.append(terms(figures(text), vref))
+        except BlockError as error:
+            raise BlockError(f"stage {name}: {error}") from None
+    return found
 
 
-def stage_terms(header, netlist, folder, vref, label=""):
+def stage_terms(header, netlist, folder, vref):
     """Terms of stages A and B from their own block runs, run side by side, and the CPU seconds of both."""
     (text_a, cpu_a), (text_b, cpu_b) = side_by_side(header, netlist, folder, [
-        ("stage_block", stage_deck, f"{label}block"), ("stage_block_b", stage_b_deck, f"{label}block_b")])
-    try:
-        found_a = terms(figures(text_a), vref)
-    except BlockError as error:
-        raise BlockError(f"stage A: {error}") from None
-    try:
-        found_b = terms(figures(text_b), vref)
-    except BlockError as error:
-        raise BlockError(f"stage B: {error}") from None
+        ("stage_block", stage_deck, "block"), ("stage_block_b", stage_b_deck, "block_b")])
+    found_a, found_b = both_terms(text_a, text_b, vref)
     return found_a, found_b, cpu_a + cpu_b
 
 
@@ -360,7 +353,8 @@ def noise_figures(text, place):
     except readout.ReadoutError as error:
         raise BlockError(f"noise run: {error}") from None
     found = {}
-    for stage_name, prefix, spectrum, left_out in (("a", "noise_", SPECTRUM, SAMPLING_LOAD), ("b", "noise_b_", SPECTRUM_B, SAMPLING_LOAD_B)):
+    for stage_name, prefix, spectrum, left_out in (("a", "noise_", SPECTRUM, SAMPLING_LOAD),
+                                                   ("b", "noise_b_", SPECTRUM_B, SAMPLING_LOAD_B)):
         # a stage that has fallen into its dead state sits with both outputs near a rail
         difference, common = level[f"{prefix}output_difference"], level[f"{prefix}output_cm_error"]
         if abs(difference) > 0.005 or abs(common) > 0.05:
@@ -377,17 +371,6 @@ def noise_figures(text, place):
     return found
 
 
-def corner_noise(header, netlist, folder):
-    """The stages' own noise at the held residue in the amplify phase (V rms differential) at the corner
-    that signoff set up, the next stage's sampling noise left out of it, as {stage: (kept, left out)},
-    and CPU seconds."""
-    place = Path(folder) / "ota_noise"
-    for spectrum in (SPECTRUM, SPECTRUM_B):
-        (place / spectrum).unlink(missing_ok=True)
-    text, cpu = run(header, netlist, folder, "ota_noise", noise_deck, "noise")
-    return noise_figures(text, place), cpu
-
-
 def block_runs(header, netlist, folder, vref, label=""):
     """Both stages' terms and noise from the two stage runs and the noise run, started side by side.
 
@@ -398,13 +381,8 @@ def block_runs(header, netlist, folder, vref, label=""):
     (text_a, cpu_a), (text_b, cpu_b), (text_noise, cpu_noise) = side_by_side(header, netlist, folder, [
         ("stage_block", stage_deck, f"{label}block"), ("stage_block_b", stage_b_deck, f"{label}block_b"),
         ("ota_noise", noise_deck, f"{label}noise")])
-    found = []
-    for name, text in (("A", text_a), ("B", text_b)):
-        try:
-            found.append(terms(figures(text), vref))
-        except BlockError as error:
-            raise BlockError(f"stage {name}: {error}") from None
-    return found[0], found[1], noise_figures(text_noise, folder / "ota_noise"), cpu_a + cpu_b + cpu_noise
+    found_a, found_b = both_terms(text_a, text_b, vref)
+    return found_a, found_b, noise_figures(text_noise, folder / "ota_noise"), cpu_a + cpu_b + cpu_noise
 
 
 def equivalent_radices(stage_a, stage_b=None):
