@@ -1,4 +1,4 @@
-MDAC stage gains, OTA gain over the swing and comparator threshold, for the model
+Stage A gains, OTA gain over the swing and comparator threshold, loaded by stage B, for the model
 
 .include ../spice/cyc_bias.spice
 .include ../spice/cyc_ota.spice
@@ -137,7 +137,7 @@ xrmb_buf RMB_DUT rm_n VDD 0 sg13g2_buf_4
 xdut VDD 0 VIP VIN VOP VON VREFP VREFN VCM ibias_dut
 + SR SRB SI SIB AM AMB RP_DUT RPB_DUT RN_DUT RNB_DUT RM_DUT RMB_DUT VOP VON dut_sum_p dut_sum_n dut_cmc cyc_mdac
 
-* next stage and the comparator on the residue
+* stage B and comparator B on the residue
 xnext VDD 0 VOP VON next_p next_n VREFP VREFN VCM ibias_next
 + SR_NEXT SRB_NEXT SI_NEXT SIB_NEXT AM_NEXT AMB_NEXT RP_NEXT RPB_NEXT RN_NEXT RNB_NEXT LOW HIGH next_p next_n next_sum_p next_sum_n next_cmc cyc_mdac
 xcomp VDD 0 VOP VON CK comp_q comp_qb cyc_comp
