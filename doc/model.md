@@ -39,7 +39,7 @@ The transistor radices below are from adc_trim's major-carry jumps (r_A and r_B)
 | ff_hot | 1.89192, 1.89202 | 1.89037 | 1.89196, 1.89211 | 0.087%, 0.005% |
 | tt, 85 C | 1.89296, 1.89322 | | 1.89307, 1.89300 | 0.012% |
 
-From 27 C to 85 C at tt the present model's radices fall by 183 and 201 ppm, against 217 and 211 ppm for the transistors (566 ppm with the old reading). Two other differences between the block runs and the converter were tried with the old reading. With the reference switches closing 1.6 ns after the amplify switches, as the sequencer's taps give, in place of 5 ns, the input gain moved by less than 1e-6 at ss_cold and ff_hot. Stage B's own source and load moved its input gain by -287, -373 and +405 ppm from stage A's at tt, ss_cold and ff_hot with the old reading, and by -133, -23 and -81 ppm with the present one.
+With the present decks, `signoff sim signoff/cyclic_adc.toml adc_trim --corner ff_hot` printed radix_error_pct = 0.0048 against 0.0874 before, from the same transistor radices. From 27 C to 85 C at tt the present model's radices fall by 183 and 201 ppm, against 217 and 211 ppm for the transistors (566 ppm with the old reading). Two other differences between the block runs and the converter were tried with the old reading. With the reference switches closing 1.6 ns after the amplify switches, as the sequencer's taps give, in place of 5 ns, the input gain moved by less than 1e-6 at ss_cold and ff_hot. Stage B's own source and load moved its input gain by -287, -373 and +405 ppm from stage A's at tt, ss_cold and ff_hot with the old reading, and by -133, -23 and -81 ppm with the present one.
 
 ## Noise
 
