@@ -28,7 +28,7 @@ adc_trim runs both decks after its converter runs and prints radix_error_pct, th
 
 ## Radix against the transistors
 
-Until the present decks, the held charges were read 1.95 ns after the sampling edge, after the input switches had opened. At that instant the bottom plates float, and part of the input switches' channel charge sits on them. Both halves of the transmission gate release more charge the higher the input, so the reading grew with the signal. Against the output that the stage drove 1 ns before, the next stage's reading came out 0.235% high at ss_cold, 0.367% at tt and 0.503% at ff_hot. The stage under test sampled from the 1 kOhm source, where its own reading was raised by a different amount. The input gain is the ratio of the two readings, so the model's radix took up their difference, which moves with the corner and with temperature. The summing node's charge, which the amplify phase passes on, is not moved by the input switches at all.
+The decks used to read the held charges 1.95 ns after the summing-node switches opened, when the input switches had opened too. At that instant the bottom plates float, and part of the input switches' channel charge sits on them. Both halves of the transmission gate release more charge the higher the input, so the reading grew with the signal. Against the output that the stage drove 1 ns before, the next stage's reading came out 0.235% high at ss_cold, 0.367% at tt and 0.503% at ff_hot. The stage under test sampled from the 1 kOhm source, where its own reading was raised by a different amount. The input gain is the ratio of the two readings, so the model's radix took up their difference, which moves with the corner and with temperature. The summing node's charge, which the amplify phase passes on, is not moved by the input switches at all.
 
 The transistor radices below are from adc_trim's major-carry jumps (r_A and r_B), from its last CI run at the three sign-off corners and from the design review at tt and 85 C. The model's radices are from the stage decks at the same corner, first with the old reading and stage A's terms for both stages, then with the present reading and each stage's own run.
 
@@ -43,13 +43,19 @@ With the present decks, `signoff sim signoff/cyclic_adc.toml adc_trim --corner f
 
 ## Noise
 
-Every sampling leaves kT/C on both sides of the 38 units of 52 fF (64 uV rms differential at 27 C). Each amplification adds the stage's own noise in the amplify phase, which benches/ota_noise.sp estimates at the corner for both stages. The model bench and the trim bench run it beside the stage decks, and it takes 10 to 16 CPU-seconds.
+Every sampling leaves kT/C on both sides of the 38 units of 52 fF (64 uV rms differential at 27 C). Each amplification adds the stage's own noise in the amplify phase, which benches/ota_noise.sp estimates at the corner for both stages. The model bench and the trim bench run it beside the stage decks, and it takes 10 to 18 CPU-seconds.
 
 The deck holds each extracted stage in its amplify phase with decision 1 and a residue of zero. Cf is flipped around the OTA, Cs sits on the references, and the residue is loaded as in the stage decks: stage A's by stage B sampling and by comparator B in reset, stage B's through the selector's closed TR switches by stage A and comparator A. Each stage has its own reference and VCM resistors, so that neither stage's noise reaches the other. Two .noise runs from 100 Hz (about the tone record's lowest bin) to 10 GHz give the density of the differential charge that the next stage holds, source by source. The model integrates every source except those of the next stage and, for stage B, of the TR switches, because they make up the next stage's sampling noise, which the model already counts as kT/C. The result is the noise that each amplification adds to the residue. The model bench prints it referred to the stage's held input (divided by the input gain) as ota_noise_uv_a and ota_noise_uv_b, the figure that the architecture budgets at 60 uV, and the left-out part as next_stage_noise_uv_a and next_stage_noise_uv_b.
 
 The figure is an estimate. It is a linear .noise at the amplify phase's operating point, not the noise of the switched-capacitor stage with its folding and sampling, for which ngspice has no periodic analysis. The summing nodes and CMC have no DC path in this phase, so the deck holds them through noiseless 10 MOhm resistors at the levels of the stage's own reset and CMFB references. Below about 16 kHz these resistors lower the noise gain, so part of the OTA's flicker noise is left out. With 100 MOhm the figure rose by 1.4% on the schematic at tt, but leakage moved the output common mode by 30 mV. The noise is drawn from numpy's generator with fixed seeds.
 
-On the extracted stage at tt the input pair gives 100 uV at the residue, the folding sinks 57 uV, the first stage's PMOS loads 50 uV, the zero resistors 48 uV and the output drivers 41 uV, from the spectrum with each source placed by its terminals in the merged netlist. The amplify-phase noise is 1.2 to 1.5 times the 60 uV of the budget, and it is mostly thermal noise of the OTA over the closed loop's bandwidth.
+On the extracted stage at tt the input pair gives 100 uV at the residue, the folding sinks 57 uV, the first stage's PMOS loads 50 uV, the zero resistors 48 uV and the output drivers 41 uV, from the spectrum with each source placed by its terminals in the merged netlist. The amplify-phase noise is 0.9 to 1.5 times the 60 uV of the budget, and it is mostly thermal noise of the OTA over the closed loop's bandwidth.
+
+| corner | ota_noise_uv_a, ota_noise_uv_b (uV, referred to the input) | residue_noise_uv_a, residue_noise_uv_b (uV, with kT/C) | next_stage_noise_uv_a, next_stage_noise_uv_b (uV) |
+|---|---|---|---|
+| tt | 77.1, 73.8 | 159.7, 153.9 | 49.1, 52.7 |
+| ss_cold | 61.3, 56.4 | 129.3, 121.2 | 52.6, 54.9 |
+| ff_hot | 90.8, 87.7 | 185.7, 180.4 | 54.4, 57.9 |
 
 ## Model bench
 
