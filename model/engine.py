@@ -11,6 +11,7 @@ STEP_SHIFT = 20
 UPDATES = 1024
 # frames averaged for each forcing, so that each jump is a mean of 2^8 frames
 FRAMES_PER_FORCING = 256
+FRAME_SHIFT = 8
 ONE = 1 << RADIX_FRACTION
 # 1.9 with 24 fractional bits, rounded
 NOMINAL = ONE + round(0.9 * ONE)
@@ -51,29 +52,42 @@ def output_code(bits, weights):
     return min(value, top), value > top
 
 
-def jump(frames, bit, radix_a, radix_b):
-    """Major-carry jump of bit 1 or 2 with RADIX_FRACTION fractional bits, by Horner's rule over the frame differences.
-
-    Each product is floored, as the hardware's LSB-first shift-and-add with an arithmetic shift gives."""
+def differences(frames, bit):
+    """Ones in the forced-1 frames less ones in the forced-0 frames, at each of the 20 decisions of bit 1 or 2."""
     ones, zeros = frames[(bit, 1)], frames[(bit, 0)]
+    return [sum(frame[index] for frame in ones) - sum(frame[index] for frame in zeros) for index in range(CAL_DECISIONS)]
+
+
+def jump(counts, bit, radix_a, radix_b):
+    """Mean major-carry jump of bit 1 or 2 with RADIX_FRACTION fractional bits, by Horner's rule over the count differences.
+
+    The mean over 2^8 frames is a shift, so a count enters 8 places lower than a single frame's difference would.
+    Each product is floored, as the hardware's LSB-first shift-and-add with an arithmetic shift gives."""
+    if len(counts) != CAL_DECISIONS:
+        raise ValueError(f"a jump needs {CAL_DECISIONS} count differences, not {len(counts)}")
+    shift = RADIX_FRACTION - FRAME_SHIFT
     total = 0
     for index in range(1, CAL_DECISIONS + 1):
         if index > 1:
             fraction = (radix_a if (index - 1) % 2 else radix_b) - ONE
             total += (total * fraction) >> RADIX_FRACTION
         if index >= bit:
-            total += (ones[index - 1] - zeros[index - 1]) << RADIX_FRACTION
+            total += counts[index - 1] << shift
     return total
 
 
 def check_frames(frames):
-    """The four forced frames must be present, 20 decisions long, and carry their forced value."""
+    """Each forcing needs FRAMES_PER_FORCING frames of 20 decisions, every one carrying its forced value."""
     for bit, value in FORCED:
         if (bit, value) not in frames:
-            raise ValueError(f"calibration needs the frame with bit {bit} forced to {value}")
-        check_bits(frames[(bit, value)], CAL_DECISIONS)
-        if frames[(bit, value)][bit - 1] != value:
-            raise ValueError(f"the frame with bit {bit} forced to {value} carries {frames[(bit, value)][bit - 1]} there")
+            raise ValueError(f"calibration needs the frames with bit {bit} forced to {value}")
+        found = frames[(bit, value)]
+        if len(found) != FRAMES_PER_FORCING:
+            raise ValueError(f"bit {bit} forced to {value} has {len(found)} frames, not {FRAMES_PER_FORCING}")
+        for frame in found:
+            check_bits(frame, CAL_DECISIONS)
+            if frame[bit - 1] != value:
+                raise ValueError(f"a frame with bit {bit} forced to {value} carries {frame[bit - 1]} there")
 
 
 def clamp(radix):
@@ -81,14 +95,15 @@ def clamp(radix):
 
 
 def calibrate(frames, radix_a=NOMINAL, radix_b=NOMINAL, updates=UPDATES):
-    """r_A from bit 1 and r_B from bit 2, alternately, by r -= 2^-20 (mcj - 1), on one set of four frames."""
+    """r_A from bit 1 and r_B from bit 2, alternately, by r -= 2^-20 (mcj - 1), with each jump the mean over the frames."""
     check_frames(frames)
+    counts = {bit: differences(frames, bit) for bit in (1, 2)}
     rounding = 1 << (STEP_SHIFT - 1)
     for update in range(updates):
         if update % 2 == 0:
-            radix_a = clamp(radix_a - ((jump(frames, 1, radix_a, radix_b) - ONE + rounding) >> STEP_SHIFT))
+            radix_a = clamp(radix_a - ((jump(counts[1], 1, radix_a, radix_b) - ONE + rounding) >> STEP_SHIFT))
         else:
-            radix_b = clamp(radix_b - ((jump(frames, 2, radix_a, radix_b) - ONE + rounding) >> STEP_SHIFT))
+            radix_b = clamp(radix_b - ((jump(counts[2], 2, radix_a, radix_b) - ONE + rounding) >> STEP_SHIFT))
     return radix_a, radix_b
 
 

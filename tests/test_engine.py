@@ -1,5 +1,6 @@
 """Known answers and bad inputs of the bit-accurate engine model."""
 
+import numpy
 import pytest
 
 from model import cyclic, engine, radix, stage
@@ -8,8 +9,23 @@ STAGE_A = stage.Stage(ratio=0.897)
 STAGE_B = stage.Stage(ratio=0.9025)
 
 
+def frame_sets(stage_a=STAGE_A, stage_b=STAGE_B, noise=0.0, seed=3):
+    """FRAMES_PER_FORCING frames of each forcing, each one drawn on its own when the stages are noisy."""
+    if noise:
+        stage_a, stage_b = (stage.TermStage(alpha=item.alpha, beta=item.beta, delta=item.delta, noise=noise)
+                            for item in (stage_a, stage_b))
+    rng = numpy.random.default_rng(seed)
+    return {force: [cyclic.convert(0.0, stage_a, stage_b, engine.CAL_DECISIONS, force=force, rng=rng)
+                    for _ in range(engine.FRAMES_PER_FORCING)]
+            for force in engine.FORCED}
+
+
 def frames():
-    return cyclic.calibration_frames(STAGE_A, STAGE_B)
+    return frame_sets()
+
+
+def repeated(ones, zeros, bit):
+    return {(bit, 1): [ones] * engine.FRAMES_PER_FORCING, (bit, 0): [zeros] * engine.FRAMES_PER_FORCING}
 
 
 def test_weights_at_radix_one_are_equal():
@@ -56,28 +72,43 @@ def test_code_agrees_with_floating_point():
 
 def test_jump_known_answer():
     # r = 1.5 both: D_out(1 0 0 ...) - D_out(0 1 1 ...) over 20 decisions is 1.5^19 - (1.5^19 - 1) / 0.5
-    ones = [1] + [0] * 19
-    zeros = [0] + [1] * 19
+    counts = engine.differences(repeated([1] + [0] * 19, [0] + [1] * 19, 1), 1)
+    assert counts == [256] + [-256] * 19
     half = engine.ONE + engine.ONE // 2
-    found = engine.jump({(1, 1): ones, (1, 0): zeros}, 1, half, half)
+    found = engine.jump(counts, 1, half, half)
     expected = 1.5 ** 19 - (1.5 ** 19 - 1) / 0.5
     assert found / engine.ONE == pytest.approx(expected, abs=1e-5)
     assert expected < 0
+
+
+def test_jump_is_the_mean_over_the_frames():
+    # half the forced-0 frames end in ones and half in zeros, so the jump is the mean of the two
+    half = engine.ONE + engine.ONE // 2
+    ones = [1] + [0] * 19
+    low, high = [0] + [0] * 19, [0] + [1] * 19
+    mixed = {(1, 1): [ones] * 256, (1, 0): [low, high] * 128}
+    found = engine.jump(engine.differences(mixed, 1), 1, half, half) / engine.ONE
+    each = [engine.jump(engine.differences(repeated(ones, zeros, 1), 1), 1, half, half) / engine.ONE for zeros in (low, high)]
+    assert found == pytest.approx(sum(each) / 2, abs=1e-5)
+    assert each[0] > found > each[1]
 
 
 def test_jump_of_bit_two_leaves_out_bit_one():
     ones = [1, 1] + [0] * 18
     zeros = [0, 0] + [1] * 18
     half = engine.ONE + engine.ONE // 2
-    with_bit_one = engine.jump({(2, 1): ones, (2, 0): zeros}, 2, half, half)
-    without = engine.jump({(2, 1): [0] + ones[1:], (2, 0): zeros}, 2, half, half)
+    with_bit_one = engine.jump(engine.differences(repeated(ones, zeros, 2), 2), 2, half, half)
+    without = engine.jump(engine.differences(repeated([0] + ones[1:], zeros, 2), 2), 2, half, half)
     assert with_bit_one == without
 
 
 def test_jump_matches_floating_point():
+    noisy = frame_sets(noise=1e-3)
     for bit in (1, 2):
-        fixed = engine.jump(frames(), bit, engine.NOMINAL, engine.NOMINAL) / engine.ONE
-        assert fixed == pytest.approx(radix.major_carry_jump(frames(), bit, 1.9, 1.9), abs=0.05)
+        fixed = engine.jump(engine.differences(noisy, bit), bit, engine.NOMINAL, engine.NOMINAL) / engine.ONE
+        jumps = [radix.code(ones, 1.9, 1.9, bit - 1) - radix.code(zeros, 1.9, 1.9, bit - 1)
+                 for ones, zeros in zip(noisy[(bit, 1)], noisy[(bit, 0)])]
+        assert fixed == pytest.approx(sum(jumps) / len(jumps), abs=0.05)
 
 
 def test_calibration_known_answer():
@@ -88,9 +119,18 @@ def test_calibration_known_answer():
     assert engine.to_real(radix_b) == pytest.approx(real_b, abs=2e-6)
 
 
+def test_noisy_calibration_agrees_with_floating_point():
+    noisy = frame_sets(noise=1e-3)
+    assert all(len({tuple(frame) for frame in found}) > 200 for found in noisy.values())
+    radix_a, radix_b = engine.calibrate(noisy)
+    real_a, real_b = radix.calibrate(noisy)
+    assert engine.to_real(radix_a) == pytest.approx(real_a, abs=2e-6)
+    assert engine.to_real(radix_b) == pytest.approx(real_b, abs=2e-6)
+
+
 def test_calibration_with_stages_swapped():
     # the other stage order must give the other radices, not the same ones
-    radix_a, radix_b = engine.calibrate(cyclic.calibration_frames(STAGE_B, STAGE_A))
+    radix_a, radix_b = engine.calibrate(frame_sets(STAGE_B, STAGE_A))
     assert engine.to_real(radix_a) == pytest.approx(stage.equivalent_radix(STAGE_B, STAGE_A), rel=2e-5)
     assert engine.to_real(radix_b) == pytest.approx(stage.equivalent_radix(STAGE_A, STAGE_B), rel=2e-5)
 
@@ -102,15 +142,21 @@ def test_swapped_forced_frames_fail():
         engine.calibrate(swapped)
 
 
-@pytest.mark.parametrize("change", ["short", "garbled", "missing"])
+@pytest.mark.parametrize("change", ["short", "garbled", "missing", "fewer", "more", "unforced"])
 def test_garbled_frames_fail(change):
-    broken = dict(frames())
+    broken = {force: list(found) for force, found in frames().items()}
     if change == "short":
-        broken[(2, 0)] = broken[(2, 0)][:14]
+        broken[(2, 0)][17] = broken[(2, 0)][17][:14]
     elif change == "garbled":
-        broken[(2, 1)] = broken[(2, 1)][:5] + [2] + broken[(2, 1)][6:]
-    else:
+        broken[(2, 1)][3] = broken[(2, 1)][3][:5] + [2] + broken[(2, 1)][3][6:]
+    elif change == "missing":
         del broken[(1, 0)]
+    elif change == "fewer":
+        broken[(1, 1)].pop()
+    elif change == "more":
+        broken[(2, 0)].append(broken[(2, 0)][0])
+    else:
+        broken[(1, 0)][200] = [1] + broken[(1, 0)][200][1:]
     with pytest.raises(ValueError):
         engine.calibrate(broken)
 
