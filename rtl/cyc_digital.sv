@@ -1,8 +1,9 @@
 // Logic of the cyclic converter: frame assembly, radix-weighted code and the radix calibration engine.
 // We sample DOUT_A on rising and DOUT_B on falling edges, frame the decisions by SOC, and weight a normal
-// frame's 14 bits by code weights rebuilt from trim_a and trim_b. On cal_start the engine collects one frame
-// for each of the four forcings and iterates all 1,024 radix updates on that one set of decisions.
-// The rebuild and the engine take turns on one adder and multiplier, and each waits for the other.
+// frame's 14 bits by code weights rebuilt from trim_a and trim_b. On cal_start the engine collects 256 frames
+// for each of the four forcings, keeps per decision the ones of the forced-1 frames less those of the
+// forced-0 frames, and iterates all 1,024 radix updates on those counts, which makes each jump a mean of
+// 256 frames. The rebuild and the engine take turns on one adder and multiplier, and each waits for the other.
 
 module cyc_digital (
     input  logic        clk,
@@ -32,6 +33,7 @@ module cyc_digital (
     localparam int VALUE_BITS = 45;  // jumps: sign, 20 integer and 24 fractional bits
     localparam logic [23:0] NOMINAL = 24'd15099494;  // 0.9 * 2^24
     localparam logic [9:0] LAST_UPDATE = 10'd1023;
+    localparam int COUNT_BITS = 10;  // [-256, 256]
 
     // Integer bits that the weight of D1 .. D14 reaches over all pairs of trim words. The upper bits are
     // never written, so synthesis drops them.
@@ -80,9 +82,11 @@ module cyc_digital (
             history_1 <= history_0;
         end
 
-    // code weights, D1 D3 .. D13 and D2 D4 .. D14
-    logic [6:0][WEIGHT_BITS-1:0] weight_a, weight_b;
-    logic                        weights_ready;
+    // Code weights, D1 D3 .. D13 and D2 D4 .. D14. A rebuild fills built_a and built_b, and both sets
+    // are copied to the code's weights at once between two frames, so no code ever mixes old and new
+    // weights. Holding the codes instead would drop about 100 conversions at every trim change.
+    logic [6:0][WEIGHT_BITS-1:0] weight_a, weight_b, built_a, built_b;
+    logic                        weights_ready, fresh;
 
     // frame assembly
     logic        active;
@@ -96,6 +100,7 @@ module cyc_digital (
     wire  [19:0] cal_bits = {frame_bits, a_q, b_q};
     wire  [3:0]  pair_now = soc_q ? 4'd0 : pair;
     wire  [2:0]  entry_now = pair_now[2:0];
+    wire         between_frames = !soc_q && (!active || complete);
 
     // The sum starts from half an LSB, so its top bits are the rounded code.
     wire use_pair = !frame_cal && pair_now < 4'd7;
@@ -153,6 +158,7 @@ module cyc_digital (
     // 13 + 10 quotient bits, in about 800 cycles. The engine's jump takes the place of W in the same
     // shift-and-add multiplier, for 24 bits of a radix fraction instead of 16 of a trim word. A request
     // that comes during a rebuild is held until it ends, and a trim change during a calibration waits for it.
+    // A new rebuild also waits until the last one's weights are in use.
     localparam logic [3:0] IDLE = 4'd0, W_SUM = 4'd1, W_MULTIPLY = 4'd2, W_ACCUMULATE = 4'd3, W_DIVIDE = 4'd4,
                            E_COLLECT = 4'd8, E_MULTIPLY = 4'd9, E_DIFFERENCE = 4'd10, E_ACCUMULATE = 4'd11,
                            E_UPDATE = 4'd12, E_ROUND_A = 4'd13, E_ROUND_B = 4'd14;
@@ -168,8 +174,8 @@ module cyc_digital (
     logic [WEIGHT_BITS-1:0]  quotient;
 
     logic             start_q, start_pending;
-    logic [3:0][19:0] store;
-    logic [3:0]       have;
+    logic [1:0]       forcing;
+    logic [7:0]       taken;
     logic [23:0]      fraction_a, fraction_b;
     logic [9:0]       update;
     logic [4:0]       index;
@@ -183,44 +189,41 @@ module cyc_digital (
     wire [23:0] step_fraction = index[0] ? fraction_b : fraction_a;
     wire        multiply_bit = engine_busy ? step_fraction[count] : trim_word[count[3:0]];
 
-    // calibration slots: 0 bit 1 forced 1, 1 bit 1 forced 0, 2 bit 2 forced 1, 3 bit 2 forced 0
-    wire [1:0] slot = {tag[1], ~tag[0]};
+    // Forcings in turn: 0 bit 1 forced 1, 1 bit 1 forced 0, 2 bit 2 forced 1, 3 bit 2 forced 0. A frame
+    // counts when it carries the present forcing and its forced bit took the forced value, so the frame
+    // that is already on its way when the pins change is dropped.
     wire       forced_bit = tag[1] ? cal_bits[18] : cal_bits[19];
-    wire       accept = complete && tag[2] && forced_bit == tag[0];
-    wire [3:0] have_next = have | (accept ? 4'b1 << slot : 4'b0);
+    wire       accept = complete && tag[2] && tag[1:0] == {forcing[1], ~forcing[0]} && forced_bit == tag[0];
+    wire       forcing_done = accept && &taken;
+    wire [1:0] forcing_next = forcing + 2'(forcing_done);
 
-    logic [1:0] missing;
-    always_comb begin
-        missing = 2'd3;
-        for (int candidate = 3; candidate >= 0; candidate--)
-            if (!have_next[candidate]) missing = 2'(candidate);
-    end
+    // Count differences, ones of the forced-1 frames less ones of the forced-0 frames, for D2 .. D20 of
+    // bit 1 and D3 .. D20 of bit 2. The forced decision's own count is always 256, and bit 2's jump leaves
+    // out D1.
+    logic [20:2][COUNT_BITS-1:0] count_one;
+    logic [20:3][COUNT_BITS-1:0] count_two;
 
-    // Horner's rule over the differences of the two frames of one bit
-    wire        second = update[0];
-    wire [19:0] ones = store[{second, 1'b0}];
-    wire [19:0] zeros = store[{second, 1'b1}];
-    wire        counted = index > 5'd1 || !second;
-    wire        one_bit = ones[5'd20 - index];
-    wire        zero_bit = zeros[5'd20 - index];
-    wire        last_index = index == 5'd20;
+    // one up or down per decision, as a ripple of toggles
+    function automatic logic [COUNT_BITS-1:0] stepped(input logic [COUNT_BITS-1:0] tally, input logic enable,
+                                                      input logic down);
+        for (int column = 0; column < COUNT_BITS; column++) begin
+            stepped[column] = tally[column] ^ enable;
+            enable = enable & (tally[column] ^ down);
+        end
+    endfunction
 
-    // The last difference also carries the update's -1 LSB and its rounding, 2^-24 (2^19 - 2^24), so the
-    // update is r -= jump >>> 20.
-    localparam logic signed [VALUE_BITS:0] ONE = (VALUE_BITS + 1)'(1) << 24;
-    localparam logic signed [VALUE_BITS:0] OFFSET = ((VALUE_BITS + 1)'(1) << 19) - ONE;
+    // Horner's rule over the count differences of one bit
+    wire                         second = update[0];
+    wire [20:1][COUNT_BITS-1:0]  counts_one = {count_one, COUNT_BITS'(256)};
+    wire [20:1][COUNT_BITS-1:0]  counts_two = {count_two, COUNT_BITS'(256), COUNT_BITS'(0)};
+    wire [COUNT_BITS-1:0]        difference = second ? counts_two[index] : counts_one[index];
+    wire                         last_index = index == 5'd20;
 
-    logic signed [VALUE_BITS:0] step_term;
-    always_comb
-        case ({last_index, counted && one_bit != zero_bit, one_bit})
-            3'b010:  step_term = -ONE;
-            3'b011:  step_term = ONE;
-            3'b100,
-            3'b101:  step_term = OFFSET;
-            3'b110:  step_term = OFFSET - ONE;
-            3'b111:  step_term = OFFSET + ONE;
-            default: step_term = '0;
-        endcase
+    // A count is 2^8 times a mean difference, so it enters at 2^(24 - 8). The last one also carries the
+    // update's -1 LSB and its rounding, 2^-24 (2^19 - 2^24) or -248 counts, so the update is r -= jump >>> 20.
+    wire signed [COUNT_BITS:0]  step_count = $signed({difference[COUNT_BITS-1], difference})
+                                           - (last_index ? 11'sd248 : 11'sd0);
+    wire signed [VALUE_BITS:0]  step_term = {{(VALUE_BITS - COUNT_BITS - 16){step_count[COUNT_BITS]}}, step_count, 16'b0};
 
     // one adder for every step
     wire [23:0] chosen_fraction = state == E_ROUND_B || (state == E_UPDATE && second) ? fraction_b : fraction_a;
@@ -281,6 +284,7 @@ module cyc_digital (
             weight_pass   <= 1'b0;
             weights_stale <= 1'b1;
             weights_ready <= 1'b0;
+            fresh         <= 1'b0;
             position      <= 4'd0;
             snap_a        <= 16'd0;
             snap_b        <= 16'd0;
@@ -288,10 +292,14 @@ module cyc_digital (
             quotient      <= '0;
             weight_a      <= '0;
             weight_b      <= '0;
+            built_a       <= '0;
+            built_b       <= '0;
             start_q       <= 1'b0;
             start_pending <= 1'b0;
-            store         <= '0;
-            have          <= 4'b0;
+            forcing       <= 2'd0;
+            taken         <= 8'd0;
+            count_one     <= '0;
+            count_two     <= '0;
             fraction_a    <= NOMINAL;
             fraction_b    <= NOMINAL;
             update        <= 10'd0;
@@ -309,20 +317,32 @@ module cyc_digital (
                 cal_done      <= 1'b0;
             end
 
+            if (fresh && between_frames) begin
+                weight_a      <= built_a;
+                weight_b      <= built_b;
+                weights_ready <= 1'b1;
+                fresh         <= 1'b0;
+            end
+
             case (state)
                 IDLE:
                     if (rebuild) begin
-                        weights_stale <= 1'b0;
-                        snap_a        <= trim_a;
-                        snap_b        <= trim_b;
-                        value         <= VALUE_BITS'(1) << 16;
-                        running_sum   <= '0;
-                        position      <= 4'd13;
-                        weight_pass   <= 1'b0;
-                        state         <= W_SUM;
+                        if (!fresh) begin
+                            weights_stale <= 1'b0;
+                            snap_a        <= trim_a;
+                            snap_b        <= trim_b;
+                            value         <= VALUE_BITS'(1) << 16;
+                            running_sum   <= '0;
+                            position      <= 4'd13;
+                            weight_pass   <= 1'b0;
+                            state         <= W_SUM;
+                        end
                     end else if (start_pending || start_edge) begin
                         start_pending <= 1'b0;
-                        have          <= 4'b0;
+                        forcing       <= 2'd0;
+                        taken         <= 8'd0;
+                        count_one     <= '0;
+                        count_two     <= '0;
                         state         <= E_COLLECT;
                     end
 
@@ -366,14 +386,14 @@ module cyc_digital (
                     if (count == 5'(WEIGHT_BITS - 1)) begin
                         for (int entry = 0; entry < 7; entry++)
                             if (position[3:1] == 3'(entry)) begin
-                                if (position[0]) weight_b[entry] <= quotient_next & weight_mask(2 * entry + 1);
-                                else weight_a[entry] <= quotient_next & weight_mask(2 * entry);
+                                if (position[0]) built_b[entry] <= quotient_next & weight_mask(2 * entry + 1);
+                                else built_a[entry] <= quotient_next & weight_mask(2 * entry);
                             end
                         partial <= '0;
                         count   <= 5'd0;
                         if (position == 4'd0) begin
-                            weights_ready <= 1'b1;
-                            state         <= IDLE;
+                            fresh <= 1'b1;
+                            state <= IDLE;
                         end else begin
                             state <= W_MULTIPLY;
                         end
@@ -384,9 +404,15 @@ module cyc_digital (
                 // where the sequencer takes them for the next frame.
                 E_COLLECT:
                     if (complete) begin
-                        if (accept) store[slot] <= cal_bits;
-                        have <= have_next;
-                        if (&have_next) begin
+                        if (accept) begin
+                            for (int decision = 2; decision <= 20; decision++)
+                                if (!tag[1]) count_one[decision] <= stepped(count_one[decision], cal_bits[20 - decision], !tag[0]);
+                            for (int decision = 3; decision <= 20; decision++)
+                                if (tag[1]) count_two[decision] <= stepped(count_two[decision], cal_bits[20 - decision], !tag[0]);
+                            taken   <= taken + 8'd1;
+                            forcing <= forcing_next;
+                        end
+                        if (forcing_done && &forcing) begin
                             {cal, force_sel, force_val} <= 3'b000;
                             fraction_a <= NOMINAL;
                             fraction_b <= NOMINAL;
@@ -396,7 +422,7 @@ module cyc_digital (
                             partial    <= '0;
                             state      <= E_DIFFERENCE;
                         end else begin
-                            {cal, force_sel, force_val} <= {1'b1, missing[1], ~missing[0]};
+                            {cal, force_sel, force_val} <= {1'b1, forcing_next[1], ~forcing_next[0]};
                         end
                     end
 

@@ -5,6 +5,7 @@ import os
 import random
 
 import cocotb
+import numpy
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, Edge, FallingEdge, First, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
@@ -18,15 +19,57 @@ NORMAL_CYCLES = 8
 CAL_CYCLES = 11
 # The code weights are rebuilt within about 800 cycles of reset or a trim change.
 WEIGHT_CYCLES = 1000
+# 1,024 accepted frames and the few dropped where the forcing changes
+COLLECT_CYCLES = 4 * engine.FRAMES_PER_FORCING * CAL_CYCLES + 2000
 # 1,024 updates of about 480 cycles each
 ENGINE_CYCLES = 600_000
 QUIET_CYCLES = 3000
+# Normal frames after a calibration run through the rebuild of the words set during it and eight more.
+# Each change comes after the last rebuild ends and one cycle later in the 8-cycle frame than the one
+# before, so the rebuilds end at every pair of a frame.
+CHANGE_CYCLES = tuple(1000 + 1001 * change for change in range(8))
+STREAM_CYCLES = CHANGE_CYCLES[-1] + 1200
 
 # Two stages at slightly different Cs/Cf, so both radices are off 1.9 and differ.
 STAGE_A = stage.Stage(ratio=0.897)
 STAGE_B = stage.Stage(ratio=0.9025)
 RADIX_A = stage.equivalent_radix(STAGE_A, STAGE_B)
 RADIX_B = stage.equivalent_radix(STAGE_B, STAGE_A)
+# Residue noise of 2 mV makes nearly every calibration frame differ from the others.
+NOISE = 2e-3
+CAL_SEED = 23
+
+
+def noisy_frames(stage_a, stage_b, noise=NOISE, seed=CAL_SEED):
+    """FRAMES_PER_FORCING distinct frames of each forcing from the stages with residue noise."""
+    stage_a, stage_b = (stage.TermStage(alpha=item.alpha, beta=item.beta, delta=item.delta, noise=noise)
+                        for item in (stage_a, stage_b))
+    rng = numpy.random.default_rng(seed)
+    frames = {}
+    for force in engine.FORCED:
+        found = {}
+        for _ in range(20 * engine.FRAMES_PER_FORCING):
+            bits = cyclic.convert(0.0, stage_a, stage_b, engine.CAL_DECISIONS, force=force, rng=rng)
+            found.setdefault(tuple(bits), bits)
+            if len(found) == engine.FRAMES_PER_FORCING:
+                break
+        else:
+            raise ValueError(f"the noisy model gave only {len(found)} distinct frames of {force}")
+        frames[force] = list(found.values())
+    return frames
+
+
+def real_calibration(frames):
+    """Floating-point radices from the mean jump over the frames, by the model's weights and update."""
+    means = {force: [sum(column) / len(found) for column in zip(*found)] for force, found in frames.items()}
+    radices = [radix.NOMINAL, radix.NOMINAL]
+    for update in range(radix.UPDATES):
+        bit = update % 2 + 1
+        weights = radix.weights(*radices, engine.CAL_DECISIONS)
+        jump = sum((one - zero) * weight for one, zero, weight
+                   in list(zip(means[(bit, 1)], means[(bit, 0)], weights))[bit - 1:])
+        radices[bit - 1] = min(max(radices[bit - 1] - radix.STEP * (jump - 1.0), 1.0), radix.TOP)
+    return tuple(radices)
 
 
 class Converter:
@@ -36,8 +79,10 @@ class Converter:
     def __init__(self, dut, report, seed, stages=None, forced=None):
         self.dut, self.report = dut, report
         self.stages = stages or (STAGE_A, STAGE_B)
-        # decisions of each forcing's calibration frames, in place of the stages' own conversions
+        # Each forcing's calibration frames are taken in turn, in place of the stages' own conversions,
+        # and again from the first once all are used.
         self.forced = forced or {}
+        self.used = {force: 0 for force in self.forced}
         self.random = random.Random(seed)
         self.inputs = []
         self.stuck = None
@@ -48,9 +93,15 @@ class Converter:
         self.edge = 0
         self.next_track = None
         self.dout_a, self.dout_b, self.soc = {}, {}, {}
-        # frames that track before this edge come out while the code weights are rebuilt, and only
-        # their raw words are checked
-        self.code_from = 0
+        # Trim words in the order they were set. A code may come from the words of its last code or
+        # from later ones, never from earlier ones.
+        self.words = [(int(dut.trim_a.value), int(dut.trim_b.value))]
+        self.in_use = 0
+        self.weights = {}
+
+    def set_words(self, words):
+        self.dut.trim_a.value, self.dut.trim_b.value = words
+        self.words.append(tuple(words))
 
     def junk(self):
         return self.random.randint(0, 1)
@@ -60,11 +111,14 @@ class Converter:
         decisions = 20 if cal else 14
         force = (select + 1, value) if cal else None
         vin = 0.0 if cal else (self.inputs.pop(0) if self.inputs else self.random.uniform(-0.47, 0.47))
-        bits = self.forced[force] if force in self.forced else cyclic.convert(vin, *self.stages, decisions, force=force)
+        if force in self.forced:
+            bits = self.forced[force][self.used[force] % len(self.forced[force])]
+            self.used[force] += 1
+        else:
+            bits = cyclic.convert(vin, *self.stages, decisions, force=force)
         if self.stuck is not None:
             bits = [self.stuck] * decisions
-        frame = {"track": edge, "cal": cal, "force": force, "vin": vin, "bits": bits,
-                 "trim": (int(self.dut.trim_a.value), int(self.dut.trim_b.value))}
+        frame = {"track": edge, "cal": cal, "force": force, "vin": vin, "bits": bits}
         for pair in range(1, decisions // 2 + 1):
             self.dout_a[edge + pair] = bits[2 * pair - 2]
             self.dout_b[edge + 1 + pair] = bits[2 * pair - 1]
@@ -109,16 +163,28 @@ class Converter:
         self.report.normal += 1
         if self.stuck is None and all(bit == bits[0] for bit in bits):
             self.report.uniform.add(bits[0])
-        if frame["track"] < self.code_from:
-            return
-        trim_a, trim_b = frame["trim"]
         code, over = int(self.dut.code.value), int(self.dut.over_range.value)
-        fixed = engine.output_code(bits, engine.code_weights(trim_a, trim_b))
-        if (code, over) != (fixed[0], int(fixed[1])):
-            self.report.fail(f"code {code}, over_range {over} against {fixed} for {frame['vin']:+.4f} V")
+        matches = [index for index in range(self.in_use, len(self.words)) if (code, over) == self.fixed_code(bits, index)]
+        if not matches:
+            self.report.fail(f"code {code}, over_range {over} for {frame['vin']:+.4f} V is from none of the trim words "
+                             f"{self.words[self.in_use:]}, which is mixed or stale weights")
+            return
+        self.in_use = matches[0]
+        trim_a, trim_b = self.words[self.in_use]
         real = radix.output_code(bits, radix.word_radix(trim_a), radix.word_radix(trim_b))
         if abs(code - real[0]) > 1 or over != int(real[1]):
             self.report.fail(f"code {code} is off the floating-point code {real[0]} for {frame['vin']:+.4f} V")
+
+    def fixed_code(self, bits, index):
+        words = self.words[index]
+        if words not in self.weights:
+            self.weights[words] = engine.code_weights(*words)
+        code, over = engine.output_code(bits, self.weights[words])
+        return code, int(over)
+
+    def check_newest(self, when):
+        if self.in_use != len(self.words) - 1:
+            self.report.fail(f"the codes {when} never came from the newest trim words {self.words[-1]}")
 
 
 class Report:
@@ -170,19 +236,23 @@ async def stays_low(dut, signal, cycles):
     return not isinstance(won, RisingEdge)
 
 
-async def convert_inputs(dut, converter, report, cases, when, count=12):
-    """Once the weights are rebuilt, count random inputs as normal frames, each of which must come out."""
-    await ClockCycles(dut.clk, WEIGHT_CYCLES)
-    before = report.normal
+async def stream_with_new_words(dut, converter, report, changes, when):
+    """Normal frames of random inputs, with the trim words changed under them. Every frame must come out,
+    and its code must come from one whole set of weights."""
+    before, latched = report.normal, len(converter.frames)
     converter.running = True
-    converter.inputs = [cases.uniform(-0.5, 0.5) for _ in range(count)]
     runner = cocotb.start_soon(converter.run())
-    while converter.inputs:
-        await RisingEdge(dut.clk)
+    cycle = 0
+    for when_changed, words in zip(CHANGE_CYCLES, changes):
+        await ClockCycles(dut.clk, when_changed - cycle)
+        converter.set_words(words)
+        cycle = when_changed
+    await ClockCycles(dut.clk, STREAM_CYCLES - cycle)
     converter.running = False
     await runner
-    if report.normal - before < count:
-        report.fail(f"only {report.normal - before} normal frames came out {when}")
+    if report.normal - before != len(converter.frames) - latched:
+        report.fail(f"{len(converter.frames) - latched} normal frames went in {when} and {report.normal - before} came out")
+    converter.check_newest(when)
 
 
 @cocotb.test()
@@ -196,7 +266,8 @@ async def cyc_digital_bench(dut):
     await ClockCycles(dut.clk, WEIGHT_CYCLES)
 
     # normal frames, with inputs past both ends of the range for all-ones and all-zeros words
-    converter = Converter(dut, report, seed=7)
+    frames = noisy_frames(STAGE_A, STAGE_B)
+    converter = Converter(dut, report, seed=7, forced=frames)
     cocotb.start_soon(watch_pins(dut, converter, report))
     cases = random.Random(11)
     converter.inputs = [0.7, -0.7, 0.5, -0.5, 0.499, -0.499, 0.0] + [cases.uniform(-0.5, 0.5) for _ in range(40)]
@@ -208,52 +279,64 @@ async def cyc_digital_bench(dut):
 
     # One calibration carries the engine's three hazards. The trim words change a few cycles before the
     # request, so that it comes during a weight rebuild (the rebuild and the engine share one unit, and
-    # the request must wait for it rather than be lost), and in the middle of a normal frame. The words
-    # change back while the engine runs, which must wait for the engine. A second calibration would
-    # double the bench's time, because each one runs all 1,024 updates.
+    # the request must wait for it rather than be lost), and in the middle of a normal frame. The codes
+    # of the normal frames under the rebuild must keep the old words. The words change back while the
+    # engine runs, which must wait for the engine. A second calibration would double the bench's time,
+    # because each one runs all 1,024 updates.
     while (converter.edge - converter.frames[-1]["track"]) != 2 or converter.frames[-1]["cal"]:
         await RisingEdge(dut.clk)
-    dut.trim_a.value, dut.trim_b.value = trim_b, trim_a
-    converter.code_from = converter.edge + WEIGHT_CYCLES
+    converter.set_words((trim_b, trim_a))
     await ClockCycles(dut.clk, 2)
     await FallingEdge(dut.clk)
+    requested = get_sim_time(unit="ns")
     await pulse_cal_start(dut)
     for _ in range(QUIET_CYCLES):
-        if converter.frames and any(f["cal"] for f in converter.frames) and not converter.frames[-1]["cal"]:
+        if any(frame["cal"] for frame in converter.frames):
             break
         await RisingEdge(dut.clk)
     else:
         report.fail("the request made during a weight rebuild in a normal frame was lost")
-    forcings = {frame["force"] for frame in converter.frames if frame["cal"]}
-    if forcings != set(engine.FORCED):
-        report.fail(f"the calibration frames had the forcings {sorted(forcings)}")
+    for _ in range(COLLECT_CYCLES):
+        if any(frame["cal"] for frame in converter.frames) and not converter.frames[-1]["cal"]:
+            break
+        await RisingEdge(dut.clk)
+    else:
+        report.fail(f"the engine asked for calibration frames for more than {COLLECT_CYCLES} cycles")
+    forcings = [frame["force"] for frame in converter.frames if frame["cal"]]
+    runs = [force for index, force in enumerate(forcings) if index == 0 or force != forcings[index - 1]]
+    if runs != list(engine.FORCED):
+        report.fail(f"the calibration frames had the forcings {runs} in turn")
+    short = {force: count for force, count in converter.used.items() if count < engine.FRAMES_PER_FORCING}
+    if short:
+        report.fail(f"the engine asked for too few frames of these forcings: {short}")
     converter.running = False
     await runner
+    converter.check_newest("before the calibration frames")
     await ClockCycles(dut.clk, 100)
     if int(dut.cal_done.value):
         report.fail("cal_done rose within 100 cycles of the last calibration frame")
-    dut.trim_a.value, dut.trim_b.value = trim_a, trim_b
+    converter.set_words((trim_a, trim_b))
     # a bound in simulated time, so that no Python wakes on each of the engine's cycles
     won = await First(RisingEdge(dut.cal_done), Timer(ENGINE_CYCLES * PERIOD_NS, unit="ns"))
     if not isinstance(won, RisingEdge):
         report.fail(f"cal_done did not rise within {ENGINE_CYCLES} cycles")
-    frames = cyclic.calibration_frames(STAGE_A, STAGE_B)
+    cycles = round((get_sim_time(unit="ns") - requested) / PERIOD_NS)
     fixed_a, fixed_b = engine.calibrate(frames)
-    real_a, real_b = radix.calibrate(frames)
+    real_a, real_b = real_calibration(frames)
     words = (int(dut.ra_a.value), int(dut.ra_b.value))
     dut._log.info(f"ra_a {words[0]} ra_b {words[1]}, model {radix.trim_word(real_a)} {radix.trim_word(real_b)}, "
-                  f"stages {trim_a} {trim_b}")
+                  f"stages {trim_a} {trim_b}, cal_start to cal_done {cycles} cycles")
     if words != (engine.trim_word(fixed_a), engine.trim_word(fixed_b)):
         report.fail(f"trim words {words} against the bit-accurate model's "
                     f"{(engine.trim_word(fixed_a), engine.trim_word(fixed_b))}")
     if abs(words[0] - radix.trim_word(real_a)) > 1 or abs(words[1] - radix.trim_word(real_b)) > 1:
         report.fail(f"trim words {words} are off the floating-point calibration")
-    if abs(words[0] - trim_a) > 2 or abs(words[1] - trim_b) > 2:
-        report.fail(f"trim words {words} are off the stages' radices ({trim_a}, {trim_b})")
 
-    # codes with the measured trim words
-    dut.trim_a.value, dut.trim_b.value = words
-    await convert_inputs(dut, converter, report, cases, "with the measured trim words")
+    # Codes through nine rebuilds, the last to the measured words. The words in between go back and forth
+    # between radices near 1.9 and near 1.7, so that a code from a mix of two sets misses both.
+    changes = [(trim_b + 100 * change, trim_a - 100 * change) if change % 2 else (45000 + 100 * change, 47000 - 100 * change)
+               for change in range(1, 8)] + [words]
+    await stream_with_new_words(dut, converter, report, changes, "after the calibration")
 
     # no code stream: a new request clears cal_done, which then stays low
     await pulse_cal_start(dut)
