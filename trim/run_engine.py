@@ -5,6 +5,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import engine  # noqa: E402
+
 SOURCE = ROOT / "rtl" / "cyc_digital.sv"
 TESTS = ROOT / "tests" / "rtl"
 
@@ -14,13 +18,15 @@ class EngineError(Exception):
 
 
 def calibrate(frames, start_words, place, seed=1):
-    """Trim words that cyc_digital measures from frames {(bit, value): decisions}, starting from start_words."""
+    """Trim words that cyc_digital measures from frames {(bit, value): [256 frames of 20 decisions]},
+    starting from start_words."""
     from cocotb_tools.runner import get_runner
 
+    engine.check_frames(frames)
     place = Path(place)
     place.mkdir(parents=True, exist_ok=True)
     job, result = place / "job.json", place / "result.json"
-    job.write_text(json.dumps({"frames": [{"force": list(force), "bits": bits} for force, bits in frames.items()],
+    job.write_text(json.dumps({"frames": [{"force": list(force), "frames": found} for force, found in frames.items()],
                                "start_words": list(start_words), "seed": seed}))
     result.unlink(missing_ok=True)
     runner = get_runner("icarus")
@@ -35,4 +41,6 @@ def calibrate(frames, start_words, place, seed=1):
     found = json.loads(result.read_text())
     if not found["done"]:
         raise EngineError(f"cal_done never rose; the frames seen had the forcings {found['forcings']}")
+    if found["short"]:
+        raise EngineError(f"the engine finished on fewer than {engine.FRAMES_PER_FORCING} frames of {found['short']}")
     return tuple(found["words"])

@@ -6,15 +6,18 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, First, RisingEdge
+from cocotb.triggers import ClockCycles, First, FallingEdge, RisingEdge
+from cocotb.utils import get_sim_time
 
-from cyc_digital_bench import ENGINE_CYCLES, PERIOD_NS, WEIGHT_CYCLES, Converter, Report, pulse_cal_start, reset
+from cyc_digital_bench import (COLLECT_CYCLES, ENGINE_CYCLES, PERIOD_NS, WEIGHT_CYCLES, Converter, Report,
+                               pulse_cal_start, reset)
+from model import engine
 
 
 @cocotb.test()
 async def calibrate(dut):
     job = json.loads(Path(os.environ["TRIM_JOB"]).read_text())
-    forced = {tuple(frame["force"]): frame["bits"] for frame in job["frames"]}
+    forced = {tuple(item["force"]): item["frames"] for item in job["frames"]}
     report = Report(dut._log)
     cocotb.start_soon(Clock(dut.clk, PERIOD_NS, unit="ns").start(start_high=False))
     dut.trim_a.value, dut.trim_b.value = job["start_words"]
@@ -25,8 +28,12 @@ async def calibrate(dut):
     converter = Converter(dut, report, seed=job["seed"], forced=forced)
     runner = cocotb.start_soon(converter.run())
     await ClockCycles(dut.clk, 20)
+    await FallingEdge(dut.clk)
+    requested = get_sim_time(unit="ns")
     await pulse_cal_start(dut)
-    while not (any(frame["cal"] for frame in converter.frames) and not converter.frames[-1]["cal"]):
+    for _ in range(COLLECT_CYCLES):
+        if any(frame["cal"] for frame in converter.frames) and not converter.frames[-1]["cal"]:
+            break
         await RisingEdge(dut.clk)
     converter.running = False
     await runner
@@ -34,6 +41,8 @@ async def calibrate(dut):
     won = await First(RisingEdge(dut.cal_done), ClockCycles(dut.clk, ENGINE_CYCLES))
     done = isinstance(won, RisingEdge)
     forcings = sorted({frame["force"] for frame in converter.frames if frame["cal"]})
+    short = [force for force, count in converter.used.items() if count < engine.FRAMES_PER_FORCING]
     result = {"done": done, "words": [int(dut.ra_a.value), int(dut.ra_b.value)] if done else None,
-              "forcings": forcings, "failures": report.failures[:20]}
+              "cycles": round((get_sim_time(unit="ns") - requested) / PERIOD_NS) if done else None,
+              "forcings": forcings, "short": short, "failures": report.failures[:20]}
     Path(os.environ["TRIM_RESULT"]).write_text(json.dumps(result, indent=1))
