@@ -180,8 +180,9 @@ xck_b_buf CK_B ck_src VDD 0 sg13g2_buf_4
 .options reltol=1e-4 klu
 
 .control
-* The held residue of a case is the charge on the loading stage's capacitors, read after its input
-* switches open and before its AM closes, as a voltage: (18 (cs - sum) + 20 (cf - sum)) / 38 a side.
+* The held residue of a case is the charge on the loading stage's capacitors as a voltage,
+* (18 (cs - sum) + 20 (cf - sum)) / 38 a side. It is read 0.5 ns after the loading stage's summing-node
+* switches open, before its input switches open and leave their channel charge on the floating plates.
 * Entries 0 to 7 are the cases into stage B, 8 to 15 those through the selector into stage A.
 save v(xnext.cs_p) v(xnext.cf_p) v(next_sum_p) v(xnext.cs_n) v(xnext.cf_n) v(next_sum_n)
 save v(xnext_b.cs_p) v(xnext_b.cf_p) v(next_b_sum_p) v(xnext_b.cs_n) v(xnext_b.cf_n) v(next_b_sum_n)
@@ -195,7 +196,7 @@ let load = 0
 foreach next next next_b
   let k = 0
   while k < cases
-    let at = (warmup + k + 1) * period + (lead + close) / 2
+    let at = (warmup + k + 1) * period + lead - 0.2n
     let cs_p = 1e3
     let cf_p = 1e3
     let sum_p = 1e3
@@ -227,7 +228,7 @@ let load = 0
 foreach next next next_b
   let k = 0
   while k < cases
-    let at = (warmup + k + 1) * period + (lead + close) / 2
+    let at = (warmup + k + 1) * period + lead - 0.2n
     let cs_p = 1e3
     let cf_p = 1e3
     let sum_p = 1e3

@@ -59,19 +59,6 @@ def noisy_frames(stage_a, stage_b, noise=NOISE, seed=CAL_SEED):
     return frames
 
 
-def real_calibration(frames):
-    """Floating-point radices from the mean jump over the frames, by the model's weights and update."""
-    means = {force: [sum(column) / len(found) for column in zip(*found)] for force, found in frames.items()}
-    radices = [radix.NOMINAL, radix.NOMINAL]
-    for update in range(radix.UPDATES):
-        bit = update % 2 + 1
-        weights = radix.weights(*radices, engine.CAL_DECISIONS)
-        jump = sum((one - zero) * weight for one, zero, weight
-                   in list(zip(means[(bit, 1)], means[(bit, 0)], weights))[bit - 1:])
-        radices[bit - 1] = min(max(radices[bit - 1] - radix.STEP * (jump - 1.0), 1.0), radix.TOP)
-    return tuple(radices)
-
-
 class Converter:
     """The sequencer and both stages: it latches CAL, FORCE_SEL and FORCE_VAL on the edge that starts a
     frame's tracking and drives DOUT_A, DOUT_B and SOC with the frame's decisions."""
@@ -322,7 +309,7 @@ async def cyc_digital_bench(dut):
         report.fail(f"cal_done did not rise within {ENGINE_CYCLES} cycles")
     cycles = round((get_sim_time(unit="ns") - requested) / PERIOD_NS)
     fixed_a, fixed_b = engine.calibrate(frames)
-    real_a, real_b = real_calibration(frames)
+    real_a, real_b = radix.calibrate(frames)
     words = (int(dut.ra_a.value), int(dut.ra_b.value))
     dut._log.info(f"ra_a {words[0]} ra_b {words[1]}, model {radix.trim_word(real_a)} {radix.trim_word(real_b)}, "
                   f"stages {trim_a} {trim_b}, cal_start to cal_done {cycles} cycles")
