@@ -222,3 +222,15 @@ settle_fast now starts the same way, with six warm-up cycles of 125 ns in place 
 ## Clock breakpoints that no longer buy accuracy (adc_trim)
 
 The trim bench put a clock corner every 50 ps through the 8 ns after the first two samplings of every frame, because on the first cut those edges carried errors of up to 126 uV referred to the input. The tolerance bench had not run the bench's present setting (trapezoidal integration with 1 fF on every node). Its run on the present stage (`signoff sim signoff/cyclic_adc.toml tolerance --corner tt`) found that setting within 29.8 uV of the reltol 1e-5 run with the breakpoints and within 24.0 uV without them, in 8.4 against 9.8 CPU-minutes. The sign-off run of commit 25b7f87, with the breakpoints left out, was stopped once three of its six trim runs had stopped with "timestep too small" at VREFP (at 15.75 us at tt, 14.38 us at ss_cold and 9.13 us at ff_hot) and had been started again. The runs that went through took 15.3 to 17.6 CPU-minutes, against 22.0 to 27.7 with the breakpoints, but none of the twelve runs of the two sign-off runs before had stopped with them, so the bench keeps them. trtol 20 stopped with "timestep too small" at VREFP at 6.88 us. chgtol 1e-13 took 4% off a copy of the same deck but misplaced SOC in the calibration frame, and in seq_timing it gave 1,420 errors, because it loosens the time step on the small charges of the logic's nodes. seq_timing on undamped trapezoidal integration with 1 fF on every node moved its non-overlap from 2.089 to 2.418 ns at tt, so it keeps its damped trapezoidal integration without cshunt.
+
+## Held charge read after the input switches (model)
+
+The model's radix agreed with the transistors' major-carry jumps within 0.025 % at tt but 0.087 % at ff_hot, and its drift from 27 C to 85 C at tt was 566 ppm against the transistors' 214. The block runs read each held charge 1.95 ns after the loading stage's summing-node switches opened, when its input switches had opened too. Their channel charge then sat on the floating bottom plates and raised the reading with the signal, by 0.235 % at ss_cold, 0.367 % at tt and 0.503 % at ff_hot against the output driven 1 ns earlier. The stage under test, fed from 1 kOhm, was raised by another amount, and the input gain is the ratio of the two readings, so the model's radix took up their difference, which moves with corner and temperature. Both block decks now read 0.5 ns after the summing-node switches open, before the input switches. The worst stage's agreement became 0.013 %, 0.010 % and 0.005 % at tt, ss_cold and ff_hot (the model bench's decks against adc_trim's radices of the CI run of commit eeda49d, and adc_trim at ff_hot gave 0.0048 %), and the model's drift at tt to 85 C became 183 and 201 ppm against the transistors' 217 and 211. Closing the reference switches 1.6 ns after the amplify switches in place of 5 ns moved the input gain by less than 1e-6, so the phases' timing is not a cause. settle read its held charge at the same instant. It compares each case with a reference run read at the same instant, so most of the error cancelled, but its worst case at tt fell from 29.9 to 21.5 uV when it too read before the input switches.
+
+## Second settle path loading the first (settle bench)
+
+The settle bench gained a second stage under test that drives the input selector's TR path into a loading stage and comparator A, as stage B does in the converter. Run from the same references and the same kit buffers as the first path, it moved the first path's worst case at tt from 14.8 to 12.0 uV, because each buffer now drove two stages' switches with slower edges and each reference carried two stages' kicks. The second path now has references and drivers of its own, from the same PWL and PULSE sources, and the first path read 13.5 uV, within the 2.3 uV that the bench's tolerance study allows.
+
+## Code from two sets of weights (cyc_digital)
+
+The first double-buffered cyc_digital copied the rebuilt weights on the edge where the rebuild ended, which could fall inside a frame, so that frame's code summed some bits with the old weights and the rest with the new. The logic bench with three trim changes passed it. The copy now waits for the edge between two frames, and the bench makes nine changes whose rebuilds end at every pair position of a frame. A copy at any edge then gave 5 failures, and no double buffer at all 60.
