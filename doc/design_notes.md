@@ -233,4 +233,4 @@ The settle bench gained a second stage under test that drives the input selector
 
 ## Code from two sets of weights (cyc_digital)
 
-The first double-buffered cyc_digital copied the rebuilt weights on the edge where the rebuild ended, which could fall inside a frame, so that frame's code summed some bits with the old weights and the rest with the new. The logic bench with three trim changes passed it. The copy now waits for the edge between two frames, and the bench makes nine changes whose rebuilds end at every pair position of a frame. A copy at any edge then gave 5 failures, and no double buffer at all 60.
+The first double-buffered cyc_digital copied the rebuilt weights on the edge where the rebuild ended, which could fall inside a frame, so that frame's code summed some bits with the old weights and the rest with the new. The logic bench with three trim changes passed it. The copy now waits for the edge between two frames, and the bench makes nine changes whose rebuilds end at every pair position of a frame. On scratch copies of the logic, the bench then gave 5 failures for a copy at any edge and 60 for no double buffer at all.
