@@ -36,20 +36,28 @@ xw_t9 t9 VSS cparasitic c=3f
 xw_t12 t12 VSS cparasitic c=3f
 xw_t13 t13 VSS cparasitic c=3f
 
-* reset, asynchronous; the release can cut one mux or reference pulse short, in a frame that SOC never marks
-xrstinv rsti RST_N VDD VSS sg13g2_inv_1
+* reset synchroniser
+* RST_N asserts the reset at once, but its release is taken on the fall of t12, the tap that clocks
+* the counter and p01. Every flop then leaves reset about 120 ns from its next clock edge, with every
+* latch that has a reset shut (ga closes one gate after t12n), whatever the phase of RST_N. A
+* metastable synchroniser has those 120 ns to settle, so one flop is enough. Q_N gives the
+* active-high reset without an inverter.
+xsync rstn rsti t12n RST_N RST_N VDD VSS sg13g2_dfrbp_1
 
 * frame counter, a 4-bit LFSR (x^4 + x^3 + 1) stepped at t12 after each rising edge
 * A normal frame runs 13 10 5 11 7 15 14 12, a calibration frame 9 3 6 before those. State 12 is
 * the last cycle (trk), and it loads 13 or 9. Bits 0, 2 and 3 are stored inverted, so reset gives 13.
-xs0 s0n s0 t12 s0d RST_N VDD VSS sg13g2_dfrbp_1
-xs1 s1 t12 s0 RST_N VDD VSS sg13g2_dfrbpq_1
-xs2 s2n t12 s2d RST_N VDD VSS sg13g2_dfrbpq_1
-xs3 s3n t12 s2n RST_N VDD VSS sg13g2_dfrbpq_1
+* trk decodes feed, s1 and s0, so it also fires in state 0, where the LFSR would stick, and loads 5
+* or 1. The other unused states run 8 1 2 4 into 9, so any state is back in sequence within four
+* cycles. The nor3 is two devices fewer than a full decode.
+xs0 s0n s0 t12 s0d rstn VDD VSS sg13g2_dfrbp_1
+xs1 s1 t12 s0 rstn VDD VSS sg13g2_dfrbpq_1
+xs2 s2n t12 s2d rstn VDD VSS sg13g2_dfrbpq_1
+xs3 s3n t12 s2n rstn VDD VSS sg13g2_dfrbpq_1
 xfeed feed s3n s2n VDD VSS sg13g2_xor2_1
 xs0d s0d feed trk VDD VSS sg13g2_nor2_1
 xs2d s2d trk calrn s1 VDD VSS sg13g2_a21oi_1
-xtrk trk s3n s2n s1 s0 VDD VSS sg13g2_nor4_1
+xtrk trk feed s1 s0 VDD VSS sg13g2_nor3_1
 xw_trk trk VSS cparasitic c=3f
 
 * last two cycles (states 14 and 12)
@@ -64,14 +72,14 @@ xog og t2 t12 VDD VSS sg13g2_nor2_1
 xw_og og VSS cparasitic c=3f
 xlm m md og VDD VSS sg13g2_dlhq_1
 xw_m m VSS cparasitic c=3f
-xp01 p01 p01n t12 trk RST_N VDD VSS sg13g2_dfrbp_1
+xp01 p01 p01n t12 trk rstn VDD VSS sg13g2_dfrbp_1
 xlsoc start p01 og VDD VSS sg13g2_dlhq_1
 
 * frame inputs, taken from t9 to t12 after the rising edge that starts phase L-2 (m high, trk still low)
 * CAL is stored inverted so that the reset reads as calibration and the mux takes VCM.
 xcalp calp t9n t12 mrn trk VDD VSS sg13g2_nor4_1
 xcalin caln CAL VDD VSS sg13g2_inv_1
-xlcal calrn caln calp RST_N VDD VSS sg13g2_dlhrq_1
+xlcal calrn caln calp rstn VDD VSS sg13g2_dlhrq_1
 xcalr calr calrn VDD VSS sg13g2_inv_1
 xlfsel fsel_l FORCE_SEL calp VDD VSS sg13g2_dlhq_1
 xlfval fval_l FORCE_VAL calp VDD VSS sg13g2_dlhq_1
@@ -90,8 +98,8 @@ xga ga t9 t12n trk VDD VSS sg13g2_nor3_1
 xgb gb t9n t12 VDD VSS sg13g2_nor2_1
 xmuxa da_in QA fval_l force_a VDD VSS sg13g2_mux2_1
 xmuxb db_in QB fval_l force_b VDD VSS sg13g2_mux2_1
-xda da da_in ga RST_N VDD VSS sg13g2_dlhrq_1
-xdb db db_in gb RST_N VDD VSS sg13g2_dlhrq_1
+xda da da_in ga rstn VDD VSS sg13g2_dlhrq_1
+xdb db db_in gb rstn VDD VSS sg13g2_dlhrq_1
 xdai dan da VDD VSS sg13g2_inv_1
 xdbi dbn db VDD VSS sg13g2_inv_1
 
