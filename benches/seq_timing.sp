@@ -7,8 +7,9 @@ vdd_src VDD 0 {vdd}
 vclk clk_src 0 pwl(0 0 10n 0 10.1n {vdd} 135n {vdd} 135.1n 0 260n 0) r=10n
 xclk clk clk_src VDD 0 sg13g2_buf_4
 
-* reset released early in phase 3, which becomes phase 1 of the first frame F0 (boundaries 2 to 18)
-.param trel=416.25n
+* RST_N released in the middle of phase 2, while t12 is high. The synchroniser takes it at the fall
+* of t12 early in phase 3, which becomes phase 1 of the first frame F0 (boundaries 2 to 18).
+.param trel=347.5n
 vrst rst_src 0 pwl(0 0 {trel} 0 {trel + 0.1n} {vdd})
 xrst rst_n rst_src VDD 0 sg13g2_buf_4
 
@@ -95,8 +96,9 @@ tran 10n 7.51u
 let vh = mean(v(vdd)) / 2
 let tph = 125n
 let tfirst = 10n
-let trel = 416.25n
-* trel, nb and the frame table below follow the sources above, so change them together.
+* The levels of reset hold up to boundary nsync, the falling edge whose t12 takes the release.
+let nsync = 3
+* trel, nsync, nb and the frame table below follow the sources above, so change them together.
 let nb = 60
 
 * frames by their phase-0 boundary, with the inputs that each one holds
@@ -134,7 +136,7 @@ while k lt ns
   let unread = unread + (level lt -5)
   let db = level gt vh
   let odd = b - 2 * floor(b / 2)
-  if ts lt trel
+  if b lt nsync
     * reset: A samples VCM and amplifies on the mid level, B runs with D_B = 0
     let w_si_a[k] = 1 - odd
     let w_sr_a[k] = 1 - odd
@@ -331,6 +333,35 @@ meas tran level find v(dout_b) at=$&t59 > /dev/null
 let unread = unread + (level lt -5)
 let forced_d2 = level gt vh
 
+* SOC at every rising edge, as cyc_digital frames the decisions: high exactly at phase 2 of every
+* frame after F0, where DOUT_A carries D1
+let soc_errors = 0
+let frames_marked = 0
+let frames_expected = 0
+let b = 0
+while b lt nb
+  let tb = tfirst + tph * b
+  let want = 0
+  if b ge nsync
+    let f = 0
+    while starts[f + 1] le b
+      let f = f + 1
+    end
+    let want = (f ge 1) & (b - starts[f] eq 2)
+  end
+  let level = -10
+  meas tran level find v(soc) at=$&tb > /dev/null
+  let unread = unread + (level lt -5)
+  let high = level gt vh
+  if high ne want
+    let soc_errors = soc_errors + 1
+    echo "SOC error: rising edge at boundary $&b"
+  end
+  let frames_marked = frames_marked + (high & want)
+  let frames_expected = frames_expected + want
+  let b = b + 2
+end
+
 * frame lengths from SOC
 let soc1 = -1
 let soc2 = -1
@@ -525,11 +556,12 @@ let iavg = 1
 meas tran iavg avg i(vdd_src) from=$&t1 to=$&t2 > /dev/null
 let idd_ua = -iavg * 1e6
 
-let errors = level_errors + count_errors + dout_errors + missing + order_errors + unread
+let errors = level_errors + count_errors + dout_errors + missing + order_errors + soc_errors + unread
 let errors = errors + (forced_d1 ne 1) + (forced_d2 ne 0)
 let errors = errors + (abs(frame_cal_phases - 22) gt 0.1) + (abs(frame_normal_phases - 16) gt 0.1)
 print nonoverlap_ns sr_lead_ns ref_delay_ns face_lead_ns ck_lag_ns cross_low_v cross_high_v
 print n_nonoverlap n_lead n_ref frame_normal_phases frame_cal_phases forced_d1 forced_d2
+print frames_marked frames_expected soc_errors
 print level_errors count_errors dout_errors dout_checks missing order_errors unread errors idd_ua
 .endc
 .end
