@@ -17,7 +17,10 @@ from model import blocks, radix, readout  # noqa: E402
 
 PERIOD = 250e-9
 FIRST_RISE = 250e-9
-RESET_RELEASE = 0.3125e-6
+# start of RST_N's ramp in each run
+# seq_timing releases reset while t12 is high. Here the forced run releases it in the middle of a low clock
+# phase, and the dc run at a rising edge, 5 ns before t12 rises there.
+RELEASES = {"forced": 0.4325e-6, "dc": 0.4975e-6}
 # A 2 ns edge stopped the normal-frame run at ss_cold with "timestep too small" 0.6 ns into the release.
 # With a 20 ns edge, SOC was never where the schedule expects it in the calibration run at ss_cold.
 # With 10 ns the calibration run at ff_hot stopped 2.3 ns into the release on gear.
@@ -45,9 +48,28 @@ MAX_STEP = 10e-9
 FORCED = [(1, 1), (1, 0), (2, 1), (2, 0)]
 DC_INPUTS = [round(-0.47 + 0.94 * index / 7, 4) for index in range(8)]
 
-# Reset holds the frame counter in the first cycle of a frame, so tracking starts on the seventh
-# rising edge after RST_N rises.
-FIRST_TRACK_AFTER_RESET = 7
+# cyc_seq takes the release of RST_N at the fall of t12, about 5 ns after a falling clock edge, and its
+# counter leaves reset in the first cycle of a frame, so tracking starts on the seventh rising edge after
+# that falling edge. A release whose ramp is halfway up within SYNC_GUARD of that instant could be taken
+# one cycle either way, and the bench refuses it.
+SYNC_DELAY, SYNC_GUARD = 5e-9, 15e-9
+FIRST_TRACK_AFTER_SYNC = 7
+
+# references and common mode as a chip delivers them
+# The reference buffer's closed-loop output resistance and its bond wire (20 Ohm) into a pad with its ESD
+# devices (1 pF), then about 1 mm of top metal (2.5 Ohm) to a cap_cmim beside the macro. An amplify phase
+# takes up to 0.5 pC from a rail (Cs of 0.94 pF through 0.5 V). 10 pF (82 um square) holds that kick near
+# 50 mV, and behind 22.5 Ohm it decays with a 0.23 ns time constant, long before the 125 ns phase ends.
+# Without the pad's capacitance the node between the two resistors stopped the forced run at tt with
+# "timestep too small".
+R_BUFFER, C_PAD, R_ROUTE = 20, "1p", 2.5
+DECOUPLING = "w=82u l=82u"
+
+# A repeat runs on another integration setting, which the tolerance bench accepts within 61 uV referred to
+# the input. Decision k weighs 2 Vref / 1.9^k, so the decisions after D15 resolve less than that and can
+# fall either way between two settings (D18 and D20 of force11 did at tt). They are left out when a repeat
+# is checked against the run that stopped.
+COMPARED_DECISIONS = 15
 
 # ngspice's note when the operating point converged only by its transient fallback
 FALLBACK = "Transient op finished"
@@ -76,15 +98,25 @@ class Conversion:
         return 2 * (self.cycles - 1)
 
 
-def first_track():
-    """Time of the rising edge that starts the first tracking after reset."""
-    edge = math.floor((RESET_RELEASE - FIRST_RISE) / PERIOD) + FIRST_TRACK_AFTER_RESET
-    return FIRST_RISE + edge * PERIOD
+def capture_edge(release):
+    """The falling clock edge whose t12 takes the release of RST_N that starts its ramp at release."""
+    middle = release + RESET_EDGE / 2
+    edges = [FIRST_RISE + PERIOD / 2]
+    while edges[-1] + SYNC_DELAY <= middle:
+        edges.append(edges[-1] + PERIOD)
+    if min(abs(middle - edge - SYNC_DELAY) for edge in edges[-2:]) < SYNC_GUARD:
+        raise BenchError(f"a release at {release * 1e9:.2f} ns comes too close to the fall of t12")
+    return edges[-1]
 
 
-def plan(conversions):
-    """The conversions back to back from the first tracking after reset."""
-    start = first_track()
+def first_track(release):
+    """Time of the rising edge that starts the first tracking after the release of RST_N."""
+    return capture_edge(release) + PERIOD / 2 + (FIRST_TRACK_AFTER_SYNC - 1) * PERIOD
+
+
+def plan(conversions, release):
+    """The conversions back to back from the first tracking after the release."""
+    start = first_track(release)
     for conversion in conversions:
         conversion.track = start
         start += conversion.cycles * PERIOD
@@ -95,7 +127,32 @@ def runs():
     """Two runs that share no state: the forced frames with one DC input, and the other seven inputs."""
     forced = [Conversion(f"force{bit}{value}", force=(bit, value)) for bit, value in FORCED]
     direct = [Conversion(f"dc{index}", vin=vin) for index, vin in enumerate(DC_INPUTS)]
-    return {"forced": plan(forced + direct[:1]), "dc": plan(direct[1:])}
+    return {"forced": plan(forced + direct[:1], RELEASES["forced"]), "dc": plan(direct[1:], RELEASES["dc"])}
+
+
+def stop_time(conversions):
+    return conversions[-1].track + (conversions[-1].cycles + 1) * PERIOD
+
+
+def rising_edges(conversions):
+    """Every rising clock edge of a run before its last, where cyc_digital samples SOC.
+
+    The run stops on a rising edge, where a measure can fall outside the run, so that edge is left out."""
+    count = math.floor((stop_time(conversions) - FIRST_RISE) / PERIOD - 0.5) + 1
+    return [FIRST_RISE + number * PERIOD for number in range(count)]
+
+
+def marked_edges(conversions):
+    """Indices of the rising edges at which SOC must be high: each frame's D1 cycle, and no other."""
+    edges = rising_edges(conversions)
+    marks = set()
+    for conversion in conversions:
+        when = conversion.track + 2 * PERIOD
+        index = min(range(len(edges)), key=lambda number: abs(edges[number] - when))
+        if abs(edges[index] - when) > PERIOD / 100:
+            raise BenchError(f"{conversion.name} starts its D1 cycle off the clock")
+        marks.add(index)
+    return marks
 
 
 def pwl(points):
@@ -142,7 +199,8 @@ def sample_times(conversion):
     return odd, even
 
 
-def deck(name, conversions, header, netlist, vdd, vcm, options=OPTIONS, probes=(), windows=WINDOWS, max_step=MAX_STEP):
+def deck(name, conversions, header, netlist, vdd, vcm, release, options=OPTIONS, probes=(), windows=WINDOWS,
+         max_step=MAX_STEP):
     """The run's deck and the names of the measures it must print.
 
     probes are more nodes to save, and windows adds the clock's breakpoints after the first samplings."""
@@ -151,12 +209,12 @@ def deck(name, conversions, header, netlist, vdd, vcm, options=OPTIONS, probes=(
     def ramp(level):
         return "PWL(" + " ".join(f"{RAMP * step / RAMP_POINTS:.10g} {{{level}*{step / RAMP_POINTS:g}}}"
                                  for step in range(RAMP_POINTS + 1)) + ")"
-    stop = conversions[-1].track + (conversions[-1].cycles + 1) * PERIOD
+    stop = stop_time(conversions)
     pins = {
         "cal": steps(0, [(one.track - 90e-9, int(bool(one.force))) for one in conversions]),
         "force_sel": steps(0, [(one.track - 90e-9, int(bool(one.force) and one.force[0] == 2)) for one in conversions]),
         "force_val": steps(0, [(one.track - 90e-9, one.force[1] if one.force else 0) for one in conversions]),
-        "rst_n": steps(0, [(RESET_RELEASE, 1)], edge=RESET_EDGE),
+        "rst_n": steps(0, [(release, 1)], edge=RESET_EDGE),
     }
     vin = steps(conversions[0].vin, [(one.track - 3 * PERIOD, one.vin) for one in conversions[1:]], edge=10e-9)
     legs = {side: [(t, vcm + sign * v / 2) for t, v in vin] for side, sign in (("p", 1), ("n", -1))}
@@ -168,14 +226,19 @@ def deck(name, conversions, header, netlist, vdd, vcm, options=OPTIONS, probes=(
         f'.include "{ROOT}/spice/cyc_adc.spice"',
         f".options {options} klu",
         "",
-        "* supplies and references through 10 Ohm",
         f"vsupply vdd 0 {ramp('vdd')}",
-        f"vrefp_src vrefp_s 0 {ramp('vrefp')}",
-        "rrefp vrefp_s vrefp 10",
-        f"vrefn_src vrefn_s 0 {ramp('vrefn')}",
-        "rrefn vrefn_s vrefn 10",
-        f"vcm_src vcm_s 0 {ramp('vcm')}",
-        "rvcm vcm_s vcm 10",
+        "",
+        "* references and common mode: buffer and bond wire, pad, routing, decoupling beside the macro",
+    ]
+    for rail in ("vrefp", "vrefn", "vcm"):
+        lines += [
+            f"{rail}_src {rail}_s 0 {ramp(rail)}",
+            f"r{rail}_buffer {rail}_s {rail}_pad {R_BUFFER:g}",
+            f"x{rail}_pad {rail}_pad 0 cparasitic c={C_PAD}",
+            f"r{rail}_route {rail}_pad {rail} {R_ROUTE:g}",
+            f"x{rail}_decap {rail} 0 cap_cmim {DECOUPLING}",
+        ]
+    lines += [
         "",
         "* input through 1 kOhm a leg",
         f"vinp_src inp_s 0 {pwl(legs['p'])}",
@@ -198,29 +261,33 @@ def deck(name, conversions, header, netlist, vdd, vcm, options=OPTIONS, probes=(
         "xload_b dout_b 0 cparasitic c=200f",
         "xload_s soc 0 cparasitic c=200f",
         "",
-        "* The run starts at power-up (uic), because the operating point of the whole top falls back to",
-        "* ngspice's transient method. Supplies, references and inputs ramp together from zero in RAMP.",
         ".save v(dout_a) v(dout_b) v(soc) v(vdd) v(vrefp_s) v(vrefn_s) v(vcm_s) i(vsupply) i(vrefp_src) i(vrefn_src) i(vcm_src)"
         + "".join(f" v({node})" for node in probes),
-        f".tran 0.1n {stop:.6g} 0 {max_step:g} uic",
+        "",
+        "* The run starts at power-up (uic), because the operating point of the whole top falls back to",
+        "* ngspice's transient method. Supplies, references and inputs ramp together from zero in RAMP.",
+        "* The measures run in a control block, so that a run that stops still reads what it reached.",
+        ".control",
+        f"tran 0.1n {stop:.6g} 0 {max_step:g} uic",
     ]
     wanted = []
     for index, conversion in enumerate(conversions):
         odd, even = sample_times(conversion)
         for bit, when in enumerate(odd, 1):
-            lines.append(f".meas tran a_{index}_{bit} find v(dout_a) at={when:.6g}")
+            lines.append(f"meas tran a_{index}_{bit} find v(dout_a) at={when:.6g}")
         for bit, when in enumerate(even, 1):
-            lines.append(f".meas tran b_{index}_{bit} find v(dout_b) at={when:.6g}")
-        lines.append(f".meas tran soc_{index} find v(soc) at={odd[0]:.6g}")
-        lines.append(f".meas tran socx_{index} find v(soc) at={odd[1]:.6g}")
+            lines.append(f"meas tran b_{index}_{bit} find v(dout_b) at={when:.6g}")
         wanted += [f"a_{index}_{bit}" for bit in range(1, len(odd) + 1)] + [f"b_{index}_{bit}" for bit in range(1, len(even) + 1)]
-        wanted += [f"soc_{index}", f"socx_{index}"]
+    for number, when in enumerate(rising_edges(conversions)):
+        lines.append(f"meas tran soc_{number} find v(soc) at={when:.6g}")
+        wanted.append(f"soc_{number}")
     normal = [one for one in conversions if not one.force]
     start, end = normal[0].track, normal[-1].track + normal[-1].cycles * PERIOD
     for source, node in POWER_SOURCES:
-        lines.append(f".meas tran p_{source} avg par('-v({node})*i({source})') from={start:.6g} to={end:.6g}")
+        lines.append(f"let w_{source} = -v({node}) * i({source})")
+        lines.append(f"meas tran p_{source} avg w_{source} from={start:.6g} to={end:.6g}")
         wanted.append(f"p_{source}")
-    return "\n".join(lines + [".end", ""]), wanted
+    return "\n".join(lines + [".endc", ".end", ""]), wanted
 
 
 POWER_SOURCES = (("vsupply", "vdd"), ("vrefp_src", "vrefp_s"), ("vrefn_src", "vrefn_s"), ("vcm_src", "vcm_s"))
@@ -234,15 +301,55 @@ def interleave(dout_a, dout_b):
 
 
 def frame_bits(values, index, conversion, vdd):
-    """Decisions of the index-th conversion of a run, after checking that SOC marks its first cycle alone."""
+    """Decisions of the index-th conversion of a run."""
     level = readout.logic_level
-    if level(values[f"soc_{index}"], vdd, f"SOC of {conversion.name}") != 1 or \
-            level(values[f"socx_{index}"], vdd, f"SOC after {conversion.name}") != 0:
-        raise BenchError(f"SOC does not mark {conversion.name} where the schedule puts it")
     half = conversion.decisions // 2
     dout_a = [level(values[f"a_{index}_{bit}"], vdd, f"D{2 * bit - 1} of {conversion.name}") for bit in range(1, half + 1)]
     dout_b = [level(values[f"b_{index}_{bit}"], vdd, f"D{2 * bit} of {conversion.name}") for bit in range(1, half + 1)]
     return interleave(dout_a, dout_b)
+
+
+def frame_marks(values, conversions, vdd):
+    """Frames that SOC marks wrongly or misses, with SOC read at every rising edge as cyc_digital reads it."""
+    marks, problems = marked_edges(conversions), []
+    starts = {round(one.track / PERIOD) + 2: one.name for one in conversions}
+    for number, when in enumerate(rising_edges(conversions)):
+        high = readout.logic_level(values[f"soc_{number}"], vdd, f"SOC at {when * 1e6:.4g} us")
+        if high and number not in marks:
+            problems.append(f"SOC marks a frame at {when * 1e6:.4g} us, where the schedule starts none")
+        if not high and number in marks:
+            problems.append(f"SOC misses {starts[round(when / PERIOD)]} at {when * 1e6:.4g} us")
+    return problems
+
+
+def reached(text):
+    """{name: value} of every measure that a run printed, for a run that stopped before its end."""
+    found = {}
+    for line in text.split("\n"):
+        match = readout.MEASURE.match(line.strip())
+        if match:
+            try:
+                value = float(match[2])
+            except ValueError:
+                continue
+            if math.isfinite(value):
+                found[match[1].lower()] = value
+    return found
+
+
+def agreeing_frames(stopped, values, conversions, vdd):
+    """Frames that a stopped run decided in full. Each must match the run that went through in its first
+    COMPARED_DECISIONS decisions."""
+    count = 0
+    for index, conversion in enumerate(conversions):
+        try:
+            early = frame_bits(stopped, index, conversion, vdd)
+        except (KeyError, readout.ReadoutError):
+            continue
+        if early[:COMPARED_DECISIONS] != frame_bits(values, index, conversion, vdd)[:COMPARED_DECISIONS]:
+            raise BenchError(f"{conversion.name} gave other decisions in the run that stopped than in its repeat")
+        count += 1
+    return count
 
 
 def run_power(values):
@@ -267,12 +374,12 @@ def drivers(netlist):
 
 
 def simulate(decks, folder, stop_on_failure=True, retries=()):
-    """Every deck side by side, one ngspice each, as {name: (log, CPU seconds)}.
+    """Every deck side by side, one ngspice each, as {name: (log, CPU seconds, logs of the runs that stopped)}.
 
     A run that stops with "timestep too small" is started again with each setting of retries in turn.
     The first failure stops the others, unless stop_on_failure is off, in which case a failed run's log
     is None."""
-    jobs, spent, attempts = {}, {}, {}
+    jobs, spent, attempts, stopped = {}, {}, {}, {}
 
     def stop_all(*_):
         for job, _, _ in jobs.values():
@@ -305,26 +412,28 @@ def simulate(decks, folder, stop_on_failure=True, retries=()):
         cpu = spent.get(name, 0.0) + usage.ru_utime + usage.ru_stime
         text = (folder / name / log_name).read_text()
         done = attempts.get(name, 0)
-        if job.returncode != 0 and STALL in text and done < len(retries):
+        if STALL in text and done < len(retries):
             print(f"adc_trim: run {name} stopped with '{STALL}'; started again with '{retries[done]}'", file=sys.stderr)
             attempts[name] = done + 1
             print(f"repeated_{name} = {done + 1}")
             spent[name] = cpu
+            stopped.setdefault(name, []).append(text)
             start(name, with_options(decks[name], retries[done]), f"ngspice_retry{done + 1}.log")
             continue
         waiting.discard(name)
         print(f"minutes_{name} = {(time.monotonic() - began) / 60:.1f}")
         print(f"cpu_minutes_{name} = {cpu / 60:.1f}")
-        if job.returncode != 0 or FALLBACK in text:
-            why = f"ngspice exited with {job.returncode}" if job.returncode else "the operating point needed ngspice's transient fallback"
+        if job.returncode != 0 or FALLBACK in text or STALL in text:
+            why = f"ngspice exited with {job.returncode}" if job.returncode else \
+                f"'{STALL}' after every retry" if STALL in text else "the operating point needed ngspice's transient fallback"
             if not stop_on_failure:
                 print(f"adc_trim: {why} in run {name}", file=sys.stderr)
-                results[name] = (None, cpu)
+                results[name] = (None, cpu, stopped.get(name, []))
                 continue
             for other in waiting:
                 jobs[other][0].kill()
             raise BenchError(f"{why} in run {name}; see {folder / name}/{log_name}")
-        results[name] = (text, cpu)
+        results[name] = (text, cpu, stopped.get(name, []))
     return results
 
 
@@ -343,9 +452,13 @@ def main():
     folder, vdd, vcm = Path(folder), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCM"])
     (folder / "drivers.spice").write_text(drivers(netlist))
 
-    plans, decks, wanted = runs(), {}, {}
+    try:
+        plans = runs()
+    except BenchError as error:
+        sys.exit(f"adc_trim: {error}")
+    decks, wanted = {}, {}
     for name, conversions in plans.items():
-        text, wanted[name] = deck(name, conversions, header, netlist, vdd, vcm)
+        text, wanted[name] = deck(name, conversions, header, netlist, vdd, vcm, RELEASES[name])
         decks[name] = text.replace(f'.include "{netlist}"', f'.include "{netlist}"\n.include "{folder}/drivers.spice"')
 
     try:
@@ -356,8 +469,15 @@ def main():
         frames, power = {}, []
         for name, conversions in plans.items():
             values = readout.measures(logs[name][0], wanted[name])
+            problems = frame_marks(values, conversions, vdd)
+            if problems:
+                raise BenchError(f"run {name}: " + "; ".join(problems[:4]) + (" and more" if len(problems) > 4 else ""))
+            print(f"frames_marked_{name} = {len(conversions)}")
             for index, conversion in enumerate(conversions):
                 frames[conversion.name] = (conversion, frame_bits(values, index, conversion, vdd))
+            for number, text in enumerate(logs[name][2], 1):
+                agreed = agreeing_frames(reached(text), values, conversions, vdd)
+                print(f"agreed_frames_{name}_{number} = {agreed}")
             power.append((sum(1 for one in conversions if not one.force), run_power(values)))
     except (BenchError, blocks.BlockError, readout.ReadoutError) as error:
         sys.exit(f"adc_trim: {error}")

@@ -44,7 +44,7 @@ def probes(conversions):
         for phase, stage, when in amplify_ends(conversion):
             for side, node in zip("pn", OUTPUTS[stage]):
                 name = f"r_{index}_{phase}_{side}"
-                lines.append(f".meas tran {name} find v({node}) at={when:.6g}")
+                lines.append(f"meas tran {name} find v({node}) at={when:.6g}")
                 wanted.append(name)
     return lines, wanted
 
@@ -82,16 +82,17 @@ def main():
     (folder / "drivers.spice").write_text(adc_trim.drivers(netlist))
     settings = SETTINGS
 
-    conversions = adc_trim.plan([Conversion("force11", force=(1, 1)), Conversion("dc", vin=0.1234)])
+    release = adc_trim.RELEASES["forced"]
+    conversions = adc_trim.plan([Conversion("force11", force=(1, 1)), Conversion("dc", vin=0.1234)], release)
     extra, probed = probes(conversions)
     decks, wanted = {}, {}
     for setting in [REFERENCE] + settings:
         nodes = [node for pair in OUTPUTS.values() for node in pair]
         options, windows, max_step = setting
-        text, names = adc_trim.deck(label(setting), conversions, header, netlist, vdd, vcm,
+        text, names = adc_trim.deck(label(setting), conversions, header, netlist, vdd, vcm, release,
                                     options=options, probes=nodes, windows=windows, max_step=max_step)
         text = text.replace(f'.include "{netlist}"', f'.include "{netlist}"\n.include "{folder}/drivers.spice"')
-        decks[label(setting)] = text.replace("\n.end\n", "\n" + "\n".join(extra) + "\n.end\n")
+        decks[label(setting)] = text.replace("\n.endc\n", "\n" + "\n".join(extra) + "\n.endc\n")
         wanted[label(setting)] = names + probed
 
     try:
@@ -99,11 +100,14 @@ def main():
         if runs[label(REFERENCE)][0] is None:
             raise adc_trim.BenchError("the reference run failed")
         found = {}
-        for name, (log, cpu) in runs.items():
+        for name, (log, cpu, _) in runs.items():
             if log is None:
                 found[name] = None
                 continue
             values = readout.measures(log, wanted[name])
+            problems = adc_trim.frame_marks(values, conversions, vdd)
+            if problems:
+                raise adc_trim.BenchError(f"run {name}: " + "; ".join(problems[:4]))
             bits = [adc_trim.frame_bits(values, index, one, vdd) for index, one in enumerate(conversions)]
             found[name] = (residues(values, conversions), bits, cpu)
     except (adc_trim.BenchError, readout.ReadoutError) as error:

@@ -10,8 +10,8 @@ from model import readout  # noqa: E402
 VDD = 1.2
 
 
-def frame_values(index, dout_a, dout_b, soc=(VDD, 0.0)):
-    values = {f"soc_{index}": soc[0], f"socx_{index}": soc[1]}
+def frame_values(index, dout_a, dout_b):
+    values = {}
     for bit, level in enumerate(dout_a, 1):
         values[f"a_{index}_{bit}"] = level * VDD
     for bit, level in enumerate(dout_b, 1):
@@ -40,15 +40,6 @@ def test_frame_bits_of_a_normal_frame():
     dout_a, dout_b = [1, 0, 0, 1, 1, 0, 1], [0, 0, 1, 1, 0, 1, 1]
     bits = adc_trim.frame_bits(frame_values(3, dout_a, dout_b), 3, conversion, VDD)
     assert bits == [1, 0, 0, 0, 0, 1, 1, 1, 1, 0, 0, 1, 1, 1]
-
-
-def test_frame_bits_need_soc_in_the_first_cycle_alone():
-    conversion = adc_trim.Conversion("dc")
-    ones = [1] * 7
-    with pytest.raises(adc_trim.BenchError, match="SOC"):
-        adc_trim.frame_bits(frame_values(0, ones, ones, soc=(0.0, 0.0)), 0, conversion, VDD)
-    with pytest.raises(adc_trim.BenchError, match="SOC"):
-        adc_trim.frame_bits(frame_values(0, ones, ones, soc=(VDD, VDD)), 0, conversion, VDD)
 
 
 def test_frame_bits_refuse_an_undecided_level():
@@ -84,3 +75,126 @@ def test_mean_power_weights_runs_by_their_frames():
 def test_mean_power_needs_a_normal_frame():
     with pytest.raises(adc_trim.BenchError):
         adc_trim.mean_power([(0, 1.0e-3)])
+
+
+def soc_values(conversions, marks):
+    return {f"soc_{number}": VDD if number in marks else 0.0 for number in range(len(adc_trim.rising_edges(conversions)))}
+
+
+def test_soc_at_every_frame_start_and_nowhere_else_passes():
+    conversions = adc_trim.runs()["dc"]
+    assert adc_trim.frame_marks(soc_values(conversions, adc_trim.marked_edges(conversions)), conversions, VDD) == []
+
+
+def test_a_missed_frame_is_named():
+    conversions = adc_trim.runs()["dc"]
+    marks = adc_trim.marked_edges(conversions)
+    third = sorted(marks)[2]
+    problems = adc_trim.frame_marks(soc_values(conversions, marks - {third}), conversions, VDD)
+    assert len(problems) == 1 and "misses dc3" in problems[0]
+
+
+def test_frames_four_cycles_late_fail_at_every_frame():
+    conversions = adc_trim.runs()["forced"]
+    late = {number + 4 for number in adc_trim.marked_edges(conversions)}
+    problems = adc_trim.frame_marks(soc_values(conversions, late), conversions, VDD)
+    assert sum("misses" in one for one in problems) == len(conversions)
+    assert sum("starts none" in one for one in problems) == len(conversions)
+
+
+def test_soc_high_through_two_cycles_is_an_extra_mark():
+    conversions = adc_trim.runs()["dc"]
+    marks = adc_trim.marked_edges(conversions)
+    first = min(marks)
+    problems = adc_trim.frame_marks(soc_values(conversions, marks | {first + 1}), conversions, VDD)
+    assert len(problems) == 1 and "starts none" in problems[0]
+
+
+def test_soc_needs_every_edge_and_a_clean_level():
+    conversions = adc_trim.runs()["dc"]
+    values = soc_values(conversions, adc_trim.marked_edges(conversions))
+    del values["soc_3"]
+    with pytest.raises(KeyError):
+        adc_trim.frame_marks(values, conversions, VDD)
+    values = soc_values(conversions, adc_trim.marked_edges(conversions))
+    values["soc_5"] = 0.5 * VDD
+    with pytest.raises(readout.ReadoutError, match="SOC"):
+        adc_trim.frame_marks(values, conversions, VDD)
+
+
+STOPPED_LOG = """Warning: singular matrix:  check nodes c and b2#branch
+doAnalyses: TRAN:  Timestep too small; time = 3.1e-06, timestep = 1.25e-23: cause unrecorded.
+tran simulation(s) aborted
+a_0_1               =  1.199e+00
+b_0_1               =  2.000e-03
+Error: measure  a_1_1  find(AT) : out of interval
+ meas tran a_1_1 find v(dout_a) at=4e-06 failed!
+p_vsupply = nan
+"""
+
+
+def test_a_stopped_run_keeps_what_it_measured():
+    assert adc_trim.reached(STOPPED_LOG) == {"a_0_1": 1.199, "b_0_1": 0.002}
+
+
+def two_frames(first, second):
+    values = {}
+    for index, (dout_a, dout_b) in enumerate((first, second)):
+        values.update(frame_values(index, dout_a, dout_b))
+    return values
+
+
+def test_a_retry_must_repeat_the_frames_that_the_stopped_run_decided():
+    conversions = [adc_trim.Conversion("dc0"), adc_trim.Conversion("dc1")]
+    one = ([1, 0, 0, 1, 1, 0, 1], [0, 0, 1, 1, 0, 1, 1])
+    two = ([0, 1, 1, 0, 1, 0, 0], [1, 1, 0, 0, 1, 1, 0])
+    retry = two_frames(one, two)
+    stopped = frame_values(0, *one)
+    stopped["a_1_1"] = 0.0
+    assert adc_trim.agreeing_frames(stopped, retry, conversions, VDD) == 1
+    assert adc_trim.agreeing_frames(two_frames(one, two), retry, conversions, VDD) == 2
+    swapped = frame_values(0, one[0], [1 - bit for bit in one[1]])
+    with pytest.raises(adc_trim.BenchError, match="dc0"):
+        adc_trim.agreeing_frames(swapped, retry, conversions, VDD)
+
+
+def test_an_undecided_level_in_the_stopped_run_leaves_its_frame_out():
+    conversions = [adc_trim.Conversion("dc0")]
+    one = ([1, 0, 0, 1, 1, 0, 1], [0, 0, 1, 1, 0, 1, 1])
+    stopped = frame_values(0, *one)
+    stopped["b_0_7"] = 0.5 * VDD
+    assert adc_trim.agreeing_frames(stopped, frame_values(0, *one), conversions, VDD) == 0
+
+
+def test_the_deck_feeds_each_rail_through_its_network_and_measures_in_control():
+    conversions = adc_trim.runs()["forced"]
+    text, wanted = adc_trim.deck("forced", conversions, "h.lib", "n.spice", VDD, 0.6, adc_trim.RELEASES["forced"])
+    for rail in ("vrefp", "vrefn", "vcm"):
+        assert f"r{rail}_buffer {rail}_s {rail}_pad 20" in text
+        assert f"x{rail}_pad {rail}_pad 0 cparasitic c=1p" in text
+        assert f"r{rail}_route {rail}_pad {rail} 2.5" in text
+        assert f"x{rail}_decap {rail} 0 cap_cmim w=82u l=82u" in text
+    assert "rrefp vrefp_s vrefp 10" not in text
+    control = text[text.index(".control"):text.index(".endc")]
+    assert control.count("meas tran soc_") == len(adc_trim.rising_edges(conversions))
+    assert all(f"meas tran {name} " in control for name in wanted)
+    assert len(wanted) == len(set(wanted))
+    assert ".tran" not in text
+    assert text.count(f".options {adc_trim.OPTIONS} klu") == 1
+
+
+def test_decisions_below_the_accepted_accuracy_are_not_compared():
+    vref, accepted_uv = 0.5, 61.0
+    weights_uv = [1e6 * 2 * vref / 1.9 ** k for k in range(1, 21)]
+    assert weights_uv[adc_trim.COMPARED_DECISIONS - 1] > accepted_uv > weights_uv[adc_trim.COMPARED_DECISIONS]
+
+
+def test_a_calibration_frame_may_differ_after_d15_but_not_before():
+    conversions = [adc_trim.Conversion("force11", force=(1, 1))]
+    dout_a, dout_b = [1, 0, 0, 0, 0, 0, 0, 1, 1, 1], [0, 0, 1, 1, 1, 0, 1, 0, 1, 1]
+    retry = frame_values(0, dout_a, dout_b)
+    deep = frame_values(0, dout_a, dout_b[:8] + [0, 0])
+    assert adc_trim.agreeing_frames(deep, retry, conversions, VDD) == 1
+    early = frame_values(0, dout_a[:7] + [0] + dout_a[8:], dout_b)
+    with pytest.raises(adc_trim.BenchError, match="force11"):
+        adc_trim.agreeing_frames(early, retry, conversions, VDD)
