@@ -95,16 +95,25 @@ CROSSINGS := crossings/crossings.toml
 CROSSING_CORNERS := ss_hot ff_cold ff_hot_low ss_bcs ff_wcs sf_cold sf_hot fs_cold fs_hot
 CROSSING_BENCHES := seq_timing settle ota_loop ota_gain cmfb_start comp_offset bias_start
 CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)/$(corner).log))
+# the reset release swept over one clock period at the locked corners and the two where it failed,
+# and the frame counter from every state
+RESET_CORNERS := tt ss_cold ff_hot ss_hot ff_hot_low
+CROSSING_LOGS += $(RESET_CORNERS:%=build/crossings/seq_reset/%.log) build/crossings/seq_states/tt.log
+# The whole converter runs two ngspice at once, so these go one at a time after the others.
+TRIM_LOGS := build/crossings/adc_trim/ss_hot.log build/crossings/adc_trim/ff_hot_low.log
 
-.PHONY: crossings crossing-runs
+.PHONY: crossings crossing-runs crossing-trims
 crossings: extract
 	@mkdir -p build/crossings
-	@bash -c '$(MAKE) --no-print-directory -k -j 3 crossing-runs; status=$$?; times > build/crossings/times.txt; \
-		grep -h -s -E "^[a-z_]+ [a-z_]+: " $(CROSSING_LOGS) $(CROSSING_LOGS:=.part); \
+	@bash -c '$(MAKE) --no-print-directory -k -j 3 crossing-runs; status=$$?; \
+		$(MAKE) --no-print-directory -k -j 1 crossing-trims || status=1; times > build/crossings/times.txt; \
+		grep -h -s -E "^[a-z_]+ [a-z_]+: " $(CROSSING_LOGS) $(CROSSING_LOGS:=.part) $(TRIM_LOGS) $(TRIM_LOGS:=.part); \
 		tail -1 build/crossings/times.txt | tr "ms" "  " | \
 		awk "{ printf \"crossings CPU-minutes = %.1f\n\", \$$1 + \$$2 / 60 + \$$3 + \$$4 / 60 }"; exit $$status'
 
 crossing-runs: $(CROSSING_LOGS)
+
+crossing-trims: $(TRIM_LOGS)
 
 # At ff_wcs seq_timing stops with "timestep too small" at 1.64 us under the default reltol, and runs
 # through at 1e-4.
