@@ -56,13 +56,13 @@ SYNC_DELAY, SYNC_GUARD = 5e-9, 15e-9
 FIRST_TRACK_AFTER_SYNC = 7
 
 # references and common mode as a chip delivers them
-# The reference buffer's closed-loop output resistance and its bond wire (20 Ohm) into a pad with its ESD
-# devices (1 pF), then about 1 mm of top metal (2.5 Ohm) to a cap_cmim beside the macro. An amplify phase
-# takes up to 0.5 pC from a rail (Cs of 0.94 pF through 0.5 V). 10 pF (82 um square) holds that kick near
-# 50 mV, and behind 22.5 Ohm it decays with a 0.23 ns time constant, long before the 125 ns phase ends.
-# Without the pad's capacitance the node between the two resistors stopped the forced run at tt with
-# "timestep too small".
-R_BUFFER, C_PAD, R_ROUTE = 20, "1p", 2.5
+# The reference buffer's closed-loop output resistance (20 Ohm) and the bond wire, pad and about 1 mm of
+# top metal (2.5 Ohm) in one resistor, into a cap_cmim beside the macro. An amplify phase takes up to
+# 0.5 pC from a rail (Cs of 0.94 pF through 0.5 V). 10 pF (82 um square) holds that kick near 50 mV, and
+# behind 22.5 Ohm it decays with a 0.23 ns time constant, long before the 125 ns phase ends. A node
+# between the two resistances stopped runs with "timestep too small", bare at tt and with the pad's
+# 1 pF at ss_hot, because 2.5 Ohm against a picofarad or less is a time constant of picoseconds.
+R_SOURCE = 20 + 2.5
 DECOUPLING = "w=82u l=82u"
 
 # A repeat runs on another integration setting, which the tolerance bench accepts within 61 uV referred to
@@ -228,14 +228,12 @@ def deck(name, conversions, header, netlist, vdd, vcm, release, options=OPTIONS,
         "",
         f"vsupply vdd 0 {ramp('vdd')}",
         "",
-        "* references and common mode: buffer and bond wire, pad, routing, decoupling beside the macro",
+        "* references and common mode: buffer, bond wire, pad and routing, decoupling beside the macro",
     ]
     for rail in ("vrefp", "vrefn", "vcm"):
         lines += [
             f"{rail}_src {rail}_s 0 {ramp(rail)}",
-            f"r{rail}_buffer {rail}_s {rail}_pad {R_BUFFER:g}",
-            f"x{rail}_pad {rail}_pad 0 cparasitic c={C_PAD}",
-            f"r{rail}_route {rail}_pad {rail} {R_ROUTE:g}",
+            f"r{rail} {rail}_s {rail} {R_SOURCE:g}",
             f"x{rail}_decap {rail} 0 cap_cmim {DECOUPLING}",
         ]
     lines += [

@@ -170,9 +170,7 @@ def test_the_deck_feeds_each_rail_through_its_network_and_measures_in_control():
     conversions = adc_trim.runs()["forced"]
     text, wanted = adc_trim.deck("forced", conversions, "h.lib", "n.spice", VDD, 0.6, adc_trim.RELEASES["forced"])
     for rail in ("vrefp", "vrefn", "vcm"):
-        assert f"r{rail}_buffer {rail}_s {rail}_pad 20" in text
-        assert f"x{rail}_pad {rail}_pad 0 cparasitic c=1p" in text
-        assert f"r{rail}_route {rail}_pad {rail} 2.5" in text
+        assert f"r{rail} {rail}_s {rail} 22.5" in text
         assert f"x{rail}_decap {rail} 0 cap_cmim w=82u l=82u" in text
     assert "rrefp vrefp_s vrefp 10" not in text
     control = text[text.index(".control"):text.index(".endc")]
