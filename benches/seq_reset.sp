@@ -4,7 +4,9 @@
 vdd_src VDD 0 {vdd}
 
 * 4 MHz clock, first rising edge at 10 ns; phase boundary b is at 10 ns + b * 125 ns
-vclk clk_src 0 pwl(0 0 10n 0 10.1n {vdd} 135n {vdd} 135.1n 0 260n 0) r=10n
+* A pulse, because seq_timing's repeated PWL stopped two of the 16 runs with "timestep too small" at the
+* clock buffer on a rising edge (2.77 us at tt), with a step of 1e-20 s between two of its breakpoints.
+vclk clk_src 0 pulse(0 {vdd} 10n 0.1n 0.1n 124.9n 250n)
 xclk clk clk_src VDD 0 sg13g2_buf_4
 
 * RST_N released at trel, set for each run below
