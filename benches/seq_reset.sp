@@ -4,8 +4,6 @@
 vdd_src VDD 0 {vdd}
 
 * 4 MHz clock, first rising edge at 10 ns; phase boundary b is at 10 ns + b * 125 ns
-* A pulse, because seq_timing's repeated PWL stopped two of the 16 runs with "timestep too small" at the
-* clock buffer on a rising edge (2.77 us at tt), with a step of 1e-20 s between two of its breakpoints.
 vclk clk_src 0 pulse(0 {vdd} 10n 0.1n 0.1n 124.9n 250n)
 xclk clk clk_src VDD 0 sg13g2_buf_4
 
@@ -69,11 +67,13 @@ xl33 dout_a 0 cparasitic c=200f
 xl34 dout_b 0 cparasitic c=200f
 xl35 soc 0 cparasitic c=200f
 
-.options klu method=trap xmu=0.45
+* Gear, the configuration's method, because damped trapezoidal integration stopped the run of the
+* fourth instant with "timestep too small" at the clock buffer at 2.77 us (tt).
+.options klu
 
 .control
 setplot const
-let nb = 36
+let nb = 22
 let tfirst = 10n
 let tph = 125n
 
@@ -81,11 +81,10 @@ let tph = 125n
 * The synchroniser takes a release at the fall of t12, about 5 ns after the falling edge at boundary
 * 1 or 3. The instants start half a step after the first fall and end half a step before the second,
 * so every one of them is taken at boundary 3. Tracking then starts on the seventh rising edge after
-* it (boundary 16), and DOUT_A carries D1 of the first marked frame from boundary 20 and of the
-* next from boundary 36.
+* it (boundary 16), and DOUT_A carries D1 of the first marked frame from boundary 20.
 let tstep = 2 * tph / 16
 let tzero = tfirst + tph + 5n + tstep / 2
-compose marks values 20 36
+let mark = 20
 
 let errors = 0
 let unread = 0
@@ -97,14 +96,14 @@ while k lt 16
   alterparam trel = $&trel
   reset
   save vdd soc
-  tran 10n 4.6u 0 10n
+  tran 10n 2.8u 0 10n
   let vh = mean(v(vdd)) / 2
 
   * SOC at every rising edge
   let b = 0
   while b le nb
     let tb = tfirst + tph * b
-    let want = (b eq marks[0]) | (b eq marks[1])
+    let want = b eq mark
     let level = -10
     meas tran level find v(soc) at=$&tb > /dev/null
     let unread = unread + (level lt -5)

@@ -4,16 +4,22 @@
 vdd_src VDD 0 {vdd}
 
 * 4 MHz clock, first rising edge at 10 ns
-vclk clk_src 0 pwl(0 0 10n 0 10.1n {vdd} 135n {vdd} 135.1n 0 260n 0) r=10n
+vclk clk_src 0 pulse(0 {vdd} 10n 0.1n 0.1n 124.9n 250n)
 xclk clk clk_src VDD 0 sg13g2_buf_4
 
-* out of reset from the start, normal frames, comparators low
-vrst rst_n 0 {vdd}
-vcal cal 0 0
-vfsel fsel 0 0
-vfval fval 0 0
-vqa qa 0 0
-vqb qb 0 0
+* out of reset from the start, normal frames, comparators low, each pin through a buffer
+vrst rst_src 0 {vdd}
+xrst rst_n rst_src VDD 0 sg13g2_buf_4
+vcal cal_src 0 0
+xcal cal cal_src VDD 0 sg13g2_buf_4
+vfsel fsel_src 0 0
+xfsel fsel fsel_src VDD 0 sg13g2_buf_4
+vfval fval_src 0 0
+xfval fval fval_src VDD 0 sg13g2_buf_4
+vqa qa_src 0 0
+xqa qa qa_src VDD 0 sg13g2_buf_4
+vqb qb_src 0 0
+xqb qb qb_src VDD 0 sg13g2_buf_4
 
 xseq VDD 0 clk rst_n cal fsel fval qa qb dout_a dout_b soc ck_a ck_b
 + tp ntp tc ntc tr ntr sr_a nsr_a si_a nsi_a am_a nam_a rp_a nrp_a rn_a nrn_a rm_a nrm_a
@@ -67,10 +73,9 @@ xl33 dout_a 0 cparasitic c=200f
 xl34 dout_b 0 cparasitic c=200f
 xl35 soc 0 cparasitic c=200f
 
-* Damped trapezoidal integration as in seq_timing. Without 1 fF on every node (cshunt) these decks
-* stopped with "timestep too small" at a clock buffer at a clock edge, on gear too; only logic
-* levels are read here, so the small shift in timing does not matter.
-.options klu method=trap xmu=0.45 cshunt=1e-15
+* Gear, the configuration's method, because damped trapezoidal integration stopped runs of these
+* one-sequencer decks with "timestep too small" at clock edges.
+.options klu
 
 .control
 setplot const

@@ -27,7 +27,7 @@ The skewed corners use typical passives, because the NMOS-PMOS skew is what they
 
 `make crossings` runs every bench at every crossing, three single-thread runs at a time with the fixed default seed, and prints the figures. A run that has finished is not repeated. The configuration, crossings/crossings.toml, declares the crossing corners with the cells, benches, options and reference levels (VREFP 0.85 V, VREFN 0.35 V, VCM 0.6 V) of signoff/cyclic_adc.toml. It has no rows and includes no locked limits, because included files cannot drop the sign-off corners, and adc_trim would then run at every crossing. It is kept out of signoff/ so that CI, which runs `signoff run` on each configuration there, never judges it.
 
-The benches are settle, ota_gain and ota_loop for the stage (cyc_mdac with cyc_ota), cmfb_start, bias_start, comp_offset without mismatch for the comparator's threshold and decision time, and seq_timing. adc_trim and tolerance are not run here.
+The benches are settle, ota_gain and ota_loop for the stage (cyc_mdac with cyc_ota), cmfb_start, bias_start, comp_offset without mismatch for the comparator's threshold and decision time, and seq_timing. Three more runs cover the sequencer's reset and the whole converter (see Reset release and the whole converter). seq_reset sweeps the release of RST_N at the three sign-off corners, ss_hot and ff_hot_low, and seq_states starts the frame counter in each of its states at tt. adc_trim runs at ss_hot and ff_hot_low, one corner at a time after the other runs, because each of its runs uses two ngspice processes. The configuration copies tt, ss_cold and ff_hot for the sweep. tolerance is not run here.
 
 ## Results
 
@@ -65,6 +65,48 @@ The lead at ff_cold was mended in the sequencer. The CMFB miss closed when the O
 **CMFB common mode at ff_cold.** cmfb_start reads 30.9 mV against the 20 mV of cmfb_startup. The start-up itself works, because the starts from VDD, from VSS and from the supply ramp end within 0.8 mV of each other (-30.2, -30.9 and -30.2 mV). It is the settled common mode that is off. The switched-capacitor CMFB holds the output common mode at VCM + (CMC - VB), so any gap between the replica level VB in cyc_ota and the CMC that the tail really needs reaches the output one to one. The ota_loop deck holds CMC by that same relation without switching, and its DC output common mode shows the gap with the same sign wherever it exceeds a few millivolts (-17.6 mV at ff_cold, +14.9 mV at ss_hot, +12.7 mV at ff_hot_low). We think the replica is the main cause, and that switch charge adds the rest when cold. A scratch copy of cyc_mdac with the CMC precharge feed ten times longer (l = 40u to 400u) gave -33.1 mV at ff_cold (and 14.3 mV at ss_hot), so the precharge path is not the cause. Cold and high supply each add to the gap. The same crossing at 1.14 V gives 19.8 mV, only just inside the row (`signoff sim crossings/crossings.toml cmfb_start --corner ff_cold --at vdd=1.14`), and ff_hot gives 2.0 mV (`signoff sim signoff/cyclic_adc.toml cmfb_start --corner ff_hot`).
 
 **Bottom-plate lead at ff_cold (mended).** seq_timing read sr_lead_ns = 0.482 ns against the 0.5 ns of bottom_plate_lead, with phase_nonoverlap at 1.521 ns, only 0.021 ns above its 1.5 ns. Both margins are counted in dlygate4sd3 taps of the clock delay line (SR from t0, SI from t2, six taps of non-overlap), and the taps are shortest when fast, cold and at 1.26 V. ff_hot is the fastest sign-off corner but is hot, so it does not show this. cyc_seq now has a third tap between t0 and t2. Every later tap moves with it, so the non-overlap and the decision-to-reference time stay as they were. After the change, `signoff sim crossings/crossings.toml seq_timing --corner ff_cold` gave sr_lead_ns = 0.743, nonoverlap_ns = 1.518, ref_delay_ns = 1.400 and no errors. The non-overlap at this crossing is met by 18 ps, so it is the sequencer's tightest margin. The other columns of seq_timing are from the sequencer before the change.
+
+## Reset release and the whole converter
+
+cyc_seq releases its reset through a synchroniser. RST_N asserts the reset at once, but a flop clocked by the fall of t12 (the tap that clocks the frame counter and p01) takes its release. Every flop then leaves reset about 120 ns before its next clock edge, and every latch with a reset is shut at that moment. The release is taken at the first fall of t12 after RST_N has risen, about 5 ns after a falling clock edge, and tracking starts on the seventh rising edge after that falling edge. For example, the trim bench's forced run raises RST_N at 0.4325 us, in the middle of a low clock phase. The fall of t12 after the falling edge at 0.625 us takes it, and the first tracking starts at 2.25 us. A release within a few nanoseconds of the fall of t12 can be taken one cycle either way, so the benches keep their releases at least 15 ns (trim bench) or 7.8 ns (sweep) from it.
+
+Before the synchroniser, RST_N went straight to the flops. At ss_hot the trim bench released it while t12 was high, and in one run the counter and p01 left their reset values with no edge of t12, while the same deck cut short kept them. The first case put every later frame four cycles after the schedule.
+
+The counter's trk now decodes feed, s1 and s0, so it also fires in the all-zero state, where the LFSR would otherwise stay for good. From that state and the four other states outside the sequence (1, 2, 4 and 8), the counter is back in sequence within four cycles.
+
+### Sweep of the reset release
+
+seq_reset releases RST_N at 16 instants 15.625 ns apart over one clock period, one sequencer run each, in normal frames. It reads SOC at every rising edge up to 2.76 us (phase boundary 22). Every instant lies between two falls of t12 (the first 7.8 ns after one, the last 7.8 ns before the next), so every run must mark the frame whose D1 cycle starts at boundary 20 and no other edge. The runs stop there to keep the sweep short, since the frames after the first follow from the counter alone, which seq_timing and seq_states cover.
+
+| corner | frames marked | SOC errors | CPU-minutes |
+|---|---|---|---|
+RESET_ROWS
+
+The row of corner C comes from `make build/crossings/seq_reset/C.log`, which runs `signoff sim crossings/crossings.toml seq_reset --corner C -j 1 --out build/crossings/seq_reset/C`. RESET_UNRUN
+
+### Counter from every state
+
+seq_states sets the counter to each of its 16 states through initial conditions on the flops, with the reset already released, and follows ten rising edges. At tt (`signoff sim crossings/crossings.toml seq_states --corner tt`, 14.1 CPU-minutes) every state was in sequence by the fourth edge at the latest (worst_entry = 4), every later step followed the sequence, SOC at every edge matched trk two cycles before (10 marks in all), and errors = 0. States 0 and 8 take longest. State 0 loads 1 in a calibration frame (5 in a normal one), and both then run 1, 2 and 4 into 9, the first cycle of a calibration frame. Note that state 0 fires trk, so SOC marks the cycle after it although no frame starts there. That state can only follow an upset, and the frames after it are marked where they start.
+
+### The whole converter at ss_hot and ff_hot_low
+
+The trim bench feeds VREFP, VREFN and VCM as a chip does. Each comes through the reference buffer's closed-loop output resistance (20 Ohm) and the bond wire, pad and about 1 mm of top metal (2.5 Ohm), in one resistor, into a 10 pF cap_cmim (82 um square) beside the macro. An amplify phase takes up to 0.5 pC from a rail (Cs of 0.94 pF through 0.5 V), so the capacitor holds the kick near 50 mV, and behind 22.5 Ohm it decays with a 0.23 ns time constant, long before the 125 ns phase ends. The power figure counts what the three sources deliver, the resistors' loss included. The bench used to feed each rail through 10 Ohm into the 50 fF of its wiring, and at ff_hot_low its dc run stopped twice with "timestep too small" at VREFP and its forced run once.
+
+The forced run releases RST_N in the middle of a low clock phase and the dc run at a rising edge, 5 ns before t12 rises, while seq_timing releases it with t12 high. Each run reads SOC at every rising edge and fails on a frame that SOC marks wrongly or misses. A run that stops with "timestep too small" is still repeated with damping and then on gear, and the repeat must give the same D1 to D15 as the stopped run in every frame that the stopped run finished. Later decisions resolve less than 61 uV referred to the input, the accuracy within which the tolerance bench accepts an integration setting, and they can fall either way between two settings (D18 and D20 of force11 did at tt).
+
+| figure | tt | ss_hot | ff_hot_low |
+|---|---|---|---|
+| inl_lsb (LSB, at most 2) | 0.371 | 0.4222 | FF_INL |
+| r_a | 1.8930084 | 1.8943465 | FF_RA |
+| r_b | 1.8940605 | 1.8934294 | FF_RB |
+| r_a_model, r_b_model | 1.8931540 | 1.8933486 | FF_RM |
+| radix_error_pct (%, at most 0.1) | 0.0479 | 0.0527 | FF_RE |
+| power_mw (mW, at most 1.1 at tt) | 0.9371 | 0.8810 | FF_P |
+| frames marked, forced and dc runs | 5 of 5, 7 of 7 | 5 of 5, 7 of 7 | FF_FR |
+| repeated runs | none | none | FF_REP |
+| CPU-minutes, forced and dc runs | 10.0, 11.2 | 9.8, 10.7 | FF_CPU |
+
+The tt column is from `signoff sim signoff/cyclic_adc.toml adc_trim --corner tt`, and the column of crossing C from `make build/crossings/adc_trim/C.log`, which runs `signoff sim crossings/crossings.toml adc_trim --corner C -j 1 --out build/crossings/adc_trim/C`.
 
 ## CPU time
 
