@@ -96,17 +96,19 @@ The forced run releases RST_N in the middle of a low clock phase and the dc run 
 
 | figure | tt | ss_hot | ff_hot_low |
 |---|---|---|---|
-| inl_lsb (LSB, at most 2) | 0.371 | 0.4222 | FF_INL |
-| r_a | 1.8930084 | 1.8943465 | FF_RA |
-| r_b | 1.8940605 | 1.8934294 | FF_RB |
-| r_a_model, r_b_model | 1.8931540 | 1.8933486 | FF_RM |
-| radix_error_pct (%, at most 0.1) | 0.0479 | 0.0527 | FF_RE |
-| power_mw (mW, at most 1.1 at tt) | 0.9371 | 0.8810 | FF_P |
-| frames marked, forced and dc runs | 5 of 5, 7 of 7 | 5 of 5, 7 of 7 | FF_FR |
-| repeated runs | none | none | FF_REP |
-| CPU-minutes, forced and dc runs | 10.0, 11.2 | 9.8, 10.7 | FF_CPU |
+| inl_lsb (LSB, at most 2) | 0.371 | 0.4222 | failed, see below |
+| r_a | 1.8930084 | 1.8943465 |  |
+| r_b | 1.8940605 | 1.8934294 |  |
+| r_a_model, r_b_model | 1.8931540 | 1.8933486 |  |
+| radix_error_pct (%, at most 0.1) | 0.0479 | 0.0527 |  |
+| power_mw (mW, at most 1.1 at tt) | 0.9371 | 0.8810 |  |
+| frames marked, forced and dc runs | 5 of 5, 7 of 7 | 5 of 5, 7 of 7 |  |
+| repeated runs | none | none | forced run twice |
+| CPU-minutes, forced and dc runs | 10.0, 11.2 | 9.8, 10.7 | 23.4 (three attempts), 10.8 |
 
 The tt column is from `signoff sim signoff/cyclic_adc.toml adc_trim --corner tt`, and the column of crossing C from `make build/crossings/adc_trim/C.log`, which runs `signoff sim crossings/crossings.toml adc_trim --corner C -j 1 --out build/crossings/adc_trim/C`.
+
+**Repeats at ff_hot_low (open).** The decoupling did not cure the stops at this crossing. The forced run stopped with "timestep too small" at VREFP at 2.38 us, its damped repeat stopped at VCM at 6.13 us, and the repeat on gear at reltol 5e-4 went through. The dc run went through at once. The check of the repeats then failed the bench: the damped repeat had finished force11, and the gear run gave D1 to D13 alike but D14 to D16 as 011 in place of 100. Both patterns are valid in a radix-1.9 converter for a residue near a threshold, and the frame's value over all 20 decisions differs by 4.5 uV referred to the input. So the bench printed no figures at ff_hot_low. The bench's own frame_marks, applied afterwards to the logs of the gear repeat and the dc run, finds every frame of both runs marked where the schedule puts it. Whether a repeat should be checked on its decisions or on the frame's value is an open question.
 
 ## CPU time
 
