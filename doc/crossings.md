@@ -80,13 +80,13 @@ seq_reset releases RST_N at 16 instants 15.625 ns apart over one clock period, o
 
 | corner | frames marked | SOC errors | CPU-minutes |
 |---|---|---|---|
-RESET_ROWS
+| tt | 16 of 16 | 0 | 26.8 |
 
-The row of corner C comes from `make build/crossings/seq_reset/C.log`, which runs `signoff sim crossings/crossings.toml seq_reset --corner C -j 1 --out build/crossings/seq_reset/C`. RESET_UNRUN
+The row of corner C comes from `make build/crossings/seq_reset/C.log`, which runs `signoff sim crossings/crossings.toml seq_reset --corner C -j 1 --out build/crossings/seq_reset/C`. The sweep has not been run yet at ss_cold, ff_hot, ss_hot and ff_hot_low.
 
 ### Counter from every state
 
-seq_states sets the counter to each of its 16 states through initial conditions on the flops, with the reset already released, and follows ten rising edges. At tt (`signoff sim crossings/crossings.toml seq_states --corner tt`, 14.1 CPU-minutes) every state was in sequence by the fourth edge at the latest (worst_entry = 4), every later step followed the sequence, SOC at every edge matched trk two cycles before (10 marks in all), and errors = 0. States 0 and 8 take longest. State 0 loads 1 in a calibration frame (5 in a normal one), and both then run 1, 2 and 4 into 9, the first cycle of a calibration frame. Note that state 0 fires trk, so SOC marks the cycle after it although no frame starts there. That state can only follow an upset, and the frames after it are marked where they start.
+seq_states sets the counter to each of its 16 states through initial conditions on the flops, with the reset already released, and follows ten rising edges. At tt (`signoff sim crossings/crossings.toml seq_states --corner tt`, 22.1 CPU-minutes) every state was in sequence by the fourth edge at the latest (worst_entry = 4), every later step followed the sequence, SOC at every edge matched trk two cycles before (10 marks in all), and errors = 0. States 0 and 8 take longest. State 0 loads 1 in a calibration frame (5 in a normal one), and both then run 1, 2 and 4 into 9, the first cycle of a calibration frame. Note that state 0 fires trk, so SOC marks the cycle after it although no frame starts there. That state can only follow an upset, and the frames after it are marked where they start.
 
 ### The whole converter at ss_hot and ff_hot_low
 
@@ -113,3 +113,5 @@ The tt column is from `signoff sim signoff/cyclic_adc.toml adc_trim --corner tt`
 ## CPU time
 
 The first pass of `make crossings` took 177.3 CPU-minutes (bash `times` over every run) and 63 minutes of wall time on three cores, with seq_timing at ff_wcs stopping after 2.4 minutes. seq_timing took 8.5 to 13.4 minutes a crossing, settle about 4, ota_gain and cmfb_start about 3, and ota_loop, comp_offset and bias_start about a minute or less. seq_timing at ff_wcs with reltol 1e-4 took 16.5 CPU-minutes in the last pass of `make crossings`. With the runs for the open items, the retries and a repeat of the failing run, the sweep used 227 CPU-minutes in all.
+
+The runs added for the reset and the whole converter took, from bash's `time` over each command: seq_reset 26.8 CPU-minutes at tt, seq_states 22.1 at tt, and adc_trim 21.4 at ss_hot and 35.2 at ff_hot_low (its forced run three times), each with the stage's block run. A whole `make crossings` with the sweep at all five corners would add about 2.5 CPU-hours to the figures above.
