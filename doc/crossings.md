@@ -114,4 +114,4 @@ The tt column is from `signoff sim signoff/cyclic_adc.toml adc_trim --corner tt`
 
 The first pass of `make crossings` took 177.3 CPU-minutes (bash `times` over every run) and 63 minutes of wall time on three cores, with seq_timing at ff_wcs stopping after 2.4 minutes. seq_timing took 8.5 to 13.4 minutes a crossing, settle about 4, ota_gain and cmfb_start about 3, and ota_loop, comp_offset and bias_start about a minute or less. seq_timing at ff_wcs with reltol 1e-4 took 16.5 CPU-minutes in the last pass of `make crossings`. With the runs for the open items, the retries and a repeat of the failing run, the sweep used 227 CPU-minutes in all.
 
-The runs added for the reset and the whole converter took, from bash's `time` over each command: seq_reset 26.8 CPU-minutes at tt, seq_states 22.1 at tt, and adc_trim 21.4 at ss_hot and 35.2 at ff_hot_low (its forced run three times), each with the stage's block run. A whole `make crossings` with the sweep at all five corners would add about 2.5 CPU-hours to the figures above.
+The runs added for the reset and the whole converter took, from bash's `time` over each command: seq_reset 26.8 CPU-minutes at tt, seq_states 22.1 at tt, and adc_trim 21.4 at ss_hot and 35.2 at ff_hot_low (its forced run three times), each with the stage's block run. With the sweep at all five corners, these runs come to about 3.5 CPU-hours on top of the figures above.
