@@ -27,7 +27,7 @@ The skewed corners use typical passives, because the NMOS-PMOS skew is what they
 
 `make crossings` runs every bench at every crossing, three single-thread runs at a time with the fixed default seed, and prints the figures. A run that has finished is not repeated. The configuration, crossings/crossings.toml, declares the crossing corners with the cells, benches, options and reference levels (VREFP 0.85 V, VREFN 0.35 V, VCM 0.6 V) of signoff/cyclic_adc.toml. It has no rows and includes no locked limits, because included files cannot drop the sign-off corners, and adc_trim would then run at every crossing. It is kept out of signoff/ so that CI, which runs `signoff run` on each configuration there, never judges it.
 
-The benches are settle, ota_gain and ota_loop for the stage (cyc_mdac with cyc_ota), cmfb_start, bias_start, comp_offset without mismatch for the comparator's threshold and decision time, and seq_timing. adc_trim and tolerance are not run here.
+The benches are settle, ota_gain and ota_loop for the stage (cyc_mdac with cyc_ota), cmfb_start, bias_start, comp_offset without mismatch for the comparator's threshold and decision time, and seq_timing. Three more runs cover the sequencer's reset and the whole converter (see Reset release and the whole converter). seq_reset sweeps the release of RST_N at the three sign-off corners, ss_hot and ff_hot_low, and seq_states starts the frame counter in each of its states at tt. adc_trim runs at ss_hot and ff_hot_low, one corner at a time after the other runs, because each of its runs uses two ngspice processes. The configuration copies tt, ss_cold and ff_hot for the sweep. tolerance is not run here.
 
 ## Results
 
@@ -66,6 +66,52 @@ The lead at ff_cold was mended in the sequencer. The CMFB miss closed when the O
 
 **Bottom-plate lead at ff_cold (mended).** seq_timing read sr_lead_ns = 0.482 ns against the 0.5 ns of bottom_plate_lead, with phase_nonoverlap at 1.521 ns, only 0.021 ns above its 1.5 ns. Both margins are counted in dlygate4sd3 taps of the clock delay line (SR from t0, SI from t2, six taps of non-overlap), and the taps are shortest when fast, cold and at 1.26 V. ff_hot is the fastest sign-off corner but is hot, so it does not show this. cyc_seq now has a third tap between t0 and t2. Every later tap moves with it, so the non-overlap and the decision-to-reference time stay as they were. After the change, `signoff sim crossings/crossings.toml seq_timing --corner ff_cold` gave sr_lead_ns = 0.743, nonoverlap_ns = 1.518, ref_delay_ns = 1.400 and no errors. The non-overlap at this crossing is met by 18 ps, so it is the sequencer's tightest margin. The other columns of seq_timing are from the sequencer before the change.
 
+## Reset release and the whole converter
+
+cyc_seq releases its reset through a synchroniser. RST_N asserts the reset at once, but a flop clocked by the fall of t12 (the tap that clocks the frame counter and p01) takes its release. Every flop then leaves reset about 120 ns before its next clock edge, and every latch with a reset is shut at that moment. The release is taken at the first fall of t12 after RST_N has risen, about 5 ns after a falling clock edge, and tracking starts on the seventh rising edge after that falling edge. For example, the trim bench's forced run raises RST_N at 0.4325 us, in the middle of a low clock phase. The fall of t12 after the falling edge at 0.625 us takes it, and the first tracking starts at 2.25 us. A release within a few nanoseconds of the fall of t12 can be taken one cycle either way, so the benches keep their releases at least 15 ns (trim bench) or 7.8 ns (sweep) from it.
+
+Before the synchroniser, RST_N went straight to the flops. At ss_hot the trim bench released it while t12 was high, and in one run the counter and p01 left their reset values with no edge of t12, while the same deck cut short kept them. The first case put every later frame four cycles after the schedule.
+
+The counter's trk now decodes feed, s1 and s0, so it also fires in the all-zero state, where the LFSR would otherwise stay for good. From that state and the four other states outside the sequence (1, 2, 4 and 8), the counter is back in sequence within four cycles.
+
+### Sweep of the reset release
+
+seq_reset releases RST_N at 16 instants 15.625 ns apart over one clock period, one sequencer run each, in normal frames. It reads SOC at every rising edge up to 2.76 us (phase boundary 22). Every instant lies between two falls of t12 (the first 7.8 ns after one, the last 7.8 ns before the next), so every run must mark the frame whose D1 cycle starts at boundary 20 and no other edge. The runs stop there to keep the sweep short, since the frames after the first follow from the counter alone, which seq_timing and seq_states cover.
+
+| corner | frames marked | SOC errors | CPU-minutes |
+|---|---|---|---|
+| tt | 16 of 16 | 0 | 26.8 |
+
+The row of corner C comes from `make build/crossings/seq_reset/C.log`, which runs `signoff sim crossings/crossings.toml seq_reset --corner C -j 1 --out build/crossings/seq_reset/C`. The sweep has not been run yet at ss_cold, ff_hot, ss_hot and ff_hot_low.
+
+### Counter from every state
+
+seq_states sets the counter to each of its 16 states through initial conditions on the flops, with the reset already released, and follows ten rising edges. At tt (`signoff sim crossings/crossings.toml seq_states --corner tt`, 22.1 CPU-minutes) every state was in sequence by the fourth edge at the latest (worst_entry = 4), every later step followed the sequence, SOC at every edge matched trk two cycles before (10 marks in all), and errors = 0. States 0 and 8 take longest. State 0 loads 1 in a calibration frame (5 in a normal one), and both then run 1, 2 and 4 into 9, the first cycle of a calibration frame. Note that state 0 fires trk, so SOC marks the cycle after it although no frame starts there. That state can only follow an upset, and the frames after it are marked where they start.
+
+### The whole converter at ss_hot and ff_hot_low
+
+The trim bench feeds VREFP, VREFN and VCM as a chip does. Each comes through the reference buffer's closed-loop output resistance (20 Ohm) and the bond wire, pad and about 1 mm of top metal (2.5 Ohm), in one resistor, into a 10 pF cap_cmim (82 um square) beside the macro. An amplify phase takes up to 0.5 pC from a rail (Cs of 0.94 pF through 0.5 V), so the capacitor holds the kick near 50 mV, and behind 22.5 Ohm it decays with a 0.23 ns time constant, long before the 125 ns phase ends. The power figure counts what the three sources deliver, the resistors' loss included. The bench used to feed each rail through 10 Ohm into the 50 fF of its wiring, and at ff_hot_low its dc run stopped twice with "timestep too small" at VREFP and its forced run once.
+
+The forced run releases RST_N in the middle of a low clock phase and the dc run at a rising edge, 5 ns before t12 rises, while seq_timing releases it with t12 high. Each run reads SOC at every rising edge and fails on a frame that SOC marks wrongly or misses. A run that stops with "timestep too small" is still repeated with damping and then on gear, and the repeat must give the same D1 to D15 as the stopped run in every frame that the stopped run finished. Later decisions resolve less than 61 uV referred to the input, the accuracy within which the tolerance bench accepts an integration setting, and they can fall either way between two settings (D18 and D20 of force11 did at tt).
+
+| figure | tt | ss_hot | ff_hot_low |
+|---|---|---|---|
+| inl_lsb (LSB, at most 2) | 0.371 | 0.4222 | failed, see below |
+| r_a | 1.8930084 | 1.8943465 |  |
+| r_b | 1.8940605 | 1.8934294 |  |
+| r_a_model, r_b_model | 1.8931540 | 1.8933486 |  |
+| radix_error_pct (%, at most 0.1) | 0.0479 | 0.0527 |  |
+| power_mw (mW, at most 1.1 at tt) | 0.9371 | 0.8810 |  |
+| frames marked, forced and dc runs | 5 of 5, 7 of 7 | 5 of 5, 7 of 7 |  |
+| repeated runs | none | none | forced run twice |
+| CPU-minutes, forced and dc runs | 10.0, 11.2 | 9.8, 10.7 | 23.4 (three attempts), 10.8 |
+
+The tt column is from `signoff sim signoff/cyclic_adc.toml adc_trim --corner tt`, and the column of crossing C from `make build/crossings/adc_trim/C.log`, which runs `signoff sim crossings/crossings.toml adc_trim --corner C -j 1 --out build/crossings/adc_trim/C`.
+
+**Repeats at ff_hot_low (open).** The decoupling did not cure the stops at this crossing. The forced run stopped with "timestep too small" at VREFP at 2.38 us, its damped repeat stopped at VCM at 6.13 us, and the repeat on gear at reltol 5e-4 went through. The dc run went through at once. The check of the repeats then failed the bench: the damped repeat had finished force11, and the gear run gave D1 to D13 alike but D14 to D16 as 011 in place of 100. Both patterns are valid in a radix-1.9 converter for a residue near a threshold, and the frame's value over all 20 decisions differs by 4.5 uV referred to the input. So the bench printed no figures at ff_hot_low. The bench's own frame_marks, applied afterwards to the logs of the gear repeat and the dc run, finds every frame of both runs marked where the schedule puts it. Whether a repeat should be checked on its decisions or on the frame's value is an open question.
+
 ## CPU time
 
 The first pass of `make crossings` took 177.3 CPU-minutes (bash `times` over every run) and 63 minutes of wall time on three cores, with seq_timing at ff_wcs stopping after 2.4 minutes. seq_timing took 8.5 to 13.4 minutes a crossing, settle about 4, ota_gain and cmfb_start about 3, and ota_loop, comp_offset and bias_start about a minute or less. seq_timing at ff_wcs with reltol 1e-4 took 16.5 CPU-minutes in the last pass of `make crossings`. With the runs for the open items, the retries and a repeat of the failing run, the sweep used 227 CPU-minutes in all.
+
+The runs added for the reset and the whole converter took, from bash's `time` over each command: seq_reset 26.8 CPU-minutes at tt, seq_states 22.1 at tt, and adc_trim 21.4 at ss_hot and 35.2 at ff_hot_low (its forced run three times), each with the stage's block run. With the sweep at all five corners, these runs come to about 3.5 CPU-hours on top of the figures above.
