@@ -65,11 +65,12 @@ FIRST_TRACK_AFTER_SYNC = 7
 R_SOURCE = 20 + 2.5
 DECOUPLING = "w=82u l=82u"
 
-# A repeat runs on another integration setting, which the tolerance bench accepts within 61 uV referred to
-# the input. Decision k weighs 2 Vref / 1.9^k, so the decisions after D15 resolve less than that and can
-# fall either way between two settings (D18 and D20 of force11 did at tt). They are left out when a repeat
-# is checked against the run that stopped.
-COMPARED_DECISIONS = 15
+# A repeat runs on another integration setting, which the tolerance bench accepts within a quarter LSB
+# (61 uV) referred to the input. A decision near its threshold can fall either way between two settings,
+# and the redundancy carries the difference into the later decisions (D14 to D16 of force11 read 100 and
+# 011 at ff_hot_low, 4.5 uV apart), so each frame's value at the nominal radix is compared, not its bits.
+ACCEPTED_UV = 61.0
+FULL_SCALE = 1.0
 
 # ngspice's note when the operating point converged only by its transient fallback
 FALLBACK = "Transient op finished"
@@ -335,17 +336,24 @@ def reached(text):
     return found
 
 
+def frame_value_uv(bits):
+    """A frame's place in the full scale at the nominal radix, in uV referred to the input."""
+    full = sum(radix.weights(radix.NOMINAL, radix.NOMINAL, len(bits)))
+    return 1e6 * FULL_SCALE * radix.code(bits, radix.NOMINAL, radix.NOMINAL) / full
+
+
 def agreeing_frames(stopped, values, conversions, vdd):
-    """Frames that a stopped run decided in full. Each must match the run that went through in its first
-    COMPARED_DECISIONS decisions."""
+    """Frames that a stopped run decided in full. Each must lie within ACCEPTED_UV of the run that went
+    through."""
     count = 0
     for index, conversion in enumerate(conversions):
         try:
             early = frame_bits(stopped, index, conversion, vdd)
         except (KeyError, readout.ReadoutError):
             continue
-        if early[:COMPARED_DECISIONS] != frame_bits(values, index, conversion, vdd)[:COMPARED_DECISIONS]:
-            raise BenchError(f"{conversion.name} gave other decisions in the run that stopped than in its repeat")
+        apart = abs(frame_value_uv(early) - frame_value_uv(frame_bits(values, index, conversion, vdd)))
+        if apart > ACCEPTED_UV:
+            raise BenchError(f"{conversion.name} lies {apart:.1f} uV apart in the run that stopped and in its repeat")
         count += 1
     return count
 

@@ -181,18 +181,21 @@ def test_the_deck_feeds_each_rail_through_its_network_and_measures_in_control():
     assert text.count(f".options {adc_trim.OPTIONS} klu") == 1
 
 
-def test_decisions_below_the_accepted_accuracy_are_not_compared():
-    vref, accepted_uv = 0.5, 61.0
-    weights_uv = [1e6 * 2 * vref / 1.9 ** k for k in range(1, 21)]
-    assert weights_uv[adc_trim.COMPARED_DECISIONS - 1] > accepted_uv > weights_uv[adc_trim.COMPARED_DECISIONS]
+def test_a_frame_value_weighs_each_decision_at_the_nominal_radix():
+    top = [1] + [0] * 19
+    assert adc_trim.frame_value_uv(top) == pytest.approx(1e6 * 1.9 ** 19 * 0.9 / (1.9 ** 20 - 1))
+    assert adc_trim.frame_value_uv([0] * 19 + [1]) == pytest.approx(1e6 * 0.9 / (1.9 ** 20 - 1))
+    assert adc_trim.frame_value_uv([1] * 20) == pytest.approx(1e6)
 
 
-def test_a_calibration_frame_may_differ_after_d15_but_not_before():
+def test_a_calibration_frame_may_differ_in_its_pattern_but_not_in_its_value():
     conversions = [adc_trim.Conversion("force11", force=(1, 1))]
     dout_a, dout_b = [1, 0, 0, 0, 0, 0, 0, 1, 1, 1], [0, 0, 1, 1, 1, 0, 1, 0, 1, 1]
-    retry = frame_values(0, dout_a, dout_b)
-    deep = frame_values(0, dout_a, dout_b[:8] + [0, 0])
-    assert adc_trim.agreeing_frames(deep, retry, conversions, VDD) == 1
-    early = frame_values(0, dout_a[:7] + [0] + dout_a[8:], dout_b)
+    # D14 D15 D16 read 100 in one run and 011 in the other, as at ff_hot_low
+    retry = frame_values(0, dout_a[:7] + [0] + dout_a[8:], dout_b[:6] + [1, 0] + dout_b[8:])
+    moved = frame_values(0, dout_a[:7] + [1] + dout_a[8:], dout_b[:6] + [0, 1] + dout_b[8:])
+    assert adc_trim.agreeing_frames(moved, retry, conversions, VDD) == 1
+    # D13 alone weighs about 215 uV
+    early = frame_values(0, dout_a[:6] + [1] + dout_a[7:7] + [0] + dout_a[8:], dout_b[:6] + [1, 0] + dout_b[8:])
     with pytest.raises(adc_trim.BenchError, match="force11"):
         adc_trim.agreeing_frames(early, retry, conversions, VDD)

@@ -61,16 +61,16 @@ in which every weight is the running product of the radices of the stages that a
 
 ## Trim procedure
 
-Production test runs the calibration once a part, through cyc_digital:
+Production test runs the calibration once a part, at 27 C and 1.2 V, through cyc_digital:
 
 1. Power the macro up with RST_N low and the clock running, and keep it so for at least 2 us, so that the references, the bias and the common-mode feedback settle. Release RST_N.
 2. Raise cal_start. On the edge where the next frame completes, cyc_digital drives CAL high with FORCE_SEL low and FORCE_VAL high. The converter takes its frame inputs when a frame's tracking starts, so every change of the three pins takes effect one frame later, and cyc_digital changes them only on the edge where a frame completes.
-3. cyc_digital keeps the 20 decisions of one calibration frame for each forcing, in this order: bit 1 forced to 1, bit 1 forced to 0, bit 2 forced to 1, bit 2 forced to 0. It only accepts a frame that carries its forced value, and a frame that SOC starts again is dropped. Once it holds all four, it drives CAL, FORCE_SEL and FORCE_VAL low again.
-4. From the four frames it computes the major-carry jumps, D_out(forced 1) - D_out(forced 0), with bit 1 left out of both codes when bit 2 is forced, in units of the weight of D20. Starting from radices of 1.9 it updates r_A from bit 1 and r_B from bit 2 in turn, r[n+1] = r[n] - 2^-20 (mcj[n] - 1), 1,024 times in all, with 24 fractional bits. The four frames are kept and reused for every update.
-5. It presents the trim words (r - 1) 2^16 on ra_a and ra_b and raises cal_done.
-6. Test writes ra_a and ra_b into the fuses. In operation the fuses drive trim_a and trim_b, and cyc_digital rebuilds its 14 code weights within about 800 cycles of reset or of a change of the words.
+3. cyc_digital takes 256 calibration frames of 20 decisions for each forcing, in this order: bit 1 forced to 1, bit 1 forced to 0, bit 2 forced to 1, bit 2 forced to 0. It accepts only a frame that was taken with the current forcing and carries its forced value, so the one frame already under way when the forcing changes is dropped, and so is a frame that SOC starts again. For each forced bit and each decision it keeps the count of ones in the forced-1 frames minus the count in the forced-0 frames. Once all 1,024 frames are in, it drives CAL, FORCE_SEL and FORCE_VAL low again.
+4. The major-carry jump of a bit, D_out(forced 1) - D_out(forced 0) with bit 1 left out of both codes when bit 2 is forced, is linear in the decisions, so its mean over the frames is the counts weighted by the running products of the radices and divided by 256. Starting from radices of 1.9, cyc_digital updates r_A from bit 1 and r_B from bit 2 in turn, r[n+1] = r[n] - 2^-20 (mcj[n] - 1), 1,024 times in all, with 24 fractional bits and the jump in units of the weight of D20. The counts are kept and reused for every update.
+5. It presents the trim words (r - 1) 2^16 on ra_a and ra_b and raises cal_done, 507,952 clock cycles (127 ms at 4 MHz) after a request that comes in the middle of a normal frame: about 11,300 cycles of calibration frames and 496,600 of updates (the trim run of `make trim` in Icarus).
+6. Test writes ra_a and ra_b into the fuses. In operation the fuses drive trim_a and trim_b. cyc_digital rebuilds its 14 code weights within about 800 cycles of reset or of a change of the words, into a second set, and takes the new set between two frames, so every code is weighted wholly by the old words or wholly by the new.
 
-If no frame completes (no SOC, or DOUT stuck), cal_done never rises. `make trim` runs the same procedure with the logic in Icarus against the model of each corner.
+Averaging over 256 frames keeps the trimmed radices within about 45 ppm rms of a noiseless trim at the worst corner, where one frame a forcing left them 450 to 620 ppm off. The words hold for the whole temperature and supply range, so the stages' radix drift from the test condition sets the SNDR that remains at the corners (Performance). If no frame completes (no SOC, or DOUT stuck), cal_done never rises. `make trim` runs the same procedure with the logic in Icarus on the model of the test condition at each process and passive corner, and measures SNDR at the corner.
 
 ## Performance
 
