@@ -1,6 +1,6 @@
 # Crossings
 
-The three sign-off corners pair slow transistors with cold, low supply and worst-case passives, and fast transistors with hot, high supply and best-case passives (ss_cold, ff_hot, with tt between). A block can also fail where the specification's ranges cross the other way: supply 1.14 to 1.26 V, -40 to 85 C, MOS corners tt ss ff sf fs, and passives (res, cap, hbt) typical, bcs or wcs. We ran each block's shortest testbench once at the nine crossings below, outside CI, on the schematics with their estimated wire loads, before the MDAC stage was drawn. The configuration now takes the drawn stage's extracted netlist (after `make extract`), but the stage's benches have not been run again at the crossings on it.
+The three sign-off corners pair slow transistors with cold, low supply and worst-case passives, and fast transistors with hot, high supply and best-case passives (ss_cold, ff_hot, with tt between). A block can also fail where the specification's ranges cross the other way: supply 1.14 to 1.26 V, -40 to 85 C, MOS corners tt ss ff sf fs, and passives (res, cap, hbt) typical, bcs or wcs. We run each block's shortest testbench once at the nine crossings below, outside CI. The stage's benches (settle, ota_gain, ota_loop, cmfb_start) and comp_offset and bias_start were run again on the drawn stage's extracted netlist, with settle and ota_loop carrying both loading paths. seq_timing's column is from the sequencer before its reset synchroniser.
 
 ## Crossings
 
@@ -39,30 +39,35 @@ A figure that misses its row is in bold.
 
 | bench | figure | limit (row) | ss_hot | ss_bcs | ff_cold | ff_hot_low | ff_wcs | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| settle | error_uv (uV) | at most 120 (residue_settling) | 38.2 | 36.9 | 38.8 | 27.6 | 16.7 | 37.4 | 48.8 | 36.4 | 23.7 |
-| ota_gain | min_gain_db (dB) | at least 66 (ota_dc_gain) | 71.1 | 72.9 | 72.1 | 68.8 | 69.7 | 72.1 | 70.0 | 72.3 | 70.1 |
-| ota_loop | phase_margin_deg (deg) | at least 60 (ota_phase_margin) | 90.3 | 81.8 | 90.0 | 88.4 | 93.5 | 90.2 | 90.0 | 89.2 | 89.5 |
-| ota_loop | ugf_mhz (MHz) | none | 22.6 | 25.8 | 32.0 | 34.4 | 25.8 | 23.7 | 27.9 | 24.3 | 27.9 |
-| ota_loop | cm_phase_margin_deg (deg) | none | 80.1 | 71.4 | 78.3 | 76.8 | 82.9 | 78.7 | 78.8 | 79.4 | 79.5 |
-| cmfb_start | cm_error_mv (mV) | at most 20 (cmfb_startup) | 16.8 | 2.48 | **30.9** | 12.3 | 0.74 | 15.6 | 13.1 | 13.0 | 16.2 |
-| bias_start | current_error_pct (%) | at most 5 (bias_startup) | 0 | 0 | 0 | 0 | 0 | 0.0002 | 0 | 0 | 0 |
+| settle | error_uv (uV), worst of both paths | at most 120 (residue_settling) | 27.1 | 35.8 | 13.3 | 34.3 | 23.2 | 12.2 | 16.3 | 16.6 | 31.3 |
+| settle | error_into_b_uv, error_into_a_uv (uV) | none | 15.3, 27.1 | 30.9, 35.8 | 8.3, 13.3 | 34.3, 31.6 | 17.4, 23.2 | 7.6, 12.2 | 15.5, 16.3 | 9.7, 16.6 | 19.0, 31.3 |
+| ota_gain | min_gain_db (dB) | at least 66 (ota_dc_gain) | 73.8 | 79.3 | 79.4 | 67.7 | 71.7 | 78.8 | 71.7 | 79.1 | 70.4 |
+| ota_loop | phase_margin_deg (deg), worst of both paths | at least 60 (ota_phase_margin) | 75.0 | 65.3 | 71.9 | 71.9 | 77.8 | 74.4 | 74.0 | 73.2 | 73.7 |
+| ota_loop | ugf_mhz (MHz) | none | 16.6 | 20.2 | 27.1 | 24.2 | 19.6 | 19.9 | 20.3 | 20.0 | 20.1 |
+| ota_loop | cm_phase_margin_deg (deg) | none | 73.2 | 61.6 | 71.3 | 69.4 | 76.5 | 71.6 | 71.9 | 72.2 | 72.3 |
+| cmfb_start | cm_error_mv (mV) | at most 20 (cmfb_startup) | 1.51 | 3.97 | 8.07 | 2.65 | 5.25 | 3.11 | 1.59 | 0.65 | 1.98 |
+| bias_start | current_error_pct (%) | at most 5 (bias_startup) | 0 | 0 | 0 | 0 | 0.0001 | 0.0004 | 0 | 0 | 0 |
 | bias_start | ibias_ua (uA) | none | 10.25 | 8.15 | 9.22 | 13.92 | 10.89 | 7.51 | 11.98 | 7.41 | 11.79 |
-| comp_offset | offset_mv (mV) | none | -0.036 | -0.038 | -0.042 | -0.040 | -0.040 | -0.040 | -0.038 | -0.040 | -0.038 |
-| comp_offset | delay_ns (ns) | none | 1.06 | 0.84 | 0.55 | 0.80 | 0.80 | 0.75 | 0.92 | 0.72 | 0.92 |
+| comp_offset | offset_mv (mV) | none | -0.078 | -0.082 | -0.086 | -0.082 | -0.082 | -0.084 | -0.080 | -0.084 | -0.080 |
+| comp_offset | delay_ns (ns) | none | 1.08 | 0.86 | 0.56 | 0.81 | 0.81 | 0.76 | 0.93 | 0.73 | 0.93 |
 | seq_timing | nonoverlap_ns (ns) | at least 1.5 (phase_nonoverlap) | 2.812 | 2.338 | 1.521 | 2.187 | 2.136 | 2.047 | 2.467 | 2.021 | 2.475 |
 | seq_timing | sr_lead_ns (ns) | at least 0.5 (bottom_plate_lead) | 0.903 | 0.721 | **0.482**, 0.743 after the fix | 0.699 | 0.694 | 0.656 | 0.806 | 0.623 | 0.783 |
 | seq_timing | ref_delay_ns (ns) | at most 5 (decision_to_reference) | 2.768 | 2.325 | 1.400 | 1.956 | 1.909 | 1.963 | 2.301 | 1.997 | 2.343 |
 | seq_timing | errors | 0 (sequencer_errors) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
+settle's first path is the stage driving a copy of itself and comparator B, as stage A drives stage B. Its second path drives the input selector's TR switches into a copy of the stage and comparator A, as stage B drives stage A. Each path has references and switch drivers of its own, and the held charge is read before the loading stage's input switches open (design notes). ota_loop probes both paths in the same AC runs. The path into stage A settles more slowly at most crossings, because the TR switch sits in series with the loading stage's sampling capacitors inside the OTA's loop.
+
 At ff_wcs, seq_timing stopped with "timestep too small" at 1.64 us (on a node of the testbench's reset buffer) under the configuration's default options. Its figures at ff_wcs come from the same command with `-D options="method=gear reltol=1e-4"`, which `make crossings` passes for that run alone.
 
-Without mismatch the comparator's threshold is within its 0.1 mV search step of zero at every crossing. Its decision time for 1 mV beyond the threshold is at most 1.06 ns (ss_hot), well inside the nine taps (about 3 ns) after which the sequencer's decision latch shuts. The bias current spans 7.4 to 13.9 uA, against 9.95 uA at tt, and the stage still settles and keeps its gain over that span.
+Without mismatch the comparator's threshold is within 0.09 mV of zero at every crossing. Its decision time for 1 mV beyond the threshold is at most 1.08 ns (ss_hot), well inside the nine taps (about 3 ns) after which the sequencer's decision latch shuts. The bias current spans 7.4 to 13.9 uA, against 9.95 uA at tt, and the stage still settles and keeps its gain over that span.
 
 ## Open items and repairs
 
-The lead at ff_cold was mended in the sequencer. The CMFB miss closed when the OTA was resized for noise, which moved the tail's balance ("Design notes", OTA noise above its budget). The drawn stage then read -8.1 mV at ff_cold (`signoff sim crossings/crossings.toml cmfb_start --corner ff_cold`), and the other crossings have not been run again with that OTA.
+The lead at ff_cold was mended in the sequencer, and the CMFB's common mode at ff_cold is closed on the drawn stage.
 
-**CMFB common mode at ff_cold.** cmfb_start reads 30.9 mV against the 20 mV of cmfb_startup. The start-up itself works, because the starts from VDD, from VSS and from the supply ramp end within 0.8 mV of each other (-30.2, -30.9 and -30.2 mV). It is the settled common mode that is off. The switched-capacitor CMFB holds the output common mode at VCM + (CMC - VB), so any gap between the replica level VB in cyc_ota and the CMC that the tail really needs reaches the output one to one. The ota_loop deck holds CMC by that same relation without switching, and its DC output common mode shows the gap with the same sign wherever it exceeds a few millivolts (-17.6 mV at ff_cold, +14.9 mV at ss_hot, +12.7 mV at ff_hot_low). We think the replica is the main cause, and that switch charge adds the rest when cold. A scratch copy of cyc_mdac with the CMC precharge feed ten times longer (l = 40u to 400u) gave -33.1 mV at ff_cold (and 14.3 mV at ss_hot), so the precharge path is not the cause. Cold and high supply each add to the gap. The same crossing at 1.14 V gives 19.8 mV, only just inside the row (`signoff sim crossings/crossings.toml cmfb_start --corner ff_cold --at vdd=1.14`), and ff_hot gives 2.0 mV (`signoff sim signoff/cyclic_adc.toml cmfb_start --corner ff_hot`).
+**CMFB common mode at ff_cold (closed).** On the schematic stage before the OTA was resized for noise, cmfb_start read 30.9 mV against the 20 mV of cmfb_startup at ff_cold. The start-up itself worked, since the starts from VDD, from VSS and from the supply ramp ended within 0.8 mV of each other. The switched-capacitor CMFB holds the output common mode at VCM + (CMC - VB), so any gap between the replica level VB in cyc_ota and the CMC that the tail really needs reaches the output one to one, and cold and high supply each widened the gap. The OTA resized for noise moved the tail's balance ("Design notes", OTA noise above its budget), and on the drawn stage ff_cold now reads 8.07 mV (`signoff sim crossings/crossings.toml cmfb_start --corner ff_cold -j 1 --out build/crossings/cmfb_start/ff_cold`), with every crossing at most 8.1 mV.
+
+**Phase margin at ss_bcs.** The drawn stage keeps 65.3 degrees at ss_bcs (61.6 in common mode), against 81.8 on the schematic stage before the OTA was resized for noise. It meets the 60 degrees of ota_phase_margin, but it is the thinnest margin of the stage at any crossing, because the low MIM capacitance at best-case passives lightens the Miller capacitors against a slow output stage.
 
 **Bottom-plate lead at ff_cold (mended).** seq_timing read sr_lead_ns = 0.482 ns against the 0.5 ns of bottom_plate_lead, with phase_nonoverlap at 1.521 ns, only 0.021 ns above its 1.5 ns. Both margins are counted in dlygate4sd3 taps of the clock delay line (SR from t0, SI from t2, six taps of non-overlap), and the taps are shortest when fast, cold and at 1.26 V. ff_hot is the fastest sign-off corner but is hot, so it does not show this. cyc_seq now has a third tap between t0 and t2. Every later tap moves with it, so the non-overlap and the decision-to-reference time stay as they were. After the change, `signoff sim crossings/crossings.toml seq_timing --corner ff_cold` gave sr_lead_ns = 0.743, nonoverlap_ns = 1.518, ref_delay_ns = 1.400 and no errors. The non-overlap at this crossing is met by 18 ps, so it is the sequencer's tightest margin. The other columns of seq_timing are from the sequencer before the change.
 
@@ -114,4 +119,4 @@ The tt column is from `signoff sim signoff/cyclic_adc.toml adc_trim --corner tt`
 
 The first pass of `make crossings` took 177.3 CPU-minutes (bash `times` over every run) and 63 minutes of wall time on three cores, with seq_timing at ff_wcs stopping after 2.4 minutes. seq_timing took 8.5 to 13.4 minutes a crossing, settle about 4, ota_gain and cmfb_start about 3, and ota_loop, comp_offset and bias_start about a minute or less. seq_timing at ff_wcs with reltol 1e-4 took 16.5 CPU-minutes in the last pass of `make crossings`. With the runs for the open items, the retries and a repeat of the failing run, the sweep used 227 CPU-minutes in all.
 
-The runs added for the reset and the whole converter took, from bash's `time` over each command: seq_reset 26.8 CPU-minutes at tt, seq_states 22.1 at tt, and adc_trim 21.4 at ss_hot and 35.2 at ff_hot_low (its forced run three times), each with the stage's block run. With the sweep at all five corners, these runs come to about 3.5 CPU-hours on top of the figures above.
+On the drawn stage, `make crossings` with the benches cmfb_start, ota_gain, comp_offset and bias_start took 22.9 CPU-minutes for their 36 runs, and with settle alone 34.2 for its nine (bash `times`). ota_loop's nine runs were not timed on their own. The runs added for the reset and the whole converter took, from bash's `time` over each command: seq_reset 26.8 CPU-minutes at tt, seq_states 22.1 at tt, and adc_trim 21.4 at ss_hot and 35.2 at ff_hot_low (its forced run three times), each with the stage's block run. With the sweep at all five corners, these runs come to about 3.5 CPU-hours on top of the figures above.
