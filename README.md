@@ -34,11 +34,11 @@ Cyclic radix trim is a 12-bit, 500 kS/s cyclic ADC hard macro for a sensor-inter
 | cyc_comp | spice/cyc_comp.spice | StrongARM comparator with buffered NOR set-reset latch |
 | cyc_inmux | spice/cyc_inmux.spice | stage A's input selector: pins, VCM under CAL, stage B's residue |
 | cyc_bias | spice/cyc_bias.spice | constant-gm reference with start-up |
-| cyc_seq | spice/cyc_seq.spice | sequencer of sg13g2_stdcell gates, simulated as transistors, with buffered output pins |
+| cyc_seq | spice/cyc_seq.spice | sequencer of sg13g2_stdcell gates, simulated as transistors, with buffered output pins and a reset released through a synchroniser on the clock |
 
 The OTA outputs of cyc_mdac are ports of their own (ota_p, ota_n), joined to VOP and VON in cyc_adc, so that ota_loop can cut the loop there. The summing nodes and CMC are ports too, for the DC paths of that bench.
 
-A normal conversion takes 8 clock cycles and gives 14 decisions. A calibration frame (CAL high) takes 11 cycles and gives 20. DOUT_A carries stage A's decisions and is sampled on rising clock edges, DOUT_B carries stage B's and is sampled on falling edges, and SOC is high for the cycle in which DOUT_A carries D1.
+A normal conversion takes 8 clock cycles and gives 14 decisions. A calibration frame (CAL high) takes 11 cycles and gives 20. DOUT_A carries stage A's decisions and is sampled on rising clock edges, DOUT_B carries stage B's and is sampled on falling edges, and SOC is high for the cycle in which DOUT_A carries D1. RST_N asserts the sequencer's reset at once, and a flop clocked by the fall of the delay line's t12 tap takes its release, so the sequencer leaves reset in the same state whatever the phase of RST_N. The first frame after reset is a normal frame (or a calibration frame if CAL is high) whose tracking starts on the seventh rising edge after the falling clock edge that takes the release, and SOC marks it two cycles later.
 
 ## Results
 

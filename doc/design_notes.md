@@ -234,3 +234,19 @@ The settle bench gained a second stage under test that drives the input selector
 ## Code from two sets of weights (cyc_digital)
 
 The first double-buffered cyc_digital copied the rebuilt weights on the edge where the rebuild ended, which could fall inside a frame, so that frame's code summed some bits with the old weights and the rest with the new. The logic bench with three trim changes passed it. The copy now waits for the edge between two frames, and the bench makes nine changes whose rebuilds end at every pair position of a frame. On scratch copies of the logic, the bench then gave 5 failures for a copy at any edge and 60 for no double buffer at all.
+
+## Reset released during the clock's active level (cyc_seq)
+
+RST_N went straight to the asynchronous resets of the frame counter, p01 and the latches, and the trim bench released it while t12, the tap that clocks the counter and p01, was high. In the dc run at ss_hot (ss, 1.14 V, 85 C) p01 and s0 left their reset values about 30 ns after the release with no edge of t12, SOC stayed high for two cycles, and every later frame came four cycles after the schedule, while the same deck cut short kept the reset values. The outcome depended on the simulator's time steps, and on a chip reset comes at any phase of the clock. One sg13g2_dfrbp_1 clocked by t12n now takes the release of RST_N and drives every reset in the sequencer, so every flop leaves reset about 120 ns before its next clock edge and every latch with a reset is shut at that moment. It costs 30 transistors and no switching instant of its own on a clock edge.
+
+## Frame counter stuck in its all-zero state (cyc_seq)
+
+The frame counter is a 4-bit LFSR, and its all-zero state maps onto itself, so a counter upset into it would never start another frame. trk now decodes feed, s1 and s0 in one nor3 in place of the nor4 of all four bits, so it also fires in that state and loads the start of a frame. The states outside the sequence (0, 1, 2, 4 and 8) are back in sequence within four cycles (seq_states at tt, doc/crossings.md). In state 0 SOC marks one cycle that starts no frame, which only follows an upset.
+
+## A node between two resistors in the reference feed (adc_trim)
+
+The first chip-like reference feed put the buffer's 20 Ohm and the package's 2.5 Ohm in series with a node between them. The forced run at tt stopped with "timestep too small" at that node of VREFN, and with the pad's 1 pF added there the run at ss_hot stopped at the pad node of VREFP, because 2.5 Ohm against a picofarad or less is a time constant of picoseconds. Each rail now comes through one resistor of 22.5 Ohm into its 10 pF decoupling capacitor.
+
+## A repeat compared on its decisions (adc_trim)
+
+A run that stops with "timestep too small" is repeated on another integration setting, and the repeat must agree with the stopped run on every frame that the stopped run finished. Compared on D1 to D15, the repeat of the forced run at ff_hot_low failed the bench: force11 read 100 in D14 to D16 in one run and 011 in the other, 4.5 uV apart referred to the input. Near a threshold either pattern is right in a radix-1.9 converter, and the redundancy carries the difference into the later decisions. Each frame is now compared by its value at the nominal radix, within the quarter LSB (61 uV) within which the tolerance bench accepts an integration setting.
