@@ -33,17 +33,16 @@ WINDOW, WINDOW_STEP = 8e-9, 50e-12
 # small" at VREFP, where none had stopped with them in two sign-off runs, so the bench keeps them.
 WINDOWS = True
 NORMAL_CYCLES, CAL_CYCLES = 8, 11
-# Trapezoidal integration at reltol 1e-3 took about two thirds of gear's time steps. On its own it stopped
-# with "timestep too small" now and then, at the reset release or mid-run at VREFP, the input pin or the
-# RST_N buffer. 1 fF on every node (cshunt) carried each of those decks through. It stands for the wiring
-# that the schematic cells lack and adds little to the drawn stage's own. With cshunt and the breakpoints, the
-# tolerance bench found this setting within 29.8 uV of a reltol 1e-5 run over its two frames, referred to
-# the input.
-OPTIONS = "reltol=1e-3 method=trap cshunt=1e-15"
+# Gear (the configuration's method) at reltol 5e-4, with 1 fF on every node (cshunt), which stands for the
+# wiring that the schematic cells lack. Trapezoidal integration at reltol 1e-3 took half the CPU time, but
+# with the reset synchroniser and the decoupled references it stopped with "timestep too small" in both
+# runs at ss_cold, at tt with the old references and at ff_hot_low, and the sign-off voids a run whose
+# output reports that stop even when its repeat goes through. This setting went through every run at tt,
+# ss_cold and ff_hot. The tolerance bench has not run it on the present references.
+OPTIONS = "reltol=5e-4 cshunt=1e-15"
 # A run that stops all the same is started again with the next setting, each of which takes another
-# sequence of time steps: trapezoidal damped a little (xmu), then gear (the configuration's method) at
-# half the tolerance.
-RETRIES = ("reltol=1e-3 method=trap xmu=0.45 cshunt=1e-15", "reltol=5e-4 cshunt=1e-15")
+# sequence of time steps: gear at half the tolerance, then trapezoidal damped a little (xmu).
+RETRIES = ("reltol=2.5e-4 cshunt=1e-15", "reltol=1e-3 method=trap xmu=0.45 cshunt=1e-15")
 MAX_STEP = 10e-9
 FORCED = [(1, 1), (1, 0), (2, 1), (2, 0)]
 DC_INPUTS = [round(-0.47 + 0.94 * index / 7, 4) for index in range(8)]

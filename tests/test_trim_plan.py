@@ -128,7 +128,9 @@ def test_retries_replace_the_options_and_keep_klu():
     for options in adc_trim.RETRIES:
         retried = adc_trim.with_options(text, options)
         assert retried.split("\n")[1] == f".options {options} klu"
-    assert adc_trim.RETRIES[-1].startswith("reltol=5e-4")
+    # the first repeat stays on gear at half the tolerance
+    assert adc_trim.OPTIONS.startswith("reltol=5e-4") and "method" not in adc_trim.OPTIONS
+    assert adc_trim.RETRIES[0].startswith("reltol=2.5e-4") and "method" not in adc_trim.RETRIES[0]
 
 
 def test_retry_needs_the_options_line():

@@ -106,17 +106,19 @@ The picture doc/cyc_mdac_layout.png comes from `make layout-png`.
 
 ## Model, logic and trim
 
-The Python model in model/ converts with the two stages in the terms of Section 2 of "An Extended Radix-Based Digital Calibration Technique for Multi-Stage ADC", Vo = (1 + delta)((2 + alpha) Vi - D (1 + beta) Vref), and weights the decisions by running products of the equivalent radices. Its terms come from a block run of the extracted stage at the same corner (benches/stage_block.sp): input and reference gains taken against the stage's own held input, delta from the OTA's gain table over the swing, the offset, the memory of the last residue and the comparator's threshold. kT/C comes from the drawn capacitors, and the stage's amplify-phase noise from a .noise run of the extracted stage at the same corner (benches/ota_noise.sp). That estimate comes to 100.9 uV referred to the input at tt, against the architecture's budget of 60 uV. doc/model.md gives the details and the published proof case.
+The Python model in model/ converts with the two stages in the terms of Section 2 of "An Extended Radix-Based Digital Calibration Technique for Multi-Stage ADC", Vo = (1 + delta)((2 + alpha) Vi - D (1 + beta) Vref), and weights the decisions by running products of the equivalent radices. Each stage's terms come from a block run of the extracted stage with the source and load that the converter gives it: stage A from the 1 kOhm input into stage B and comparator B (benches/stage_block.sp), stage B from stage A through the input selector's TR switches into stage A and comparator A (benches/stage_block_b.sp). Each run gives the input and reference gains against the stage's own held charge, read before the input switches open, delta from the OTA's gain table over the swing, the offset, the memory of the last residue and the comparator's threshold. kT/C comes from the drawn capacitors, and each stage's amplify-phase noise from a .noise run of the extracted stages at the same corner (benches/ota_noise.sp), 77.1 and 73.8 uV referred to the input at tt against the architecture's budget of 60 uV. doc/model.md gives the details and the published proof case.
 
-cyc_digital (rtl/cyc_digital.sv) samples DOUT_A on rising and DOUT_B on falling edges, frames the decisions by SOC, weights a normal frame's 14 bits by code weights that it rebuilds from trim_a and trim_b, and holds the calibration engine, which drives CAL, FORCE_SEL and FORCE_VAL itself and measures the two radices. `make rtl` runs its Icarus reset test and its self-checking cocotb bench against the model. `make flow` takes it through the kit's stock OpenROAD flow (flow/). On two threads it routed the 4,521 cells clean with 73.71 ns of setup and 0.104 ns of hold slack over the slow and fast corners in 16.4 CPU-minutes (`make flow`), and the same script is the sign-off's bench flow, which judges the three logic rows.
+The model bench runs production test's trim. Test trims every part once, at 27 C and 1.2 V, so the bench runs the block runs at the corner and again at 27 C and 1.2 V on the corner's process and passives, calibrates on the test condition's model with 256 frames a forcing, and converts the tone at the corner with those words. It prints the worst SNDR of 16 fixed seeds (sndr_db), their median, the worst stage's radix drift from the test condition to the corner, and the trimmed radices' rms spread about a noiseless trim.
 
-`make trim` runs the production trim at each corner: the stage's block runs build the corner's model, cyc_digital calibrates in Icarus on the model's forced frames starting from radices of 1.9, the words go to build/trim/, and the model converts the tone again with them. Its run on the build of the CI run of commit eeda49d, on the stage with the OTA resized for noise and the noise from its .noise run, gave:
+cyc_digital (rtl/cyc_digital.sv) samples DOUT_A on rising and DOUT_B on falling edges, frames the decisions by SOC, weights a normal frame's 14 bits by code weights that it rebuilds from trim_a and trim_b into a second set and takes between two frames, and holds the calibration engine. The engine drives CAL, FORCE_SEL and FORCE_VAL itself, counts the decisions of 256 frames for each of the four forcings, and runs the 1,024 radix updates on those counts. `make rtl` runs its Icarus reset test and its self-checking cocotb bench against the model. `make flow` takes it through the kit's stock OpenROAD flow (flow/). On two threads it routed the 7,737 cells clean with 73.68 ns of setup and 0.097 ns of hold slack over the slow and fast corners in 12.7 CPU-minutes (`make flow` on this tree), and the same script is the sign-off's bench flow, which judges the three logic rows.
 
-| corner | trim_a | trim_b | r_A | r_B | SNDR before (dB) | SNDR after (dB) |
-|---|---|---|---|---|---|---|
-| tt | 58520 | 58507 | 1.892944 | 1.892746 | 55.20 | 67.93 |
-| ss_cold | 58648 | 58638 | 1.894897 | 1.894745 | 57.93 | 69.20 |
-| ff_hot | 58334 | 58318 | 1.890106 | 1.889862 | 52.34 | 66.74 |
+`make trim` runs the production trim for each process and passive corner: the block runs build the model at the corner and at 27 C and 1.2 V, cyc_digital calibrates in Icarus on 256 frames a forcing from the test condition's model, starting from radices of 1.9, the words go to build/trim/, and the model converts the tone at the corner with them. Its run on this tree (the decks of @CIRUN@) gave:
+
+| corner | trimmed at | trim_a | trim_b | r_A | r_B | radix drift (ppm) | SNDR before (dB) | SNDR after (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 27 C, 1.2 V | 58552 | 58542 | 1.893433 | 1.893280 | 0.0 | 55.48 | 67.92 |
+| ss_cold | 27 C, 1.2 V | 58596 | 58574 | 1.894104 | 1.893768 | 63.8 | 56.34 | 69.17 |
+| ff_hot | 27 C, 1.2 V | 58497 | 58497 | 1.892593 | 1.892593 | 334.8 | 53.83 | 66.33 |
 
 doc/datasheet.md states the trim procedure step by step, with the pins and the results.
 
