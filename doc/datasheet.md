@@ -15,7 +15,7 @@ Converter (cyc_adc):
 | VREFP, VREFN | input | references, 0.85 V and 0.35 V |
 | VCM | input | common mode, 0.6 V |
 | CLK | input | 4 MHz clock |
-| RST_N | input | reset, active low; clears the frame counter and the decision latches while the phases keep running |
+| RST_N | input | reset, active low; clears the frame counter and the decision latches at once while the phases keep running, and is released on the clock through a synchroniser |
 | CAL | input | calibration frame: stage A samples VCM on both plates, 20 decisions |
 | FORCE_SEL | input | forced bit in a calibration frame: low for bit 1, high for bit 2 |
 | FORCE_VAL | input | value of the forced bit |
@@ -45,13 +45,13 @@ Logic (cyc_digital), on the same 4 MHz clock:
 | clock | | 4 | | MHz |
 | sample rate (8 clock cycles a conversion) | | 500 | | kS/s |
 | input, differential | -0.5 | | 0.5 | V |
-| VREFP, VREFN, VCM (each through 10 Ohm) | | 0.85, 0.35, 0.6 | | V |
+| VREFP, VREFN, VCM, each from a buffer of up to 22.5 Ohm with the package, and 10 pF of decoupling at the macro | | 0.85, 0.35, 0.6 | | V |
 | source impedance of each input leg | | | 1 | kOhm |
 | load on DOUT_A, DOUT_B and SOC | | | 200 | fF |
 
 ## Conversion
 
-A normal frame takes 8 clock cycles (16 phases of 125 ns). Stage A tracks the input for three phases, and comparator A gives D1 as the first phase ends. From then on the stages take turns: the one that samples hands its comparator's decision to the one that amplifies next. A calibration frame takes 11 cycles and gives 20 decisions. DOUT_A changes about 3 ns after a falling clock edge and DOUT_B after a rising edge, so each is sampled in the middle of its window.
+After RST_N rises, a flop clocked just after the next falling clock edge takes the release, and the first frame's tracking starts on the seventh rising edge after that falling edge, whatever the phase of RST_N. The cycles before it belong to no frame, and SOC stays low through them. The converter takes CAL, FORCE_SEL and FORCE_VAL as a frame's tracking starts, so the first frame is a calibration frame if CAL is high then, and a normal frame otherwise. A normal frame takes 8 clock cycles (16 phases of 125 ns). Stage A tracks the input for three phases, and comparator A gives D1 as the first phase ends. From then on the stages take turns: the one that samples hands its comparator's decision to the one that amplifies next. A calibration frame takes 11 cycles and gives 20 decisions. DOUT_A changes about 3 ns after a falling clock edge and DOUT_B after a rising edge, so each is sampled in the middle of its window.
 
 The output code of a frame of N decisions is
 
