@@ -97,7 +97,7 @@ seq_states sets the counter to each of its 16 states through initial conditions 
 
 The trim bench feeds VREFP, VREFN and VCM as a chip does. Each comes through the reference buffer's closed-loop output resistance (20 Ohm) and the bond wire, pad and about 1 mm of top metal (2.5 Ohm), in one resistor, into a 10 pF cap_cmim (82 um square) beside the macro. An amplify phase takes up to 0.5 pC from a rail (Cs of 0.94 pF through 0.5 V), so the capacitor holds the kick near 50 mV, and behind 22.5 Ohm it decays with a 0.23 ns time constant, long before the 125 ns phase ends. The power figure counts what the three sources deliver, the resistors' loss included. The bench used to feed each rail through 10 Ohm into the 50 fF of its wiring, and at ff_hot_low its dc run stopped twice with "timestep too small" at VREFP and its forced run once.
 
-The forced run releases RST_N in the middle of a low clock phase and the dc run at a rising edge, 5 ns before t12 rises, while seq_timing releases it with t12 high. Each run reads SOC at every rising edge and fails on a frame that SOC marks wrongly or misses. A run that stops with "timestep too small" is still repeated with damping and then on gear, and the repeat must give the same D1 to D15 as the stopped run in every frame that the stopped run finished. Later decisions resolve less than 61 uV referred to the input, the accuracy within which the tolerance bench accepts an integration setting, and they can fall either way between two settings (D18 and D20 of force11 did at tt).
+The forced run releases RST_N in the middle of a low clock phase and the dc run at a rising edge, 5 ns before t12 rises, while seq_timing releases it with t12 high. Each run reads SOC at every rising edge and fails on a frame that SOC marks wrongly or misses. The bench first ran trapezoidal integration at reltol 1e-3, and its tt and ss_hot columns below come from that setting. A run that stopped with "timestep too small" was repeated with damping and then on gear, and the repeat had to give the same D1 to D15 as the stopped run. That check failed at ff_hot_low (below), and the sign-off voids a run whose output reports such a stop in any case, so the bench now runs gear at reltol 5e-4 from the start. A run that still stops is repeated on gear at half the tolerance and then on damped trapezoidal integration, and each frame that both runs finished must lie within 61 uV of the other at the nominal radix, the quarter LSB within which the tolerance bench accepts a setting.
 
 | figure | tt | ss_hot | ff_hot_low |
 |---|---|---|---|
