@@ -250,3 +250,7 @@ The first chip-like reference feed put the buffer's 20 Ohm and the package's 2.5
 ## A repeat compared on its decisions (adc_trim)
 
 A run that stops with "timestep too small" is repeated on another integration setting, and the repeat must agree with the stopped run on every frame that the stopped run finished. Compared on D1 to D15, the repeat of the forced run at ff_hot_low failed the bench: force11 read 100 in D14 to D16 in one run and 011 in the other, 4.5 uV apart referred to the input. Near a threshold either pattern is right in a radix-1.9 converter, and the redundancy carries the difference into the later decisions. Each frame is now compared by its value at the nominal radix, within the quarter LSB (61 uV) within which the tolerance bench accepts an integration setting.
+
+## Stops under trapezoidal integration with the new reset and references (adc_trim)
+
+With the reset synchroniser and the decoupled references, the trim bench on trapezoidal integration at reltol 1e-3 stopped with "timestep too small" in both runs at ss_cold in a sign-off run of a scratch clone (at VREFP at 0.13 and 8.26 us, and in the damped repeats at VREFN at 5.26 us and at the RST_N buffer at 5.0 us), in both runs at tt with the old 10 Ohm references (VREFP at 0.4355 us, 3 ns into the reset release, and VCM at 1.76 us), and in the forced run at ff_hot_low. The repeats on gear at reltol 5e-4 went through, but the sign-off voided the run at ss_cold, whose output reported the stop, so dc_linearity and radix_agreement had no value there. The decoupled references did not cure the stops, which move from run to run. The bench now runs gear at reltol 5e-4 from the start. On scratch copies it went through both runs at tt, ss_cold and ff_hot without a stop, at 19 to 21 CPU-minutes a run against 10 to 12 for trapezoidal integration.
