@@ -42,11 +42,10 @@ def fused(radices):
 
 def drift_ppm(corner, test):
     """Worst stage's distance of the corner's equivalent radix from the test condition's, in ppm."""
-    if len(corner) != len(test) or not corner:
-        raise ModelError("the drift needs one test radix for every corner radix")
-    if any(not 1.0 < value < 2.0 for value in list(corner) + list(test)):
-        raise ModelError(f"a radix lies outside (1, 2): {corner}, {test}")
-    return max(1e6 * abs(got / want - 1) for got, want in zip(corner, test))
+    try:
+        return 1e4 * blocks.radix_error_pct(corner, test)
+    except ValueError as error:
+        raise ModelError(f"radix drift: {error}") from None
 
 
 def noise_ppm(trimmed, noiseless):
