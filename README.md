@@ -42,48 +42,51 @@ A normal conversion takes 8 clock cycles and gives 14 decisions. A calibration f
 
 ## Results
 
-Every figure below comes from the last whole run of `signoff run signoff/cyclic_adc.toml`, the CI run of commit eeda49d, which ended SIGNOFF PASS, from the bench named in each row. The MDAC stage in them is the extracted layout with the OTA resized for noise, with its fingers merged (see Drawn stage), and every other block is a schematic with estimated wire loads. The model's rows come from the Python model built from the extracted stage's block runs at the same corner, its amplify-phase noise included. A row's limit is the specification's, except the four sequencer rows, which are the project's own.
+Every figure below comes from the last whole run of `signoff run signoff/cyclic_adc.toml`, the run of `.ci/run` on a clean clone of commit f9fe78d with an empty HOME (called the CI run of commit f9fe78d below), which ended SIGNOFF PASS, from the bench named in each row. The MDAC stage in them is the extracted layout with its fingers merged (see Drawn stage), and every other block is a schematic with estimated wire loads. The model's rows come from the Python model built from both stages' block runs of the extracted stage, at the corner and at production test's 27 C and 1.2 V, its amplify-phase noise included. A row's limit is the specification's, except the four sequencer rows, which are the project's own.
 
 | row | bench | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| dc_linearity_tt, dc_linearity (LSB from the best-fit line) | adc_trim | at most 2 | 0.4461 | 0.2130 | 0.2699 |
-| power (mW) | adc_trim | at most 1.1, at tt | 0.937 | 0.558 | 1.450 |
-| radix_agreement (%, model against major-carry jumps) | adc_trim | at most 0.1 | 0.0247 | 0.0474 | 0.0874 |
-| sndr_trimmed (dB, model) | model | at least 66 | 67.802 | 69.115 | 66.633 |
-| sndr_untrimmed (dB, model, stretch) | model | printed | 55.16 | 57.93 | 52.29 |
-| sndr_typical (dB, model, stretch) | model | at least 68, at tt | 67.802 | | |
-| radix_proof (ppm, model) | proof | at most 10 | 1.93 | | |
-| residue_settling (uV) | settle | at most 120 | 14.8 | 50.2 | 42.1 |
+| dc_linearity_tt, dc_linearity (LSB from the best-fit line) | adc_trim | at most 2 | 0.3616 | 0.1989 | 0.2281 |
+| power (mW) | adc_trim | at most 1.1, at tt | 0.9368 | 0.5577 | 1.4497 |
+| radix_agreement (%, model against major-carry jumps, worst stage) | adc_trim | at most 0.1 | 0.0250 | 0.0051 | 0.0051 |
+| sndr_trimmed (dB, model, one production trim, worst of 16 seeds) | model | at least 66 | 67.703 | 68.999 | 66.176 |
+| median of the 16 seeds (dB, model) | model | printed | 67.901 | 69.255 | 66.400 |
+| radix drift from 27 C and 1.2 V (ppm, model, worst stage) | model | printed | 0.0 | 63.8 | 334.8 |
+| trimmed radices' rms spread about a noiseless trim (ppm, model) | model | printed | 39.6 | 39.6 | 44.2 |
+| sndr_untrimmed (dB, model, stretch) | model | printed | 55.474 | 56.312 | 53.836 |
+| sndr_typical (dB, model, stretch) | model | at least 68, at tt | 67.703 | | |
+| radix_proof (ppm, model) | proof | at most 10 | 1.928 | | |
+| residue_settling (uV, worst of both loading paths) | settle | at most 120 | 21.5 | 49.7 | 34.9 |
 | ota_dc_gain (dB) | ota_gain | at least 66 | 77.4 | 70.3 | 70.4 |
-| ota_phase_margin (deg) | ota_loop | at least 60 | 74.0 | 71.8 | 72.5 |
+| ota_phase_margin (deg, worst of both loading paths) | ota_loop | at least 60 | 73.9 | 71.8 | 72.1 |
 | cmfb_startup (mV) | cmfb_start | at most 20 | 1.74 | 0.60 | 4.51 |
 | bias_startup (%) | bias_start | at most 5 | 0.0001 | 0 | 0 |
 | comparator_offset (mV, sigma of 30 samples) | comp_offset | at most 6 | 3.49 | | |
 | logic_bench, logic_reset (failures, unknown outputs) | rtl | 0 | 0, 0 | | |
-| logic_route, logic_setup, logic_hold (violations, ns, ns) | flow | 0, at least 0, at least 0 | 0, 73.71, 0.104 | | |
+| logic_route, logic_setup, logic_hold (violations, ns, ns) | flow | 0, at least 0, at least 0 | 0, 73.68, 0.097 | | |
 | settling_1msps (uV, stretch) | settle_fast | at most 120 | 373.9 | 6829 | 168.5 |
-| phase_nonoverlap (ns, project row) | seq_timing | at least 1.5 | 2.089 | 2.328 | 1.899 |
-| bottom_plate_lead (ns, project row) | seq_timing | at least 0.5 | 1.057 | 1.131 | 0.951 |
-| decision_to_reference (ns, project row) | seq_timing | at most 5 | 2.086 | 2.484 | 1.753 |
+| phase_nonoverlap (ns, project row) | seq_timing | at least 1.5 | 2.090 | 2.325 | 1.899 |
+| bottom_plate_lead (ns, project row) | seq_timing | at least 0.5 | 1.058 | 1.131 | 0.951 |
+| decision_to_reference (ns, project row) | seq_timing | at most 5 | 2.072 | 2.512 | 1.753 |
 | sequencer_errors (project row) | seq_timing | 0 | 0 | 0 | 0 |
 
-adc_trim, settle, settle_fast, ota_gain, ota_loop, cmfb_start and model simulate the extracted stage; bias_start, comp_offset and seq_timing use no part of it. The run's own table marks every row "schematic", because signoff/cyclic_adc.toml is a configuration of kind models, and its notes name the blocks that were simulated from SPICE (all but cyc_mdac). The flow's slacks are the worst of its slow and fast corners.
+adc_trim, settle, settle_fast, ota_gain, ota_loop, cmfb_start and model simulate the extracted stage; bias_start, comp_offset and seq_timing use no part of it. The run's own table marks every row "schematic", because signoff/cyclic_adc.toml is a configuration of kind models, and its notes name the blocks that were simulated from SPICE (all but cyc_mdac). The flow's slacks are the worst of its slow and fast corners. settle and ota_loop each run a second path in which the stage drives the input selector's TR switches into stage A and comparator A, as stage B does: settle's worst case into stage A is 21.5, 49.7 and 34.9 uV against 7.3, 37.1 and 27.9 uV into stage B, and ota_loop's margin into stage A 73.9, 73.3 and 72.1 deg against 74.0, 71.8 and 72.5 deg.
 
-The radices that adc_trim measured from transistor major-carry jumps are r_A = 1.89337 and r_B = 1.89362 at tt (trim words 58548 and 58564), 1.89419 and 1.89417 at ss_cold, and 1.89192 and 1.89202 at ff_hot. The model's radix from the stage's block runs is 1.89315, 1.89507 and 1.89037, so the agreement is thinnest at ff_hot (0.087% against 0.1%). Every trim run went through without a repeat, and each took 19.7 to 23.5 CPU-minutes. The comparator offset is taken at tt alone, from 30 fixed-seed mismatch samples. The OTA's unity-gain frequency in the amplify-phase network, at the worst of zero and plus and minus 0.5 V output, is 21.8 MHz at tt, 15.9 MHz at ss_cold and 27.1 MHz at ff_hot (ota_loop). The power row holds at tt alone, so the other two corners are only printed.
+sndr_trimmed now follows production test: the words come from one trim at 27 C and 1.2 V on the corner's process and passives, with each major-carry jump averaged over 256 frames a forcing, and the part converts at the corner with them. It holds at ff_hot by 0.18 dB, where the stage's radix has drifted by 335 ppm from the test condition. The radices that adc_trim measured from transistor major-carry jumps are r_A = 1.89322 and r_B = 1.89385 at tt (trim words 58538 and 58579), 1.89394 and 1.89409 at ss_cold, and 1.89189 and 1.89221 at ff_hot, against the model's 1.89342 and 1.89338, 1.89400 and 1.89399, and 1.89196 and 1.89211. Every transistor run went through without a repeat, marked every frame where the schedule puts it, and took 19.1 to 20.4 CPU-minutes. The comparator offset is taken at tt alone, from 30 fixed-seed mismatch samples. The OTA's unity-gain frequency in the amplify-phase network, at the worst of zero and plus and minus 0.5 V output and of both paths, is 21.2 MHz at tt, 15.6 MHz at ss_cold and 26.5 MHz at ff_hot (ota_loop). The power row holds at tt alone, so the other two corners are only printed.
 
-Outside CI, `make mismatch` runs 30 fixed-seed samples of the stage's offset, of Cs/Cf and of the comparator at every corner. On the stage with the OTA resized for noise, its stage offset run (`signoff sim signoff/cyclic_adc.toml stage_offset --corner tt --samples 30`) gave 1.38 mV sigma referred to the input, against 2.23 mV before. The comparator and Cs/Cf runs were not repeated since the earlier run, which gave a comparator sigma of 3.52, 3.10 and 4.07 mV at tt, ss_cold and ff_hot and Cs/Cf of 0.89903 with a sigma of 0.036 %. The design review in doc/ gives the offset budget and the tolerance study of `make tolerance`.
+Outside CI, `make mismatch` runs 30 fixed-seed samples of the stage's offset, of Cs/Cf and of the comparator at every corner. On the stage with the OTA resized for noise, its stage offset run (`signoff sim signoff/cyclic_adc.toml stage_offset --corner tt --samples 30`) gave 1.38 mV sigma referred to the input, against 2.23 mV before. The comparator and Cs/Cf runs were not repeated since the earlier run, which gave a comparator sigma of 3.52, 3.10 and 4.07 mV at tt, ss_cold and ff_hot and Cs/Cf of 0.89903 with a sigma of 0.036 %. The design review in doc/ gives the offset budget and the tolerance study of `make tolerance`. `make crossings` runs the blocks' benches, the reset sweep and adc_trim at the crossings of process, supply, temperature and passives (doc/crossings.md).
 
-The planted faults are patches in tests/faults/ that the sign-off applies to a copy of the project. Each was caught in the CI run of commit eeda49d:
+The planted faults are patches in tests/faults/ that the sign-off applies to a copy of the project. Each was caught in the CI run of commit f9fe78d:
 
 | fault | slip | caught by |
 |---|---|---|
 | miller_cap_tenth | both Miller capacitors of cyc_ota at a tenth of their area | ota_phase_margin, 10.1 deg at ff_hot |
 | comp_input_quarter | one input device of cyc_comp written with the width of one finger, a quarter of its twin | sndr_trimmed, 27.7 dB at every corner |
-| dout_b_rising | cyc_digital samples DOUT_B on the rising edge | logic_bench, 297 failures |
+| dout_b_rising | cyc_digital samples DOUT_B on the rising edge | logic_bench, 1,902 failures |
 | radix_update_sign | the calibration's radix update with its sign reversed, in the model | radix_proof, 100,025 ppm |
 | unit_plate_open | one sampling unit of the drawn stage without the via from its bottom plate to its line (signoff/cyc_mdac.toml) | lvs |
 
-The figures that are not met yet, with their reasons, are listed in `signoff/pending`: the three stretch rows (untrimmed SNDR, typical SNDR and 1 MS/s settling), the stage offset aim and the sign-off's CPU time.
+The figures that are not met yet, with their reasons, are listed in `signoff/pending`: the three stretch rows (untrimmed SNDR, typical SNDR and 1 MS/s settling), the stage offset aim, the sign-off's CPU time against 200 CPU-minutes, and the model's radix drift against the transistors' from 27 C to 85 C.
 
 ## Drawn stage
 
@@ -91,7 +94,7 @@ cyc_mdac is drawn flat by `layout/cyc_mdac.py`, which places the kit's PCells (m
 
 Magic extracts every finger as a transistor of its own (339 for the stage's 100 devices), which made the stage's benches about three times slower. `make extract` writes Magic's netlist through `signoff extract` and folds the fingers back into one instance each with `layout/merge_fingers.py`, keeping every wiring capacitor. Both configurations simulate that netlist (their `extracted` key), and the sign-off checks that it matches the schematic. cyc_mdac stands in for its OTA and CMFB in signoff/cyclic_adc.toml, so settle, settle_fast, ota_gain, ota_loop, cmfb_start and adc_trim all run on the extracted stage.
 
-Every port is labelled on its Metal3 track in the top cell, and so are the inner nets that benches probe (cs_p, cf_p, cs_n, cf_n, vb, reset_cm). The last whole run of `signoff run signoff/cyc_mdac.toml`, in the CI run of commit eeda49d (SIGNOFF PASS, 15.4 CPU-minutes), gave:
+Every port is labelled on its Metal3 track in the top cell, and so are the inner nets that benches probe (cs_p, cf_p, cs_n, cf_n, vb, reset_cm). The last whole run of `signoff run signoff/cyc_mdac.toml`, in the CI run of commit f9fe78d (SIGNOFF PASS, 16.1 CPU-minutes), gave:
 
 | check or row | result |
 |---|---|
@@ -99,7 +102,7 @@ Every port is labelled on its Metal3 track in the top cell, and so are the inner
 | lvs | 191 devices and 27 ports match |
 | pex | 4595 fF of wiring capacitance |
 | area | 64,792 um2 |
-| residue_settling on the extracted stage with merged fingers (uV, at most 120) | 13.1 at tt, 53.2 at ss_cold, 42.1 at ff_hot |
+| residue_settling on the extracted stage with merged fingers, worst of both loading paths (uV, at most 120) | 23.6 at tt, 47.7 at ss_cold, 31.1 at ff_hot |
 | faults | unit_plate_open caught by lvs |
 
 The picture doc/cyc_mdac_layout.png comes from `make layout-png`.
@@ -112,7 +115,7 @@ The model bench runs production test's trim. Test trims every part once, at 27 C
 
 cyc_digital (rtl/cyc_digital.sv) samples DOUT_A on rising and DOUT_B on falling edges, frames the decisions by SOC, weights a normal frame's 14 bits by code weights that it rebuilds from trim_a and trim_b into a second set and takes between two frames, and holds the calibration engine. The engine drives CAL, FORCE_SEL and FORCE_VAL itself, counts the decisions of 256 frames for each of the four forcings, and runs the 1,024 radix updates on those counts. `make rtl` runs its Icarus reset test and its self-checking cocotb bench against the model. `make flow` takes it through the kit's stock OpenROAD flow (flow/). On two threads it routed the 7,737 cells clean with 73.68 ns of setup and 0.097 ns of hold slack over the slow and fast corners in 12.7 CPU-minutes (`make flow` on this tree), and the same script is the sign-off's bench flow, which judges the three logic rows.
 
-`make trim` runs the production trim for each process and passive corner: the block runs build the model at the corner and at 27 C and 1.2 V, cyc_digital calibrates in Icarus on 256 frames a forcing from the test condition's model, starting from radices of 1.9, the words go to build/trim/, and the model converts the tone at the corner with them. Its run on this tree (the decks of @CIRUN@) gave:
+`make trim` runs the production trim for each process and passive corner: the block runs build the model at the corner and at 27 C and 1.2 V, cyc_digital calibrates in Icarus on 256 frames a forcing from the test condition's model, starting from radices of 1.9, the words go to build/trim/, and the model converts the tone at the corner with them. Its run on the decks and model code of commit f9fe78d gave:
 
 | corner | trimmed at | trim_a | trim_b | r_A | r_B | radix drift (ppm) | SNDR before (dB) | SNDR after (dB) |
 |---|---|---|---|---|---|---|---|---|
@@ -128,7 +131,7 @@ The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Veril
 
 Every make target that runs Python installs requirements.txt with pip first, once for each build folder (build/requirements.stamp), so a fresh clone needs nothing more than the tools above.
 
-Run the whole converter at the typical corner (about 31 minutes of wall time and 43.3 CPU-minutes with the block run, in the CI run of commit eeda49d):
+Run the whole converter at the typical corner (two transistor runs of 19.1 and 20.2 CPU-minutes and the two block runs, in the CI run of commit f9fe78d; about 25 minutes of wall time on a quiet machine):
 
     make adc
 
@@ -136,9 +139,9 @@ Pass the tests (pytest, then `signoff run signoff/cyclic_adc.toml` over every be
 
     .ci/run
 
-`.ci/run` installs what it needs and then calls `make test`, which prints the CPU-minutes of the sign-off run (user and system time of every process below it). The CI run of commit eeda49d took 42 minutes on 8 cores and ended SIGNOFF PASS for both configurations, with all four planted faults of signoff/cyclic_adc.toml caught. It spent 239.5 CPU-minutes in the sign-off of signoff/cyclic_adc.toml and 15.4 in that of signoff/cyc_mdac.toml, 127.7 of them in adc_trim's six transistor runs. The CI runs of commits 1f8138d and 5327204 had spent 299.1 and 317.3 (19.7 for the stage). About 40 CPU-minutes of the difference come from the changes in between (one calibration in the logic bench, the stage benches started at VCM with fewer warm-up cycles, trapezoidal integration in three benches, a shorter comparator search); the rest is the machine's own spread, since adc_trim's transistor runs, unchanged, took 127.7 CPU-minutes here against 146.6 in the run of 5327204. The 200 CPU-minutes aimed at are not met, and the design review in doc/ shows them out of reach with the present sequencer, which is 720 of the top's 992 transistors; the figure is listed in `signoff/pending`. One bench at one corner runs with `make bench BENCH=ota_loop CORNER=ss_cold`, and `make sizing` sweeps the gm/ID and gate delay tables into build/sizing/. `make crossings` runs each block's shortest bench once at the crossings of process, supply, temperature and passives, outside CI (about 3 CPU-hours, results in doc/crossings.md). `make plots` draws the datasheet's curves from the last sign-off run and `make trim`.
+`.ci/run` installs what it needs and then calls `make test`, which prints the CPU-minutes of the sign-off run (user and system time of every process below it). The CI run of commit f9fe78d took 52 minutes on 8 cores, beside three scratch runs of `make crossings` and adc_trim, and ended SIGNOFF PASS for both configurations, with all four planted faults of signoff/cyclic_adc.toml caught. It spent 223.7 CPU-minutes in the sign-off of signoff/cyclic_adc.toml and 16.1 in that of signoff/cyc_mdac.toml, 119.4 of them in adc_trim's six transistor runs on gear. The CI run of commit eeda49d had spent 239.5 and 15.4 on another machine. The 200 CPU-minutes aimed at are not met, and the design review in doc/ shows them out of reach with the present sequencer, which is 750 of the top's 1,022 transistors; the figure is listed in `signoff/pending`. One bench at one corner runs with `make bench BENCH=ota_loop CORNER=ss_cold`, and `make sizing` sweeps the gm/ID and gate delay tables into build/sizing/. `make crossings` runs each block's shortest bench once at the crossings of process, supply, temperature and passives, the reset sweep and adc_trim at ss_hot and ff_hot_low, outside CI (results and CPU time in doc/crossings.md). `make plots` draws the datasheet's curves from the last sign-off run and `make trim`.
 
-The drawn stage is signed off on its own (15.4 CPU-minutes in the CI run of commit eeda49d), and its GDS and merged netlist must be built first. `make test` does both.
+The drawn stage is signed off on its own (16.1 CPU-minutes in the CI run of commit f9fe78d), and its GDS and merged netlist must be built first. `make test` does both.
 
     make extract
     signoff run signoff/cyc_mdac.toml
