@@ -488,3 +488,136 @@ rate. Each clock edge ripples through its 14 dlygate4sd3 cells, four internal ed
 the MIM-loaded line that saved 17% of the CPU time of a 2 us start-up of the top failed on its
 spread over the corners (design notes). Meeting the figure needs a sequencer with far fewer
 transistors and internal edges, which would also take seq_timing down with it.
+
+Review of the corners, the drawn stage, the model and the logic
+---------------------------------------------------------------
+
+Once the drawn stage, the model, the logic and the flow had landed, the whole sign-off was repeated
+on a clean clone, the model was run on the block runs of eight corners that CI does not run, and the
+whole converter was run at five crossings. The findings below measure the converter as production
+test and the field see it. R25's redesign of the stage gain and R27's redrawn strap belong to the
+next stage design and stay pending here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 25 22 40
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by, and result
+   * - R24
+     - high
+     - Calibration measured each major-carry jump on one noisy frame a forcing. At ff_hot, 20
+       seeds of calibration noise left the radices 450 to 620 ppm sigma from a noiseless trim, and
+       trimmed SNDR spread from 64.87 to 66.71 dB.
+     - cyc_digital and the model average each jump over 256 frames a forcing. The engine keeps,
+       for each forced bit and decision, the count of ones in the forced-1 frames minus that in
+       the forced-0 frames, and weights those counts in every update. The model bench prints the
+       worst of 16 fixed seeds.
+     - The model bench prints the worst and the median of 16 fixed seeds, each with new calibration
+       and record noise, and radix_noise_ppm, the worst stage's rms distance of the trimmed radices
+       from a noiseless trim: 39.6, 39.6 and 44.2 ppm at tt, ss_cold and ff_hot against the 50 ppm
+       aimed at (CI run of commit f9fe78d). With one frame a forcing the same record at ff_hot spread by 661 ppm
+       and 63.64 to 66.97 dB, 6 of 16 seeds below 66 dB (the model's own code, outside the bench).
+       The rtl bench feeds 256 distinct noisy frames a forcing and requires the engine's words to
+       equal model/engine.py's and to lie within one word of model/radix.py's: no failure. The flow
+       routes the larger logic (7,737 cells) with 0 violations, 73.68 ns of setup and 0.097 ns of
+       hold slack (CI run of commit f9fe78d).
+   * - R25
+     - high
+     - The model bench trimmed each corner on that corner's own model, where production test
+       trims once at one temperature and supply, and the stage's radix moves with both.
+     - The model bench and ``make trim`` trim at 27 C and 1.2 V on the corner's process and
+       passives, and convert at the corner. Cutting the drift itself to 150 ppm is the next
+       design step (pending).
+     - sndr_trimmed from one production trim, worst of 16 seeds: 67.703, 68.999 and 66.176 dB at
+       tt, ss_cold and ff_hot, medians 67.901, 69.255 and 66.400 dB, and radix_drift_ppm 0, 63.8
+       and 334.8 (CI run of commit f9fe78d). Met by 0.18 dB at ff_hot. The drift from 27 C and 1.2 V to ff_hot
+       was 475 ppm with the old block runs (R29) and is 335 ppm now. A noiseless trim on ff_hot's
+       own model gives 66.64 dB, so the drift costs up to about 0.4 dB there.
+   * - R26
+     - medium
+     - Stage B was never benched in its own loop, and the model copied stage A's terms into it.
+     - benches/stage_block_b.sp runs stage B fed by stage A and loaded through the input
+       selector's TR switches by stage A and comparator A, and ota_noise.sp gives stage B its
+       own noise. The model takes each stage's own terms. settle and ota_loop each add a second
+       path, stage B into stage A through cyc_inmux with comparator A, and print the worst of
+       both.
+     - The model's stage B input gain moves from stage A's by -133, -23 and -81 ppm at tt, ss_cold
+       and ff_hot (the model bench's decks). settle's worst case into stage A is 21.5, 49.7 and
+       34.9 uV against 7.3, 37.1 and 27.9 uV into stage B, and ota_loop's worst margin into stage A
+       73.9, 73.3 and 72.1 deg against 74.0, 71.8 and 72.5 deg into stage B (CI run of commit f9fe78d). At the nine
+       crossings settle stays at or under 35.8 uV and the margin at or above 65.3 deg
+       (doc/crossings.md).
+   * - R27
+     - medium
+     - The drawn stage's OTA outputs join VOP and VON only outside the cell.
+     - Strap them inside the redrawn stage and let ota_loop cut the loop another way.
+     - Pending, with the redrawn stage.
+   * - R28
+     - medium
+     - weights_ready was set once, so after a trim change codes came from half-rebuilt weights
+       for about 800 cycles.
+     - The rebuild fills a second set of weights, and cyc_digital takes the new set on the edge
+       between two frames, so a code never mixes old and new weights.
+     - The rtl bench changes trim_a and trim_b nine times under a live stream of frames, so that the
+       rebuilds end at every pair of a frame, and checks every code against the model: each code
+       must come wholly from one set of words, never from an older set than the code before. No
+       failure (CI run of commit f9fe78d). On scratch copies of the logic, a copy of the weights at any edge gave 5
+       failures and no second set 60.
+   * - R29
+     - high
+     - The model's radix and the transistors' parted with corner and temperature: 0.025 % at
+       tt, 0.047 % at ss_cold, 0.087 % at ff_hot, and a drift at tt to 85 C of 566 ppm against
+       214.
+     - The block runs read each held charge after the loading stage's input switches had opened,
+       when their channel charge sat on the floating plates (design notes). They now read 0.5 ns
+       after the summing-node switches open, before the input switches.
+     - The model bench's decks against adc_trim's transistor radices of the CI run of commit eeda49d
+       give 0.013 %, 0.010 % and 0.005 % at tt, ss_cold and ff_hot, and the model's drift at tt
+       from 27 C to 85 C is 183 and 201 ppm against the transistors' 217 and 211 (doc/model.md).
+       The 0.03 % aim is met against those radices. adc_trim itself now prints
+       0.0250, 0.0051 and 0.0051 % (CI run of commit f9fe78d), 0.0164 % at tt and 85 C and
+       0.0137 % at ff_hot_low (signoff sim, outside CI). The model's drift at tt from 27 C to
+       85 C, -182 and -202 ppm, lies 75 and 86 ppm from the present trim bench's -107 and -288
+       ppm, whose r_A and r_B split by 331 ppm at tt for no known cause, so the 50 ppm aim is
+       listed in ``signoff/pending``.
+   * - R30
+     - high
+     - The sequencer's asynchronous reset was released while t12 was high, and the state in which
+       it left reset depended on the simulator's time steps.
+     - One sg13g2_dfrbp_1 clocked by the fall of t12 takes the release of RST_N and drives every
+       reset in cyc_seq, so every flop leaves reset about 120 ns before its next clock edge with
+       every latch shut. trk also decodes the counter's all-zero state, so any state is back in
+       sequence within four cycles.
+     - seq_timing releases RST_N while t12 is high, adc_trim's forced run in the middle of a low
+       clock phase and its dc run at a rising edge, and each reads SOC at every rising edge and
+       fails on a frame marked wrongly or missed: every frame marked at tt, ss_cold and ff_hot
+       (CI run of commit f9fe78d). Outside CI, seq_reset released RST_N at 16 instants over one clock period at tt
+       and marked the first frame in all 16 runs, seq_states brought the counter back from each of
+       its 16 states within four cycles at tt, and adc_trim at ss_hot marked every frame
+       (doc/crossings.md). The sweep has not run at the other four corners.
+   * - R31
+     - medium
+     - The whole converter's runs stopped with "timestep too small" at VREFP at crossings, from an
+       ideal reference source through 10 Ohm.
+     - The trim bench feeds VREFP, VREFN and VCM through 22.5 Ohm (the reference buffer's output
+       resistance and the package) into a 10 pF cap_cmim each. Trapezoidal integration still
+       stopped at VREFP and VCM at several corners, so the bench runs gear at reltol 5e-4. A repeat
+       after a stop must agree with the stopped run within 61 uV on every frame that both finished.
+     - No transistor run of the CI run of commit f9fe78d stopped, on gear at reltol 5e-4. On
+       trapezoidal integration, a scratch sign-off run stopped both runs at ss_cold, and the
+       sign-off voided them although their repeats went through (design notes). adc_trim at
+       ff_hot_low (``make crossings``, gear) converted with every frame marked and no repeat:
+       0.362 LSB, radix_error_pct 0.0137, 1.231 mW. The tolerance bench has not run the gear
+       setting on the decoupled references.
+
+These repairs cost little sign-off time. The CI run of commit f9fe78d spent 223.7 CPU-minutes in
+the sign-off of signoff/cyclic_adc.toml and 16.1 in that of signoff/cyc_mdac.toml, against 239.5
+and 15.4 in the CI run of commit eeda49d on another machine. adc_trim's six runs on gear took 119.4
+CPU-minutes, where trapezoidal integration had taken 60 to 70 on this machine when it did not stop.
+The model bench's second set of block runs and stage B's decks took its runs from about 65 to 200
+to 420 CPU-seconds a corner, and the planted fault comp_input_quarter repeats it at every corner.
+settle and ota_loop doubled with their second path, to about 170 and 30 CPU-seconds at tt.
