@@ -618,7 +618,7 @@ These repairs cost little sign-off time. The CI run of commit f9fe78d spent 223.
 the sign-off of signoff/cyclic_adc.toml and 16.1 in that of signoff/cyc_mdac.toml, against 239.5
 and 15.4 in the CI run of commit eeda49d on another machine. adc_trim's six runs on gear took 119.4
 CPU-minutes, where trapezoidal integration had taken 60 to 70 on this machine when it did not stop.
-The model bench's block runs, now for both stages and at two conditions, take 198 CPU-seconds at
-tt and about 410 at ss_cold and ff_hot, against about 65 before, and the planted fault
+The model bench's block runs, now for both stages and at two conditions, take 227 CPU-seconds at
+tt and 415 to 448 at ff_hot and ss_cold (CI run of commit f9fe78d), against about 65 before, and the planted fault
 comp_input_quarter repeats the bench at every corner.
 settle and ota_loop doubled with their second path, to about 170 and 30 CPU-seconds at tt.
