@@ -78,44 +78,46 @@ Every figure below comes from the CI run of the commit named under the table, fr
 
 | figure | bench | source | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| DC error from the best-fit line, eight inputs (LSB) | adc_trim | transistors, extracted stage | at most 2 | 0.4461 | 0.2130 | 0.2699 |
+| DC error from the best-fit line, eight inputs (LSB) | adc_trim | transistors, extracted stage | at most 2 | 0.3616 | 0.1989 | 0.2281 |
 | power (mW) | adc_trim | transistors, extracted stage | at most 1.1 at tt | 0.937 | 0.558 | 1.450 |
-| radix, model against major-carry jumps (%) | adc_trim | model and transistors | at most 0.1 | 0.0247 | 0.0474 | 0.0874 |
-| SNDR after trim, -1 dBFS tone near fs/10 (dB) | model | model | at least 66 | 67.80 | 69.12 | 66.63 |
-| SNDR with both radices at 1.9 (dB) | model | model | printed | 55.16 | 57.93 | 52.29 |
-| OTA noise in the amplify phase, referred to the input (uV) | model | model, .noise of the extracted stage | | 77.1 | 61.2 | 90.9 |
+| radix, model against major-carry jumps, worst stage (%) | adc_trim | model and transistors | at most 0.1 | 0.0250 | 0.0051 | 0.0051 |
+| SNDR after one production trim at 27 C and 1.2 V, -1 dBFS tone near fs/10, worst of 16 seeds (dB) | model | model | at least 66 | 67.70 | 69.00 | 66.18 |
+| the same, median of the 16 seeds (dB) | model | model | | 67.90 | 69.26 | 66.40 |
+| radix drift from 27 C and 1.2 V, worst stage (ppm) | model | model | | 0 | 64 | 335 |
+| SNDR with both radices at 1.9 (dB) | model | model | printed | 55.47 | 56.31 | 53.84 |
+| OTA noise in the amplify phase, stage A and B, referred to the input (uV) | model | model, .noise of the extracted stage | | 77.1, 73.8 | 61.3, 56.4 | 90.8, 87.7 |
 | published proof case, radix error (ppm) | proof | model | at most 10 | 1.93 | | |
-| residue settling at the end of the 125 ns amplify phase (uV) | settle | extracted | at most 120 | 14.8 | 50.2 | 42.1 |
+| residue settling at the end of the 125 ns amplify phase, worst of both loading paths (uV) | settle | extracted | at most 120 | 21.5 | 49.7 | 34.9 |
 | residue settling at 1 MS/s (uV, stretch) | settle_fast | extracted | at most 120 | 373.9 | 6829 | 168.5 |
 | lowest OTA DC gain over the 1.0 V swing (dB) | ota_gain | extracted | at least 66 | 77.4 | 70.3 | 70.4 |
-| phase margin in the amplify-phase network (deg) | ota_loop | extracted | at least 60 | 74.0 | 71.8 | 72.5 |
-| unity-gain frequency of that loop (MHz) | ota_loop | extracted | | 21.8 | 15.9 | 27.1 |
+| phase margin in the amplify-phase network, worst of both loading paths (deg) | ota_loop | extracted | at least 60 | 73.9 | 71.8 | 72.1 |
+| unity-gain frequency of that loop (MHz) | ota_loop | extracted | | 21.2 | 15.6 | 26.5 |
 | output common mode 2 us after power-up (mV) | cmfb_start | extracted | at most 20 | 1.74 | 0.60 | 4.51 |
 | bias current after supply ramps (%) | bias_start | schematic | at most 5 | 0.0001 | 0 | 0 |
 | comparator offset, sigma of 30 samples (mV) | comp_offset | schematic | at most 6 | 3.49 | | |
-| phase non-overlap (ns) | seq_timing | schematic | at least 1.5 | 2.089 | 2.328 | 1.899 |
-| bottom-plate lead (ns) | seq_timing | schematic | at least 0.5 | 1.057 | 1.131 | 0.951 |
-| decision to reference switch (ns) | seq_timing | schematic | at most 5 | 2.086 | 2.484 | 1.753 |
+| phase non-overlap (ns) | seq_timing | schematic | at least 1.5 | 2.090 | 2.325 | 1.899 |
+| bottom-plate lead (ns) | seq_timing | schematic | at least 0.5 | 1.058 | 1.131 | 0.951 |
+| decision to reference switch (ns) | seq_timing | schematic | at most 5 | 2.072 | 2.512 | 1.753 |
 | logic bench failures, unknown outputs after reset | rtl | RTL | 0 | 0, 0 | | |
-| route violations, worst setup and hold slack (ns) | flow | layout of cyc_digital, slow and fast corners | 0, at least 0, at least 0 | 0, 73.71, 0.104 | | |
+| route violations, worst setup and hold slack (ns) | flow | layout of cyc_digital, slow and fast corners | 0, at least 0, at least 0 | 0, 73.68, 0.097 | | |
 
-The table is the CI run of commit eeda49d, which ended SIGNOFF PASS. The trim words that the converter measured on itself at tt were 58548 and 58564 (r_A = 1.89337, r_B = 1.89362).
+The table is the CI run of commit f9fe78d (`.ci/run` on a clean clone), which ended SIGNOFF PASS. The trim words that the converter measured on itself at tt were 58538 and 58579 (r_A = 1.89322, r_B = 1.89385). At the crossings outside CI, the converter also converts at ss_hot (0.42 LSB) and ff_hot_low (0.36 LSB) with every frame marked (doc/crossings.md).
 
-Not met yet: the typical SNDR stretch row (67.80 dB against 68), the 1 MS/s stretch row and the stage's 1 mV offset aim (1.38 mV sigma at tt). `signoff/pending` lists each with its figure.
+Not met yet: the typical SNDR stretch row (67.70 dB against 68), the 1 MS/s stretch row, the stage's 1 mV offset aim (1.38 mV sigma at tt) and the model's radix drift against the transistors' from 27 C to 85 C. `signoff/pending` lists each with its figure.
 
 ## Curves
 
 ![Spectra before and after trim](spectrum.png)
 
-The model's tone record at ff_hot, the worst corner for trimmed SNDR, with both radices at 1.9 and with the words that cyc_digital measured (`make trim`, then `make plots`, on the build of the CI run of commit eeda49d).
+The model's tone record at ff_hot, the worst corner for trimmed SNDR, with both radices at 1.9 and with the words that cyc_digital measured in one production trim at 27 C and 1.2 V (`make trim`, then `python3 plots/spectrum.py`, on the decks and model code of commit f9fe78d).
 
 ![DC error of the transistor converter](dc_error.png)
 
-Error of the eight DC inputs of adc_trim from their best-fit line at each corner, in 12-bit LSB, with the radices that the converter measured on itself (`python3 plots/dc_error.py`, from the logs of the CI run of commit eeda49d).
+Error of the eight DC inputs of adc_trim from their best-fit line at each corner, in 12-bit LSB, with the radices that the converter measured on itself (`python3 plots/dc_error.py`, from the logs of the CI run of commit f9fe78d).
 
 ![Residue settling](settling.png)
 
-Residue error of each case of the settle bench at the end of the 125 ns amplify phase, on the extracted stage (`python3 plots/settling.py`, from the same CI run).
+Residue error of each case of the settle bench at the end of the 125 ns amplify phase, on the extracted stage, into stage B and through the input selector into stage A (`python3 plots/settling.py`, from the same CI run).
 
 ![Layout of the MDAC stage](cyc_mdac_layout.png)
 
