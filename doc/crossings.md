@@ -99,21 +99,23 @@ The trim bench feeds VREFP, VREFN and VCM as a chip does. Each comes through the
 
 The forced run releases RST_N in the middle of a low clock phase and the dc run at a rising edge, 5 ns before t12 rises, while seq_timing releases it with t12 high. Each run reads SOC at every rising edge and fails on a frame that SOC marks wrongly or misses. The bench first ran trapezoidal integration at reltol 1e-3, and its tt and ss_hot columns below come from that setting. A run that stopped with "timestep too small" was repeated with damping and then on gear, and the repeat had to give the same D1 to D15 as the stopped run. That check failed at ff_hot_low (below), and the sign-off voids a run whose output reports such a stop in any case, so the bench now runs gear at reltol 5e-4 from the start. A run that still stops is repeated on gear at half the tolerance and then on damped trapezoidal integration, and each frame that both runs finished must lie within 61 uV of the other at the nominal radix, the quarter LSB within which the tolerance bench accepts a setting.
 
-| figure | tt | ss_hot | ff_hot_low |
-|---|---|---|---|
-| inl_lsb (LSB, at most 2) | 0.371 | 0.4222 | failed, see below |
-| r_a | 1.8930084 | 1.8943465 |  |
-| r_b | 1.8940605 | 1.8934294 |  |
-| r_a_model, r_b_model | 1.8931540 | 1.8933486 |  |
-| radix_error_pct (%, at most 0.1) | 0.0479 | 0.0527 |  |
-| power_mw (mW, at most 1.1 at tt) | 0.9371 | 0.8810 |  |
-| frames marked, forced and dc runs | 5 of 5, 7 of 7 | 5 of 5, 7 of 7 |  |
-| repeated runs | none | none | forced run twice |
-| CPU-minutes, forced and dc runs | 10.0, 11.2 | 9.8, 10.7 | 23.4 (three attempts), 10.8 |
+| figure | tt | ss_hot | ff_hot_low | tt at 85 C |
+|---|---|---|---|---|
+| integration | gear, reltol 5e-4 | trapezoidal, reltol 1e-3 | gear, reltol 5e-4 | gear, reltol 5e-4 |
+| inl_lsb (LSB, at most 2) | 0.3616 | 0.4222 | 0.3620 | 0.3567 |
+| r_a, r_b | 1.8932243, 1.8938510 | 1.8943465, 1.8934294 | 1.8913332, 1.8918083 | 1.8930227, 1.8933048 |
+| r_a_model, r_b_model | 1.8934175, 1.8933775 | 1.8933486 (stage A's terms for both) | 1.8914651, 1.8915499 | 1.8930732, 1.8929945 |
+| radix_error_pct (%, at most 0.1) | 0.0250 | 0.0527 | 0.0137 | 0.0164 |
+| power_mw (mW, at most 1.1 at tt) | 0.9368 | 0.8810 | 1.2311 | 1.1314 |
+| frames marked, forced and dc runs | 5 of 5, 7 of 7 | 5 of 5, 7 of 7 | 5 of 5, 7 of 7 | 5 of 5, 7 of 7 |
+| repeated runs | none | none | none | none |
+| CPU-minutes, forced and dc runs | 19.1, 20.2 | 9.8, 10.7 | 19.8, 20.9 | 19.7, 21.0 |
 
-The tt column is from `signoff sim signoff/cyclic_adc.toml adc_trim --corner tt`, and the column of crossing C from `make build/crossings/adc_trim/C.log`, which runs `signoff sim crossings/crossings.toml adc_trim --corner C -j 1 --out build/crossings/adc_trim/C`.
+The tt column is from the CI run of commit f9fe78d, the ss_hot column from `make build/crossings/adc_trim/ss_hot.log` before the bench moved to gear and before stage B had block runs of its own, and the ff_hot_low column from `make build/crossings/adc_trim/ff_hot_low.log` on the present bench. Each make target runs `signoff sim crossings/crossings.toml adc_trim --corner C -j 1 --out build/crossings/adc_trim/C`. The last column is `signoff sim signoff/cyclic_adc.toml adc_trim --corner tt --at temp=85`, which also judges the tt-only power row at 85 C, where the converter draws 1.131 mW.
 
-**Repeats at ff_hot_low (open).** The decoupling did not cure the stops at this crossing. The forced run stopped with "timestep too small" at VREFP at 2.38 us, its damped repeat stopped at VCM at 6.13 us, and the repeat on gear at reltol 5e-4 went through. The dc run went through at once. The check of the repeats then failed the bench: the damped repeat had finished force11, and the gear run gave D1 to D13 alike but D14 to D16 as 011 in place of 100. Both patterns are valid in a radix-1.9 converter for a residue near a threshold, and the frame's value over all 20 decisions differs by 4.5 uV referred to the input. So the bench printed no figures at ff_hot_low. The bench's own frame_marks, applied afterwards to the logs of the gear repeat and the dc run, finds every frame of both runs marked where the schedule puts it. Whether a repeat should be checked on its decisions or on the frame's value is an open question.
+**Repeats at ff_hot_low (mended).** On trapezoidal integration the decoupling did not cure the stops at this crossing. The forced run stopped with "timestep too small" at VREFP at 2.38 us, its damped repeat stopped at VCM at 6.13 us, and the repeat on gear at reltol 5e-4 went through. The check of the repeats then failed the bench, because force11 read 100 in D14 to D16 in one run and 011 in the other, 4.5 uV apart referred to the input. Repeats are now compared by each frame's value, and the bench runs gear from the start. On gear neither run stopped at ff_hot_low, and every frame was marked.
+
+**Radices of the two stages.** The transistor radices r_A and r_B differ by 331 ppm at tt, 149 ppm at tt and 85 C, 251 ppm at ff_hot_low and 169 ppm at ff_hot, where the model's, from each stage's own block run, differ by at most 45 ppm. On the bench before the synchroniser and the decoupled references they differed by 130 ppm at tt. The cause is not known yet. It keeps the model's drift from 27 C to 85 C at tt (-182 and -202 ppm) 75 and 86 ppm from the transistors' (-107 and -288 ppm), against the 50 ppm aimed at.
 
 ## CPU time
 
