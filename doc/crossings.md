@@ -115,7 +115,7 @@ The tt column is from the CI run of commit f9fe78d, the ss_hot column from `make
 
 **Repeats at ff_hot_low (mended).** On trapezoidal integration the decoupling did not cure the stops at this crossing. The forced run stopped with "timestep too small" at VREFP at 2.38 us, its damped repeat stopped at VCM at 6.13 us, and the repeat on gear at reltol 5e-4 went through. The check of the repeats then failed the bench, because force11 read 100 in D14 to D16 in one run and 011 in the other, 4.5 uV apart referred to the input. Repeats are now compared by each frame's value, and the bench runs gear from the start. On gear neither run stopped at ff_hot_low, and every frame was marked.
 
-**Radices of the two stages.** The transistor radices r_A and r_B differ by 331 ppm at tt, 149 ppm at tt and 85 C, 251 ppm at ff_hot_low and 169 ppm at ff_hot, where the model's, from each stage's own block run, differ by at most 45 ppm. On the bench before the synchroniser and the decoupled references they differed by 130 ppm at tt. The cause is not known yet. It keeps the model's drift from 27 C to 85 C at tt (-182 and -202 ppm) 75 and 86 ppm from the transistors' (-107 and -288 ppm), against the 50 ppm aimed at.
+**Radices of the two stages.** The transistor radices r_A and r_B differ by 331 ppm at tt, 149 ppm at tt and 85 C, 251 ppm at ff_hot_low and 169 ppm at ff_hot, where the model's, from each stage's own block run, differ by at most 81 ppm. On the bench before the synchroniser and the decoupled references they differed by 130 ppm at tt. The cause is not known yet. It keeps the model's drift from 27 C to 85 C at tt (-182 and -202 ppm) 75 and 86 ppm from the transistors' (-107 and -288 ppm), against the 50 ppm aimed at.
 
 ## CPU time
 
