@@ -113,7 +113,7 @@ The Python model in model/ converts with the two stages in the terms of Section 
 
 The model bench runs production test's trim. Test trims every part once, at 27 C and 1.2 V, so the bench runs the block runs at the corner and again at 27 C and 1.2 V on the corner's process and passives, calibrates on the test condition's model with 256 frames a forcing, and converts the tone at the corner with those words. It prints the worst SNDR of 16 fixed seeds (sndr_db), their median, the worst stage's radix drift from the test condition to the corner, and the trimmed radices' rms spread about a noiseless trim.
 
-cyc_digital (rtl/cyc_digital.sv) samples DOUT_A on rising and DOUT_B on falling edges, frames the decisions by SOC, weights a normal frame's 14 bits by code weights that it rebuilds from trim_a and trim_b into a second set and takes between two frames, and holds the calibration engine. The engine drives CAL, FORCE_SEL and FORCE_VAL itself, counts the decisions of 256 frames for each of the four forcings, and runs the 1,024 radix updates on those counts. `make rtl` runs its Icarus reset test and its self-checking cocotb bench against the model. `make flow` takes it through the kit's stock OpenROAD flow (flow/). On two threads it routed the 7,737 cells clean with 73.68 ns of setup and 0.097 ns of hold slack over the slow and fast corners in 12.7 CPU-minutes (`make flow` on this tree), and the same script is the sign-off's bench flow, which judges the three logic rows.
+cyc_digital (rtl/cyc_digital.sv) samples DOUT_A on rising and DOUT_B on falling edges, frames the decisions by SOC, weights a normal frame's 14 bits by code weights that it rebuilds from trim_a and trim_b into a second set and takes between two frames, and holds the calibration engine. The engine drives CAL, FORCE_SEL and FORCE_VAL itself, counts the decisions of 256 frames for each of the four forcings, and runs the 1,024 radix updates on those counts. `make rtl` runs its Icarus reset test and its self-checking cocotb bench against the model. `make flow` takes it through the kit's stock OpenROAD flow (flow/). On two threads it routed the 7,737 cells clean with 73.68 ns of setup and 0.097 ns of hold slack over the slow and fast corners in 12.7 CPU-minutes (`make flow` on the logic of commit f9fe78d), and the same script is the sign-off's bench flow, which judges the three logic rows.
 
 `make trim` runs the production trim for each process and passive corner: the block runs build the model at the corner and at 27 C and 1.2 V, cyc_digital calibrates in Icarus on 256 frames a forcing from the test condition's model, starting from radices of 1.9, the words go to build/trim/, and the model converts the tone at the corner with them. Its run on the decks and model code of commit f9fe78d gave:
 
