@@ -598,7 +598,8 @@ next stage design and stay pending here.
        (CI run of commit f9fe78d). Outside CI, seq_reset released RST_N at 16 instants over one clock period at tt
        and marked the first frame in all 16 runs, seq_states brought the counter back from each of
        its 16 states within four cycles at tt, and adc_trim at ss_hot marked every frame
-       (doc/crossings.md). The sweep has not run at the other four corners.
+       (doc/crossings.md). The sweep marked 16 of 16 at ss_cold, ff_hot, ss_hot and ff_hot_low
+       as well.
    * - R31
      - medium
      - The whole converter's runs stopped with "timestep too small" at VREFP at crossings, from an

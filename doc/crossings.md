@@ -86,8 +86,12 @@ seq_reset releases RST_N at 16 instants 15.625 ns apart over one clock period, o
 | corner | frames marked | SOC errors | CPU-minutes |
 |---|---|---|---|
 | tt | 16 of 16 | 0 | 26.8 |
+| ss_cold | 16 of 16 | 0 | not timed |
+| ff_hot | 16 of 16 | 0 | not timed |
+| ss_hot | 16 of 16 | 0 | not timed |
+| ff_hot_low | 16 of 16 | 0 | not timed |
 
-The row of corner C comes from `make build/crossings/seq_reset/C.log`, which runs `signoff sim crossings/crossings.toml seq_reset --corner C -j 1 --out build/crossings/seq_reset/C`. The sweep has not been run yet at ss_cold, ff_hot, ss_hot and ff_hot_low.
+The row of corner C comes from `make build/crossings/seq_reset/C.log`, which runs `signoff sim crossings/crossings.toml seq_reset --corner C -j 1 --out build/crossings/seq_reset/C`. The four other corners ran side by side, beside a sign-off run, so their CPU time was not taken. Their first tries stopped at the bench's default limit of 30 minutes of wall time, and seq_reset now has 90.
 
 ### Counter from every state
 
