@@ -617,7 +617,8 @@ next stage design and stay pending here.
 
 These repairs cost little sign-off time. The CI run of commit f9fe78d spent 223.7 CPU-minutes in
 the sign-off of signoff/cyclic_adc.toml and 16.1 in that of signoff/cyc_mdac.toml, against 239.5
-and 15.4 in the CI run of commit eeda49d on another machine. adc_trim's six runs on gear took 119.4
+and 15.4 in the CI run of commit eeda49d on another machine. A second run, of commit d7e70f5 with
+the same decks and figures, spent 191.5 and 12.9 on a less loaded machine. adc_trim's six runs on gear took 119.4
 CPU-minutes, where trapezoidal integration had taken 60 to 70 on this machine when it did not stop.
 The model bench's block runs, now for both stages and at two conditions, take 227 CPU-seconds at
 tt and 415 to 448 at ff_hot and ss_cold (CI run of commit f9fe78d), against about 65 before, and the planted fault

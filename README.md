@@ -139,7 +139,7 @@ Pass the tests (pytest, then `signoff run signoff/cyclic_adc.toml` over every be
 
     .ci/run
 
-`.ci/run` installs what it needs and then calls `make test`, which prints the CPU-minutes of the sign-off run (user and system time of every process below it). The CI run of commit f9fe78d took 52 minutes on 8 cores, beside three scratch runs of `make crossings` and adc_trim, and ended SIGNOFF PASS for both configurations, with all four planted faults of signoff/cyclic_adc.toml caught. It spent 223.7 CPU-minutes in the sign-off of signoff/cyclic_adc.toml and 16.1 in that of signoff/cyc_mdac.toml, 119.4 of them in adc_trim's six transistor runs on gear. The CI run of commit eeda49d had spent 239.5 and 15.4 on another machine. The 200 CPU-minutes aimed at are not met, and the design review in doc/ shows them out of reach with the present sequencer, which is 750 of the top's 1,022 transistors; the figure is listed in `signoff/pending`. One bench at one corner runs with `make bench BENCH=ota_loop CORNER=ss_cold`, and `make sizing` sweeps the gm/ID and gate delay tables into build/sizing/. `make crossings` runs each block's shortest bench once at the crossings of process, supply, temperature and passives, the reset sweep and adc_trim at ss_hot and ff_hot_low, outside CI (results and CPU time in doc/crossings.md). `make plots` draws the datasheet's curves from the last sign-off run and `make trim`.
+`.ci/run` installs what it needs and then calls `make test`, which prints the CPU-minutes of the sign-off run (user and system time of every process below it). The CI run of commit f9fe78d took 52 minutes on 8 cores, beside three scratch runs of `make crossings` and adc_trim, and ended SIGNOFF PASS for both configurations, with all four planted faults of signoff/cyclic_adc.toml caught. It spent 223.7 CPU-minutes in the sign-off of signoff/cyclic_adc.toml and 16.1 in that of signoff/cyc_mdac.toml, 119.4 of them in adc_trim's six transistor runs on gear. A second run, of commit d7e70f5 with the same decks, gave every figure the same and spent 191.5 and 12.9 CPU-minutes, 103.7 in adc_trim, on a less loaded machine. The CI run of commit eeda49d had spent 239.5 and 15.4 on another machine. The 200 CPU-minutes aimed at are not met, and the design review in doc/ shows them out of reach with the present sequencer, which is 750 of the top's 1,022 transistors; the figure is listed in `signoff/pending`. One bench at one corner runs with `make bench BENCH=ota_loop CORNER=ss_cold`, and `make sizing` sweeps the gm/ID and gate delay tables into build/sizing/. `make crossings` runs each block's shortest bench once at the crossings of process, supply, temperature and passives, the reset sweep and adc_trim at ss_hot and ff_hot_low, outside CI (results and CPU time in doc/crossings.md). `make plots` draws the datasheet's curves from the last sign-off run and `make trim`.
 
 The drawn stage is signed off on its own (16.1 CPU-minutes in the CI run of commit f9fe78d), and its GDS and merged netlist must be built first. `make test` does both.
 
