@@ -1,7 +1,8 @@
 """Conversion loop of the two stages, A deciding and amplifying odd bits and B even bits."""
 
+from .engine import FORCED
+
 VREF = 0.5
-FORCED = ((1, 1), (1, 0), (2, 1), (2, 0))
 
 
 def convert(vin, stage_a, stage_b, decisions, force=None, vref=VREF, rng=None):

@@ -2,13 +2,14 @@
 
 import math
 
+from .engine import FORCED
+
 NOMINAL = 1.9
 STEP = 2.0 ** -20
 UPDATES = 1024
 # largest radix of 24 fractional bits below 2
 TOP = 2.0 - 2.0 ** -24
 CODE_BITS = 13
-FORCED = ((1, 1), (1, 0), (2, 1), (2, 0))
 
 
 def weights(radix_a, radix_b, decisions):

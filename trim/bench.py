@@ -64,7 +64,7 @@ def main():
     after = spectrum.sndr_db(spectrum.record(corner_a, corner_b, radices, rng, input_noise), spectrum.CYCLES)
     corner_radices = blocks.equivalent_radices(runs["corner"][0], runs["corner"][1])
     test_radices = blocks.equivalent_radices(runs["test"][0], runs["test"][1])
-    drift = max(1e6 * abs(got / want - 1) for got, want in zip(corner_radices, test_radices))
+    drift = 1e4 * blocks.radix_error_pct(corner_radices, test_radices)
 
     RESULTS.mkdir(parents=True, exist_ok=True)
     result = {"corner": corner, "test_condition": f"{blocks.TEST_TEMPERATURE:g} C, {blocks.TEST_VDD:g} V",
