@@ -122,6 +122,22 @@ crossing-runs: $(CROSSING_LOGS)
 
 crossing-trims: $(TRIM_LOGS)
 
+# The model bench's production trim at every crossing of supply and temperature, on each sign-off
+# corner's process and passives, to find where SNDR after one trim at 27 C and 1.2 V is lowest
+MODEL_CROSSINGS := $(foreach corner,tt ss_cold ff_hot,$(foreach temp,-40 85,$(foreach vdd,1.14 1.26,$(corner)+$(temp)+$(vdd))))
+MODEL_LOGS := $(MODEL_CROSSINGS:%=build/crossings/model/%.log)
+
+.PHONY: model-crossings
+model-crossings: extract
+	@bash -c '$(MAKE) --no-print-directory -k -j $(CROSSING_JOBS) $(MODEL_LOGS); status=$$?; \
+		grep -h -s "^row sndr_trimmed," $(MODEL_LOGS); exit $$status'
+
+build/crossings/model/%.log:
+	@mkdir -p $(dir $@)
+	OMP_NUM_THREADS=1 signoff sim $(CONFIG) model --corner $(word 1,$(subst +, ,$*)) --at temp=$(word 2,$(subst +, ,$*)) \
+		--at vdd=$(word 3,$(subst +, ,$*)) --out build/crossings/model/$* > $@.part 2>&1
+	@mv $@.part $@
+
 # At ff_wcs seq_timing stops with "timestep too small" at 1.64 us under the default reltol, and runs
 # through at 1e-4.
 build/crossings/seq_timing/ff_wcs.log: SIM_OPTIONS = -D options="method=gear reltol=1e-4"

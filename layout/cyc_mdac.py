@@ -466,6 +466,8 @@ PMOS_UPPER = ["xequal_p", "xshort_p", "xota.xequal_first_p", "xreset_diode"]
 CAPS_SIDE = ["xota.xcc_p", "xota.xrz_p", "xota.xab_p", "xcmfb.xsense_p", "xcmfb.xa_cap_p", "xcmfb.xb_cap_p"]
 CAPS_LEFT_EXTRA = ["xcmfb.xdivide", "xota.xvb_hold"]
 CAPS_RIGHT_EXTRA = ["xreset_hold"]
+# the cascode bias resistor, outside the left Miller capacitor, where nothing stands above it
+RESISTOR_LEFT = ["xota.xcas_res"]
 # the 40 um devices, above the plates
 LONG_LEFT = ["xprecharge_feed", "xota.xab_hold_p"]
 LONG_RIGHT = ["xota.xab_hold_n"]
@@ -670,7 +672,7 @@ def main():
              + [build_group(kit, devices, name, 2) for name in PMOS_CENTRE[1:]])
     upper_left = [build_group(kit, devices, name, 1) for name in PMOS_SIDE + PMOS_UPPER[:2]]
     upper_right = [build_group(kit, devices, name, 1) for name in PMOS_UPPER[2:] + mirrored(PMOS_SIDE)]
-    caps_left = [build_group(kit, devices, name) for name in CAPS_SIDE + CAPS_LEFT_EXTRA]
+    caps_left = [build_group(kit, devices, name) for name in RESISTOR_LEFT + CAPS_SIDE + CAPS_LEFT_EXTRA]
     caps_right = [build_group(kit, devices, name) for name in CAPS_RIGHT_EXTRA + mirrored(CAPS_SIDE)]
     array = unit_array(kit, SLOT)
 

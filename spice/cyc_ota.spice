@@ -22,11 +22,16 @@ xsink_feed bias_s bias_t VDD VDD sg13_lv_pmos w=5u l=2u ng=2 as=1.7p ad=0.95p ps
 xsink_bias bias_s bias_s VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * cascode bias
-* one finger, 5 uA
-xcas_feed bias_c bias_p VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* W/L 1/12 at 5 uA puts bias_c one cascode VGS plus about 0.4 V above VSS, so the sinks keep 0.25 V at
-* ss_cold to 0.59 V at ff_hot, above their saturation voltage of 0.21 to 0.41 V
-xcas_bias bias_c bias_c VSS VSS sg13_lv_nmos w=0.5u l=6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* four fingers, 20 uA, which keep bias_c stiff against the kicks that the fold nodes couple into it
+* through the cascodes' gates
+xcas_feed bias_c bias_p VDD VDD sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* bias_c is one cascode VGS above an IR drop. In the constant-gm bias, the drop on rppd follows the sinks'
+* saturation voltage over process and temperature, so the fold nodes stay between the sinks' saturation
+* and the cascodes' at 85 C and 1.14 V as well as at -40 C.
+* the cascodes' own current density (31 uA in 8u), so its VGS is theirs
+xcas_bias bias_c bias_c cas_foot VSS sg13_lv_nmos w=5.2u l=0.5u as=1.768p ad=1.768p ps=11.08u pd=11.08u
+* about 19 kOhm, which puts the fold nodes at 0.40 V at tt and 0.49 V at ff, 85 C and 1.14 V
+xcas_res cas_foot VSS VSS rppd w=0.5u l=37.5u
 
 * common-mode reference for the CMFB
 * one finger, 5 uA

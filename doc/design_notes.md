@@ -254,3 +254,20 @@ A run that stops with "timestep too small" is repeated on another integration se
 ## Stops under trapezoidal integration with the new reset and references (adc_trim)
 
 With the reset synchroniser and the decoupled references, the trim bench on trapezoidal integration at reltol 1e-3 stopped with "timestep too small" in both runs at ss_cold in a sign-off run of a scratch clone (at VREFP at 0.13 and 8.26 us, and in the damped repeats at VREFN at 5.26 us and at the RST_N buffer at 5.0 us), in both runs at tt with the old 10 Ohm references (VREFP at 0.4355 us, 3 ns into the reset release, and VCM at 1.76 us), and in the forced run at ff_hot_low. The repeats on gear at reltol 5e-4 went through, but the sign-off voided the run at ss_cold, whose output reported the stop, so dc_linearity and radix_agreement had no value there. The decoupled references did not cure the stops, which move from run to run. The bench now runs gear at reltol 5e-4 from the start. On scratch copies it went through both runs at tt, ss_cold and ff_hot without a stop, at 19 to 21 CPU-minutes a run against 10 to 12 for trapezoidal integration.
+
+## Cascodes out of saturation at 85 C (cyc_ota)
+
+With one production trim at 27 C and 1.2 V, the model's SNDR at fast transistors, 85 C and 1.14 V was 65.249 dB worst of 16 seeds (median 65.458) against the 66 dB of sndr_trimmed, with the stage's radix 602 ppm below the test condition's (`signoff sim signoff/cyclic_adc.toml model --corner ff_hot --at vdd=1.14`, commit 65de371). The same command at the twelve crossings of tt, ss and ff with -40 and 85 C and 1.14 and 1.26 V (now `make model-crossings`) put every other crossing at 66.176 dB or more, so this one was the worst. The block runs at both conditions split the drift. delta went from -294 to -704 ppm and 2 + alpha fell by 230 ppm, while the OTA's gain in the block run fell from about 6,500 to 2,700. An operating point of the OTA alone (schematic, resistive feedback and an ideal common-mode loop) put all of the loss in the first stage, 46.5 dB at 27 C and 1.2 V against 37.2 dB at 85 C and 1.14 V, while the output stage held 28.7 dB. bias_c came from a diode of W/L 1/12 at 5 uA and rose by 1.8 mV/K. At 85 C it lifted the fold nodes from 0.44 to 0.54 V, which left the cascodes 0.17 V against a saturation voltage of 0.19 V and the input pair 0.18 V against 0.17 V, at every process. At -40 C the same diode left the sinks only 44 mV above saturation.
+
+bias_c is now one cascode VGS above an IR drop on rppd. The cascode replica (xcas_bias) runs at the cascodes' own current density and sits on xcas_res. In the constant-gm bias that drop follows the sinks' saturation voltage, so at 85 C and 1.14 V the cascodes, sinks and pair keep 31 to 95 mV above saturation at ff, and the sinks keep 63 mV at ss and -40 C. The first cut ran the replica at 5 uA on 67 kOhm. It gave 66.14 dB at the worst crossing, but bias_c rippled by 190 mV under the fold nodes' kicks (0.68 to 0.87 V at tt, against 0.81 to 0.84 V before), and settle_fast read 561.6, 7513 and 213.7 uV at tt, ss_cold and ff_hot, which worsened the listed 1 MS/s miss by more than a tenth. A 1 pF hold capacitor on bias_c brought settle_fast to 397.4 and 185.4 uV at tt and ff_hot, but the output common mode then sat 21.4 mV below VCM at ff_hot (cmfb_start), over its row. At 20 uA the ripple fell to 33 mV, that of the old diode. The resistor for 20 uA was first 32.5 um long, which put the fold nodes at 0.37 V at tt, and cmfb_start then read 9.4 and 17.1 mV at tt and ff_hot. At 37.5 um (about 19 kOhm, fold nodes at 0.40 V) the stage's benches read as follows (`signoff sim` at each corner, `signoff run signoff/cyc_mdac.toml`).
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| residue_settling, drawn stage (uV) | 23.6 to 15.8 | 47.7 to 39.6 | 31.1 to 24.5 |
+| settling_1msps (uV) | 373.9 to 347.5 | 6829 to 6651 | 168.5 to 138.5 |
+| ota_dc_gain (dB) | 77.4 to 77.4 | 70.3 to 70.9 | 70.4 to 70.7 |
+| ota_phase_margin (deg) | 73.9 to 74.0 | 71.8 to 71.8 | 72.1 to 72.1 |
+| cmfb_startup (mV) | 1.74 to 5.48 | 0.60 to 1.74 | 4.51 to 11.73 |
+| sndr_trimmed (dB) | 67.703 to 67.710 | 68.999 to 69.132 | 66.176 to 66.295 |
+
+sndr_trimmed_low_supply now reads 66.038 dB, with the radix 393 ppm below the test condition's. The rest of that drift is the OTA's gain falling with temperature while every device stays in saturation: 75.8 against 69.6 dB at mid-swing from 27 C and 1.2 V to 85 C and 1.14 V at ff (the OTA alone), because each device's intrinsic gain falls and the top loads and the pair keep less headroom when hot. Three more changes were tried for the architecture's 150 ppm aim and left out. The first-stage loads at L 4u and the cascodes at L 1u, on the 5 uA bias, raised the gain at 85 C and 1.14 V by 1.9 dB, but the model's SNDR there read 66.125 against 66.164 dB and the radix drift 383 against 366 ppm. The output stage's loads at L 2u on a master of the same finger raised the OTA alone by 1.0 dB, and a summing-node reset level about 30 mV higher (xreset_diode at 1u) by 0.5 dB, so neither went into the drawn stage. The aim is listed in `signoff/pending`.
