@@ -530,13 +530,14 @@ next stage design and stay pending here.
      - The model bench trimmed each corner on that corner's own model, where production test
        trims once at one temperature and supply, and the stage's radix moves with both.
      - The model bench and ``make trim`` trim at 27 C and 1.2 V on the corner's process and
-       passives, and convert at the corner. Cutting the drift itself to 150 ppm is the next
-       design step (pending).
-     - sndr_trimmed from one production trim, worst of 16 seeds: 67.703, 68.999 and 66.176 dB at
-       tt, ss_cold and ff_hot, medians 67.901, 69.255 and 66.400 dB, and radix_drift_ppm 0, 63.8
-       and 334.8 (CI run of commit f9fe78d). Met by 0.18 dB at ff_hot. The drift from 27 C and 1.2 V to ff_hot
-       was 475 ppm with the old block runs (R29) and is 335 ppm now. A noiseless trim on ff_hot's
-       own model gives 66.64 dB, so the drift costs up to about 0.4 dB there.
+       passives, and convert at the corner. The cascode bias follows the sinks' saturation
+       voltage (R32). The 150 ppm aim is not met and is listed in ``signoff/pending``.
+     - sndr_trimmed from one production trim, worst of 16 seeds: 67.710, 69.132 and 66.295 dB at
+       tt, ss_cold and ff_hot, medians 67.917, 69.295 and 66.485 dB, and radix_drift_ppm 0, 59.6
+       and 306.0 (CI run of commit 0cfc5a5). At fast transistors, 85 C and 1.14 V,
+       sndr_trimmed_low_supply reads 66.038 dB with 393.3 ppm of drift, the worst of twelve
+       crossings of supply and temperature (doc/crossings.md). What is left of the drift is the
+       OTA's gain falling with temperature (design notes).
    * - R26
      - medium
      - Stage B was never benched in its own loop, and the model copied stage A's terms into it.
@@ -578,8 +579,9 @@ next stage design and stay pending here.
      - The model bench's decks against adc_trim's transistor radices of the CI run of commit eeda49d
        give 0.013 %, 0.010 % and 0.005 % at tt, ss_cold and ff_hot, and the model's drift at tt
        from 27 C to 85 C is 183 and 201 ppm against the transistors' 217 and 211 (doc/model.md).
-       The 0.03 % aim is met against those radices. adc_trim itself now prints
-       0.0250, 0.0051 and 0.0051 % (CI run of commit f9fe78d), 0.0164 % at tt and 85 C and
+       The 0.03 % aim is met against those radices. adc_trim printed 0.0250, 0.0051 and
+       0.0051 % in the CI run of commit f9fe78d and 0.0217, 0.0159 and 0.0073 % in that of
+       commit 0cfc5a5, and on the stage before R32 0.0164 % at tt and 85 C and
        0.0137 % at ff_hot_low (signoff sim, outside CI). The model's drift at tt from 27 C to
        85 C, -182 and -202 ppm, lies 75 and 86 ppm from the present trim bench's -107 and -288
        ppm, whose r_A and r_B split by 331 ppm at tt for no known cause, so the 50 ppm aim is
@@ -615,6 +617,12 @@ next stage design and stay pending here.
        0.362 LSB, radix_error_pct 0.0137, 1.231 mW. The tolerance bench has not run the gear
        setting on the decoupled references.
 
+   * - R32
+     - high
+     - One trim at 27 C, 1.2 V gave 65.25 dB at ff, 85 C, 1.14 V; cascodes left saturation.
+     - bias_c one cascode VGS above an IR drop on rppd.
+     - sndr_trimmed_low_supply: 66.038 dB (CI, commit 0cfc5a5).
+
 These repairs cost little sign-off time. The CI run of commit f9fe78d spent 223.7 CPU-minutes in
 the sign-off of signoff/cyclic_adc.toml and 16.1 in that of signoff/cyc_mdac.toml, against 239.5
 and 15.4 in the CI run of commit eeda49d on another machine. A second run, of commit d7e70f5 with
@@ -623,4 +631,5 @@ CPU-minutes, where trapezoidal integration had taken 60 to 70 on this machine wh
 The model bench's block runs, now for both stages and at two conditions, take 227 CPU-seconds at
 tt and 415 to 448 at ff_hot and ss_cold (CI run of commit f9fe78d), against about 65 before, and the planted fault
 comp_input_quarter repeats the bench at every corner.
-settle and ota_loop doubled with their second path, to about 170 and 30 CPU-seconds at tt.
+settle and ota_loop doubled with their second path, to about 170 and 30 CPU-seconds at tt. The CI run of commit 0cfc5a5, with R32's stage and the added row
+sndr_trimmed_low_supply, spent 195.9 and 12.8 CPU-minutes, 103.5 of them in adc_trim.

@@ -29,7 +29,7 @@ Cyclic radix trim is a 12-bit, 500 kS/s cyclic ADC hard macro for a sensor-inter
 |---|---|---|
 | cyc_adc | spice/cyc_adc.spice | transistor top |
 | cyc_mdac | spice/cyc_mdac.spice | flip-over stage, 18 + 20 cap_cmim units a side, CMOS switches, reference switches with the mid level, CMC precharged to VB in reset |
-| cyc_ota | spice/cyc_ota.spice | two-stage Miller OTA, folded-cascode first stage reset while the stage samples, class-AB output stage, 1.8 pF Miller capacitors with nulling resistors |
+| cyc_ota | spice/cyc_ota.spice | two-stage Miller OTA, folded-cascode first stage reset while the stage samples, its cascodes biased one VGS above an IR drop on rppd, class-AB output stage, 2.5 pF Miller capacitors with nulling resistors |
 | cyc_cmfb | spice/cyc_cmfb.spice | switched-capacitor CMFB with two banks, referenced through a replica of the controlled device held by 1 pF |
 | cyc_comp | spice/cyc_comp.spice | StrongARM comparator with buffered NOR set-reset latch |
 | cyc_inmux | spice/cyc_inmux.spice | stage A's input selector: pins, VCM under CAL, stage B's residue |
@@ -42,41 +42,39 @@ A normal conversion takes 8 clock cycles and gives 14 decisions. A calibration f
 
 ## Results
 
-Every figure below comes from the last whole run of `signoff run signoff/cyclic_adc.toml`, the run of `.ci/run` on a clean clone of commit f9fe78d with an empty HOME (called the CI run of commit f9fe78d below), which ended SIGNOFF PASS, from the bench named in each row. The MDAC stage in them is the extracted layout with its fingers merged (see Drawn stage), and every other block is a schematic with estimated wire loads. The model's rows come from the Python model built from both stages' block runs of the extracted stage, at the corner and at production test's 27 C and 1.2 V, its amplify-phase noise included. A row's limit is the specification's, except the four sequencer rows, which are the project's own.
+Every figure below comes from the last whole run of `signoff run signoff/cyclic_adc.toml`, the run of `.ci/run` on a clean clone of commit 0cfc5a5 with an empty HOME (called the CI run of commit 0cfc5a5 below), which ended SIGNOFF PASS, from the bench named in each row. The MDAC stage in them is the extracted layout with its fingers merged (see Drawn stage), and every other block is a schematic with estimated wire loads. The model's rows come from the Python model built from both stages' block runs of the extracted stage, at the corner and at production test's 27 C and 1.2 V, its amplify-phase noise included. A row's limit is the specification's, except the four sequencer rows and sndr_trimmed_low_supply, which are the project's own. sndr_trimmed_low_supply holds sndr_trimmed's limit at fast transistors, 85 C and 1.14 V, the crossing of supply and temperature where SNDR after one trim is lowest (doc/crossings.md).
 
 | row | bench | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| dc_linearity_tt, dc_linearity (LSB from the best-fit line) | adc_trim | at most 2 | 0.3616 | 0.1989 | 0.2281 |
-| power (mW) | adc_trim | at most 1.1, at tt | 0.9368 | 0.5577 | 1.4497 |
-| radix_agreement (%, model against major-carry jumps, worst stage) | adc_trim | at most 0.1 | 0.0250 | 0.0051 | 0.0051 |
-| sndr_trimmed (dB, model, one production trim, worst of 16 seeds) | model | at least 66 | 67.703 | 68.999 | 66.176 |
-| median of the 16 seeds (dB, model) | model | printed | 67.901 | 69.255 | 66.400 |
-| radix drift from 27 C and 1.2 V (ppm, model, worst stage) | model | printed | 0.0 | 63.8 | 334.8 |
-| trimmed radices' rms spread about a noiseless trim (ppm, model) | model | printed | 39.6 | 39.6 | 44.2 |
-| sndr_untrimmed (dB, model, stretch) | model | printed | 55.474 | 56.312 | 53.836 |
-| sndr_typical (dB, model, stretch) | model | at least 68, at tt | 67.703 | | |
+| dc_linearity_tt, dc_linearity (LSB from the best-fit line) | adc_trim | at most 2 | 0.4027 | 0.3653 | 0.3590 |
+| power (mW) | adc_trim | at most 1.1, at tt | 0.9745 | 0.5824 | 1.5029 |
+| radix_agreement (%, model against major-carry jumps, worst stage) | adc_trim | at most 0.1 | 0.0217 | 0.0159 | 0.0073 |
+| sndr_trimmed (dB, model, one production trim, worst of 16 seeds) | model | at least 66 | 67.710 | 69.132 | 66.295 |
+| sndr_trimmed_low_supply (dB, model, the same at 1.14 V, project row) | model | at least 66, at ff_hot | | | 66.038 |
+| median of the 16 seeds (dB, model) | model | printed | 67.917 | 69.295 | 66.485, 66.209 at 1.14 V |
+| radix drift from 27 C and 1.2 V (ppm, model, worst stage) | model | printed | 0.0 | 59.6 | 306.0, 393.3 at 1.14 V |
+| trimmed radices' rms spread about a noiseless trim (ppm, model) | model | printed | 40.9 | 37.7 | 40.5 |
+| sndr_untrimmed (dB, model, stretch) | model | printed | 59.737 | 60.717 | 57.844 |
+| sndr_typical (dB, model, stretch) | model | at least 68, at tt | 67.710 | | |
 | radix_proof (ppm, model) | proof | at most 10 | 1.928 | | |
-| residue_settling (uV, worst of both loading paths) | settle | at most 120 | 21.5 | 49.7 | 34.9 |
-| ota_dc_gain (dB) | ota_gain | at least 66 | 77.4 | 70.3 | 70.4 |
-| ota_phase_margin (deg, worst of both loading paths) | ota_loop | at least 60 | 73.9 | 71.8 | 72.1 |
-| cmfb_startup (mV) | cmfb_start | at most 20 | 1.74 | 0.60 | 4.51 |
+| residue_settling (uV, worst of both loading paths) | settle | at most 120 | 15.9 | 40.8 | 24.7 |
+| ota_dc_gain (dB) | ota_gain | at least 66 | 77.4 | 70.9 | 70.7 |
+| ota_phase_margin (deg, worst of both loading paths) | ota_loop | at least 60 | 74.0 | 71.8 | 72.1 |
+| cmfb_startup (mV) | cmfb_start | at most 20 | 5.48 | 1.74 | 11.73 |
 | bias_startup (%) | bias_start | at most 5 | 0.0001 | 0 | 0 |
 | comparator_offset (mV, sigma of 30 samples) | comp_offset | at most 6 | 3.49 | | |
 | logic_bench, logic_reset (failures, unknown outputs) | rtl | 0 | 0, 0 | | |
 | logic_route, logic_setup, logic_hold (violations, ns, ns) | flow | 0, at least 0, at least 0 | 0, 73.68, 0.097 | | |
-| settling_1msps (uV, stretch) | settle_fast | at most 120 | 373.9 | 6829 | 168.5 |
-| phase_nonoverlap (ns, project row) | seq_timing | at least 1.5 | 2.090 | 2.325 | 1.899 |
-| bottom_plate_lead (ns, project row) | seq_timing | at least 0.5 | 1.058 | 1.131 | 0.951 |
-| decision_to_reference (ns, project row) | seq_timing | at most 5 | 2.072 | 2.512 | 1.753 |
+| settling_1msps (uV, stretch) | settle_fast | at most 120 | 347.5 | 6651 | 138.5 |
 | sequencer_errors (project row) | seq_timing | 0 | 0 | 0 | 0 |
 
-adc_trim, settle, settle_fast, ota_gain, ota_loop, cmfb_start and model simulate the extracted stage; bias_start, comp_offset and seq_timing use no part of it. The run's own table marks every row "schematic", because signoff/cyclic_adc.toml is a configuration of kind models, and its notes name the blocks that were simulated from SPICE (all but cyc_mdac). The flow's slacks are the worst of its slow and fast corners. settle and ota_loop each run a second path in which the stage drives the input selector's TR switches into stage A and comparator A, as stage B does: settle's worst case into stage A is 21.5, 49.7 and 34.9 uV against 7.3, 37.1 and 27.9 uV into stage B, and ota_loop's margin into stage A 73.9, 73.3 and 72.1 deg against 74.0, 71.8 and 72.5 deg.
+adc_trim, settle, settle_fast, ota_gain, ota_loop, cmfb_start and model simulate the extracted stage; bias_start, comp_offset and seq_timing use no part of it. The run's own table marks every row "schematic", because signoff/cyclic_adc.toml is a configuration of kind models, and its notes name the blocks that were simulated from SPICE (all but cyc_mdac). The flow's slacks are the worst of its slow and fast corners. settle and ota_loop each run a second path in which the stage drives the input selector's TR switches into stage A and comparator A, as stage B does: settle's worst case into stage A is 15.9, 40.8 and 24.7 uV against 6.0, 25.1 and 20.8 uV into stage B, and ota_loop's margin into stage A 74.0, 73.3 and 72.1 deg against 74.1, 71.8 and 72.6 deg.
 
-sndr_trimmed now follows production test: the words come from one trim at 27 C and 1.2 V on the corner's process and passives, with each major-carry jump averaged over 256 frames a forcing, and the part converts at the corner with them. It holds at ff_hot by 0.18 dB, where the stage's radix has drifted by 335 ppm from the test condition. The radices that adc_trim measured from transistor major-carry jumps are r_A = 1.89322 and r_B = 1.89385 at tt (trim words 58538 and 58579), 1.89394 and 1.89409 at ss_cold, and 1.89189 and 1.89221 at ff_hot, against the model's 1.89342 and 1.89338, 1.89400 and 1.89399, and 1.89196 and 1.89211. Every transistor run went through without a repeat, marked every frame where the schedule puts it, and took 19.1 to 20.4 CPU-minutes. The comparator offset is taken at tt alone, from 30 fixed-seed mismatch samples. The OTA's unity-gain frequency in the amplify-phase network, at the worst of zero and plus and minus 0.5 V output and of both paths, is 21.2 MHz at tt, 15.6 MHz at ss_cold and 26.5 MHz at ff_hot (ota_loop). The power row holds at tt alone, so the other two corners are only printed.
+sndr_trimmed now follows production test: the words come from one trim at 27 C and 1.2 V on the corner's process and passives, with each major-carry jump averaged over 256 frames a forcing, and the part converts at the corner with them. It holds at ff_hot by 0.30 dB, where the model's radix has drifted by 306 ppm from the test condition, and by 0.04 dB at fast transistors, 85 C and 1.14 V, where it has drifted by 393 ppm. On the stage before its cascode bias moved, the ff part's transistor radices fell by 391 and 428 ppm from 27 C and 1.2 V to ff_hot (adc_trim in the design review), more than the model's 335 ppm then. adc_trim has not been run on the fast corner at 27 C since. The radices that adc_trim measured from transistor major-carry jumps are r_A = 1.89605 and r_B = 1.89655 at tt (trim words 58723 and 58756), 1.89672 and 1.89621 at ss_cold, and 1.89501 and 1.89528 at ff_hot, against the model's 1.89623 and 1.89614, 1.89660 and 1.89652, and 1.89514 and 1.89525. Every transistor run went through without a repeat, marked every frame where the schedule puts it, and took 16.6 to 18.0 CPU-minutes. The comparator offset is taken at tt alone, from 30 fixed-seed mismatch samples. The OTA's unity-gain frequency in the amplify-phase network, at the worst of zero and plus and minus 0.5 V output and of both paths, is 21.2 MHz at tt, 15.6 MHz at ss_cold and 26.5 MHz at ff_hot (ota_loop). The power row holds at tt alone, so the other two corners are only printed.
 
-Outside CI, `make mismatch` runs 30 fixed-seed samples of the stage's offset, of Cs/Cf and of the comparator at every corner. On the stage with the OTA resized for noise, its stage offset run (`signoff sim signoff/cyclic_adc.toml stage_offset --corner tt --samples 30`) gave 1.38 mV sigma referred to the input, against 2.23 mV before. The comparator and Cs/Cf runs were not repeated since the earlier run, which gave a comparator sigma of 3.52, 3.10 and 4.07 mV at tt, ss_cold and ff_hot and Cs/Cf of 0.89903 with a sigma of 0.036 %. The design review in doc/ gives the offset budget and the tolerance study of `make tolerance`. `make crossings` runs the blocks' benches, the reset sweep and adc_trim at the crossings of process, supply, temperature and passives (doc/crossings.md).
+Outside CI, `make mismatch` runs 30 fixed-seed samples of the stage's offset, of Cs/Cf and of the comparator at every corner. On the stage with the IR-referenced cascode bias, its stage offset run (`signoff sim signoff/cyclic_adc.toml stage_offset --corner tt --samples 30`, commit 0cfc5a5) gave 1.30 mV sigma referred to the input, against 1.38 mV with the old cascode bias and 2.23 mV before the OTA was resized for noise. The comparator and Cs/Cf runs were not repeated since the earlier run, which gave a comparator sigma of 3.52, 3.10 and 4.07 mV at tt, ss_cold and ff_hot and Cs/Cf of 0.89903 with a sigma of 0.036 %. The design review in doc/ gives the offset budget and the tolerance study of `make tolerance`. `make crossings` runs the blocks' benches, the reset sweep and adc_trim at the crossings of process, supply, temperature and passives (doc/crossings.md).
 
-The planted faults are patches in tests/faults/ that the sign-off applies to a copy of the project. Each was caught in the CI run of commit f9fe78d:
+The planted faults are patches in tests/faults/ that the sign-off applies to a copy of the project. Each was caught in the CI run of commit 0cfc5a5:
 
 | fault | slip | caught by |
 |---|---|---|
@@ -86,42 +84,42 @@ The planted faults are patches in tests/faults/ that the sign-off applies to a c
 | radix_update_sign | the calibration's radix update with its sign reversed, in the model | radix_proof, 100,025 ppm |
 | unit_plate_open | one sampling unit of the drawn stage without the via from its bottom plate to its line (signoff/cyc_mdac.toml) | lvs |
 
-The figures that are not met yet, with their reasons, are listed in `signoff/pending`: the three stretch rows (untrimmed SNDR, typical SNDR and 1 MS/s settling), the stage offset aim, the sign-off's CPU time against 200 CPU-minutes, and the model's radix drift against the transistors' from 27 C to 85 C.
+The figures that are not met yet, with their reasons, are listed in `signoff/pending`: the three stretch rows (untrimmed SNDR, typical SNDR and 1 MS/s settling), the stage offset aim, the sign-off's CPU time against 200 CPU-minutes, the model's radix drift against the transistors' from 27 C to 85 C, and the architecture's aim of 150 ppm of radix drift over supply and temperature.
 
 ## Drawn stage
 
-cyc_mdac is drawn flat by `layout/cyc_mdac.py`, which places the kit's PCells (made one at a time through KLayout's Python module) and its own straight wires with gdstk, and writes build/layout/cyc_mdac.gds. Every W, L and finger count is read from spice/cyc_mdac.spice, spice/cyc_ota.spice and spice/cyc_cmfb.spice, so a resized device needs only `make layout`. The 76 units form a common-centroid array of 8 by 10 in a ring of grounded dummies, and the N columns are the mirror image of the P columns. The OTA's matched devices sit under the array in ABBA order, with the input pair in a well of its own on the tail, and the NMOS switches are placed in a second row below them. The PMOS switches, the other capacitors and the three 40 um devices are placed on both sides of the array. Every net meets the others in one Metal3 channel, where each P and N pair runs on neighbouring tracks of equal length between VSS shields, the CMFB's high-impedance nets vb and cmc each run between shields of their own, and the tracks are ordered so that drops from above and from below seldom run side by side. The estimated wire loads are gone from the stage's and the OTA's schematics.
+cyc_mdac is drawn flat by `layout/cyc_mdac.py`, which places the kit's PCells (made one at a time through KLayout's Python module) and its own straight wires with gdstk, and writes build/layout/cyc_mdac.gds. Every W, L and finger count is read from spice/cyc_mdac.spice, spice/cyc_ota.spice and spice/cyc_cmfb.spice, so a resized device needs only `make layout`. The 76 units form a common-centroid array of 8 by 10 in a ring of grounded dummies, and the N columns are the mirror image of the P columns. The OTA's matched devices sit under the array in ABBA order, with the input pair in a well of its own on the tail, and the NMOS switches are placed in a second row below them. The PMOS switches, the other capacitors and the three 40 um devices are placed on both sides of the array, and the cascode bias resistor outside the left Miller capacitor. Every net meets the others in one Metal3 channel, where each P and N pair runs on neighbouring tracks of equal length between VSS shields, the CMFB's high-impedance nets vb and cmc each run between shields of their own, and the tracks are ordered so that drops from above and from below seldom run side by side. The estimated wire loads are gone from the stage's and the OTA's schematics.
 
-Magic extracts every finger as a transistor of its own (339 for the stage's 100 devices), which made the stage's benches about three times slower. `make extract` writes Magic's netlist through `signoff extract` and folds the fingers back into one instance each with `layout/merge_fingers.py`, keeping every wiring capacitor. Both configurations simulate that netlist (their `extracted` key), and the sign-off checks that it matches the schematic. cyc_mdac stands in for its OTA and CMFB in signoff/cyclic_adc.toml, so settle, settle_fast, ota_gain, ota_loop, cmfb_start and adc_trim all run on the extracted stage.
+Magic extracts every finger as a transistor of its own (342 for the stage's 100 transistors), which made the stage's benches about three times slower. `make extract` writes Magic's netlist through `signoff extract` and folds the fingers back into one instance each with `layout/merge_fingers.py`, keeping every wiring capacitor. Both configurations simulate that netlist (their `extracted` key), and the sign-off checks that it matches the schematic. cyc_mdac stands in for its OTA and CMFB in signoff/cyclic_adc.toml, so settle, settle_fast, ota_gain, ota_loop, cmfb_start and adc_trim all run on the extracted stage.
 
-Every port is labelled on its Metal3 track in the top cell, and so are the inner nets that benches probe (cs_p, cf_p, cs_n, cf_n, vb, reset_cm). The last whole run of `signoff run signoff/cyc_mdac.toml`, in the CI run of commit f9fe78d (SIGNOFF PASS, 16.1 CPU-minutes), gave:
+Every port is labelled on its Metal3 track in the top cell, and so are the inner nets that benches probe (cs_p, cf_p, cs_n, cf_n, vb, reset_cm). The last whole run of `signoff run signoff/cyc_mdac.toml`, in the CI run of commit 0cfc5a5 (SIGNOFF PASS, 12.8 CPU-minutes), gave:
 
 | check or row | result |
 |---|---|
 | drc | no violation |
-| lvs | 191 devices and 27 ports match |
-| pex | 4595 fF of wiring capacitance |
-| area | 64,792 um2 |
-| residue_settling on the extracted stage with merged fingers, worst of both loading paths (uV, at most 120) | 23.6 at tt, 47.7 at ss_cold, 31.1 at ff_hot |
+| lvs | 192 devices and 27 ports match |
+| pex | 4606 fF of wiring capacitance |
+| area | 66,748 um2 |
+| residue_settling on the extracted stage with merged fingers, worst of both loading paths (uV, at most 120) | 15.8 at tt, 39.6 at ss_cold, 24.5 at ff_hot |
 | faults | unit_plate_open caught by lvs |
 
 The picture doc/cyc_mdac_layout.png comes from `make layout-png`.
 
 ## Model, logic and trim
 
-The Python model in model/ converts with the two stages in the terms of Section 2 of "An Extended Radix-Based Digital Calibration Technique for Multi-Stage ADC", Vo = (1 + delta)((2 + alpha) Vi - D (1 + beta) Vref), and weights the decisions by running products of the equivalent radices. Each stage's terms come from a block run of the extracted stage with the source and load that the converter gives it: stage A from the 1 kOhm input into stage B and comparator B (benches/stage_block.sp), stage B from stage A through the input selector's TR switches into stage A and comparator A (benches/stage_block_b.sp). Each run gives the input and reference gains against the stage's own held charge, read before the input switches open, delta from the OTA's gain table over the swing, the offset, the memory of the last residue and the comparator's threshold. kT/C comes from the drawn capacitors, and each stage's amplify-phase noise from a .noise run of the extracted stages at the same corner (benches/ota_noise.sp), 77.1 and 73.8 uV referred to the input at tt against the architecture's budget of 60 uV. doc/model.md gives the details and the published proof case.
+The Python model in model/ converts with the two stages in the terms of Section 2 of "An Extended Radix-Based Digital Calibration Technique for Multi-Stage ADC", Vo = (1 + delta)((2 + alpha) Vi - D (1 + beta) Vref), and weights the decisions by running products of the equivalent radices. Each stage's terms come from a block run of the extracted stage with the source and load that the converter gives it: stage A from the 1 kOhm input into stage B and comparator B (benches/stage_block.sp), stage B from stage A through the input selector's TR switches into stage A and comparator A (benches/stage_block_b.sp). Each run gives the input and reference gains against the stage's own held charge, read before the input switches open, delta from the OTA's gain table over the swing, the offset, the memory of the last residue and the comparator's threshold. kT/C comes from the drawn capacitors, and each stage's amplify-phase noise from a .noise run of the extracted stages at the same corner (benches/ota_noise.sp), 77.1 and 73.7 uV referred to the input at tt against the architecture's budget of 60 uV. doc/model.md gives the details and the published proof case.
 
 The model bench runs production test's trim. Test trims every part once, at 27 C and 1.2 V, so the bench runs the block runs at the corner and again at 27 C and 1.2 V on the corner's process and passives, calibrates on the test condition's model with 256 frames a forcing, and converts the tone at the corner with those words. It prints the worst SNDR of 16 fixed seeds (sndr_db), their median, the worst stage's radix drift from the test condition to the corner, and the trimmed radices' rms spread about a noiseless trim.
 
 cyc_digital (rtl/cyc_digital.sv) samples DOUT_A on rising and DOUT_B on falling edges, frames the decisions by SOC, weights a normal frame's 14 bits by code weights that it rebuilds from trim_a and trim_b into a second set and takes between two frames, and holds the calibration engine. The engine drives CAL, FORCE_SEL and FORCE_VAL itself, counts the decisions of 256 frames for each of the four forcings, and runs the 1,024 radix updates on those counts. `make rtl` runs its Icarus reset test and its self-checking cocotb bench against the model. `make flow` takes it through the kit's stock OpenROAD flow (flow/). On two threads it routed the 7,737 cells clean with 73.68 ns of setup and 0.097 ns of hold slack over the slow and fast corners in 12.7 CPU-minutes (`make flow` on the logic of commit f9fe78d), and the same script is the sign-off's bench flow, which judges the three logic rows.
 
-`make trim` runs the production trim for each process and passive corner: the block runs build the model at the corner and at 27 C and 1.2 V, cyc_digital calibrates in Icarus on 256 frames a forcing from the test condition's model, starting from radices of 1.9, the words go to build/trim/, and the model converts the tone at the corner with them. Its run on the decks and model code of commit f9fe78d gave:
+`make trim` runs the production trim for each process and passive corner: the block runs build the model at the corner and at 27 C and 1.2 V, cyc_digital calibrates in Icarus on 256 frames a forcing from the test condition's model, starting from radices of 1.9, the words go to build/trim/, and the model converts the tone at the corner with them. Its run on the decks and model code of commit 0cfc5a5 gave:
 
 | corner | trimmed at | trim_a | trim_b | r_A | r_B | radix drift (ppm) | SNDR before (dB) | SNDR after (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 27 C, 1.2 V | 58552 | 58542 | 1.893433 | 1.893280 | 0.0 | 55.48 | 67.92 |
-| ss_cold | 27 C, 1.2 V | 58596 | 58574 | 1.894104 | 1.893768 | 63.8 | 56.34 | 69.17 |
-| ff_hot | 27 C, 1.2 V | 58497 | 58497 | 1.892593 | 1.892593 | 334.8 | 53.83 | 66.33 |
+| tt | 27 C, 1.2 V | 58735 | 58723 | 1.896225 | 1.896042 | 0.0 | 59.79 | 67.83 |
+| ss_cold | 27 C, 1.2 V | 58763 | 58739 | 1.896652 | 1.896286 | 59.6 | 60.71 | 69.23 |
+| ff_hot | 27 C, 1.2 V | 58703 | 58696 | 1.895737 | 1.895630 | 306.0 | 57.86 | 66.44 |
 
 doc/datasheet.md states the trim procedure step by step, with the pins and the results.
 
@@ -131,7 +129,7 @@ The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Veril
 
 Every make target that runs Python installs requirements.txt with pip first, once for each build folder (build/requirements.stamp), so a fresh clone needs nothing more than the tools above.
 
-Run the whole converter at the typical corner (two transistor runs of 19.1 and 20.2 CPU-minutes and the two block runs, in the CI run of commit f9fe78d; about 25 minutes of wall time on a quiet machine):
+Run the whole converter at the typical corner (two transistor runs of 16.6 and 17.5 CPU-minutes and the two block runs, in the CI run of commit 0cfc5a5; about 20 minutes of wall time on a quiet machine):
 
     make adc
 
@@ -139,9 +137,9 @@ Pass the tests (pytest, then `signoff run signoff/cyclic_adc.toml` over every be
 
     .ci/run
 
-`.ci/run` installs what it needs and then calls `make test`, which prints the CPU-minutes of the sign-off run (user and system time of every process below it). The CI run of commit f9fe78d took 52 minutes on 8 cores, beside three scratch runs of `make crossings` and adc_trim, and ended SIGNOFF PASS for both configurations, with all four planted faults of signoff/cyclic_adc.toml caught. It spent 223.7 CPU-minutes in the sign-off of signoff/cyclic_adc.toml and 16.1 in that of signoff/cyc_mdac.toml, 119.4 of them in adc_trim's six transistor runs on gear. A second run, of commit d7e70f5 with the same decks, gave every figure the same and spent 191.5 and 12.9 CPU-minutes, 103.7 in adc_trim, on a less loaded machine. The CI run of commit eeda49d had spent 239.5 and 15.4 on another machine. The 200 CPU-minutes aimed at are not met, and the design review in doc/ shows them out of reach with the present sequencer, which is 750 of the top's 1,022 transistors; the figure is listed in `signoff/pending`. One bench at one corner runs with `make bench BENCH=ota_loop CORNER=ss_cold`, and `make sizing` sweeps the gm/ID and gate delay tables into build/sizing/. `make crossings` runs each block's shortest bench once at the crossings of process, supply, temperature and passives, the reset sweep and adc_trim at ss_hot and ff_hot_low, outside CI (results and CPU time in doc/crossings.md). `make plots` draws the datasheet's curves from the last sign-off run and `make trim`.
+`.ci/run` installs what it needs and then calls `make test`, which prints the CPU-minutes of the sign-off run (user and system time of every process below it). The CI run of commit 0cfc5a5 took 38 minutes on 8 cores, beside `make trim`, the end of a crossings sweep and a stage offset run, and ended SIGNOFF PASS for both configurations, with all four planted faults of signoff/cyclic_adc.toml caught. It spent 195.9 CPU-minutes in the sign-off of signoff/cyclic_adc.toml and 12.8 in that of signoff/cyc_mdac.toml, 103.5 of them in adc_trim's six transistor runs on gear. The CI runs of commits f9fe78d and d7e70f5 had spent 223.7 and 191.5 CPU-minutes on the same decks of adc_trim, on the machines of those runs, under more and less load. The 200 CPU-minutes aimed at are met in this run but not with a margin that survives the machine's load, and the design review in doc/ shows them out of reach with the present sequencer, which is 750 of the top's 1,022 transistors; the figure stays listed in `signoff/pending`. One bench at one corner runs with `make bench BENCH=ota_loop CORNER=ss_cold`, and `make sizing` sweeps the gm/ID and gate delay tables into build/sizing/. `make crossings` runs each block's shortest bench once at the crossings of process, supply, temperature and passives, the reset sweep and adc_trim at ss_hot and ff_hot_low, outside CI (results and CPU time in doc/crossings.md), and `make model-crossings` runs the model bench's production trim at every crossing of supply and temperature. `make plots` draws the datasheet's curves from the last sign-off run and `make trim`.
 
-The drawn stage is signed off on its own (16.1 CPU-minutes in the CI run of commit f9fe78d), and its GDS and merged netlist must be built first. `make test` does both.
+The drawn stage is signed off on its own (12.8 CPU-minutes in the CI run of commit 0cfc5a5), and its GDS and merged netlist must be built first. `make test` does both.
 
     make extract
     signoff run signoff/cyc_mdac.toml

@@ -1,6 +1,6 @@
 # Crossings
 
-The three sign-off corners pair slow transistors with cold, low supply and worst-case passives, and fast transistors with hot, high supply and best-case passives (ss_cold, ff_hot, with tt between). A block can also fail where the specification's ranges cross the other way: supply 1.14 to 1.26 V, -40 to 85 C, MOS corners tt ss ff sf fs, and passives (res, cap, hbt) typical, bcs or wcs. We run each block's shortest testbench once at the nine crossings below, outside CI. The stage's benches (settle, ota_gain, ota_loop, cmfb_start) and comp_offset and bias_start were run again on the drawn stage's extracted netlist, with settle and ota_loop carrying both loading paths. seq_timing's column is from the sequencer before its reset synchroniser.
+The three sign-off corners pair slow transistors with cold, low supply and worst-case passives, and fast transistors with hot, high supply and best-case passives (ss_cold, ff_hot, with tt between). A block can also fail where the specification's ranges cross the other way: supply 1.14 to 1.26 V, -40 to 85 C, MOS corners tt ss ff sf fs, and passives (res, cap, hbt) typical, bcs or wcs. We run each block's shortest testbench once at the nine crossings below, outside CI. The stage's benches (settle, ota_gain, ota_loop, cmfb_start) were run again on the extracted netlist of the drawn stage with its IR-referenced cascode bias (commit 0cfc5a5), with settle and ota_loop carrying both loading paths. comp_offset and bias_start ran on the same blocks as now. seq_timing's column is from the sequencer before its reset synchroniser.
 
 ## Crossings
 
@@ -39,13 +39,13 @@ A figure that misses its row is in bold.
 
 | bench | figure | limit (row) | ss_hot | ss_bcs | ff_cold | ff_hot_low | ff_wcs | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| settle | error_uv (uV), worst of both paths | at most 120 (residue_settling) | 27.1 | 35.8 | 13.3 | 34.3 | 23.2 | 12.2 | 16.3 | 16.6 | 31.3 |
-| settle | error_into_b_uv, error_into_a_uv (uV) | none | 15.3, 27.1 | 30.9, 35.8 | 8.3, 13.3 | 34.3, 31.6 | 17.4, 23.2 | 7.6, 12.2 | 15.5, 16.3 | 9.7, 16.6 | 19.0, 31.3 |
-| ota_gain | min_gain_db (dB) | at least 66 (ota_dc_gain) | 73.8 | 79.3 | 79.4 | 67.7 | 71.7 | 78.8 | 71.7 | 79.1 | 70.4 |
-| ota_loop | phase_margin_deg (deg), worst of both paths | at least 60 (ota_phase_margin) | 75.0 | 65.3 | 71.9 | 71.9 | 77.8 | 74.4 | 74.0 | 73.2 | 73.7 |
-| ota_loop | ugf_mhz (MHz) | none | 16.6 | 20.2 | 27.1 | 24.2 | 19.6 | 19.9 | 20.3 | 20.0 | 20.1 |
-| ota_loop | cm_phase_margin_deg (deg) | none | 73.2 | 61.6 | 71.3 | 69.4 | 76.5 | 71.6 | 71.9 | 72.2 | 72.3 |
-| cmfb_start | cm_error_mv (mV) | at most 20 (cmfb_startup) | 1.51 | 3.97 | 8.07 | 2.65 | 5.25 | 3.11 | 1.59 | 0.65 | 1.98 |
+| settle | error_uv (uV), worst of both paths | at most 120 (residue_settling) | 24.4 | 14.9 | 16.0 | 21.5 | 18.8 | 8.2 | 13.5 | 20.6 | 18.7 |
+| settle | error_into_b_uv, error_into_a_uv (uV) | none | 12.2, 24.4 | 7.6, 14.9 | 10.0, 16.0 | 21.5, 18.6 | 13.3, 18.8 | 5.2, 8.2 | 13.5, 10.8 | 13.0, 20.6 | 7.2, 18.7 |
+| ota_gain | min_gain_db (dB) | at least 66 (ota_dc_gain) | 74.9 | 79.3 | 79.3 | 69.6 | 71.9 | 78.9 | 72.4 | 79.1 | 73.0 |
+| ota_loop | phase_margin_deg (deg), worst of both paths | at least 60 (ota_phase_margin) | 75.2 | 65.3 | 71.8 | 71.9 | 77.8 | 74.3 | 74.2 | 73.1 | 73.8 |
+| ota_loop | ugf_mhz (MHz) | none | 16.5 | 20.2 | 27.4 | 24.4 | 19.6 | 20.0 | 20.2 | 20.2 | 20.1 |
+| ota_loop | cm_phase_margin_deg (deg) | none | 73.3 | 61.7 | 71.5 | 69.4 | 76.6 | 71.8 | 71.9 | 72.4 | 72.4 |
+| cmfb_start | cm_error_mv (mV) | at most 20 (cmfb_startup) | 5.97 | 1.02 | 8.49 | 10.41 | 9.32 | 4.89 | 8.75 | 1.90 | 5.83 |
 | bias_start | current_error_pct (%) | at most 5 (bias_startup) | 0 | 0 | 0 | 0 | 0.0001 | 0.0004 | 0 | 0 | 0 |
 | bias_start | ibias_ua (uA) | none | 10.25 | 8.15 | 9.22 | 13.92 | 10.89 | 7.51 | 11.98 | 7.41 | 11.79 |
 | comp_offset | offset_mv (mV) | none | -0.078 | -0.082 | -0.086 | -0.082 | -0.082 | -0.084 | -0.080 | -0.084 | -0.080 |
@@ -61,13 +61,34 @@ At ff_wcs, seq_timing stopped with "timestep too small" at 1.64 us (on a node of
 
 Without mismatch the comparator's threshold is within 0.09 mV of zero at every crossing. Its decision time for 1 mV beyond the threshold is at most 1.08 ns (ss_hot), well inside the nine taps (about 3 ns) after which the sequencer's decision latch shuts. The bias current spans 7.4 to 13.9 uA, against 9.95 uA at tt, and the stage still settles and keeps its gain over that span.
 
+## SNDR after one trim over supply and temperature
+
+Production test trims every part once, at 27 C and 1.2 V, so the crossings that matter for SNDR are those of supply and temperature on each process. `make model-crossings` runs the model bench at the twelve crossings of tt, ss and ff (each with its sign-off corner's passives), -40 and 85 C, and 1.14 and 1.26 V, three at a time. Each run trims on the model of 27 C and 1.2 V and converts the tone at the crossing, and prints the worst of 16 seeds (the sndr_trimmed figure) and the worst stage's radix drift.
+
+| process | temperature (C) | supply (V) | sndr_db, worst of 16 (dB) | median (dB) | radix drift (ppm) |
+|---|---|---|---|---|---|
+| tt | -40 | 1.14 | 68.706 | 68.953 | 84.4 |
+| tt | -40 | 1.26 | 68.689 | 68.856 | 123.2 |
+| tt | 85 | 1.14 | 66.807 | 66.991 | 206.0 |
+| tt | 85 | 1.26 | 66.917 | 67.070 | 145.2 |
+| ss | -40 | 1.14 | 69.132 | 69.295 | 59.6 |
+| ss | -40 | 1.26 | 69.057 | 69.207 | 73.2 |
+| ss | 85 | 1.14 | 67.180 | 67.350 | 174.1 |
+| ss | 85 | 1.26 | 67.194 | 67.400 | 89.0 |
+| ff | -40 | 1.14 | 68.391 | 68.569 | 132.5 |
+| ff | -40 | 1.26 | 68.289 | 68.477 | 205.0 |
+| ff | 85 | 1.14 | 66.038 | 66.209 | 393.3 |
+| ff | 85 | 1.26 | 66.295 | 66.485 | 306.0 |
+
+The row of process P, temperature T and supply V comes from `signoff sim signoff/cyclic_adc.toml model --corner C --at temp=T --at vdd=V`, with C the sign-off corner of that process, on commit 0cfc5a5. ss at -40 C and 1.14 V is ss_cold and ff at 85 C and 1.26 V is ff_hot. Fast transistors at 85 C and 1.14 V are the worst crossing, and signoff/cyclic_adc.toml holds them to 66 dB in the project's row sndr_trimmed_low_supply. There the OTA's gain over the swing is lowest of the twelve. The radix drift left there is the OTA's gain falling with temperature (design notes).
+
 ## Open items and repairs
 
 The lead at ff_cold was mended in the sequencer, and the CMFB's common mode at ff_cold is closed on the drawn stage.
 
-**CMFB common mode at ff_cold (closed).** On the schematic stage before the OTA was resized for noise, cmfb_start read 30.9 mV against the 20 mV of cmfb_startup at ff_cold. The start-up itself worked, since the starts from VDD, from VSS and from the supply ramp ended within 0.8 mV of each other. The switched-capacitor CMFB holds the output common mode at VCM + (CMC - VB), so any gap between the replica level VB in cyc_ota and the CMC that the tail really needs reaches the output one to one, and cold and high supply each widened the gap. The OTA resized for noise moved the tail's balance ("Design notes", OTA noise above its budget), and on the drawn stage ff_cold now reads 8.07 mV (`signoff sim crossings/crossings.toml cmfb_start --corner ff_cold -j 1 --out build/crossings/cmfb_start/ff_cold`), with every crossing at most 8.1 mV.
+**CMFB common mode at ff_cold (closed).** On the schematic stage before the OTA was resized for noise, cmfb_start read 30.9 mV against the 20 mV of cmfb_startup at ff_cold. The start-up itself worked, since the starts from VDD, from VSS and from the supply ramp ended within 0.8 mV of each other. The switched-capacitor CMFB holds the output common mode at VCM + (CMC - VB), so any gap between the replica level VB in cyc_ota and the CMC that the tail really needs reaches the output one to one, and cold and high supply each widened the gap. The OTA resized for noise moved the tail's balance ("Design notes", OTA noise above its budget), and on the drawn stage ff_cold now reads 8.49 mV (`signoff sim crossings/crossings.toml cmfb_start --corner ff_cold -j 1 --out build/crossings/cmfb_start/ff_cold`). The IR-referenced cascode bias lowered the output common mode by a few millivolts, and the worst crossing is now ff_hot_low at 10.41 mV.
 
-**Phase margin at ss_bcs.** The drawn stage keeps 65.3 degrees at ss_bcs (61.6 in common mode), against 81.8 on the schematic stage before the OTA was resized for noise. It meets the 60 degrees of ota_phase_margin, but it is the thinnest margin of the stage at any crossing, because the low MIM capacitance at best-case passives lightens the Miller capacitors against a slow output stage.
+**Phase margin at ss_bcs.** The drawn stage keeps 65.3 degrees at ss_bcs (61.7 in common mode), against 81.8 on the schematic stage before the OTA was resized for noise. It meets the 60 degrees of ota_phase_margin, but it is the thinnest margin of the stage at any crossing, because the low MIM capacitance at best-case passives lightens the Miller capacitors against a slow output stage.
 
 **Bottom-plate lead at ff_cold (mended).** seq_timing read sr_lead_ns = 0.482 ns against the 0.5 ns of bottom_plate_lead, with phase_nonoverlap at 1.521 ns, only 0.021 ns above its 1.5 ns. Both margins are counted in dlygate4sd3 taps of the clock delay line (SR from t0, SI from t2, six taps of non-overlap), and the taps are shortest when fast, cold and at 1.26 V. ff_hot is the fastest sign-off corner but is hot, so it does not show this. cyc_seq now has a third tap between t0 and t2. Every later tap moves with it, so the non-overlap and the decision-to-reference time stay as they were. After the change, `signoff sim crossings/crossings.toml seq_timing --corner ff_cold` gave sr_lead_ns = 0.743, nonoverlap_ns = 1.518, ref_delay_ns = 1.400 and no errors. The non-overlap at this crossing is met by 18 ps, so it is the sequencer's tightest margin. The other columns of seq_timing are from the sequencer before the change.
 
@@ -115,7 +136,7 @@ The forced run releases RST_N in the middle of a low clock phase and the dc run 
 | repeated runs | none | none | none | none |
 | CPU-minutes, forced and dc runs | 19.1, 20.2 | 9.8, 10.7 | 19.8, 20.9 | 19.7, 21.0 |
 
-The tt column is from the CI run of commit f9fe78d, the ss_hot column from `make build/crossings/adc_trim/ss_hot.log` before the bench moved to gear and before stage B had block runs of its own, and the ff_hot_low column from `make build/crossings/adc_trim/ff_hot_low.log` on the present bench. Each make target runs `signoff sim crossings/crossings.toml adc_trim --corner C -j 1 --out build/crossings/adc_trim/C`. The last column is `signoff sim signoff/cyclic_adc.toml adc_trim --corner tt --at temp=85`, which also judges the tt-only power row at 85 C, where the converter draws 1.131 mW.
+Every column is of the stage before its cascode bias moved to an IR drop (design notes), and none was repeated on the present stage, whose figures at tt, ss_cold and ff_hot come from the sign-off. The tt column is from the CI run of commit f9fe78d, the ss_hot column from `make build/crossings/adc_trim/ss_hot.log` before the bench moved to gear and before stage B had block runs of its own, and the ff_hot_low column from `make build/crossings/adc_trim/ff_hot_low.log` on the present bench. Each make target runs `signoff sim crossings/crossings.toml adc_trim --corner C -j 1 --out build/crossings/adc_trim/C`. The last column is `signoff sim signoff/cyclic_adc.toml adc_trim --corner tt --at temp=85`, which also judges the tt-only power row at 85 C, where the converter draws 1.131 mW.
 
 **Repeats at ff_hot_low (mended).** On trapezoidal integration the decoupling did not cure the stops at this crossing. The forced run stopped with "timestep too small" at VREFP at 2.38 us, its damped repeat stopped at VCM at 6.13 us, and the repeat on gear at reltol 5e-4 went through. The check of the repeats then failed the bench, because force11 read 100 in D14 to D16 in one run and 011 in the other, 4.5 uV apart referred to the input. Repeats are now compared by each frame's value, and the bench runs gear from the start. On gear neither run stopped at ff_hot_low, and every frame was marked.
 

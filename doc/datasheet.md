@@ -70,7 +70,7 @@ Production test runs the calibration once a part, at 27 C and 1.2 V, through cyc
 5. It presents the trim words (r - 1) 2^16 on ra_a and ra_b and raises cal_done, 507,952 clock cycles (127 ms at 4 MHz) after a request that comes in the middle of a normal frame: about 11,300 cycles of calibration frames and 496,600 of updates (the trim run of `make trim` in Icarus).
 6. Test writes ra_a and ra_b into the fuses. In operation the fuses drive trim_a and trim_b. cyc_digital rebuilds its 14 code weights within about 800 cycles of reset or of a change of the words, into a second set, and takes the new set between two frames, so every code is weighted wholly by the old words or wholly by the new.
 
-Averaging over 256 frames keeps the trimmed radices within about 45 ppm rms of a noiseless trim at the worst corner, where one frame a forcing left them 450 to 620 ppm off. The words hold for the whole temperature and supply range, so the stages' radix drift from the test condition sets the SNDR that remains at the corners (Performance). If no frame completes (no SOC, or DOUT stuck), cal_done never rises. `make trim` runs the same procedure with the logic in Icarus on the model of the test condition at each process and passive corner, and measures SNDR at the corner.
+Averaging over 256 frames keeps the trimmed radices within about 41 ppm rms of a noiseless trim at every sign-off corner, where one frame a forcing left them 450 to 620 ppm off. The words serve the whole temperature and supply range. The stages' radix drifts from the test condition by up to 393 ppm in the model, at fast transistors, 85 C and 1.14 V, and SNDR after one trim is lowest there, 66.04 dB against the 66 dB limit (Performance). If no frame completes (no SOC, or DOUT stuck), cal_done never rises. `make trim` runs the same procedure with the logic in Icarus on the model of the test condition at each process and passive corner, and measures SNDR at the corner.
 
 ## Performance
 
@@ -78,21 +78,21 @@ Every figure below comes from the CI run of the commit named under the table, fr
 
 | figure | bench | source | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| DC error from the best-fit line, eight inputs (LSB) | adc_trim | transistors, extracted stage | at most 2 | 0.3616 | 0.1989 | 0.2281 |
-| power (mW) | adc_trim | transistors, extracted stage | at most 1.1 at tt | 0.937 | 0.558 | 1.450 |
-| radix, model against major-carry jumps, worst stage (%) | adc_trim | model and transistors | at most 0.1 | 0.0250 | 0.0051 | 0.0051 |
-| SNDR after one production trim at 27 C and 1.2 V, -1 dBFS tone near fs/10, worst of 16 seeds (dB) | model | model | at least 66 | 67.70 | 69.00 | 66.18 |
-| the same, median of the 16 seeds (dB) | model | model | | 67.90 | 69.26 | 66.40 |
-| radix drift from 27 C and 1.2 V, worst stage (ppm) | model | model | | 0 | 64 | 335 |
-| SNDR with both radices at 1.9 (dB) | model | model | printed | 55.47 | 56.31 | 53.84 |
-| OTA noise in the amplify phase, stage A and B, referred to the input (uV) | model | model, .noise of the extracted stage | | 77.1, 73.8 | 61.3, 56.4 | 90.8, 87.7 |
+| DC error from the best-fit line, eight inputs (LSB) | adc_trim | transistors, extracted stage | at most 2 | 0.4027 | 0.3653 | 0.3590 |
+| power (mW) | adc_trim | transistors, extracted stage | at most 1.1 at tt | 0.975 | 0.582 | 1.503 |
+| radix, model against major-carry jumps, worst stage (%) | adc_trim | model and transistors | at most 0.1 | 0.0217 | 0.0159 | 0.0073 |
+| SNDR after one production trim at 27 C and 1.2 V, -1 dBFS tone near fs/10, worst of 16 seeds (dB) | model | model | at least 66 | 67.71 | 69.13 | 66.30, 66.04 at 1.14 V |
+| the same, median of the 16 seeds (dB) | model | model | | 67.92 | 69.30 | 66.49, 66.21 at 1.14 V |
+| radix drift from 27 C and 1.2 V, worst stage (ppm) | model | model | | 0 | 60 | 306, 393 at 1.14 V |
+| SNDR with both radices at 1.9 (dB) | model | model | printed | 59.74 | 60.72 | 57.84 |
+| OTA noise in the amplify phase, stage A and B, referred to the input (uV) | model | model, .noise of the extracted stage | | 77.1, 73.7 | 61.3, 56.4 | 90.6, 87.6 |
 | published proof case, radix error (ppm) | proof | model | at most 10 | 1.93 | | |
-| residue settling at the end of the 125 ns amplify phase, worst of both loading paths (uV) | settle | extracted | at most 120 | 21.5 | 49.7 | 34.9 |
-| residue settling at 1 MS/s (uV, stretch) | settle_fast | extracted | at most 120 | 373.9 | 6829 | 168.5 |
-| lowest OTA DC gain over the 1.0 V swing (dB) | ota_gain | extracted | at least 66 | 77.4 | 70.3 | 70.4 |
-| phase margin in the amplify-phase network, worst of both loading paths (deg) | ota_loop | extracted | at least 60 | 73.9 | 71.8 | 72.1 |
-| unity-gain frequency of that loop (MHz) | ota_loop | extracted | | 21.2 | 15.6 | 26.5 |
-| output common mode 2 us after power-up (mV) | cmfb_start | extracted | at most 20 | 1.74 | 0.60 | 4.51 |
+| residue settling at the end of the 125 ns amplify phase, worst of both loading paths (uV) | settle | extracted | at most 120 | 15.9 | 40.8 | 24.7 |
+| residue settling at 1 MS/s (uV, stretch) | settle_fast | extracted | at most 120 | 347.5 | 6651 | 138.5 |
+| lowest OTA DC gain over the 1.0 V swing (dB) | ota_gain | extracted | at least 66 | 77.4 | 70.9 | 70.7 |
+| phase margin in the amplify-phase network, worst of both loading paths (deg) | ota_loop | extracted | at least 60 | 74.0 | 71.8 | 72.1 |
+| unity-gain frequency of that loop (MHz) | ota_loop | extracted | | 21.2 | 15.7 | 26.5 |
+| output common mode 2 us after power-up (mV) | cmfb_start | extracted | at most 20 | 5.48 | 1.74 | 11.73 |
 | bias current after supply ramps (%) | bias_start | schematic | at most 5 | 0.0001 | 0 | 0 |
 | comparator offset, sigma of 30 samples (mV) | comp_offset | schematic | at most 6 | 3.49 | | |
 | phase non-overlap (ns) | seq_timing | schematic | at least 1.5 | 2.090 | 2.325 | 1.899 |
@@ -101,19 +101,19 @@ Every figure below comes from the CI run of the commit named under the table, fr
 | logic bench failures, unknown outputs after reset | rtl | RTL | 0 | 0, 0 | | |
 | route violations, worst setup and hold slack (ns) | flow | layout of cyc_digital, slow and fast corners | 0, at least 0, at least 0 | 0, 73.68, 0.097 | | |
 
-The table is the CI run of commit f9fe78d (`.ci/run` on a clean clone), which ended SIGNOFF PASS. The trim words that the converter measured on itself at tt were 58538 and 58579 (r_A = 1.89322, r_B = 1.89385). At the crossings outside CI, the converter also converts at ss_hot (0.42 LSB) and ff_hot_low (0.36 LSB) with every frame marked (doc/crossings.md).
+The table is the CI run of commit 0cfc5a5 (`.ci/run` on a clean clone), which ended SIGNOFF PASS. The figures at 1.14 V are ff_hot's process, passives and temperature with the supply at 1.14 V, the project's row sndr_trimmed_low_supply. That is the lowest SNDR after one trim of the twelve crossings of process, -40 and 85 C, and 1.14 and 1.26 V (doc/crossings.md). The trim words that the converter measured on itself at tt were 58723 and 58756 (r_A = 1.89605, r_B = 1.89655). At the crossings outside CI, the converter also converted at ss_hot (0.42 LSB) and ff_hot_low (0.36 LSB) with every frame marked, on the stage before its cascode bias moved to an IR drop (doc/crossings.md).
 
-Not met yet: the typical SNDR stretch row (67.70 dB against 68), the 1 MS/s stretch row, the stage's 1 mV offset aim (1.38 mV sigma at tt) and the model's radix drift against the transistors' from 27 C to 85 C. `signoff/pending` lists each with its figure.
+Not met yet: the typical SNDR stretch row (67.71 dB against 68), the 1 MS/s stretch row, the stage's 1 mV offset aim (1.30 mV sigma at tt), the model's radix drift against the transistors' from 27 C to 85 C, and the aim of 150 ppm of radix drift over supply and temperature (393 ppm at fast transistors, 85 C and 1.14 V). `signoff/pending` lists each with its figure.
 
 ## Curves
 
 ![Spectra before and after trim](spectrum.png)
 
-The model's tone record at ff_hot, the worst corner for trimmed SNDR, with both radices at 1.9 and with the words that cyc_digital measured in one production trim at 27 C and 1.2 V (`make trim`, then `python3 plots/spectrum.py`, on the decks and model code of commit f9fe78d).
+The model's tone record at ff_hot, with both radices at 1.9 and with the words that cyc_digital measured in one production trim at 27 C and 1.2 V (`make trim`, then `python3 plots/spectrum.py`, on the decks and model code of commit 0cfc5a5).
 
 ![DC error of the transistor converter](dc_error.png)
 
-Error of the eight DC inputs of adc_trim from their best-fit line at each corner, in 12-bit LSB, with the radices that the converter measured on itself (`python3 plots/dc_error.py`, from the logs of the CI run of commit f9fe78d).
+Error of the eight DC inputs of adc_trim from their best-fit line at each corner, in 12-bit LSB, with the radices that the converter measured on itself (`python3 plots/dc_error.py`, from the logs of the CI run of commit 0cfc5a5).
 
 ![Residue settling](settling.png)
 
@@ -121,4 +121,4 @@ Residue error of each case of the settle bench at the end of the 125 ns amplify 
 
 ![Layout of the MDAC stage](cyc_mdac_layout.png)
 
-The drawn MDAC stage, 64,792 um2 (`make layout-png`).
+The drawn MDAC stage, 66,748 um2 (`make layout-png`).

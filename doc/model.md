@@ -30,7 +30,7 @@ adc_trim runs both decks after its converter runs and prints radix_error_pct, th
 
 The decks used to read the held charges 1.95 ns after the summing-node switches opened, when the input switches had opened too. At that instant the bottom plates float, and part of the input switches' channel charge sits on them. Both halves of the transmission gate release more charge the higher the input, so the reading grew with the signal. Against the output that the stage drove 1 ns before, the next stage's reading came out 0.235% high at ss_cold, 0.367% at tt and 0.503% at ff_hot. The stage under test sampled from the 1 kOhm source, where its own reading was raised by a different amount. The input gain is the ratio of the two readings, so the model's radix took up their difference, which moves with the corner and with temperature. The summing node's charge, which the amplify phase passes on, is not moved by the input switches at all.
 
-The transistor radices below are from adc_trim's major-carry jumps (r_A and r_B), from its last CI run at the three sign-off corners and from the design review at tt and 85 C. The model's radices are from the stage decks at the same corner, first with the old reading and stage A's terms for both stages, then with the present reading and each stage's own run.
+The transistor radices below are from adc_trim's major-carry jumps (r_A and r_B), from the CI run of commit f9fe78d at the three sign-off corners (on the stage before its cascode bias moved to an IR drop) and from the design review at tt and 85 C. The model's radices are from the stage decks at the same corner, first with the old reading and stage A's terms for both stages, then with the present reading and each stage's own run.
 
 | condition | transistors r_A, r_B | old reading, one stage | present reading, r_A, r_B | worst distance (old, present) |
 |---|---|---|---|---|
@@ -49,13 +49,14 @@ The deck holds each extracted stage in its amplify phase with decision 1 and a r
 
 The figure is an estimate. It is a linear .noise at the amplify phase's operating point, not the noise of the switched-capacitor stage with its folding and sampling, for which ngspice has no periodic analysis. The summing nodes and CMC have no DC path in this phase, so the deck holds them through noiseless 10 MOhm resistors at the levels of the stage's own reset and CMFB references. Below about 16 kHz these resistors lower the noise gain, so part of the OTA's flicker noise is left out. With 100 MOhm the figure rose by 1.4% on the schematic at tt, but leakage moved the output common mode by 30 mV. The noise is drawn from numpy's generator with fixed seeds.
 
-On the extracted stage at tt the input pair gives 100 uV at the residue, the folding sinks 57 uV, the first stage's PMOS loads 50 uV, the zero resistors 48 uV and the output drivers 41 uV, from the spectrum with each source placed by its terminals in the merged netlist. The amplify-phase noise is 0.9 to 1.5 times the 60 uV of the budget, and it is mostly thermal noise of the OTA over the closed loop's bandwidth.
+On the extracted stage at tt, before its cascode bias moved to an IR drop, the input pair gave 100 uV at the residue, the folding sinks 57 uV, the first stage's PMOS loads 50 uV, the zero resistors 48 uV and the output drivers 41 uV, from the spectrum with each source placed by its terminals in the merged netlist. The amplify-phase noise is 0.9 to 1.5 times the 60 uV of the budget, and it is mostly thermal noise of the OTA over the closed loop's bandwidth.
 
 | corner | ota_noise_uv_a, ota_noise_uv_b (uV, referred to the input) | residue_noise_uv_a, residue_noise_uv_b (uV, with kT/C) | next_stage_noise_uv_a, next_stage_noise_uv_b (uV) |
 |---|---|---|---|
-| tt | 77.1, 73.8 | 159.7, 153.9 | 49.1, 52.7 |
-| ss_cold | 61.3, 56.4 | 129.3, 121.2 | 52.6, 54.9 |
-| ff_hot | 90.8, 87.7 | 185.7, 180.4 | 54.4, 57.9 |
+| tt | 77.1, 73.7 | 159.9, 154.1 | 49.0, 52.7 |
+| ss_cold | 61.3, 56.4 | 129.5, 121.3 | 52.7, 55.0 |
+| ff_hot | 90.6, 87.6 | 185.8, 180.4 | 54.4, 57.9 |
+| ff_hot at 1.14 V | 90.1, 86.4 | 184.8, 178.3 | 55.4, 60.0 |
 
 ## Model bench
 
@@ -76,13 +77,14 @@ The bench calibrates on the test condition's model. Each of the four forcings ta
 
 | corner | r_A, r_B at the corner | radix_drift_ppm | radix_noise_ppm | sndr_db | sndr_median_db | sndr_untrimmed_db |
 |---|---|---|---|---|---|---|
-| tt | 1.89342, 1.89338 | 0.0 | 39.6 | 67.703 | 67.901 | 55.474 |
-| ss_cold | 1.89400, 1.89399 | 63.8 | 39.6 | 68.999 | 69.255 | 56.312 |
-| ff_hot | 1.89196, 1.89211 | 334.8 | 44.2 | 66.176 | 66.400 | 53.836 |
+| tt | 1.89623, 1.89614 | 0.0 | 40.9 | 67.710 | 67.917 | 59.737 |
+| ss_cold | 1.89660, 1.89652 | 59.6 | 37.7 | 69.132 | 69.295 | 60.717 |
+| ff_hot | 1.89514, 1.89525 | 306.0 | 40.5 | 66.295 | 66.485 | 57.844 |
+| ff_hot at 1.14 V | 1.89498, 1.89501 | 393.3 | 40.5 | 66.038 | 66.209 | 57.523 |
 
-The rows are from `signoff sim signoff/cyclic_adc.toml model --corner CORNER` on the extracted stage. The 256 frames matter. Replayed on the same ff_hot runs with one frame per forcing, the trimmed radices spread by 661 ppm and the 16 seeds gave 63.64 to 66.97 dB, six of them below 66 dB. With 256 frames the spread is 44 ppm and the seeds give 66.18 to 66.65 dB. A noiseless trim on the corner's own model gives 66.64 dB there, so the drift from the test condition costs up to about 0.4 dB at ff_hot.
+The rows are from the model bench in the CI run of commit 0cfc5a5, on the extracted stage; the last row is sndr_trimmed_low_supply's run, ff_hot with the supply at 1.14 V. The 256 frames matter. Replayed on the ff_hot runs of the stage before its cascode bias moved to an IR drop with one frame per forcing, the trimmed radices spread by 661 ppm and the 16 seeds gave 63.64 to 66.97 dB, six of them below 66 dB. With 256 frames the spread is 44 ppm and the seeds give 66.18 to 66.65 dB. A noiseless trim on the corner's own model gave 66.64 dB there, so the drift from the test condition cost up to about 0.4 dB at ff_hot.
 
-Each condition takes 155 to 180 CPU-seconds of ngspice (54 to 62 for stage A, 87 to 100 for stage B and 10 to 18 for the noise), and the 16 trims and records take a few seconds of Python. The three runs of a condition run side by side. The whole bench took 167 CPU-seconds at tt, where one condition serves, 327 at ff_hot and 363 at ss_cold, against 64 at tt and 67 at ff_hot when it ran stage A's deck alone at the corner.
+Each condition takes about 150 to 190 CPU-seconds of ngspice (52 to 62 for stage A, 76 to 100 for stage B and 10 to 18 for the noise), and the 16 trims and records take a few seconds of Python. The three runs of a condition run side by side. The whole bench took 189 CPU-seconds at tt, where one condition serves, 357 at ff_hot, 299 at ff_hot with 1.14 V and 374 at ss_cold in the CI run of commit 0cfc5a5, against 64 at tt and 67 at ff_hot when it ran stage A's deck alone at the corner.
 
 ## Proof
 
