@@ -137,7 +137,7 @@ Pass the tests (pytest, then `signoff run signoff/cyclic_adc.toml` over every be
 
     .ci/run
 
-`.ci/run` installs what it needs and then calls `make test`, which prints the CPU-minutes of the sign-off run (user and system time of every process below it). The CI run of commit 0cfc5a5 took 38 minutes on 8 cores, beside `make trim`, the end of a crossings sweep and a stage offset run, and ended SIGNOFF PASS for both configurations, with all four planted faults of signoff/cyclic_adc.toml caught. It spent 195.9 CPU-minutes in the sign-off of signoff/cyclic_adc.toml and 12.8 in that of signoff/cyc_mdac.toml, 103.5 of them in adc_trim's six transistor runs on gear. The CI runs of commits f9fe78d and d7e70f5 had spent 223.7 and 191.5 CPU-minutes on the same decks of adc_trim, on the machines of those runs, under more and less load. The 200 CPU-minutes aimed at are met in this run but not with a margin that survives the machine's load, and the design review in doc/ shows them out of reach with the present sequencer, which is 750 of the top's 1,022 transistors; the figure stays listed in `signoff/pending`. One bench at one corner runs with `make bench BENCH=ota_loop CORNER=ss_cold`, and `make sizing` sweeps the gm/ID and gate delay tables into build/sizing/. `make crossings` runs each block's shortest bench once at the crossings of process, supply, temperature and passives, the reset sweep and adc_trim at ss_hot and ff_hot_low, outside CI (results and CPU time in doc/crossings.md), and `make model-crossings` runs the model bench's production trim at every crossing of supply and temperature. `make plots` draws the datasheet's curves from the last sign-off run and `make trim`.
+`.ci/run` installs what it needs and then calls `make test`, which prints the CPU-minutes of the sign-off run (user and system time of every process below it). The CI run of commit 0cfc5a5 took 38 minutes on 8 cores, beside `make trim`, the end of a crossings sweep and a stage offset run, and ended SIGNOFF PASS for both configurations, with all four planted faults of signoff/cyclic_adc.toml caught. It spent 195.9 CPU-minutes in the sign-off of signoff/cyclic_adc.toml and 12.8 in that of signoff/cyc_mdac.toml, 103.5 of them in adc_trim's six transistor runs on gear. A second run, of commit e356d4d (the same code, with the documents of that run) in a clone beside the locked limits, gave every figure the same, compared the lock, and spent 181.7 and 12.3 CPU-minutes in 32 minutes on a quiet machine. The CI runs of commits f9fe78d and d7e70f5 had spent 223.7 and 191.5 CPU-minutes on the same decks of adc_trim, on the machines of those runs, under more and less load. The 200 CPU-minutes aimed at are met in this run but not with a margin that survives the machine's load, and the design review in doc/ shows them out of reach with the present sequencer, which is 750 of the top's 1,022 transistors; the figure stays listed in `signoff/pending`. One bench at one corner runs with `make bench BENCH=ota_loop CORNER=ss_cold`, and `make sizing` sweeps the gm/ID and gate delay tables into build/sizing/. `make crossings` runs each block's shortest bench once at the crossings of process, supply, temperature and passives, the reset sweep and adc_trim at ss_hot and ff_hot_low, outside CI (results and CPU time in doc/crossings.md), and `make model-crossings` runs the model bench's production trim at every crossing of supply and temperature. `make plots` draws the datasheet's curves from the last sign-off run and `make trim`.
 
 The drawn stage is signed off on its own (12.8 CPU-minutes in the CI run of commit 0cfc5a5), and its GDS and merged netlist must be built first. `make test` does both.
 
