@@ -70,7 +70,7 @@ Production test runs the calibration once a part, at 27 C and 1.2 V, through cyc
 5. It presents the trim words (r - 1) 2^16 on ra_a and ra_b and raises cal_done, 507,952 clock cycles (127 ms at 4 MHz) after a request that comes in the middle of a normal frame: about 11,300 cycles of calibration frames and 496,600 of updates (the trim run of `make trim` in Icarus).
 6. Test writes ra_a and ra_b into the fuses. In operation the fuses drive trim_a and trim_b. cyc_digital rebuilds its 14 code weights within about 800 cycles of reset or of a change of the words, into a second set, and takes the new set between two frames, so every code is weighted wholly by the old words or wholly by the new.
 
-Averaging over 256 frames keeps the trimmed radices within about 41 ppm rms of a noiseless trim at every sign-off corner, where one frame a forcing left them 450 to 620 ppm off. The words serve the whole temperature and supply range. The stages' radix drifts from the test condition by up to 393 ppm in the model, at fast transistors, 85 C and 1.14 V, and SNDR after one trim is lowest there, 66.04 dB against the 66 dB limit (Performance). If no frame completes (no SOC, or DOUT stuck), cal_done never rises. `make trim` runs the same procedure with the logic in Icarus on the model of the test condition at each process and passive corner, and measures SNDR at the corner.
+Averaging over 256 frames keeps the trimmed radices within about 41 ppm rms of a noiseless trim at every sign-off corner, where one frame a forcing left them 450 to 620 ppm off at ff_hot. The words serve the whole temperature and supply range. The stages' radix drifts from the test condition by up to 393 ppm in the model, at fast transistors, 85 C and 1.14 V, and SNDR after one trim is lowest there, 66.04 dB against the 66 dB limit (Performance). If no frame completes (no SOC, or DOUT stuck), cal_done never rises. `make trim` runs the same procedure with the logic in Icarus on the model of the test condition at each process and passive corner, and measures SNDR at the corner.
 
 ## Performance
 
